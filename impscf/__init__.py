@@ -1,0 +1,1 @@
+"""impscf: switched-capacitor battery-voltage filter channel on SKY130."""
