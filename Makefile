@@ -1,0 +1,50 @@
+# impscf make targets
+
+PYTHON ?= python3
+CORNER ?= tt
+VDD ?=
+TEMP ?=
+SEED ?= 1
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables sim trim test pytest signoff pending switches clock ota injection
+
+all: test
+
+tables:
+	$(PYTHON) scripts/tables.py
+
+sim:
+	$(PYTHON) scripts/sim.py "$(CORNER)" "$(VDD)" "$(TEMP)"
+
+trim:
+	$(PYTHON) benches/trim.py --corner "$(CORNER)" --seed "$(SEED)"
+
+# design benches outside CI
+switches:
+	$(PYTHON) scripts/switch_bench.py
+
+clock:
+	$(PYTHON) scripts/clock_bench.py
+
+ota:
+	$(PYTHON) scripts/ota_bench.py --corner "$(CORNER)"
+
+injection:
+	$(PYTHON) scripts/injection_bench.py
+
+# tests and sign-off
+test: pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending

@@ -1,0 +1,4 @@
+* impscf OTA loop gain in phase 2
+.param on1=0
+.include loop_network.sp
+.end

@@ -1,0 +1,30 @@
+#!/usr/bin/env python3
+# Production trim on one die
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from impscf import cli, offset
+
+setup, corner = cli.setup("Run the production trim procedure on one mismatch sample.", "trim")
+print(f"trim at {offset.TRIM_TEMP:g} C and {offset.TRIM_VDD:g} V on {setup.corner}, seed {setup.seed}, "
+      f"from the schematic", flush=True)
+
+# search at the tester's conditions
+result = offset.chained_trim(setup.at(vdd=offset.TRIM_VDD, temp=offset.TRIM_TEMP), progress=lambda line: print(line, flush=True))
+code = result["code"]
+print(f"settled at code {code}: {1e3 * result['settled_v']:+.4f} mV after {result['cycles']} cycles", flush=True)
+
+# hold the trimmed code over supply and temperature
+worst = result["settled_v"]
+for vdd, temp in offset.HOLD_POINTS:
+    value, pole, rms = offset.fresh_offset(setup.at(vdd=vdd, temp=temp), code, f"hold_{vdd:g}V_{temp:g}C")
+    print(f"trimmed offset at {vdd:g} V, {temp:g} C: {1e3 * value:+.4f} mV (pole {pole:.5f}, fit {1e6 * rms:.2f} uV)",
+          flush=True)
+    worst = value if abs(value) > abs(worst) else worst
+
+print(f"offset_before_mv = {1e3 * result['before_v']:.4f}")
+print(f"code = {code}")
+print(f"offset_after_mv = {1e3 * abs(worst):.4f}")
+print(f"offset_after_signed_mv = {1e3 * worst:.4f}")

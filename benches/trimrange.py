@@ -1,0 +1,15 @@
+#!/usr/bin/env python3
+# Trim range and step of the channel
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from impscf import cli, offset
+
+setup, corner = cli.setup("Measure the trim range and the largest step between codes.", "trimrange")
+print(f"trim range on {setup.corner}, seed {setup.seed}, from the schematic", flush=True)
+
+offsets = offset.code_sweep(setup, progress=lambda line: print(line, flush=True))
+for name, value in offset.range_figures(offsets).items():
+    print(f"{name} = {value:.6g}")

@@ -1,0 +1,90 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit work, each time from the specification and the plan alone, by working concrete cases through it. The table keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. Nothing in the reviews was simulated. The covering runs were made on the schematic.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A sign-only search stops on the last code before the zero crossing and leaves up to a whole step (0.50 mV), which took the after-trim sum to 1.09 to 1.15 mV.
+     - blocking
+     - ABOVE is judged against VCM plus half a nominal step (0.22 mV), so the search rounds and the residual stays within 0.28 mV.
+     - ``tests/test_trim.py`` (crossings at 43.98, 43.40, 20.02 and 20.60 with steps of 0.39 and 0.50 mV), the ``offset_trimmed`` row.
+   * - 2
+     - CA is never reset, so every decision starts from the output that the previous code left. With 60 cycles a die at +6.94 mV clears bit 4 wrongly.
+     - serious
+     - The tester waits 240 cycles before the first decision and 125 before each later one. The trim bench chains every decision in one ngspice session that stops, alters the trim sources and resumes.
+     - ``test_chained_settling_ends_at_code_16``, the ``trim`` bench.
+   * - 3
+     - The NMOS channel charge that the summing-node switches leave on VX follows VDD, about 3.9 mV/V at the output.
+     - blocking
+     - C2 and C3 share node b and one switch pair (S3, S4), the unit is 100 fF, and half-size antiphase dummies on VX take back the VDD-proportional charge.
+     - ``make injection`` (offset at 1.62, 1.8 and 1.98 V), the hold points of the ``trim`` bench.
+   * - 4
+     - Near-minimum nfet_01v8 and pfet_01v8 switches do not conduct at 0.9 V at ss, -40 C, 1.62 V.
+     - serious
+     - Every switch is a low-threshold transmission gate sized from the switch tables at its worst terminal voltage at ss, -40 C, 1.62 V.
+     - ``make switches`` (worst Ron times C with mismatch), the ``step`` and ``sine`` benches at ss.
+   * - 5
+     - An offset-binary DAC puts its major carry at zero trim, where most dies trim.
+     - serious
+     - Sign-magnitude steering: TRIM5 picks the load node, TRIM4..0 set the magnitude, code 32 is exactly zero and the carries sit 16 steps away.
+     - ``tests/test_offset.py``, the ``trimrange`` bench (``step_max_mv``).
+   * - 6
+     - A pfet_01v8_lvt input pair cannot meet both the offset and the input-capacitance budgets.
+     - serious
+     - nfet_01v8 input pair, with the beta-multiplier's ratioed device of the same type.
+     - ``make ota`` (input capacitance, offset over seeds 1 to 10, headroom at ss).
+   * - 7
+     - VX has no DC path, so .op leaves the OTA output at a rail and AC and noise runs report a circuit that is not biased as in use.
+     - serious
+     - The loop and noise decks close a bench-only DC path from VOUT to VX, print the operating point and refuse to measure when VOUT is more than 20 mV from VCM. Transients start from VCM on VX, b, a2, a3 and VOUT.
+     - ``loop1`` and ``loop2`` benches, ``tests/test_loop_dc_path.py`` (the deck without its DC path must be refused).
+   * - 8
+     - The CPU budget rested on an unmeasured price for one clock period and left out the fault reruns.
+     - serious
+     - The CPU seconds of one simulated clock period are measured by ``make sim`` and recorded in the README, with the wall time of the CI run.
+     - ``make sim``, the CI log.
+   * - 9
+     - Integrating .noise of the static phase-1 network reads the OTA's low-frequency noise 1.74 times too low and misses the folded thermal part.
+     - minor
+     - The noise bench passes the OTA's input-referred density through the offset-path transfer with folding and adds the model's kT/C terms, and says which part comes from where.
+     - ``tests/test_noise.py``, the ``noise`` bench.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - Trim mode entered with VIN at 0.5 V leaves VOUT at 1.3 V. After 90 cycles 5 mV of that remains, so a die at -3 mV reads +2 mV, clears the MSB and ends at code 31 with -3.4 mV.
+     - serious
+     - The first decision waits 240 cycles from trim-mode entry (3.3 uV left of 400 mV) and every later one 125 cycles (18 uV left of an 8 mV code change). Every trim bench run starts from VOUT at 1.3 V.
+     - ``test_first_wait_recovers_from_a_railed_input``, the ``trim`` bench.
+   * - 11
+     - The sense of the trim was not defined, so a DAC that lowers VOUT with code and a search that clears the bit on ABOVE would walk to code 0 while both range rows still passed on magnitudes.
+     - serious
+     - A higher code raises VOUT and ABOVE clears the trial bit. The range figures are signed in that sense (``range_down_mv`` is the offset at code 32 less that at code 0), so a reversed DAC prints negative figures and fails.
+     - ``test_reversed_dac_runs_to_the_end_of_the_range``, ``test_reversed_dac_gives_negative_figures``, the ``trimrange`` bench. Replaying the bench's decisions through the trim logic waits for that logic.
+   * - 12
+     - Gain, corner and phase margin bind on the extracted layout, but the only configuration judges schematics, so 1.2 fF of unequal coupling onto b (gain -1.006) would pass.
+     - serious
+     - A configuration of kind analog for the drawn core, with DRC and LVS, runs step, loop1 and loop2 on its extracted netlist at every corner against the same limits.
+     - Not built yet: the drawn core is on the pending list.

@@ -1,0 +1,89 @@
+"""Channel decks for the command benches and the make targets."""
+
+import os
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from impscf import spice
+
+ROOT = spice.ROOT
+LEAF_CELLS = ("impscf_bias", "impscf_clkgen", "impscf_ota", "impscf_sc")
+PERIOD_S = 1 / 256e3
+CLOCK_DELAY_S = 1e-6
+VCM_V = 0.9
+
+
+@dataclass
+class Setup:
+    """Header text, cell netlist text and the folder to run in."""
+    header: str
+    netlist: str
+    folder: Path
+    corner: str
+    seed: int | None = None
+
+    def at(self, vdd=None, temp=None):
+        """The same setup with the supply or temperature changed (mismatch draw unchanged)."""
+        header = self.header
+        if vdd is not None:
+            header, count = re.subn(r"^\.param vdd=.*$", f".param vdd={vdd}", header, flags=re.M)
+            if count != 1:
+                raise ValueError("the header sets vdd other than by one .param vdd line")
+        if temp is not None:
+            header, count = re.subn(r"^\.temp .*$", f".temp {temp}", header, flags=re.M)
+            if count != 1:
+                raise ValueError("the header sets the temperature other than by one .temp line")
+        return Setup(header, self.netlist, self.folder, self.corner, self.seed)
+
+
+def from_environment():
+    """The setup that signoff hands a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset")
+    seed = os.environ.get("SIGNOFF_SEED") or None
+    return Setup(Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
+                 Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", "?"),
+                 int(seed) if seed else None)
+
+
+def from_corner(corner, folder, seed=None):
+    """A setup built here from the kit and the committed cells."""
+    from impscf.benchrun import leaf_cell
+    netlist = "".join(leaf_cell(name) for name in LEAF_CELLS)
+    return Setup(spice.header(corner, seed), netlist, Path(folder), str(corner), seed)
+
+
+def trim_sources(code):
+    lines = []
+    for bit in range(6):
+        level = "{vdd}" if (code >> bit) & 1 else "0"
+        lines.append(f"VT{bit} trim{bit} 0 {level}")
+    return "\n".join(lines)
+
+
+def channel(setup, vin="VINSRC vin_src 0 0.9", code=32, initial=None, title="impscf channel"):
+    """Whole channel with its bench sources; no analysis."""
+    initial = initial or {}
+    levels = {"vout": VCM_V, "xdut.vx": VCM_V, "xdut.xsc.b": VCM_V, "xdut.xsc.a2": VCM_V, "xdut.xsc.a3": VCM_V}
+    levels.update(initial)
+    ic = " ".join(f"v({node})={value}" for node, value in levels.items())
+    return f"""* {title}
+{setup.header}
+{setup.netlist}
+.include {ROOT / 'cells' / 'impscf.spice'}
+VDD vdd 0 {{vdd}}
+VSS vss 0 0
+VCMSRC vcm_src 0 {VCM_V}
+RCM vcm_src vcm 1k
+VCLK clk_src 0 PULSE(0 {{vdd}} {CLOCK_DELAY_S} 2n 2n {PERIOD_S / 2 - 2e-9} {PERIOD_S})
+RCLK clk_src clk 500
+{vin}
+RIN vin_src vin 10k
+{trim_sources(code)}
+XDUT vdd vss vin vcm vout clk trim5 trim4 trim3 trim2 trim1 trim0 impscf
+CLOAD vout 0 2p
+.ic {ic}
+"""

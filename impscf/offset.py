@@ -1,0 +1,162 @@
+"""Offset readings of the channel in ngspice: chained trim search and code sweeps."""
+
+import re
+import time as clock
+
+import numpy as np
+
+from impscf import decks, measure, spice, trim
+from impscf.ngshared import Session
+
+STOP_FRACTION = 0.75
+TIME_STEP_S = 20e-9
+READ_CYCLES = 80
+TRIM_VDD = 1.8
+TRIM_TEMP = 27.0
+HOLD_POINTS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
+RAILED_OUTPUT_V = 1.3
+
+
+def supply_of(setup):
+    match = re.search(r"^\.param vdd=([-+0-9.eE]+)\s*$", setup.header, re.M)
+    if not match:
+        raise ValueError("the header gives no .param vdd line")
+    return float(match[1])
+
+
+def sample_time(cycle):
+    return decks.CLOCK_DELAY_S + cycle * decks.PERIOD_S + decks.PERIOD_S / 2 - 50e-9
+
+
+def stop_time(cycle):
+    return decks.CLOCK_DELAY_S + (cycle + STOP_FRACTION) * decks.PERIOD_S
+
+
+class ChannelSession:
+    """The channel in one ngspice session, stepped a clock cycle range at a time."""
+
+    def __init__(self, setup, code, initial=None, name="chain"):
+        setup.folder.mkdir(parents=True, exist_ok=True)
+        deck = setup.folder / f"{name}.sp"
+        deck.write_text(decks.channel(setup, code=code, initial=initial, title=f"impscf {name}") + ".end\n")
+        self.session = Session(setup.folder / f"{name}.log")
+        self.session.load(deck)
+        self.session.command("save v(vout) v(vin)")
+        self.code = code
+        self.started = False
+        self.supply = supply_of(setup)
+
+    def set_code(self, code):
+        for bit in range(6):
+            level = self.supply if (code >> bit) & 1 else 0.0
+            self.session.command(f"alter vt{bit} dc={level}")
+        self.code = code
+
+    def run_to(self, cycle):
+        """Run until the middle of phase 2 of the given cycle."""
+        if not self.started:
+            self.session.run_until(stop_time(cycle), TIME_STEP_S)
+            self.started = True
+        else:
+            self.session.resume_until(stop_time(cycle))
+
+    def output(self, cycles):
+        """VOUT at the end of phase 1 of each given cycle."""
+        time = self.session.vector("time")
+        return measure.sample(time, self.session.vector("vout"), [sample_time(c) for c in cycles], "vout")
+
+
+def chained_trim(setup, progress=print):
+    """The production procedure, chained in one session from a railed output."""
+    chain = ChannelSession(setup, code=32, initial={"vout": RAILED_OUTPUT_V}, name="trim_chain")
+    cycle = -1
+    readings = []
+
+    def decide(trial):
+        nonlocal cycle
+        if trial != chain.code:
+            chain.set_code(trial)
+        cycle += trim.wait_cycles(len(readings))
+        started = clock.process_time()
+        chain.run_to(cycle)
+        value = float(chain.output([cycle])[0])
+        above = trim.is_above(value, decks.VCM_V)
+        readings.append((trial, value))
+        progress(f"decision {len(readings)}: code {trial}, offset {1e3 * (value - decks.VCM_V):+.4f} mV, "
+                 f"{'above' if above else 'below'} ({clock.process_time() - started:.1f} s CPU)")
+        return above
+
+    code, history = trim.search(decide)
+    chain.set_code(code)
+    cycle += trim.NEXT_WAIT_CYCLES
+    chain.run_to(cycle)
+    settled = float(chain.output([cycle])[0])
+    return {"code": code, "before_v": readings[0][1] - decks.VCM_V, "settled_v": settled - decks.VCM_V,
+            "readings": readings, "cycles": cycle + 1}
+
+
+def fresh_offset(setup, code, name, cycles=READ_CYCLES):
+    """Offset at a fixed code from VCM on every plate, extrapolated with the fitted pole."""
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    stop = stop_time(cycles - 1)
+    deck = decks.channel(setup, code=code, title=f"impscf offset {name}") + f"""
+.control
+save v(vout)
+tran {TIME_STEP_S} {stop:.9e} 0 50n
+wrdata {name}.txt v(vout)
+.endc
+.end
+"""
+    spice.run(deck, workdir=setup.folder, keep=f"{name}.sp")
+    data = np.loadtxt(setup.folder / f"{name}.txt", ndmin=2)
+    time, vout = data[:, 0], data[:, 1]
+    keep = np.concatenate(([True], np.diff(time) > 0))
+    samples = measure.sample(time[keep], vout[keep], [sample_time(c) for c in range(5, cycles)], "vout")
+    final, pole, rms = measure.fit_settling(samples)
+    return final - decks.VCM_V, pole, rms
+
+
+RANGE_CODES = (32, 33, 34, 36, 40, 48, 63, 31, 16, 8, 4, 2, 1, 0)
+RANGE_CYCLES = 60
+
+
+def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print):
+    """Settled offset at each code, chained in one session, each extrapolated with its fitted pole."""
+    chain = ChannelSession(setup, code=codes[0], name="code_sweep")
+    offsets = {}
+    cycle = -1
+    for code in codes:
+        if code != chain.code:
+            chain.set_code(code)
+        first = cycle + 1
+        cycle += cycles
+        chain.run_to(cycle)
+        final, pole, rms = measure.fit_settling(chain.output(range(first + 2, cycle + 1)))
+        offsets[code] = final - decks.VCM_V
+        progress(f"code {code}: {1e3 * offsets[code]:+.4f} mV (pole {pole:.5f}, fit {1e6 * rms:.2f} uV)")
+    return offsets
+
+
+def superpose(offsets):
+    """Every code's offset from the mid-code reading and the one-bit readings of a sign-magnitude DAC."""
+    middle = offsets[32]
+    up = [offsets[32 + (1 << bit)] - middle for bit in range(5)]
+    extra = middle - offsets[31]
+    down = [offsets[1 << bit] - offsets[0] for bit in range(5)]
+    table = np.empty(64)
+    for code in range(64):
+        if code >= 32:
+            table[code] = middle + sum(up[bit] for bit in range(5) if (code >> bit) & 1)
+        else:
+            table[code] = middle - extra - sum(down[bit] for bit in range(5) if not (code >> bit) & 1)
+    return table
+
+
+def range_figures(offsets):
+    table = superpose(offsets)
+    steps = np.diff(table)
+    return {"range_down_mv": 1e3 * (offsets[32] - offsets[0]), "range_up_mv": 1e3 * (offsets[63] - offsets[32]),
+            "step_max_mv": 1e3 * float(steps.max()), "step_min_mv": 1e3 * float(steps.min()),
+            "step_max_at_code": int(np.argmax(steps)),
+            "superposition_error_0_uv": 1e6 * (table[0] - offsets[0]),
+            "superposition_error_63_uv": 1e6 * (table[63] - offsets[63])}

@@ -1,0 +1,145 @@
+import numpy as np
+import pytest
+
+from impscf import measure
+
+POLE = 20 / 21
+
+
+def settling(final, start, count, pole=POLE):
+    return final + (start - final) * pole ** np.arange(count)
+
+
+def test_fit_settling_recovers_final_and_pole():
+    final, pole, rms = measure.fit_settling(settling(0.6031, 0.9, 120))
+    assert final == pytest.approx(0.6031, abs=1e-7)
+    assert pole == pytest.approx(POLE, rel=1e-7)
+    assert rms < 1e-9
+
+
+def test_fit_settling_extrapolates_short_record():
+    final, pole, _ = measure.fit_settling(settling(0.9012, 0.9, 40))
+    assert final == pytest.approx(0.9012, abs=1e-7)
+
+
+def test_pole_to_hz_matches_design_corner():
+    assert measure.pole_to_hz(POLE) == pytest.approx(1988.0, abs=1.0)
+    assert measure.pole_to_hz(POLE ** 2) == pytest.approx(2 * 1988.0, abs=2.0)
+
+
+def test_pole_outside_unit_interval_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.pole_to_hz(1.2)
+
+
+def test_step_response_gain_sign_and_corner():
+    before = settling(0.9004, 0.9, 60)
+    after = settling(0.9004 - 0.3 * 0.998, 0.9004, 121)
+    result = measure.step_response(before, after, 0.9, 1.2)
+    assert result["gain"] == pytest.approx(-0.998, abs=1e-6)
+    assert result["f_corner_hz"] == pytest.approx(1988.0, abs=1.0)
+
+
+def test_step_response_catches_swapped_step():
+    before = settling(0.9, 0.9, 60)
+    after = settling(0.6, 0.9, 121)
+    assert measure.step_response(before, after, 1.2, 0.9)["gain"] == pytest.approx(1.0, abs=1e-6)
+
+
+def test_step_response_tiny_step_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.step_response(settling(0.9, 0.9, 60), settling(0.9, 0.9, 60), 0.9, 0.9)
+
+
+def test_fit_settling_rejects_garbled_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_settling([0.9, 0.91, np.nan] * 5)
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_settling([0.9, 0.91])
+
+
+def test_sample_interpolates_and_rejects_outside():
+    time = np.linspace(0, 1e-3, 1001)
+    values = 2 * time
+    instants = measure.sample_instants(0, 3, 0.0)
+    assert measure.sample(time, values, instants) == pytest.approx(2 * instants)
+    assert instants[0] == pytest.approx(measure.PERIOD_S / 2 - 50e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.sample(time, values, [2e-3])
+    with pytest.raises(measure.MeasurementError):
+        measure.sample(time[::-1], values, instants)
+
+
+def ideal_channel(theta):
+    z = np.exp(1j * theta)
+    return -2 / (40 * (1 - 1 / z) + 2)
+
+
+def test_gain_at_tone_of_sampled_filter():
+    cycles = 128
+    n = np.arange(2 * cycles)
+    theta = 2 * np.pi / cycles
+    source = 0.9 + 0.2 * np.sin(theta * n)
+    response = ideal_channel(theta)
+    output = 0.9 + 0.2 * abs(response) * np.sin(theta * n + np.angle(response))
+    gain = measure.gain_at_tone(source, output, cycles)
+    assert gain == pytest.approx(0.705, abs=1e-3)
+    assert measure.gain_at_tone(output, source, cycles) == pytest.approx(1 / 0.705, abs=3e-3)
+
+
+def test_tone_needs_whole_periods():
+    with pytest.raises(measure.MeasurementError):
+        measure.tone(np.zeros(100), 128)
+
+
+def two_pole(frequency, dc_gain=3000.0, first=700.0, second=5e6):
+    s = 1j * frequency
+    return dc_gain / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_two_pole_loop():
+    frequency = np.logspace(0, 9, 2000)
+    margin, unity = measure.phase_margin(frequency, two_pole(frequency))
+    # closed form for the same loop
+    w = np.logspace(5, 8, 200001)
+    exact_unity = w[np.argmin(abs(abs(two_pole(w)) - 1))]
+    exact_margin = 180 + np.degrees(np.angle(two_pole(exact_unity)))
+    assert unity == pytest.approx(exact_unity, rel=2e-3)
+    assert margin == pytest.approx(exact_margin, abs=0.2)
+    assert 40 < margin < 80
+
+
+def test_phase_margin_catches_inverted_loop():
+    frequency = np.logspace(0, 9, 2000)
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_margin(frequency, 1e-4 * two_pole(frequency))
+    with pytest.raises(measure.MeasurementError):
+        measure.phase_margin(frequency, -two_pole(frequency))
+
+
+def test_average_over_cycles():
+    time = np.linspace(0, 20 * measure.PERIOD_S, 20001)
+    values = 1e-5 + 5e-6 * np.sin(2 * np.pi * time / measure.PERIOD_S)
+    assert measure.average_over_cycles(time, values, 2 * measure.PERIOD_S, 10) == pytest.approx(1e-5, rel=1e-4)
+
+
+def test_double_injection_recovers_loop_gain():
+    from impscf import loop
+    frequency = np.logspace(0, 9, 500)
+    s = 1j * frequency
+    true_loop = two_pole(frequency)
+    # driver: source e = -G * v_b behind z_out into a; probe from a to b; z_load from b to ground
+    z_out = 1e4 / (1 + s / 1e6)
+    z_load = 1 / (s * 2e-12)
+    ratio = z_out / z_load
+    control = true_loop * (1 + ratio)
+    # voltage run: v_b - v_a = 1
+    vb = 1 / (1 + control + ratio)
+    va = vb - 1
+    # current run: unit current into b, probe shorted
+    node = 1 / (1 / z_load + (1 + control) / z_out)
+    through_probe = -(1 + control) * node / z_out
+    recovered = loop.double_injection(va, vb, through_probe)
+    assert np.allclose(recovered, true_loop, rtol=1e-6)
+    # the voltage ratio alone misses the driver's output impedance
+    assert not np.allclose(-va / vb, true_loop, rtol=1e-2)

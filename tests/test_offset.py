@@ -1,0 +1,55 @@
+import numpy as np
+import pytest
+
+from impscf import offset
+
+
+def sign_magnitude_offsets(step, middle=1.2e-3, unit_error=None):
+    """Readings of an ideal sign-magnitude DAC whose higher code raises the output."""
+    unit_error = unit_error or {}
+
+    def value(code):
+        if code >= 32:
+            weights = [(1 << bit) * (1 + unit_error.get(("up", bit), 0)) for bit in range(5) if (code >> bit) & 1]
+            return middle + step * sum(weights)
+        weights = [(1 << bit) * (1 + unit_error.get(("down", bit), 0)) for bit in range(5) if not (code >> bit) & 1]
+        return middle - step * (1 + sum(weights))
+
+    return {code: value(code) for code in offset.RANGE_CODES}, value
+
+
+def test_superposition_of_ideal_dac():
+    readings, value = sign_magnitude_offsets(0.44e-3)
+    table = offset.superpose(readings)
+    assert table == pytest.approx([value(code) for code in range(64)], abs=1e-12)
+    figures = offset.range_figures(readings)
+    assert figures["range_down_mv"] == pytest.approx(32 * 0.44, rel=1e-9)
+    assert figures["range_up_mv"] == pytest.approx(31 * 0.44, rel=1e-9)
+    assert figures["step_max_mv"] == pytest.approx(0.44, rel=1e-9)
+    assert figures["step_min_mv"] == pytest.approx(0.44, rel=1e-9)
+
+
+def test_carry_step_found_on_either_side():
+    readings, _ = sign_magnitude_offsets(0.44e-3, unit_error={("up", 4): 0.05})
+    figures = offset.range_figures(readings)
+    assert figures["step_max_at_code"] == 47
+    assert figures["step_max_mv"] == pytest.approx(0.44 * (1 + 16 * 0.05), rel=1e-6)
+    readings, _ = sign_magnitude_offsets(0.44e-3, unit_error={("down", 4): 0.05})
+    figures = offset.range_figures(readings)
+    assert figures["step_max_at_code"] == 15
+    assert figures["step_max_mv"] == pytest.approx(0.44 * (1 + 16 * 0.05), rel=1e-6)
+
+
+def test_reversed_dac_gives_negative_figures():
+    readings, _ = sign_magnitude_offsets(-0.44e-3)
+    figures = offset.range_figures(readings)
+    assert figures["range_down_mv"] < 0
+    assert figures["range_up_mv"] < 0
+    assert figures["step_max_mv"] < 0
+
+
+def test_missing_reading_fails():
+    readings, _ = sign_magnitude_offsets(0.44e-3)
+    del readings[16]
+    with pytest.raises(KeyError):
+        offset.range_figures(readings)
