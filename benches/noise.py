@@ -14,27 +14,42 @@ sys.path.insert(0, str(ROOT))
 from impscf import noise, spice
 
 CORNERS = {"tt": (1.8, 27.0), "ss": (1.62, -40.0), "ff": (1.98, 85.0)}
+CELLS = ["impscf_bias", "impscf_ota", "impscf_sc"]
 VCM_V = 0.9
 OP_WINDOW_V = 0.020
-UNIT_SIDE_UM = 6.92
-C2_UNITS = 2
-FEEDBACK_UNITS = 42
 LOWEST_HZ = 1.0
 HIGHEST_HZ = 1e9
 REFERENCE_HZ = 1e3
+AMPLIFIER = ("xota", "xbias")
+SWITCHES = "xsc"
 
 DECK = """* impscf OTA noise in the phase 1 network
 .include {header}
 .include {netlist}
 {trimdac}
-* KLU breaks .noise, so the default sparse solver is kept
-.options sparse
+* KLU breaks .noise, so the default sparse solver is kept.
+* ngspice puts gmin across every junction, and the ten or so on VX and b add up to
+* a 100 Gohm leak that lifts the noise gain below 10 Hz, so gmin is lowered.
+.options sparse gmin=1e-15
 
-* supply and reference
+* supply and sources
+* The sources' own noise is not the channel's, so their resistors are noiseless.
 VDD vdd 0 {{vdd}}
-VCMSRC vcm_src 0 dc {vcm} ac 1
-* The reference's own noise is not the OTA's, so its source resistance is noiseless
+VSS vss 0 0
+VCMSRC vcm_src 0 {vcm}
 RCM vcm_src vcm 1k noisy=0
+VINSRC vin_src 0 {vcm}
+RIN vin_src vin 10k noisy=0
+
+* phase 1 held at DC
+VP1 p1 0 {{vdd}}
+VP1B p1b 0 0
+VP1D p1d 0 {{vdd}}
+VP1DB p1db 0 0
+VP2 p2 0 0
+VP2B p2b 0 {{vdd}}
+VP2D p2d 0 0
+VP2DB p2db 0 {{vdd}}
 
 * trim at mid-code
 VT5 trim5 0 {{vdd}}
@@ -44,27 +59,32 @@ VT2 trim2 0 0
 VT1 trim1 0 0
 VT0 trim0 0 0
 
-* amplifier and its reference
-XBIAS vdd 0 vcm ib it impscf_bias
-XOTA inn vcm out ib it trim5 trim4 trim3 trim2 trim1 trim0 vdd 0 impscf_ota
+* channel blocks with their loads
+xbias vdd vss vcm ib it impscf_bias
+xota vx inp vout ib it trim5 trim4 trim3 trim2 trim1 trim0 vdd vss impscf_ota
+xsc vin vcm vx vout p1 p1b p1d p1db p2 p2b p2d p2db vdd vss impscf_sc
+CLOAD vout 0 2p
+cwire_vx vx 0 10f
+cwire_vout vout 0 25f
 
-* phase 1 feedback, CA and C3 from OUT to INN, C2 to ground
-{capacitors}
-CLOAD out 0 2p
+* noise input in series with the OTA's non-inverting input
+VNS inp vcm dc 0 ac 1
 
-* bench-only DC path from OUT to INN
-* INN has no DC path in the channel. At 1e12 H the inductor resonates with the feedback
-* capacitors near 0.08 Hz, below the sweep; 1e6 H would put the resonance at 76 Hz.
-LDC out inn 1e12
+* bench-only DC path from VOUT to VX
+* VX has no DC path in either phase. At 1e12 H the inductor resonates with the feedback
+* capacitors near 0.08 Hz, below the sweep.
+LDC vout vx 1e12
 
 .control
 op
-let vout_op_v = v(out)
-let vinn_op_v = v(inn)
+let vout_op_v = v(vout)
+let vx_op_v = v(vx)
 let vcm_op_v = v(vcm)
 let c2_ff = 1e15 * ({c2_sum})
-print vout_op_v vinn_op_v vcm_op_v c2_ff
-noise v(out) vcmsrc dec 20 {lowest} {highest} 1
+let c3_ff = 1e15 * ({c3_sum})
+let ca_ff = 1e15 * ({ca_sum})
+print vout_op_v vx_op_v vcm_op_v c2_ff c3_ff ca_ff
+noise v(vout) vns dec 20 {lowest} {highest} 1
 setplot noise1
 set filetype=ascii
 write noise.raw
@@ -78,18 +98,9 @@ def fail(message):
     raise SystemExit(1)
 
 
-def capacitor_lines():
-    lines = []
-    for index in range(FEEDBACK_UNITS):
-        lines.append(f"XCF{index} inn out sky130_fd_pr__cap_mim_m3_1 w={UNIT_SIDE_UM} l={UNIT_SIDE_UM}")
-    for index in range(C2_UNITS):
-        lines.append(f"XC2{index} inn 0 sky130_fd_pr__cap_mim_m3_1 w={UNIT_SIDE_UM} l={UNIT_SIDE_UM}")
-    return "\n".join(lines)
-
-
 def trimdac_include(netlist):
     """The DAC's own file, unless the netlist already defines it."""
-    if re.search(r"^\s*\.subckt\s+impscf_trimdac\b", netlist.read_text(), re.I | re.M):
+    if re.search(r"^\s*\.subckt\s+impscf_trimdac\b", netlist_text(netlist), re.I | re.M):
         return ""
     path = spice.CELLS / "impscf_trimdac.spice"
     if not path.is_file():
@@ -125,39 +136,43 @@ def corner_setup():
     folder.mkdir(parents=True, exist_ok=True)
 
     # Write the header and the cells as signoff would
-    cells = ["impscf_bias", "impscf_ota"]
-    for name in cells:
+    for name in CELLS:
         if not (spice.CELLS / f"{name}.spice").is_file():
             fail(f"cells/{name}.spice is missing")
     header = folder / "header.spice"
     header.write_text(spice.header(corner))
     netlist = folder / "cells.spice"
-    netlist.write_text(spice.cell_includes(cells))
+    netlist.write_text(spice.cell_includes(CELLS))
     return header, netlist, folder, temp, str(corner)
 
 
-def read_raw(path):
-    """Vectors of an ngspice ASCII raw file, by name."""
-    if not path.is_file():
-        fail(f"ngspice wrote no {path.name}")
+def netlist_text(path, depth=3):
+    """A netlist with the files that it includes, for reading the cells that it defines."""
     text = path.read_text()
-    head, _, values = text.partition("Values:\n")
-    count = re.search(r"^No\. Variables:\s*(\d+)", head, re.M)
-    points = re.search(r"^No\. Points:\s*(\d+)", head, re.M)
-    if not values or not count or not points:
-        fail(f"{path.name} is not an ngspice ASCII raw file")
-    count, points = int(count[1]), int(points[1])
-    names = [line.split()[1] for line in head.partition("Variables:\n")[2].strip().splitlines()]
-    tokens = values.split()
-    if len(names) != count or len(tokens) != points * (count + 1):
-        fail(f"{path.name} holds {len(tokens)} values, {points * (count + 1)} expected")
-    table = np.array(tokens, dtype=float).reshape(points, count + 1)[:, 1:]
-    return dict(zip(names, table.T))
+    if depth == 0:
+        return text
+    for name in re.findall(r"^\s*\.include\s+(\S+)", text, re.I | re.M):
+        included = path.parent / name.strip("'\"")
+        if included.is_file():
+            text += "\n" + netlist_text(included, depth - 1)
+    return text
+
+
+def capacitance_sum(names):
+    return " + ".join(f"@c.xsc.{name}.c1[capacitance]" for name in names)
+
+
+def at(freq, values, point):
+    return float(np.exp(np.interp(np.log(point), np.log(freq), np.log(values))))
 
 
 def main():
     header, netlist, folder, temp, label = corner_setup()
-    print(f"noise estimate on {label}, OTA from the schematic", flush=True)
+    print(f"noise estimate on {label}, blocks from the schematic", flush=True)
+    try:
+        units = noise.array_capacitors(netlist_text(netlist))
+    except noise.SpectrumError as error:
+        fail(str(error))
 
     # Run the operating point and .noise
     deck = DECK.format(
@@ -165,64 +180,101 @@ def main():
         netlist=netlist.resolve(),
         trimdac=trimdac_include(netlist),
         vcm=VCM_V,
-        capacitors=capacitor_lines(),
-        c2_sum=" + ".join(f"@c.xc2{index}.c1[capacitance]" for index in range(C2_UNITS)),
+        c2_sum=capacitance_sum(units["C2"]),
+        c3_sum=capacitance_sum(units["C3"]),
+        ca_sum=capacitance_sum(units["CA"]),
         lowest=LOWEST_HZ,
         highest=HIGHEST_HZ,
     )
     raw = folder / "noise.raw"
     raw.unlink(missing_ok=True)
+    print("running .noise of the OTA and bias in the phase 1 network", flush=True)
     try:
         figures, _ = spice.run(deck, workdir=folder, keep="noise.sp")
     except (spice.SimulationError, OSError) as error:
         fail(str(error))
 
     # Check the bias point
-    for name in ("vout_op_v", "vinn_op_v", "vcm_op_v", "c2_ff"):
+    for name in ("vout_op_v", "vx_op_v", "vcm_op_v", "c2_ff", "c3_ff", "ca_ff"):
         if name not in figures:
             fail(f"operating point figure {name} missing from the log")
     vout = figures["vout_op_v"]
-    print(f"operating point: OUT {vout:.4f} V, INN {figures['vinn_op_v']:.4f} V, VCM {figures['vcm_op_v']:.4f} V",
-          flush=True)
+    offset = vout - figures["vcm_op_v"]
+    verdict = "pass" if abs(offset) <= OP_WINDOW_V and abs(figures["vcm_op_v"] - VCM_V) < 1e-3 else "FAIL"
+    print(f"operating point check with the bench-only DC path: OUT {vout:.4f} V, VX {figures['vx_op_v']:.4f} V, "
+          f"VCM {figures['vcm_op_v']:.4f} V, OUT - VCM {1e3 * offset:+.2f} mV "
+          f"(window {1e3 * OP_WINDOW_V:g} mV): {verdict}", flush=True)
     print(f"vout_op_v = {vout:.5f}")
-    if abs(vout - VCM_V) > OP_WINDOW_V:
-        fail(f"OUT sits at {vout:.4f} V, more than {1e3 * OP_WINDOW_V:g} mV from VCM. The OTA is not biased as in use.")
+    if verdict != "pass":
+        fail(f"OUT sits {1e3 * offset:+.1f} mV from VCM. The OTA is not biased as in use.")
 
-    # Read the densities
-    vectors = read_raw(raw)
-    for name in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+    # Read the per-device densities
+    try:
+        vectors = noise.read_raw(raw)
+        devices = noise.device_densities(vectors)
+    except noise.SpectrumError as error:
+        fail(f"{raw.name}: {error}")
+    for name in ("frequency", "inoise_spectrum"):
         if name not in vectors:
             fail(f"{raw.name} has no {name}")
     freq = vectors["frequency"]
-    output = vectors["onoise_spectrum"] ** 2
-    flicker_names = [name for name in vectors if name.startswith("onoise") and name.endswith("1overf")]
-    if not flicker_names:
-        fail(f"{raw.name} has no per-device 1/f densities")
-    flicker = sum(vectors[name] ** 2 for name in flicker_names)
-    with np.errstate(divide="ignore", invalid="ignore"):
-        gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
-    if not (np.all(np.isfinite(output)) and np.all(np.isfinite(gain)) and np.all(np.isfinite(flicker))):
-        fail(f"{raw.name} holds NaN or infinite densities")
+    print(f"{raw.name}: {freq.size} points from {freq[0]:g} to {freq[-1]:g} Hz, {len(devices)} noisy devices",
+          flush=True)
 
-    # Refer the output density to the OTA input
+    # Check that the poly resistors make noise
+    resistors = [name for name in devices if name.startswith("r.") and noise.instance_of(name) in AMPLIFIER]
+    silent = noise.silent_resistors({name: devices[name] for name in resistors})
+    if not resistors:
+        fail("no poly resistor of the OTA or bias appears in .noise, so the kit's resistors are silent")
+    if silent:
+        fail(f"poly resistors without noise in .noise: {', '.join(silent)}")
+    loudest = max(resistors, key=lambda name: at(freq, devices[name][0], 1e6))
+    print(f"poly resistors: all {len(resistors)} of the OTA and bias make noise in .noise, loudest {loudest} "
+          f"with {1e9 * np.sqrt(at(freq, devices[loudest][0], 1e6)):.2f} nV/rtHz at OUT at 1 MHz", flush=True)
+
+    # Split the amplifier from the switches
+    groups = {}
+    for name, (total, flicker) in devices.items():
+        groups.setdefault(noise.instance_of(name), []).append((total, flicker))
+    strays = sorted(set(groups) - set(AMPLIFIER) - {SWITCHES})
+    if strays:
+        fail(f"noise from outside the OTA, bias and switches: {', '.join(strays)}")
+    if any(name not in groups for name in AMPLIFIER):
+        fail("the OTA or the bias makes no noise in .noise")
+    amplifier = sum(total for name in AMPLIFIER for total, _ in groups[name])
+    amplifier_flicker = sum(flicker for name in AMPLIFIER for _, flicker in groups[name])
+    switches = sum(total for total, _ in groups.get(SWITCHES, [])) + np.zeros(freq.size)
+    share = np.trapezoid(switches, freq) / np.trapezoid(amplifier + switches, freq)
+    print(f"switch noise in the static network: {share:.1%} of the output power, left out because "
+          f"the model's kT/C terms count it", flush=True)
+
+    # Refer the amplifier's output density to the OTA input
     # Dividing by the in-band noise gain, rather than taking inoise, keeps the closed-loop
     # roll-off that limits how much thermal noise is sampled.
+    with np.errstate(divide="ignore", invalid="ignore"):
+        gain = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
+    if not np.all(np.isfinite(gain)):
+        fail(f"{raw.name} holds a zero or NaN input density")
     reference = np.interp(np.log(REFERENCE_HZ), np.log(freq), gain)
-    lowest = gain[0]
-    print(f"phase 1 noise gain: {reference:.4f} at {REFERENCE_HZ:g} Hz, {lowest:.4f} at {freq[0]:g} Hz", flush=True)
-    if not 1.0 + 0.5 * C2_UNITS / FEEDBACK_UNITS < reference < 2.0:
-        fail(f"noise gain {reference:.4f} is outside what C2 and the feedback capacitors allow")
-    if abs(lowest / reference - 1) > 0.01:
-        fail("noise gain is not flat down to the lowest frequency. The DC path loads the feedback network.")
-    density = output / reference**2
-    flicker_density = flicker / reference**2
+    c2, c3, ca = (1e-15 * figures[name] for name in ("c2_ff", "c3_ff", "ca_ff"))
+    ideal = 1 + c2 / (ca + c3)
+    print(f"phase 1 noise gain: {reference:.4f} at {REFERENCE_HZ:g} Hz, {gain[0]:.4f} at {freq[0]:g} Hz, "
+          f"{ideal:.4f} from the capacitors alone", flush=True)
+    print(f"noise_gain = {reference:.5f}")
+    if not ideal - 0.01 < reference < 1.5:
+        fail(f"noise gain {reference:.4f} is outside what the feedback network allows")
+    if abs(gain[0] / reference - 1) > 0.01:
+        fail("noise gain is not flat down to the lowest frequency. The DC path or a leak loads the feedback network.")
+    density = amplifier / reference**2
+    flicker_density = amplifier_flicker / reference**2
 
     # Combine the parts
-    c2 = 1e-15 * figures["c2_ff"]
-    if not 150e-15 < c2 < 260e-15:
-        fail(f"C2 reads {1e15 * c2:g} fF, not two unit capacitors")
+    print(f"array from the simulation: C2 {1e15 * c2:.1f} fF, C3 {1e15 * c3:.1f} fF, CA {1e15 * ca:.1f} fF",
+          flush=True)
+    if not (0.5 < c2 / c3 < 2 and 5 < ca / c3 < 80):
+        fail("C2, C3 and CA are not in the channel's ratios")
     try:
-        parts = noise.estimate(freq, density, flicker_density, temp, c2=c2, c3=c2, ca=20 * c2)
+        parts = noise.estimate(freq, density, flicker_density, temp, c2=c2, c3=c3, ca=ca)
     except noise.SpectrumError as error:
         fail(f"noise spectrum: {error}")
     microvolts = {name: 1e6 * value for name, value in parts.items()}
@@ -230,23 +282,31 @@ def main():
         fail("a noise part is not a positive number")
 
     # Keep the densities and drop the raw file, which holds every device's spectrum
-    np.savetxt(folder / "noise_density.csv", np.column_stack([freq, vectors["inoise_spectrum"], np.sqrt(density),
-                                                             np.sqrt(flicker_density)]),
-               delimiter=",", header="frequency_hz,input_v_rthz,sampled_input_v_rthz,flicker_input_v_rthz")
+    np.savetxt(folder / "noise_density.csv",
+               np.column_stack([freq, np.sqrt(amplifier), np.sqrt(switches), np.sqrt(density),
+                                np.sqrt(flicker_density)]),
+               delimiter=",",
+               header="frequency_hz,amplifier_out_v_rthz,switches_out_v_rthz,amplifier_input_v_rthz,"
+                      "flicker_input_v_rthz")
     raw.unlink()
 
-    input_density = vectors["inoise_spectrum"]
-    for point in (1e3, 100e3, 1e6):
-        value = np.exp(np.interp(np.log(point), np.log(freq), np.log(input_density)))
-        print(f"OTA input-referred density at {point:g} Hz: {1e9 * value:.2f} nV/rtHz", flush=True)
+    for point in (1e3, 100e3, 1e6, 10e6):
+        print(f"OTA and bias, input-referred in phase 1 at {point:g} Hz: {1e9 * np.sqrt(at(freq, density, point)):.2f} "
+              f"nV/rtHz, of which 1/f {1e9 * np.sqrt(at(freq, np.maximum(flicker_density, 1e-40), point)):.2f}",
+              flush=True)
 
-    print("These figures are an estimate, because ngspice has no periodic noise analysis.")
-    print("ota_uvrms (broadband) and flicker_uvrms (1/f) take the OTA density from ngspice .noise of the schematic "
-          "at this corner. The model's offset path (gain 2 at DC) and its sampling at 256 kHz carry it to the output.")
-    print(f"ktc_uvrms is the model's sampled kT/C closed form 2kT(C2+C3)/(C3(2CA+C3)) "
-          f"at {temp:g} C, with C2 = C3 = {1e15 * c2:.1f} fF and CA = 20 C2.")
-    print("out_uvrms is the root-sum-square of the three parts, integrated from 1 Hz to 128 kHz.")
+    print("The total is an estimate, because ngspice has no periodic noise analysis and its devices are silent "
+          "in transient.")
+    print("ota_uvrms (broadband) and flicker_uvrms (1/f) take the density of the OTA and its bias from ngspice "
+          ".noise of the schematic at this corner, from 1 Hz to 1 GHz. The model's offset path (gain 2 at DC, "
+          f"{float(noise.offset_gain(noise.FS / 2, c2, c3, ca)):.3f} at fs/2) and its folding at 256 kHz carry it "
+          "to the output samples.")
+    print(f"ktc_uvrms is from the model alone, the sampled kT/C closed form 2kT(C2+C3)/(C3(2CA+C3)) at {temp:g} C "
+          "(4kT/(41 C) for C2 = C3 = C and CA = 20 C).")
+    print("out_uvrms is the root-sum-square of the three parts over 0 to 128 kHz.")
     print(f"c2_ff = {1e15 * c2:.3f}")
+    print(f"c3_ff = {1e15 * c3:.3f}")
+    print(f"ca_ff = {1e15 * ca:.2f}")
     print(f"ota_uvrms = {microvolts['ota']:.3f}")
     print(f"flicker_uvrms = {microvolts['flicker']:.3f}")
     print(f"ktc_uvrms = {microvolts['ktc']:.3f}")

@@ -30,12 +30,16 @@ CLOAD vout 0 2p
 
 .ic v(vout)=0.9 v(xdut.vx)=0.9 v(xdut.xsc.b)=0.9 v(xdut.xsc.a2)=0.9 v(xdut.xsc.a3)=0.9
 
+.tran 20n {stop_at} 0 50n
+.save v(vout) v(vin)
+
+* settings for the post script
+.meas tran clock_delay_s param='clock_delay'
+.meas tran settle_cycles param='settle_cycles'
+.meas tran measure_cycles param='measure_cycles'
+
 .control
-save v(vout) v(vin)
-tran 20n $&stop_at 0 50n
+run
 wrdata sine.txt v(vout) v(vin)
-echo "clock_delay_s = $&clock_delay"
-echo "settle_cycles = $&settle_cycles"
-echo "measure_cycles = $&measure_cycles"
 .endc
 .end

@@ -2,25 +2,26 @@ impscf_bias start-up after a supply ramp
 * vdd and ramp_us are set by the corner header.
 
 .include ../cells/impscf_bias.spice
+.include ../cells/impscf_ota.spice
 
 * supply and VCM ramp together from 1 us
 .param t_ramp_end = {1u + ramp_us*1u}
-Vdd vdd 0 pwl(0 0 1u 0 {t_ramp_end} {vdd})
-Vcm vcm_src 0 pwl(0 0 1u 0 {t_ramp_end} 0.9)
+Vdd vdd 0 pwl(0 0 1u 0 {1u + ramp_us*1u} {vdd})
+Vcm vcm_src 0 pwl(0 0 1u 0 {1u + ramp_us*1u} 0.9)
 Rcm vcm_src vcm 10k
 Vmark mark 0 pwl(0 0 {t_ramp_end} 0 {t_ramp_end + 1n} 1)
 
 Xbias vdd 0 vcm ib it impscf_bias
 
-* loads: the OTA bias diode and the trim DAC reference diode
-Vib ib ib_load 0
-Vit it it_load 0
-XLB ib_load ib_load 0 0 sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XLT1 it_load it_load it_mid 0 sky130_fd_pr__nfet_01v8 w=42.5 l=20 ad=12.325 as=12.325 pd=85.58 ps=85.58
-XLT2 it_mid it_load 0 0 sky130_fd_pr__nfet_01v8 w=42.5 l=20 ad=12.325 as=12.325 pd=85.58 ps=85.58
+* load: the OTA as a follower at trim code 32, on its own supply branch
+Vib ib ib_ota 0
+Vit it it_ota 0
+Vdda vdda vdd 0
+Xota out vcm out ib_ota it_ota vdda 0 0 0 0 0 vdda 0 impscf_ota
+Cload out 0 2p
 
 .tran 10n {t_ramp_end + 40u} 0 20n
-.save v(mark) i(Vib) i(Vit)
+.save v(mark) i(Vib) i(Vit) i(Vdd) i(Vdda) @m.xbias.xcore.xms1.msky130_fd_pr__nfet_01v8[id]
 
 .control
 run
@@ -30,6 +31,9 @@ let t_last = time[length(time) - 1]
 let t_from = t_last - 2u
 meas tran ib_final avg i(Vib) from=$&t_from to=$&t_last
 meas tran it_final avg i(Vit) from=$&t_from to=$&t_last
+meas tran idd_total avg i(Vdd) from=$&t_from to=$&t_last
+meas tran idd_ota avg i(Vdda) from=$&t_from to=$&t_last
+meas tran istart_final avg @m.xbias.xcore.xms1.msky130_fd_pr__nfet_01v8[id] from=$&t_from to=$&t_last
 meas tran t_ramp_end when v(mark)=0.5 cross=1
 
 * last time outside the 1 % band
@@ -54,8 +58,9 @@ if it_final < 0.1u
 end
 let ib_final_ua = ib_final*1e6
 let it_final_ua = it_final*1e6
-print ib_final_ua
-print it_final_ua
+let bias_supply_ua = (idd_ota - idd_total)*1e6
+let startup_final_na = abs(istart_final)*1e9
+print ib_final_ua it_final_ua bias_supply_ua startup_final_na
 print t_start_us
 .endc
 .end

@@ -31,12 +31,16 @@ CLOAD vout 0 2p
 
 .ic v(vout)=0.9 v(xdut.vx)=0.9 v(xdut.xsc.b)=0.9 v(xdut.xsc.a2)=0.9 v(xdut.xsc.a3)=0.9
 
+.tran 20n {stop_at} 0 50n
+.save v(vout) v(vin) i(VDD)
+
+* settings for the post script
+.meas tran clock_delay_s param='clock_delay'
+.meas tran cycles_before param='cycles_before'
+.meas tran cycles_after param='cycles_after'
+
 .control
-save v(vout) v(vin) i(vdd)
-tran 20n $&stop_at 0 50n
+run
 wrdata step.txt v(vout) v(vin) i(vdd)
-echo "clock_delay_s = $&clock_delay"
-echo "cycles_before = $&cycles_before"
-echo "cycles_after = $&cycles_after"
 .endc
 .end

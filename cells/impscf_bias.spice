@@ -39,12 +39,14 @@ XM4 OUT MIR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * V-to-I plant
 * I(FB) = VCM / R_T in four pfet fingers, and one more finger copies a quarter to IT.
+* W/L of 2 keeps VSG low enough at ss, -40 C, 1.62 V for the amplifier's
+* output device to stay saturated with GATE above 0.38 V.
 .subckt impscf_bias_vtoi GATE FB IT VDD VSS
-XMD1 FB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD2 FB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD3 FB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD4 FB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMIT IT GATE VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD1 FB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD2 FB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD3 FB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD4 FB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMIT IT GATE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * R_T, eight units of the R_B segment in series
 XRT1 FB RT1 VSS sky130_fd_pr__res_high_po w=0.35 l=43

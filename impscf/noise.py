@@ -1,5 +1,8 @@
 """Channel output noise estimate."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
@@ -135,3 +138,109 @@ def estimate(freq, density, flicker, temp_c, c2=C2, c3=C3, ca=CA, fs=FS):
         "ktc": np.sqrt(ktc),
         "out": np.sqrt(total + ktc),
     }
+
+
+# ngspice .noise output
+
+
+def read_raw(path):
+    """Vectors of an ngspice ASCII raw file of real values, by name."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpectrumError(f"{path} is missing")
+    head, marker, values = path.read_text().partition("Values:\n")
+    count = re.search(r"^No\. Variables:\s*(\d+)\s*$", head, re.M)
+    points = re.search(r"^No\. Points:\s*(\d+)\s*$", head, re.M)
+    if not marker or not count or not points or "Variables:\n" not in head:
+        raise SpectrumError(f"{path.name} is not an ngspice ASCII raw file")
+    if re.search(r"^Flags:.*complex", head, re.M):
+        raise SpectrumError(f"{path.name} holds complex vectors")
+    count, points = int(count[1]), int(points[1])
+
+    # Check the table against the header
+    rows = [line.split() for line in head.partition("Variables:\n")[2].strip().splitlines()]
+    names = [row[1] for row in rows if len(row) >= 2]
+    if len(names) != count or len(set(names)) != count:
+        raise SpectrumError(f"{path.name} lists {len(names)} distinct variables, its header says {count}")
+    tokens = values.split()
+    if points < 1 or len(tokens) != points * (count + 1):
+        raise SpectrumError(f"{path.name} holds {len(tokens)} values, {points * (count + 1)} expected")
+    try:
+        table = np.array(tokens, dtype=float).reshape(points, count + 1)
+    except ValueError as error:
+        raise SpectrumError(f"{path.name} holds a value that is not a number") from error
+    if np.any(table[:, 0] != np.arange(points)):
+        raise SpectrumError(f"{path.name} has its points out of order")
+    return dict(zip(names, table[:, 1:].T))
+
+
+def device_densities(vectors):
+    """Output power densities (V^2/Hz) of each noisy device, as {device: (total, flicker)}.
+
+    Devices are named as ngspice names them, without the onoise prefix
+    (m.xota.xm1a.msky130_fd_pr__nfet_01v8, r.xota.xrz.rbody).
+    """
+    if "onoise_spectrum" not in vectors:
+        raise SpectrumError("no onoise_spectrum; the raw file is not the noise1 plot")
+    spectrum = np.asarray(vectors["onoise_spectrum"], dtype=float)
+    names = [name for name in vectors if re.match(r"onoise[._]", name) and name != "onoise_spectrum"]
+    known = set(names)
+
+    # Keep each device's total and drop its parts (.id, .1overf, _thermal and so on)
+    def is_part(name):
+        return any(name[:cut] in known for cut in range(len(name)) if name[cut] in "._" and cut > len("onoise_"))
+
+    devices = {}
+    for name in names:
+        if is_part(name):
+            continue
+        flicker = vectors.get(name + ".1overf", vectors.get(name + "_1overf", np.zeros(spectrum.size)))
+        total = np.asarray(vectors[name], dtype=float) ** 2
+        flicker = np.asarray(flicker, dtype=float) ** 2
+        if not (np.all(np.isfinite(total)) and np.all(np.isfinite(flicker))):
+            raise SpectrumError(f"{name} holds NaN or infinite densities")
+        devices[name[len("onoise_"):]] = (total, flicker)
+    if not devices:
+        raise SpectrumError("the raw file holds no per-device densities")
+
+    # Check that the devices account for the whole output density
+    added = sum(total for total, _ in devices.values())
+    if not np.all(np.isfinite(spectrum)) or np.any(spectrum <= 0):
+        raise SpectrumError("onoise_spectrum is not positive and finite")
+    if np.max(np.abs(added / spectrum**2 - 1)) > 1e-6:
+        raise SpectrumError("per-device densities do not add up to onoise_spectrum")
+    return devices
+
+
+def instance_of(device):
+    """Top-level instance that holds a device (xota for m.xota.xm1a.msky130_fd_pr__nfet_01v8)."""
+    parts = device.split(".")
+    return parts[1] if len(parts) > 2 else ""
+
+
+def silent_resistors(devices):
+    """Resistors whose output density is zero at some frequency."""
+    return sorted(name for name, (total, _) in devices.items() if name.startswith("r.") and np.any(total <= 0))
+
+
+# capacitor array
+
+
+def array_capacitors(netlist, cell="impscf_sc"):
+    """Units of C2, C3 and CA in the switched-capacitor cell, as instance names by part."""
+    body = re.search(rf"^\s*\.subckt\s+{cell}\b.*?$(.*?)^\s*\.ends\b", netlist, re.I | re.M | re.S)
+    if not body:
+        raise SpectrumError(f"the netlist defines no {cell}")
+    plates = {"C2": {"b", "a2"}, "C3": {"b", "a3"}, "CA": {"vx", "vout"}}
+    units = {part: [] for part in plates}
+    for line in body[1].splitlines():
+        match = re.match(r"\s*(x\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__cap_mim_m3_[12]\b", line, re.I)
+        if not match:
+            continue
+        for part, nodes in plates.items():
+            if {match[2].lower(), match[3].lower()} == nodes:
+                units[part].append(match[1].lower())
+    empty = [part for part, names in units.items() if not names]
+    if empty:
+        raise SpectrumError(f"{cell} has no unit of {', '.join(empty)}")
+    return units

@@ -13,7 +13,7 @@ from tables import OUTPUT, read_switch_table  # noqa: E402
 CORNER = "ss_m40C_1v62"
 BUDGET = 20e-9
 
-# Keep half of the budget for 3-sigma mismatch; the switch bench checks the real spread.
+# Keep half of the budget for mismatch; the switch bench checks the real spread.
 TARGET = BUDGET / 2
 
 UNIT = 100e-15
@@ -37,13 +37,15 @@ FAMILIES = ("tg", "tg_lvt")
 MIN_WIDTH = {"summing": 0.84}
 
 
-def worst_ron(rows, candidate, span):
+def worst_point(rows, candidate, span):
+    """Terminal voltage and Ron of the highest Ron inside span."""
     low, high = span
-    values = [row["ron_ohm"] for row in rows
+    points = [(row["ron_ohm"], row["vterm_v"]) for row in rows
               if row["switch"] == candidate and low - 1e-6 <= row["vterm_v"] <= high + 1e-6]
-    if not values:
+    if not points:
         raise ValueError(f"no table points for {candidate} between {low} and {high} V")
-    return max(values)
+    ron, vterm = max(points)
+    return vterm, ron
 
 
 def gate_load(rows, candidate):
@@ -55,17 +57,14 @@ def gate_load(rows, candidate):
 
 def choose(rows, names):
     """Smallest gate load that meets the target for every switch in names."""
+    group = SWITCHES[names[0]][2]
     candidates = sorted({row["switch"] for row in rows if row["family"] in FAMILIES})
     best = None
     for candidate in candidates:
         sample = next(row for row in rows if row["switch"] == candidate)
-        group = SWITCHES[names[0]][2]
-        smallest = min(width for width in (sample["wn_um"], sample["wp_um"]) if width > 0)
-        if group and (sample["wn_um"] < MIN_WIDTH[group] or sample["wp_um"] < MIN_WIDTH[group]):
+        if group and min(sample["wn_um"], sample["wp_um"]) < MIN_WIDTH[group]:
             continue
-        if smallest <= 0:
-            continue
-        taus = [worst_ron(rows, candidate, SWITCHES[name][0]) * SWITCHES[name][1] for name in names]
+        taus = [worst_point(rows, candidate, SWITCHES[name][0])[1] * SWITCHES[name][1] for name in names]
         if max(taus) > TARGET:
             continue
         load = gate_load(rows, candidate)
@@ -76,31 +75,52 @@ def choose(rows, names):
     return best
 
 
+def size_label(device, width, length):
+    return f"{device} {width:g}/{length:g}" if device else "-"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--table", type=Path, default=OUTPUT / f"switch_{CORNER}.csv")
     args = parser.parse_args()
-    rows = read_switch_table(args.table)
-    print(f"switch table {args.table.name}, target {TARGET * 1e9:g} ns before mismatch, budget {BUDGET * 1e9:g} ns")
+    try:
+        rows = read_switch_table(args.table)
+    except (OSError, ValueError) as error:
+        print(f"cannot size the switches: {error}", file=sys.stderr)
+        return 2
+    print(f"switch table {args.table.name}: target {TARGET * 1e9:g} ns before mismatch, "
+          f"budget {BUDGET * 1e9:g} ns", flush=True)
 
-    # Size each switch or matched group
+    # Group the switches that must stay identical
     groups = []
     for name, (_, _, group) in SWITCHES.items():
         members = [other for other, spec in SWITCHES.items() if group and spec[2] == group] or [name]
         if members not in groups:
             groups.append(members)
-    print(f"{'switch':6} {'family':9} {'nfet':14} {'wn/ln um':10} {'pfet':14} {'wp/lp um':10} "
-          f"{'C fF':>6} {'Ron kohm':>9} {'tau ns':>7} {'Cg fF':>6}")
+
+    # Size each group and report its worst point
+    results = {}
     for members in groups:
-        candidate, load, sample = choose(rows, members)
+        try:
+            candidate, load, sample = choose(rows, members)
+        except (ValueError, RuntimeError) as error:
+            print(f"cannot size {', '.join(members)}: {error}", file=sys.stderr)
+            return 1
         for name in members:
             span, capacitance, _ = SWITCHES[name]
-            ron = worst_ron(rows, candidate, span)
-            print(f"{name:6} {sample['family']:9} {sample['nfet'] or '-':14} "
-                  f"{sample['wn_um']:g}/{sample['ln_um']:g}".ljust(49)
-                  + f" {sample['pfet'] or '-':14} {sample['wp_um']:g}/{sample['lp_um']:g}".ljust(26)
-                  + f" {capacitance * 1e15:6.1f} {ron / 1e3:9.2f} {ron * capacitance * 1e9:7.2f} {load * 1e15:6.2f}")
-            print(f"{name.lower()}_tau_ns = {ron * capacitance * 1e9:.4g}")
+            vterm, ron = worst_point(rows, candidate, span)
+            results[name] = (sample, capacitance, vterm, ron, load)
+
+    print(f"{'switch':6}  {'nfet W/L um':24}  {'pfet W/L um':24}  {'C fF':>6}  {'worst V':>7}  "
+          f"{'Ron kohm':>8}  {'Ron*C ns':>8}  {'Cgate fF':>8}")
+    for name in sorted(results):
+        sample, capacitance, vterm, ron, load = results[name]
+        print(f"{name:6}  {size_label(sample['nfet'], sample['wn_um'], sample['ln_um']):24}  "
+              f"{size_label(sample['pfet'], sample['wp_um'], sample['lp_um']):24}  {capacitance * 1e15:6.1f}  "
+              f"{vterm:7.2f}  {ron / 1e3:8.2f}  {ron * capacitance * 1e9:8.2f}  {load * 1e15:8.2f}")
+    for name in sorted(results):
+        _, capacitance, _, ron, _ = results[name]
+        print(f"{name.lower()}_ron_c_ns = {ron * capacitance * 1e9:.4g}")
     return 0
 
 

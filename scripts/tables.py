@@ -22,16 +22,13 @@ CORNERS = {
     "ss_m40C_1v62": spice.Corner("ss", 1.62, -40),
     "ff_85C_1v98": spice.Corner("ff", 1.98, 85),
 }
-CROSSINGS = {
-    "ss_85C_1v62": spice.Corner("ss", 1.62, 85),
-    "ff_85C_1v62": spice.Corner("ff", 1.62, 85),
-}
+SWITCH_CORNERS = ("tt_27C_1v80", "ss_m40C_1v62")
 
 # gm/ID sweep
 DEVICES = {
     "nfet_01v8": ("n", (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0)),
     "pfet_01v8": ("p", (0.15, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0)),
-    "nfet_01v8_lvt": ("n", (0.35, 0.5, 1.0, 2.0, 4.0)),
+    "nfet_01v8_lvt": ("n", (0.15, 0.35, 0.5, 1.0, 2.0, 4.0)),
     "pfet_01v8_lvt": ("p", (0.35, 0.5, 1.0, 2.0, 4.0)),
 }
 GMID_WIDTH = 1.0
@@ -39,10 +36,11 @@ GMID_VDS = 0.9
 VGS_STEP = 0.02
 
 # switch candidates
+# pfet_01v8_lvt is not modelled below L = 0.35 um
 SWITCH_LENGTH = {"nfet_01v8": 0.15, "pfet_01v8": 0.15, "nfet_01v8_lvt": 0.35, "pfet_01v8_lvt": 0.35}
 SWITCH_WIDTHS = (0.42, 1.0, 2.0, 4.0, 8.0)
-SWITCH_LOAD = 200e-15
-VTERM = (0.3, 1.5, 0.05)
+SWITCH_LOAD = 200e-15  # reference load of the tau column
+VTERM = (0.5, 1.3, 0.05)
 FAMILIES = {
     "nmos": ("nfet_01v8", None),
     "pmos": (None, "pfet_01v8"),
@@ -52,9 +50,9 @@ FAMILIES = {
     "tg_lvt": ("nfet_01v8_lvt", "pfet_01v8_lvt"),
 }
 
-GMID_COLUMNS = ("l_um", "vgs_v", "vds_v", "id_a_per_um", "gm_id_per_v", "gm_gds", "ft_hz")
+GMID_COLUMNS = ("l_um", "vgs_v", "vds_v", "id_a_per_um", "gm_id_per_v", "gds_s_per_um", "gm_gds", "ft_hz")
 SWITCH_COLUMNS = ("switch", "family", "nfet", "wn_um", "ln_um", "pfet", "wp_um", "lp_um",
-                  "vterm_v", "vdd_v", "ron_ohm", "tau_s", "cgate_f")
+                  "vterm_v", "vdd_v", "ron_ohm", "tau_200ff_s", "cgate_f")
 
 
 def junctions(width):
@@ -122,7 +120,7 @@ def gmid_table(device, corner_name, workdir):
             cgg = abs(columns[f"{path}[cgg]"][point])
             if vgs <= 0 or current <= 0:
                 continue
-            rows.append((length, round(abs(vgs), 4), GMID_VDS, current, gm / (current * GMID_WIDTH),
+            rows.append((length, round(abs(vgs), 4), GMID_VDS, current, gm / (current * GMID_WIDTH), gds / GMID_WIDTH,
                          gm / gds if gds > 0 else float("inf"), gm / (2 * math.pi * cgg) if cgg > 0 else 0.0))
     if len(rows) < len(DEVICES[device][1]) * 50:
         raise RuntimeError(f"too few points in the gm/ID sweep of {device} at {corner_name}")
@@ -175,7 +173,7 @@ def switch_deck(corner):
 
 
 def switch_table(corner_name, workdir):
-    corner = {**CORNERS, **CROSSINGS}[corner_name]
+    corner = CORNERS[corner_name]
     spice.run(switch_deck(corner), workdir=workdir)
     columns = read_columns(workdir / "switch.txt")
     scale = columns[next(iter(columns))]
@@ -232,7 +230,7 @@ def main():
                 jobs.append((f"gm/ID {device} {corner_name}", gmid_table, (device, corner_name),
                              args.workdir / f"gmid_{device}_{corner_name}"))
     if args.only in (None, "switch"):
-        for corner_name in (*CORNERS, *CROSSINGS):
+        for corner_name in SWITCH_CORNERS:
             jobs.append((f"switch {corner_name}", switch_table, (corner_name,), args.workdir / f"switch_{corner_name}"))
 
     # Run two at a time

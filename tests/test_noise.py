@@ -185,3 +185,145 @@ def test_bad_flicker_or_temperature_raises():
         noise.ktc_power(float("nan"))
     with pytest.raises(noise.SpectrumError):
         noise.ktc_power(-300.0)
+
+
+# ngspice raw file
+
+
+def raw_text(names, rows, flags="real"):
+    lines = [
+        "Title: * noise",
+        "Plotname: Noise Spectral Density Curves",
+        f"Flags: {flags}",
+        f"No. Variables: {len(names)}",
+        f"No. Points: {len(rows)}",
+        "Variables:",
+    ]
+    lines += [f"\t{index}\t{name}\tvoltage-density" for index, name in enumerate(names)]
+    lines.append("Values:")
+    for index, row in enumerate(rows):
+        lines.append(f" {index}\t{row[0]:.15e}")
+        lines += [f"\t{value:.15e}" for value in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+MOS = "onoise.m.xota.xm1a.msky130_fd_pr__nfet_01v8"
+RES = "onoise_r.xbias.xcore.xrb.rbody"
+SWITCH = "onoise.m.xsc.xs3n.msky130_fd_pr__nfet_01v8_lvt"
+
+
+def noise_rows(resistor=3e-9):
+    """Densities in V/rtHz at 1 Hz and 1 MHz: MOS 1/f and white, a resistor, a switch."""
+    rows = []
+    for freq, mos_flicker in ((1.0, 40e-9), (1e6, 0.04e-9)):
+        mos_white, switch = 10e-9, 2e-9
+        mos = np.hypot(mos_flicker, mos_white)
+        total = np.sqrt(mos**2 + resistor**2 + switch**2)
+        rows.append([freq, total / 1.1, mos, mos_flicker, mos_white, resistor, resistor, 0.0, switch, total])
+    return rows
+
+
+NOISE_NAMES = [
+    "frequency", "inoise_spectrum", MOS, MOS + ".1overf", MOS + ".id", RES, RES + "_thermal", RES + "_1overf",
+    SWITCH, "onoise_spectrum",
+]
+
+
+def test_raw_file_splits_devices_and_flicker(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(raw_text(NOISE_NAMES, noise_rows()))
+    vectors = noise.read_raw(path)
+    assert vectors["frequency"] == pytest.approx([1.0, 1e6])
+
+    devices = noise.device_densities(vectors)
+    assert sorted(devices) == sorted(name[len("onoise_"):] for name in (MOS, RES, SWITCH))
+    total, flicker = devices[MOS[len("onoise_"):]]
+    assert total == pytest.approx([(40e-9) ** 2 + (10e-9) ** 2, (0.04e-9) ** 2 + (10e-9) ** 2], rel=1e-9)
+    assert flicker == pytest.approx([(40e-9) ** 2, (0.04e-9) ** 2], rel=1e-9)
+    assert devices[RES[len("onoise_"):]][1] == pytest.approx([0.0, 0.0])
+    assert [noise.instance_of(name) for name in sorted(devices)] == ["xota", "xsc", "xbias"]
+    assert noise.silent_resistors(devices) == []
+
+
+def test_silent_resistor_is_found(tmp_path):
+    rows = noise_rows(resistor=0.0)
+    path = tmp_path / "noise.raw"
+    path.write_text(raw_text(NOISE_NAMES, rows))
+    devices = noise.device_densities(noise.read_raw(path))
+    assert noise.silent_resistors(devices) == [RES[len("onoise_"):]]
+
+
+def test_missing_raw_file_raises(tmp_path):
+    with pytest.raises(noise.SpectrumError, match="missing"):
+        noise.read_raw(tmp_path / "noise.raw")
+
+
+@pytest.mark.parametrize(
+    "garble",
+    [
+        lambda text: text.replace("Values:\n", ""),
+        lambda text: text.replace("No. Points: 2", "No. Points: 3"),
+        lambda text: text.replace("No. Variables: 10", "No. Variables: 9"),
+        lambda text: text.rsplit("\n", 2)[0] + "\n",
+        lambda text: text.replace("1.000000000000000e-08", "1.0e-0x", 1),
+        lambda text: text.replace("Flags: real", "Flags: complex"),
+        lambda text: text.replace(" 1\t", " 0\t"),
+        lambda text: "",
+    ],
+    ids=["no values", "points", "variables", "truncated", "not a number", "complex", "order", "empty"],
+)
+def test_garbled_raw_file_raises(tmp_path, garble):
+    path = tmp_path / "noise.raw"
+    path.write_text(garble(raw_text(NOISE_NAMES, noise_rows())))
+    with pytest.raises(noise.SpectrumError):
+        noise.device_densities(noise.read_raw(path))
+
+
+def test_devices_that_miss_part_of_the_output_raise(tmp_path):
+    rows = noise_rows()
+    for row in rows:
+        row[-1] *= 1.5
+    path = tmp_path / "noise.raw"
+    path.write_text(raw_text(NOISE_NAMES, rows))
+    with pytest.raises(noise.SpectrumError, match="add up"):
+        noise.device_densities(noise.read_raw(path))
+
+
+def test_raw_file_without_devices_raises(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(raw_text(["frequency", "inoise_spectrum", "onoise_spectrum"], [[1.0, 1e-9, 1e-9], [2.0, 1e-9, 1e-9]]))
+    with pytest.raises(noise.SpectrumError, match="per-device"):
+        noise.device_densities(noise.read_raw(path))
+
+
+# capacitor array
+
+
+SC_CELL = """* switched-capacitor network
+.subckt impscf_sc VIN VCM VX VOUT P1 VDD VSS
+XC2_r3c4 b a2 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XC3_r3c5 b a3 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XC3_r4c4 a3 b sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XC2_r4c5 b a2 sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCA_r1c2 VX VOUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XCA_r1c3 VX VOUT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+XSP_r1c1 VCM VCM sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+CW_b b VSS 7.5f
+.ends impscf_sc
+"""
+
+
+def test_array_capacitors_are_found_by_their_plates():
+    units = noise.array_capacitors(SC_CELL)
+    assert units == {
+        "C2": ["xc2_r3c4", "xc2_r4c5"],
+        "C3": ["xc3_r3c5", "xc3_r4c4"],
+        "CA": ["xca_r1c2", "xca_r1c3"],
+    }
+
+
+def test_array_without_a_part_or_cell_raises():
+    with pytest.raises(noise.SpectrumError, match="C3"):
+        noise.array_capacitors(SC_CELL.replace(" a3 ", " a4 ").replace(" a3\n", " a4\n"))
+    with pytest.raises(noise.SpectrumError, match="defines no"):
+        noise.array_capacitors(SC_CELL.replace("impscf_sc", "impscf_other"))
