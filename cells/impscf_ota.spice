@@ -5,20 +5,36 @@
 .subckt impscf_ota INN INP OUT IB IT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 
 * bias diode, sinks IB (2.5 uA)
-XMB IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* Every finger of the IB mirror (diode, tail, second-stage sink) stands on its own
+* 24 kohm res_high_po, a 60 mV drop. With gm R near 1.7 this cuts the sink's
+* drain noise current about two times, the largest part of the output noise,
+* and keeps the tail 60 mV from triode at ss, -40 C. Equal drops keep the ratios.
+XMB IB IB SB VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRB SB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+* IB decoupling, about 10 pF. With the diode's 1/gm it puts a pole near 600 kHz
+* on the bias line, so the bias core's noise and the diode's own are not
+* folded into the band by the wide phase-1 loop.
+XCB IB VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
 * tail, 7 x IB
-XMT1 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT2 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT3 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT4 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT5 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT6 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMT7 TAIL IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMT1 TAIL IB ST1 VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRT1 ST1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+XMT2 TAIL IB ST2 VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRT2 ST2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+XMT3 TAIL IB ST3 VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRT3 ST3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+XMT4 TAIL IB ST4 VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRT4 ST4 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+XMT5 TAIL IB ST5 VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRT5 ST5 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+XMT6 TAIL IB ST6 VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRT6 ST6 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+XMT7 TAIL IB ST7 VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XRT7 ST7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
 
 * input pair
-* Four 7.5/1 fingers a side, the density of the reference's 1x device,
-* so gm1 = 4 gm(ref). 30 um2 a side keeps sigma(Vos) near 1 mV.
+* Seven 7.5/1 fingers a side, the density of the reference's 1x device,
+* so gm1 = 7 gm(ref); 52.5 um2 of gate a side for matching.
 XM1A D INN TAIL VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XM1B D INN TAIL VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XM1C D INN TAIL VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
@@ -44,14 +60,22 @@ XM5A OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40
 XM5B OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM5C OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM5D OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XM6A OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM6B OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM6C OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM6D OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM6E OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM6F OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM6G OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XM6H OUT IB VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM6A OUT IB S6A VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XR6A S6A VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+XM6B OUT IB S6B VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XR6B S6B VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+XM6C OUT IB S6C VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XR6C S6C VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+XM6D OUT IB S6D VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XR6D S6D VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+XM6E OUT IB S6E VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XR6E S6E VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+XM6F OUT IB S6F VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XR6F S6F VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+XM6G OUT IB S6G VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XR6G S6G VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
+XM6H OUT IB S6H VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XR6H S6H VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
 
 * Miller compensation with nulling resistor
 * The capacitor's bottom plate faces OUT, the low-impedance side.

@@ -86,4 +86,5 @@ RIN vin_src vin 10k
 XDUT vdd vss vin vcm vout clk trim5 trim4 trim3 trim2 trim1 trim0 impscf
 CLOAD vout 0 2p
 .ic {ic}
+.options klu
 """

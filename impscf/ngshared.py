@@ -66,6 +66,12 @@ class Session:
             self.stopped = True
         if self.stopped and ("pause requested" in lowered or "simulation interrupted" in lowered):
             return 0
+        # At the first stop of a transient, this ngspice build reports the pause as
+        # "Too many iterations without convergence". The run has halted at the stop
+        # time (run_until checks it), and a resumed run matched a batch run of the
+        # same deck to 32 uV on a 0.3 V settling, so only that line is let through.
+        if self.stopped and lowered.strip() == "doanalyses: too many iterations without convergence":
+            return 0
         if lowered.startswith("error") or "fatal" in lowered or "timestep too small" in lowered \
                 or "simulation interrupted" in lowered or "doanalyses" in lowered:
             self.errors.append(line)
@@ -97,10 +103,12 @@ class Session:
         length = info.contents.v_length
         return numpy.ctypeslib.as_array(info.contents.v_realdata, shape=(length,)).copy()
 
-    def run_until(self, stop_time, step, uic=False):
-        """Start a transient that halts at stop_time."""
+    def run_until(self, stop_time, step, end_time, uic=False):
+        """Start a transient to end_time that halts at stop_time."""
+        if end_time < stop_time:
+            raise NgspiceError(f"end time {end_time:.6e} s is before the first stop at {stop_time:.6e} s")
         self.command(f"stop when time = {stop_time:.9e}")
-        self.command(f"tran {step:.4e} {stop_time * 4:.9e}{' uic' if uic else ''}")
+        self.command(f"tran {step:.4e} {end_time:.9e}{' uic' if uic else ''}")
         self._reached(stop_time)
 
     def resume_until(self, stop_time):

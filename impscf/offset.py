@@ -10,7 +10,7 @@ from impscf.ngshared import Session
 
 STOP_FRACTION = 0.75
 TIME_STEP_S = 20e-9
-READ_CYCLES = 80
+READ_CYCLES = 48
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 HOLD_POINTS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
@@ -35,7 +35,7 @@ def stop_time(cycle):
 class ChannelSession:
     """The channel in one ngspice session, stepped a clock cycle range at a time."""
 
-    def __init__(self, setup, code, initial=None, name="chain"):
+    def __init__(self, setup, code, last_cycle, initial=None, name="chain"):
         setup.folder.mkdir(parents=True, exist_ok=True)
         deck = setup.folder / f"{name}.sp"
         deck.write_text(decks.channel(setup, code=code, initial=initial, title=f"impscf {name}") + ".end\n")
@@ -43,6 +43,7 @@ class ChannelSession:
         self.session.load(deck)
         self.session.command("save v(vout) v(vin)")
         self.code = code
+        self.last_cycle = last_cycle
         self.started = False
         self.supply = supply_of(setup)
 
@@ -54,8 +55,10 @@ class ChannelSession:
 
     def run_to(self, cycle):
         """Run until the middle of phase 2 of the given cycle."""
+        if cycle > self.last_cycle:
+            raise ValueError(f"cycle {cycle} is past the session's last cycle {self.last_cycle}")
         if not self.started:
-            self.session.run_until(stop_time(cycle), TIME_STEP_S)
+            self.session.run_until(stop_time(cycle), TIME_STEP_S, stop_time(self.last_cycle + 1))
             self.started = True
         else:
             self.session.resume_until(stop_time(cycle))
@@ -68,7 +71,8 @@ class ChannelSession:
 
 def chained_trim(setup, progress=print):
     """The production procedure, chained in one session from a railed output."""
-    chain = ChannelSession(setup, code=32, initial={"vout": RAILED_OUTPUT_V}, name="trim_chain")
+    last = trim.FIRST_WAIT_CYCLES + trim.CODE_BITS * trim.NEXT_WAIT_CYCLES
+    chain = ChannelSession(setup, code=32, last_cycle=last, initial={"vout": RAILED_OUTPUT_V}, name="trim_chain")
     cycle = -1
     readings = []
 
@@ -117,12 +121,12 @@ wrdata {name}.txt v(vout)
 
 
 RANGE_CODES = (32, 33, 34, 36, 40, 48, 63, 31, 16, 8, 4, 2, 1, 0)
-RANGE_CYCLES = 60
+RANGE_CYCLES = 40
 
 
 def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print):
     """Settled offset at each code, chained in one session, each extrapolated with its fitted pole."""
-    chain = ChannelSession(setup, code=codes[0], name="code_sweep")
+    chain = ChannelSession(setup, code=codes[0], last_cycle=len(codes) * cycles, name="code_sweep")
     offsets = {}
     cycle = -1
     for code in codes:

@@ -26,8 +26,8 @@ NFET = "msky130_fd_pr__nfet_01v8"
 PFET = "msky130_fd_pr__pfet_01v8"
 SATURATED = (
     [("xmb", NFET)]
-    + [(f"xmt{i}", NFET) for i in range(1, 5)]
-    + [(f"xm{side}{finger}", NFET) for side in "12" for finger in "abcd"]
+    + [(f"xmt{i}", NFET) for i in range(1, 8)]
+    + [(f"xm{side}{finger}", NFET) for side in "12" for finger in "abcdefg"]
     + [("xm3", PFET), ("xm4", PFET)]
     + [(f"xm5{finger}", PFET) for finger in "abcd"]
     + [(f"xm6{finger}", NFET) for finger in "abcdefgh"]

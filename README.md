@@ -1,0 +1,89 @@
+# impscf
+
+impscf is the battery-voltage filter channel of a fuel gauge on SKY130. It is a single-ended, parasitic-insensitive switched-capacitor damped integrator that gives a first-order low-pass with a gain of −1 around the 0.9 V common mode and a 2.0 kHz corner at a 256 kHz clock. A 6-bit current trim in the OTA's first stage cancels the offset, and a production tester sets it by successive approximation.
+
+With C2 = C3 = 200 fF and CA = 4 pF the transfer function is H(z) = −C2/(CA(1 − z⁻¹) + C3), so the DC gain is −C2/C3 and the pole sits at z = 20/21 (1.988 kHz). Gain and corner rest on capacitor ratios and the clock alone.
+
+## Block diagram
+
+```
+                 +----------- impscf_sc -----------+      +--- impscf_ota ---+
+    VIN --10k----| C2 samples VIN (S1, S2)         |--VX--| -                |
+    VCM ---------| C3 damps CA (S5, S6)            |      | +  (VCM)     OUT |--+-- VOUT -- 2 pF
+                 | b to VX or VCM (S3, S4)         |      +----^------^------+  |
+                 +----------------^----------------+           |      |         |
+    CLK -- impscf_clkgen -- phi1 phi1d phi2 phi2d and complements |   |         |
+    VDD -- impscf_bias ---- IB (constant gm) ------------------+      |         |
+                       +--- IT = VCM/R_T -- impscf_trimdac -----------+ TRIM[5:0]
+    VOUT returns to impscf_sc through S5 and CA.
+```
+
+| Cell | File | Contents |
+|---|---|---|
+| impscf_bias | `cells/impscf_bias.spice` | constant-gm β-multiplier, start-up that draws nothing once started, V-to-I converter for I_T |
+| impscf_ota | `cells/impscf_ota.spice` | two-stage Miller OTA with nulling resistor, nfet_01v8 input pair, degenerated IB mirror with 10 pF decoupling |
+| impscf_trimdac | `cells/impscf_trimdac.spice` | 6-bit sign-magnitude current DAC, code 32 is exactly zero, unselected units dumped |
+| impscf_sc | `cells/impscf_sc.spice` | six low-threshold transmission gates and the cap_mim_m3_1 array of 100 fF units |
+| impscf_clkgen | `cells/impscf_clkgen.spice` | non-overlapping generator for φ1, φ1d, φ2, φ2d and complements |
+| impscf | `cells/impscf.spice` | top netlist with estimated wire loads |
+
+## Ports
+
+| Port | Direction | Level |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, 0 V |
+| VIN | input | 0.5 to 1.3 V |
+| VCM | input | 0.9 V, gates and switched capacitors only |
+| VOUT | output | VCM − (VIN − VCM), valid at the end of φ1, 2 pF load |
+| CLK | input | 256 kHz, 50 % duty, 0 to VDD |
+| TRIM[5:0] | input | static, 0 to VDD; code 32 is zero trim and a higher code raises VOUT |
+
+## Results
+
+Every figure below is from the schematic, with estimated wire loads and bottom-plate loads, at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). RESULTS_SOURCE
+
+RESULTS_TABLE
+
+Rows of the specification that are not built yet (the model, the trim logic and the extracted layout) and every figure still unmet are listed in `signoff/pending`, which `make test` prints.
+
+## Running it
+
+Set up once, then run the whole channel at a corner:
+
+```
+python3 -m pip install numpy scipy matplotlib pytest
+make sim                                 # tt, 1.8 V, 27 C
+make sim CORNER=ss VDD=1.62 TEMP=-40
+make trim SEED=3 CORNER=tt               # production trim on one mismatch sample
+make test                                # pytest, then signoff run on every configuration
+```
+
+`make sim` prints the DC gain, the pole, the offset and the supply current from the step bench and the 2 kHz gain from the sine bench. `make trim` runs the tester's procedure at 27 °C and 1.8 V with VIN held at VCM, starting from VOUT at 1.3 V, and prints the offset before and after trim and the chosen code. An unknown corner, a supply outside 1.62 to 1.98 V, a temperature outside −40 to 85 °C or a seed that is not a whole number stops a target at once with the allowed values and writes nothing.
+
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library. `make test` runs `signoff run signoff/impscf.toml`. Only a last line of SIGNOFF PASS means the design is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+
+## Production trim
+
+The tester holds VIN at VCM and runs six decisions from the MSB down at 27 °C and 1.8 V. Before each decision it waits, counted in CLK cycles from trim-mode entry or from the last code change, and then compares VOUT with VCM + 0.22 mV (half a nominal step).
+
+| Decision | Wait | Remainder it leaves |
+|---|---|---|
+| first | 240 cycles | 3.3 µV of a 400 mV start (VIN was at 0.5 V) |
+| later | 125 cycles | 18 µV of an 8 mV code change |
+
+If VOUT is above the threshold (ABOVE = 1) the trial bit is cleared, otherwise it is kept. CA is never reset, so each decision starts from the state that the previous code left, and the trim bench chains all of them in one ngspice session. After the search the code is held and read again after 125 cycles, and then at 1.62 and 1.98 V and at −40 and 85 °C.
+
+## Design benches
+
+These make targets run the block benches that no row uses. Their last results are below.
+
+DESIGN_BENCHES
+
+## Simulation cost
+
+CPU_COST
+
+## Documents
+
+- `doc/design_review.rst` keeps the findings of the plan's reviews with the fix and the run that covers each.
+- `doc/design-notes.md` keeps the design failures met while the channel was built, with cause and fix.
