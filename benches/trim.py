@@ -20,8 +20,8 @@ print(f"settled at code {code}: {1e3 * result['settled_v']:+.4f} mV after {resul
 worst = result["settled_v"]
 for vdd, temp in offset.HOLD_POINTS:
     value, pole, rms = offset.fresh_offset(setup.at(vdd=vdd, temp=temp), code, f"hold_{vdd:g}V_{temp:g}C")
-    print(f"trimmed offset at {vdd:g} V, {temp:g} C: {1e3 * value:+.4f} mV (pole {pole:.5f}, fit {1e6 * rms:.2f} uV)",
-          flush=True)
+    print(f"trimmed offset at {vdd:g} V, {temp:g} C: {1e3 * value:+.4f} mV (pole {pole:.5f} fixed, "
+          f"fit {1e6 * rms:.2f} uV)", flush=True)
     worst = value if abs(value) > abs(worst) else worst
 
 print(f"offset_before_mv = {1e3 * result['before_v']:.4f}")

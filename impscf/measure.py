@@ -68,6 +68,20 @@ def fit_settling(samples, pole_bounds=(0.5, 0.999)):
     return float(final), float(pole), rms
 
 
+def fit_known_pole(samples, pole):
+    """Fit y[n] = final + (y[0] - final) * pole**n with the pole given; returns (final, rms residual)."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 8 or not np.all(np.isfinite(samples)):
+        raise MeasurementError("settling fit needs at least 8 finite samples")
+    if not 0 < pole < 1:
+        raise MeasurementError(f"pole {pole} is not inside (0, 1)")
+    decay = pole ** np.arange(samples.size)
+    basis = np.column_stack((1 - decay, decay))
+    coefficients = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    rms = float(np.sqrt(np.mean((basis @ coefficients - samples) ** 2)))
+    return float(coefficients[0]), rms
+
+
 def pole_to_hz(pole, clock_hz=CLOCK_HZ):
     """Corner frequency of a sampled pole z = pole."""
     if not 0 < pole < 1:

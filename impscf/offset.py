@@ -10,11 +10,18 @@ from impscf.ngshared import Session
 
 STOP_FRACTION = 0.75
 TIME_STEP_S = 20e-9
+# At ff and -40 C the fixed readings change by up to 0.2 mV between a 50 ns and a
+# 5 ns largest step, so they run at 10 ns. The chained session keeps 20 ns.
+HOLD_STEP_S = 10e-9
 READ_CYCLES = 48
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 HOLD_POINTS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
 RAILED_OUTPUT_V = 1.3
+
+# Readings are extrapolated with the pole of the capacitor ratio, CA/(CA + C3).
+# A free pole fit fails on the cycle-to-cycle scatter that ff, -40 C shows.
+CHANNEL_POLE = 20 / 21
 
 
 def supply_of(setup):
@@ -100,13 +107,13 @@ def chained_trim(setup, progress=print):
 
 
 def fresh_offset(setup, code, name, cycles=READ_CYCLES):
-    """Offset at a fixed code from VCM on every plate, extrapolated with the fitted pole."""
+    """Offset at a fixed code from VCM on every plate, extrapolated with the channel pole."""
     setup.folder.mkdir(parents=True, exist_ok=True)
     stop = stop_time(cycles - 1)
     deck = decks.channel(setup, code=code, title=f"impscf offset {name}") + f"""
 .control
 save v(vout)
-tran {TIME_STEP_S} {stop:.9e} 0 50n
+tran {TIME_STEP_S} {stop:.9e} 0 {HOLD_STEP_S}
 wrdata {name}.txt v(vout)
 .endc
 .end
@@ -116,8 +123,8 @@ wrdata {name}.txt v(vout)
     time, vout = data[:, 0], data[:, 1]
     keep = np.concatenate(([True], np.diff(time) > 0))
     samples = measure.sample(time[keep], vout[keep], [sample_time(c) for c in range(5, cycles)], "vout")
-    final, pole, rms = measure.fit_settling(samples)
-    return final - decks.VCM_V, pole, rms
+    final, rms = measure.fit_known_pole(samples, CHANNEL_POLE)
+    return final - decks.VCM_V, CHANNEL_POLE, rms
 
 
 RANGE_CODES = (32, 33, 34, 36, 40, 48, 63, 31, 16, 8, 4, 2, 1, 0)
@@ -135,9 +142,9 @@ def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print):
         first = cycle + 1
         cycle += cycles
         chain.run_to(cycle)
-        final, pole, rms = measure.fit_settling(chain.output(range(first + 2, cycle + 1)))
+        final, rms = measure.fit_known_pole(chain.output(range(first + 2, cycle + 1)), CHANNEL_POLE)
         offsets[code] = final - decks.VCM_V
-        progress(f"code {code}: {1e3 * offsets[code]:+.4f} mV (pole {pole:.5f}, fit {1e6 * rms:.2f} uV)")
+        progress(f"code {code}: {1e3 * offsets[code]:+.4f} mV (fit {1e6 * rms:.2f} uV)")
     return offsets
 
 

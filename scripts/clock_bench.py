@@ -21,6 +21,8 @@ CORNERS = [
     spice.Corner("ff", 1.98, 85),
     spice.Corner("ff", 1.62, 85),
     spice.Corner("ss", 1.62, 85),
+    spice.Corner("ff", 1.98, -40),
+    spice.Corner("ff", 1.62, -40),
 ]
 
 

@@ -143,3 +143,32 @@ def test_double_injection_recovers_loop_gain():
     assert np.allclose(recovered, true_loop, rtol=1e-6)
     # the voltage ratio alone misses the driver's output impedance
     assert not np.allclose(-va / vb, true_loop, rtol=1e-2)
+
+
+def test_known_pole_fit_reads_through_scatter():
+    rng = np.random.default_rng(20261224)
+    samples = settling(0.9003, 0.9, 43) + rng.normal(0, 10e-6, 43)
+    final, rms = measure.fit_known_pole(samples, POLE)
+    assert final == pytest.approx(0.9003, abs=15e-6)
+    assert 5e-6 < rms < 15e-6
+
+
+def test_known_pole_fit_sees_both_signs():
+    final_up, _ = measure.fit_known_pole(settling(0.9005, 0.9, 40), POLE)
+    final_down, _ = measure.fit_known_pole(settling(0.8995, 0.9, 40), POLE)
+    assert final_up == pytest.approx(0.9005, abs=1e-9)
+    assert final_down == pytest.approx(0.8995, abs=1e-9)
+
+
+def test_known_pole_fit_wrong_pole_leaves_residual():
+    _, rms = measure.fit_known_pole(settling(0.905, 0.9, 40), POLE ** 2)
+    assert rms > 50e-6
+
+
+def test_known_pole_fit_refuses_bad_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_known_pole([0.9, np.nan] * 6, POLE)
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_known_pole([0.9] * 5, POLE)
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_known_pole([0.9] * 20, 1.0)

@@ -77,7 +77,17 @@ If VOUT is above the threshold (ABOVE = 1) the trial bit is cleared, otherwise i
 
 These make targets run the block benches that no row uses. Their last results are below.
 
-DESIGN_BENCHES
+| Target | What it runs | Last result | Budget |
+|---|---|---|---|
+| `make tables` | gm/ID tables of nfet_01v8, pfet_01v8 and their low-threshold flavours, switch Ron and delay over 0.5 to 1.3 V at tt and at ss, −40 °C, 1.62 V | 4.2 s CPU | |
+| `make switches` | Ron·C of every switch at its worst terminal voltage, ss, −40 °C, 1.62 V with high capacitors, seeds 1 to 10, plus ff, 85 °C and ss, 85 °C at 1.62 V (33 runs) | worst S3 11.62 ns (seed 5), S4 11.17 ns, S1 7.45 ns, S2 7.41 ns, S6 7.03 ns, S5 6.52 ns | 20 ns, met |
+| `make clock` | impscf_clkgen loaded by impscf_sc and 20 fF of wire | gap 7.82 ns, φ1 lead 9.30 ns, edge 0.78 ns, 0.33 µA at tt; worst gap 6.60 ns (ff, 85 °C, 1.98 V); worst edge 0.78 ns | gap ≥ 3 ns, lead ≥ 1 ns, edge ≤ 2 ns, ≤ 10 µA, met at tt, ss −40 °C 1.62 V, ff 85 °C 1.98 V, ff 85 °C 1.62 V, ss 85 °C 1.62 V |
+| `make ota CORNER=ss` | impscf_ota with impscf_bias at ss, −40 °C, 1.62 V | input capacitance 199.9 fF, σ(Vos) 0.93 mV over seeds 1 to 10, A0 ≥ 78.7 dB over 0.45 to 1.35 V, PM 82.9° and 83.4°, least saturation margin 124 mV (xm2a at OUT = 1.35 V), 25.1 µA | ≤ 200 fF, ≤ 1.5 mV, ≥ 70 dB, ≥ 65°, ≥ 50 mV, ≤ 60 µA, met |
+| `make ota CORNER=tt` | the same at tt | 187.6 fF, σ(Vos) 0.90 mV, A0 ≥ 85.0 dB, PM 78.1° and 78.6°, margin 136 mV, 34.5 µA | met |
+| `make ota CORNER=ff` | the same at ff, 85 °C, 1.98 V | 186.8 fF, σ(Vos) 0.89 mV, A0 ≥ 85.7 dB, PM 73.3° and 73.8°, margin 134 mV, 46.1 µA | met |
+| `make injection` | channel offset at code 32 at 1.62, 1.8 and 1.98 V for tt, ss and ff at −40, 27 and 85 °C | largest change from 1.8 V 0.12 mV at tt, 0.28 mV at ss (85 °C), 0.44 mV at ff (−40 °C, to 1.98 V) | 0.2 mV, missed at ss and ff (see the design notes) |
+
+Every result in this table is from the schematic. The switch and clock figures come from runs made before the OTA's bias mirror was degenerated, which neither bench includes. The injection run used a hold of 80 cycles per reading.
 
 ## Simulation cost
 

@@ -34,3 +34,9 @@ The trim and trim-range benches run the channel in one libngspice session that s
 ## Looser time-step control rejected
 
 To cut the cost of the trim bench, the offset decks were tried with `.options trtol=20`, which ran about a third faster. At 1.98 V and −40 °C the held readings then jittered by ±20 µV from cycle to cycle, so the settling fit found a pole of 0.92 to 0.94 instead of 20/21, and the readings sat up to 22 µV away from those of the default tolerance. The default tolerance gives a clean geometric settling at the same point, so the decks keep it and use only the KLU solver, whose samples matched the default solver's to better than 1 nV. The trim bench therefore costs about 1200 clock periods a sample at full accuracy.
+
+## Time step of the offset readings
+
+The first trim runs at ff read a trimmed offset of 1.05 mV at 1.62 V, −40 °C on one sample, where the settling fit had run to its pole bound of 0.999. At that point the channel's samples scattered by ±10 µV from cycle to cycle and the clock edges moved by up to 2.7 ns from one period to the next, although the clock bench (0.5 ns step) gives a 5.9 ns gap there. The cause is the 50 ns largest time step of the reading decks, which lets the delayed phase edges fall at slightly different places each period. The same reading gave −0.04, −0.15, −0.17 and −0.24 mV at 50, 20, 10 and 5 ns, and −0.40 mV with gear integration at 50 ns, so gear is not a cure. Two changes were made. The fixed readings now run at a 10 ns largest step, and every reading is extrapolated with the capacitor-ratio pole of 20/21 instead of a free pole, which the scatter had pulled away. The chained trim decisions at 27 °C and 1.8 V run at 20 ns, where the readings at 50 and 10 ns differ by 14 to 18 µV at all three process corners. The 10 ns readings still sit up to 70 µV from the 5 ns ones at ff, −40 °C, 1.62 V, and that error is carried in the trimmed-offset figures.
+
+At ff, 1.98 V, −40 °C the second mismatch sample reads −0.90 mV at 50 ns and −0.92 mV at 10 ns after a trim that left −0.22 mV at 27 °C. The offset shift of −0.7 mV with temperature and supply at ff is much larger than at tt or ss and is open.
