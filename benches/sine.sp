@@ -30,8 +30,9 @@ CLOAD vout 0 2p
 
 .ic v(vout)=0.9 v(xdut.vx)=0.9 v(xdut.xsc.b)=0.9 v(xdut.xsc.a2)=0.9 v(xdut.xsc.a3)=0.9
 
-* KLU gives the same samples as the default solver, about a fifth faster.
-.options klu
+* KLU gives the same samples as the default solver, about a fifth faster. The
+* tighter reltol keeps the charge that the switches leave each cycle accurate.
+.options klu reltol=1e-4
 .tran 20n {stop_at} 0 50n
 .save v(vout) v(vin)
 

@@ -64,7 +64,12 @@ def trim_sources(code):
     return "\n".join(lines)
 
 
-def channel(setup, vin="VINSRC vin_src 0 0.9", code=32, initial=None, title="impscf channel"):
+ACCURATE_RELTOL = 1e-4
+SEARCH_RELTOL = 1e-3
+
+
+def channel(setup, vin="VINSRC vin_src 0 0.9", code=32, initial=None, title="impscf channel",
+            reltol=ACCURATE_RELTOL):
     """Whole channel with its bench sources; no analysis."""
     initial = initial or {}
     levels = {"vout": VCM_V, "xdut.vx": VCM_V, "xdut.xsc.b": VCM_V, "xdut.xsc.a2": VCM_V, "xdut.xsc.a3": VCM_V}
@@ -86,5 +91,5 @@ RIN vin_src vin 10k
 XDUT vdd vss vin vcm vout clk trim5 trim4 trim3 trim2 trim1 trim0 impscf
 CLOAD vout 0 2p
 .ic {ic}
-.options klu
+.options klu reltol={reltol:g}
 """

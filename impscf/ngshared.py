@@ -103,12 +103,12 @@ class Session:
         length = info.contents.v_length
         return numpy.ctypeslib.as_array(info.contents.v_realdata, shape=(length,)).copy()
 
-    def run_until(self, stop_time, step, end_time, uic=False):
+    def run_until(self, stop_time, step, end_time, largest_step, uic=False):
         """Start a transient to end_time that halts at stop_time."""
         if end_time < stop_time:
             raise NgspiceError(f"end time {end_time:.6e} s is before the first stop at {stop_time:.6e} s")
         self.command(f"stop when time = {stop_time:.9e}")
-        self.command(f"tran {step:.4e} {end_time:.9e}{' uic' if uic else ''}")
+        self.command(f"tran {step:.4e} {end_time:.9e} 0 {largest_step:.4e}{' uic' if uic else ''}")
         self._reached(stop_time)
 
     def resume_until(self, stop_time):

@@ -10,14 +10,18 @@ from impscf.ngshared import Session
 
 STOP_FRACTION = 0.75
 TIME_STEP_S = 20e-9
-# At ff and -40 C the fixed readings change by up to 0.2 mV between a 50 ns and a
-# 5 ns largest step, so they run at 10 ns. The chained session keeps 20 ns.
-HOLD_STEP_S = 10e-9
-READ_CYCLES = 48
+LARGEST_STEP_S = 50e-9
+READ_CYCLES = 36
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 HOLD_POINTS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
 RAILED_OUTPUT_V = 1.3
+
+# Every reading depends on a fraction of a femtocoulomb that the switches leave each
+# cycle. At reltol 1e-3 a held reading at ff, 85 C, 1.98 V landed 1.7 mV from a
+# 2.5 ns reference, at 1e-4 within 0.11 mV, so readings use 1e-4. The trim search
+# alone runs at 1e-3, which is three times faster; its decisions stand in for a
+# tester's comparator, and every figure is read again at 1e-4.
 
 # Readings are extrapolated with the pole of the capacitor ratio, CA/(CA + C3).
 # A free pole fit fails on the cycle-to-cycle scatter that ff, -40 C shows.
@@ -42,15 +46,17 @@ def stop_time(cycle):
 class ChannelSession:
     """The channel in one ngspice session, stepped a clock cycle range at a time."""
 
-    def __init__(self, setup, code, last_cycle, initial=None, name="chain"):
+    def __init__(self, setup, code, last_cycle, largest_step, reltol, initial=None, name="chain"):
         setup.folder.mkdir(parents=True, exist_ok=True)
         deck = setup.folder / f"{name}.sp"
-        deck.write_text(decks.channel(setup, code=code, initial=initial, title=f"impscf {name}") + ".end\n")
+        deck.write_text(decks.channel(setup, code=code, initial=initial, title=f"impscf {name}", reltol=reltol)
+                        + ".end\n")
         self.session = Session(setup.folder / f"{name}.log")
         self.session.load(deck)
         self.session.command("save v(vout) v(vin)")
         self.code = code
         self.last_cycle = last_cycle
+        self.largest_step = largest_step
         self.started = False
         self.supply = supply_of(setup)
 
@@ -65,7 +71,7 @@ class ChannelSession:
         if cycle > self.last_cycle:
             raise ValueError(f"cycle {cycle} is past the session's last cycle {self.last_cycle}")
         if not self.started:
-            self.session.run_until(stop_time(cycle), TIME_STEP_S, stop_time(self.last_cycle + 1))
+            self.session.run_until(stop_time(cycle), TIME_STEP_S, stop_time(self.last_cycle + 1), self.largest_step)
             self.started = True
         else:
             self.session.resume_until(stop_time(cycle))
@@ -79,7 +85,8 @@ class ChannelSession:
 def chained_trim(setup, progress=print):
     """The production procedure, chained in one session from a railed output."""
     last = trim.FIRST_WAIT_CYCLES + trim.CODE_BITS * trim.NEXT_WAIT_CYCLES
-    chain = ChannelSession(setup, code=32, last_cycle=last, initial={"vout": RAILED_OUTPUT_V}, name="trim_chain")
+    chain = ChannelSession(setup, code=32, last_cycle=last, largest_step=LARGEST_STEP_S, reltol=decks.SEARCH_RELTOL,
+                           initial={"vout": RAILED_OUTPUT_V}, name="trim_chain")
     cycle = -1
     readings = []
 
@@ -113,7 +120,7 @@ def fresh_offset(setup, code, name, cycles=READ_CYCLES):
     deck = decks.channel(setup, code=code, title=f"impscf offset {name}") + f"""
 .control
 save v(vout)
-tran {TIME_STEP_S} {stop:.9e} 0 {HOLD_STEP_S}
+tran {TIME_STEP_S} {stop:.9e} 0 {LARGEST_STEP_S}
 wrdata {name}.txt v(vout)
 .endc
 .end
@@ -128,12 +135,13 @@ wrdata {name}.txt v(vout)
 
 
 RANGE_CODES = (32, 33, 34, 36, 40, 48, 63, 31, 16, 8, 4, 2, 1, 0)
-RANGE_CYCLES = 40
+RANGE_CYCLES = 28
 
 
 def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print):
     """Settled offset at each code, chained in one session, each extrapolated with its fitted pole."""
-    chain = ChannelSession(setup, code=codes[0], last_cycle=len(codes) * cycles, name="code_sweep")
+    chain = ChannelSession(setup, code=codes[0], last_cycle=len(codes) * cycles, largest_step=LARGEST_STEP_S,
+                           reltol=decks.ACCURATE_RELTOL, name="code_sweep")
     offsets = {}
     cycle = -1
     for code in codes:

@@ -12,7 +12,7 @@ PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (-40.0, 27.0, 85.0)
 SUPPLIES = (1.62, 1.8, 1.98)
 BUDGET_MV = 0.2
-WORKERS = 3
+WORKERS = 2
 
 
 def reading(point):

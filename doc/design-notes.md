@@ -29,14 +29,21 @@ The trim and trim-range benches run the channel in one libngspice session that s
 
 ## Offset change with supply at ff, cold
 
-`make injection` reads the channel offset at code 32 at 1.62, 1.8 and 1.98 V for every process at −40, 27 and 85 °C. The change from 1.8 V stays within 0.12 mV at tt and within 0.28 mV at ss, but at ff, −40 °C the offset is −0.03, −0.23 and +0.22 mV at the three supplies, a change of 0.44 mV against the 0.2 mV budget of impscf_sc. The reading is not monotonic in supply, which points at the clock edges or the switch overlap at that crossing more than at the channel charge of the summing-node switches. This is open. The trimmed-offset row holds the die over supply and temperature at its own corner, so the trim bench at ff shows what the change costs against the 1.0 mV limit.
+The first `make injection` run read the channel offset at code 32 at 1.62, 1.8 and 1.98 V for every process at −40, 27 and 85 °C with the default reltol. It found a change of 0.44 mV from 1.8 to 1.98 V at ff, −40 °C against the 0.2 mV budget of impscf_sc, with readings that were not monotonic in supply. That run predates the accuracy fix below, and the README gives the result of the rerun.
 
 ## Looser time-step control rejected
 
-To cut the cost of the trim bench, the offset decks were tried with `.options trtol=20`, which ran about a third faster. At 1.98 V and −40 °C the held readings then jittered by ±20 µV from cycle to cycle, so the settling fit found a pole of 0.92 to 0.94 instead of 20/21, and the readings sat up to 22 µV away from those of the default tolerance. The default tolerance gives a clean geometric settling at the same point, so the decks keep it and use only the KLU solver, whose samples matched the default solver's to better than 1 nV. The trim bench therefore costs about 1200 clock periods a sample at full accuracy.
+To cut the cost of the trim bench, the offset decks were tried with `.options trtol=20`, which ran about a third faster. At 1.98 V and −40 °C the held readings then jittered by ±20 µV from cycle to cycle, and the trim readings moved by up to 22 µV. The option was dropped. The KLU solver stays, because its samples matched the default solver's to better than 1 nV at a fifth less CPU time.
 
-## Time step of the offset readings
+## Accuracy of the offset readings
 
-The first trim runs at ff read a trimmed offset of 1.05 mV at 1.62 V, −40 °C on one sample, where the settling fit had run to its pole bound of 0.999. At that point the channel's samples scattered by ±10 µV from cycle to cycle and the clock edges moved by up to 2.7 ns from one period to the next, although the clock bench (0.5 ns step) gives a 5.9 ns gap there. The cause is the 50 ns largest time step of the reading decks, which lets the delayed phase edges fall at slightly different places each period. The same reading gave −0.04, −0.15, −0.17 and −0.24 mV at 50, 20, 10 and 5 ns, and −0.40 mV with gear integration at 50 ns, so gear is not a cure. Two changes were made. The fixed readings now run at a 10 ns largest step, and every reading is extrapolated with the capacitor-ratio pole of 20/21 instead of a free pole, which the scatter had pulled away. The chained trim decisions at 27 °C and 1.8 V run at 20 ns, where the readings at 50 and 10 ns differ by 14 to 18 µV at all three process corners. The 10 ns readings still sit up to 70 µV from the 5 ns ones at ff, −40 °C, 1.62 V, and that error is carried in the trimmed-offset figures.
+The first trim runs at ff read a trimmed offset of 1.05 mV at 1.62 V, −40 °C on one sample, where the settling fit had run to its pole bound of 0.999. The samples of that run scattered by ±10 µV from cycle to cycle and the clock edges moved by up to 2.7 ns from one period to the next, although the clock bench (0.5 ns step) gives a clean 5.9 ns gap there. A later run read 1.72 mV at 1.98 V, 85 °C on another sample with a clean settling. Both are numerical. The readings depend on charge of a fraction of a femtocoulomb that the switches leave each cycle, and ngspice's default reltol of 1e-3 lets each Newton solution sit far enough off to move that charge.
 
-At ff, 1.98 V, −40 °C the second mismatch sample reads −0.90 mV at 50 ns and −0.92 mV at 10 ns after a trim that left −0.22 mV at 27 °C. The offset shift of −0.7 mV with temperature and supply at ff is much larger than at tt or ss and is open.
+The two cases were rerun against references at a 2.5 ns largest step.
+
+| Case | Reference, 2.5 ns | Default, 50 ns | Default, 10 ns | reltol 1e-4, 50 ns | gear, 50 ns |
+|---|---|---|---|---|---|
+| ff, −40 °C, 1.62 V, sample 2, code 37 | −0.165 mV | −0.044 mV | −0.171 mV | −0.162 mV | −0.399 mV |
+| ff, 85 °C, 1.98 V, sample 3, code 30 | −0.032 mV | | +1.717 mV | +0.076 mV | |
+
+A grid of forced time points every 2 ns after each clock edge made the first case worse (−0.69 mV), because ngspice restarts at first order after every breakpoint. Every channel deck now runs with `reltol=1e-4` and a 50 ns largest step, which costs about 1.5 to 3 times the default. The trim search alone keeps the default, because its 990 chained cycles would otherwise exceed the 30 minutes that a bench run may take. Its readings at 27 °C and 1.8 V differ from those at 1e-4 by 62 µV at ff, 13 µV at tt and 42 µV at ss, which acts like a tester comparator's offset on the 0.22 mV threshold. The untrimmed and trimmed figures are read again at 1e-4 in runs of their own. Every held or swept reading is extrapolated with the capacitor-ratio pole of 20/21 instead of a free pole, which the scatter had pulled away. The remaining error of about 0.1 mV against the fine-step reference is carried in the trimmed-offset figures.
