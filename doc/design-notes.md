@@ -29,7 +29,7 @@ The trim and trim-range benches run the channel in one libngspice session that s
 
 ## Offset change with supply at ff, cold
 
-The first `make injection` run read the channel offset at code 32 at 1.62, 1.8 and 1.98 V for every process at −40, 27 and 85 °C with the default reltol. It found a change of 0.44 mV from 1.8 to 1.98 V at ff, −40 °C against the 0.2 mV budget of impscf_sc, with readings that were not monotonic in supply. That run predates the accuracy fix below, and the README gives the result of the rerun.
+The first `make injection` run, with the default reltol, found a change of 0.44 mV from 1.8 to 1.98 V at ff, −40 °C against the 0.2 mV budget of impscf_sc, with readings that were not monotonic in supply. The rerun after the accuracy fix below finds at most 0.074 mV (tt, 85 °C, 1.8 to 1.98 V) over every process and temperature, so the first result was numerical.
 
 ## Looser time-step control rejected
 
