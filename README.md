@@ -40,9 +40,28 @@ With C2 = C3 = 200 fF and CA = 4 pF the transfer function is H(z) = −C2/(CA(1 
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads and bottom-plate loads, at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). RESULTS_SOURCE
+Every figure below is from the schematic, with estimated wire loads and bottom-plate loads, at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). All of them come from the CI run of commit ad89244 (`.ci/run` on a clean clone, 2026-12-24, 8 cores).
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| DC gain (step) | −1.005 to −0.995 V/V | −0.99997 | −0.99990 | −0.99993 | schematic, `step` |
+| Corner frequency (step pole) | 1900 to 2100 Hz | 1987.96 | 1988.01 | 1987.93 | schematic, `step` |
+| 2 kHz gain, typical row and every corner | 0.685 to 0.728 V/V | 0.70502 | 0.70503 | 0.70505 | schematic, `sine` |
+| Supply current, typical | ≤ 150 µA | 43.77 | (32.46) | (58.01) | schematic, `step` |
+| Offset before trim, 6 samples | reported | −2.48 to +1.90 mV | −2.50 to +1.86 mV | −2.44 to +1.94 mV | schematic, `trim` |
+| Offset after trim, largest over 1.62 to 1.98 V and −40 to 85 °C, 6 samples | ≤ 1.0 mV | 0.289 | 0.400 | 0.327 | schematic, `trim` |
+| Trim range down (code 32 to 0) | ≥ 12 mV | 14.39 | 15.29 | 13.94 | schematic, `trimrange` |
+| Trim range up (code 32 to 63) | ≥ 12 mV | 14.11 | 15.09 | 13.67 | schematic, `trimrange` |
+| Largest trim step | ≤ 0.5 mV | 0.456 | 0.491 | 0.443 | schematic, `trimrange` |
+| Output noise to 128 kHz, estimate | ≤ 150 µV rms | 116.4 | 98.9 | 132.6 | schematic `.noise` with the model's kT/C, `noise` |
+| OTA phase margin, phase 1 | ≥ 60° | 77.6 | 82.7 | 72.7 | schematic, `loop1` |
+| OTA phase margin, phase 2 | ≥ 60° | 77.8 | 82.7 | 72.8 | schematic, `loop2` |
+| Trim reference loop phase margin | ≥ 60° | 90.4 | 94.9 | 85.4 | schematic, `refloop` |
+| Reference start-up after a 1 µs / 100 µs ramp | ≤ 20 µs | 0.50 / 0 | 1.28 / 0 | 0.30 / 0 | schematic, `startup` |
+| Model pole error, THD on the model | ≤ 3 %, < −70 dB | not built | | | pending |
+| Trim logic bench, reset test, routing and slack | | not built | | | pending |
+
+Supply current binds at tt only, so the ss and ff figures are given in parentheses. A start-up of 0 µs means that the reference was settled when the 100 µs ramp ended. The noise figure is an estimate, because ngspice has no periodic noise analysis; the `noise` bench takes the OTA's density from `.noise` and the sampled kT/C terms from the model's closed form. DC gain, corner frequency and phase margin bind on the extracted layout, which is not drawn yet, so these figures are from the schematic.
 
 Rows of the specification that are not built yet (the model, the trim logic and the extracted layout) and every figure still unmet are listed in `signoff/pending`, which `make test` prints.
 
@@ -71,7 +90,7 @@ The tester holds VIN at VCM and runs six decisions from the MSB down at 27 °C a
 | first | 240 cycles | 3.3 µV of a 400 mV start (VIN was at 0.5 V) |
 | later | 125 cycles | 18 µV of an 8 mV code change |
 
-If VOUT is above the threshold (ABOVE = 1) the trial bit is cleared, otherwise it is kept. CA is never reset, so each decision starts from the state that the previous code left, and the trim bench chains all of them in one ngspice session. After the search the code is held and read again after 125 cycles, and then at 1.62 and 1.98 V and at −40 and 85 °C.
+If VOUT is above the threshold (ABOVE = 1) the trial bit is cleared, otherwise it is kept. CA is never reset, so each decision starts from the state that the previous code left, and the trim bench chains all of them in one ngspice session. The search runs at ngspice's default tolerance, so its readings carry up to 62 µV of error, much like a tester comparator's offset. The bench then reads the offset at code 32 and at the chosen code at 27 °C and 1.8 V, and at the chosen code at 1.62 and 1.98 V and at −40 and 85 °C, each in a run of its own at reltol 1e-4. The untrimmed figure is the reading at code 32, and the trimmed figure is the largest of the five readings at the chosen code.
 
 ## Design benches
 
@@ -81,17 +100,24 @@ These make targets run the block benches that no row uses. Their last results ar
 |---|---|---|---|
 | `make tables` | gm/ID tables of nfet_01v8, pfet_01v8 and their low-threshold flavours, switch Ron and delay over 0.5 to 1.3 V at tt and at ss, −40 °C, 1.62 V | 4.2 s CPU | |
 | `make switches` | Ron·C of every switch at its worst terminal voltage, ss, −40 °C, 1.62 V with high capacitors, seeds 1 to 10, plus ff, 85 °C and ss, 85 °C at 1.62 V (33 runs) | worst S3 11.62 ns (seed 5), S4 11.17 ns, S1 7.45 ns, S2 7.41 ns, S6 7.03 ns, S5 6.52 ns | 20 ns, met |
-| `make clock` | impscf_clkgen loaded by impscf_sc and 20 fF of wire | gap 7.82 ns, φ1 lead 9.30 ns, edge 0.78 ns, 0.33 µA at tt; worst gap 6.60 ns (ff, 85 °C, 1.98 V); worst edge 0.78 ns | gap ≥ 3 ns, lead ≥ 1 ns, edge ≤ 2 ns, ≤ 10 µA, met at tt, ss −40 °C 1.62 V, ff 85 °C 1.98 V, ff 85 °C 1.62 V, ss 85 °C 1.62 V |
+| `make clock` | impscf_clkgen loaded by impscf_sc and 20 fF of wire, at tt and six crossings | gap 7.82 ns, φ1 lead 9.30 ns, edge 0.78 ns, 0.33 µA at tt; least gap 4.09 ns and least lead 5.06 ns (ff, −40 °C, 1.98 V); slowest edge 0.81 ns; most current 1.29 µA (ff, 85 °C, 1.98 V) | gap ≥ 3 ns, lead ≥ 1 ns, edge ≤ 2 ns, ≤ 10 µA, met everywhere |
 | `make ota CORNER=ss` | impscf_ota with impscf_bias at ss, −40 °C, 1.62 V | input capacitance 199.9 fF, σ(Vos) 0.93 mV over seeds 1 to 10, A0 ≥ 78.7 dB over 0.45 to 1.35 V, PM 82.9° and 83.4°, least saturation margin 124 mV (xm2a at OUT = 1.35 V), 25.1 µA | ≤ 200 fF, ≤ 1.5 mV, ≥ 70 dB, ≥ 65°, ≥ 50 mV, ≤ 60 µA, met |
 | `make ota CORNER=tt` | the same at tt | 187.6 fF, σ(Vos) 0.90 mV, A0 ≥ 85.0 dB, PM 78.1° and 78.6°, margin 136 mV, 34.5 µA | met |
 | `make ota CORNER=ff` | the same at ff, 85 °C, 1.98 V | 186.8 fF, σ(Vos) 0.89 mV, A0 ≥ 85.7 dB, PM 73.3° and 73.8°, margin 134 mV, 46.1 µA | met |
-| `make injection` | channel offset at code 32 at 1.62, 1.8 and 1.98 V for tt, ss and ff at −40, 27 and 85 °C | largest change from 1.8 V 0.12 mV at tt, 0.28 mV at ss (85 °C), 0.44 mV at ff (−40 °C, to 1.98 V) | 0.2 mV, missed at ss and ff (see the design notes) |
+| `make injection` | channel offset at code 32 at 1.62, 1.8 and 1.98 V for tt, ss and ff at −40, 27 and 85 °C | largest change from 1.8 V 0.074 mV (tt, 85 °C, to 1.98 V) | 0.2 mV, met |
 
-Every result in this table is from the schematic. The switch and clock figures come from runs made before the OTA's bias mirror was degenerated, which neither bench includes. The injection run used a hold of 80 cycles per reading.
+Every result in this table is from the schematic, in the last run of each target. The switch and clock benches do not include the OTA, so they were not rerun after its bias mirror changed.
 
 ## Simulation cost
 
-CPU_COST
+| Quantity | Figure | Run |
+|---|---|---|
+| CPU time of one clock period, whole channel at reltol 1e-4 | 1.58 s | `make sim` at tt, step bench, 181 periods in 286 s on an idle machine |
+| CPU time of one clock period, trim search at the default tolerance | 0.48 s (0.43 to 0.62 s) | the 90 later trim decisions of the CI run, 125 periods each, 8 runs sharing 8 cores |
+| Clock periods of one trim sample | 1206 | 990 in the search, then 36 in each of six readings |
+| Wall time of `.ci/run` | 44 min | CI run of commit ad89244 on 8 cores, of which `signoff run` took 2654 s |
+
+The trim rows need six samples at each of three corners, which makes the trim bench about four fifths of the CPU time of the run. The run stays inside its 120-minute limit on 8 cores, but not the 30 minutes that it aims at, and on a machine with 2 cores it would take over two hours, beyond that limit. The search and the readings are where a cheaper model of the channel would pay off.
 
 ## Documents
 

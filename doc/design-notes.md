@@ -46,4 +46,4 @@ The two cases were rerun against references at a 2.5 ns largest step.
 | ff, −40 °C, 1.62 V, sample 2, code 37 | −0.165 mV | −0.044 mV | −0.171 mV | −0.162 mV | −0.399 mV |
 | ff, 85 °C, 1.98 V, sample 3, code 30 | −0.032 mV | | +1.717 mV | +0.076 mV | |
 
-A grid of forced time points every 2 ns after each clock edge made the first case worse (−0.69 mV), because ngspice restarts at first order after every breakpoint. Every channel deck now runs with `reltol=1e-4` and a 50 ns largest step, which costs about 1.5 to 3 times the default. The trim search alone keeps the default, because its 990 chained cycles would otherwise exceed the 30 minutes that a bench run may take. Its readings at 27 °C and 1.8 V differ from those at 1e-4 by 62 µV at ff, 13 µV at tt and 42 µV at ss, which acts like a tester comparator's offset on the 0.22 mV threshold. The untrimmed and trimmed figures are read again at 1e-4 in runs of their own. Every held or swept reading is extrapolated with the capacitor-ratio pole of 20/21 instead of a free pole, which the scatter had pulled away. The remaining error of about 0.1 mV against the fine-step reference is carried in the trimmed-offset figures.
+A grid of forced time points every 2 ns after each clock edge made the first case worse (−0.69 mV), because ngspice restarts at first order after every breakpoint. Every channel deck now runs with `reltol=1e-4` and a 50 ns largest step, which costs about 1.5 to 3 times the default. The trim search alone keeps the default, because its 990 chained cycles would otherwise exceed the 30 minutes that a bench run may take. Its readings at 27 °C and 1.8 V differ from those at 1e-4 by 62 µV at ff, 13 µV at tt and 42 µV at ss, which acts like a tester comparator's offset on the 0.22 mV threshold. The untrimmed and trimmed figures are read again at 1e-4 in runs of their own. Every held or swept reading is extrapolated with the capacitor-ratio pole of 20/21 instead of a free pole, which the scatter had pulled away. The remaining error of about 0.1 mV against the fine-step reference is carried in the trimmed-offset figures. The tighter tolerance also moved the step bench's DC gain at tt from −1.0022 to −0.99997, so the default tolerance had put a −0.2 % error on the gain as well.
