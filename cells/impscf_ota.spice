@@ -4,15 +4,16 @@
 
 .subckt impscf_ota INN INP OUT IB IT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 
-* bias diode, sinks IB (2.5 uA)
+* bias diode, sinks IB (2.2 uA at tt)
 * Every finger of the IB mirror (diode, tail, second-stage sink) stands on its own
-* 24 kohm res_high_po, a 60 mV drop. With gm R near 1.7 this cuts the sink's
-* drain noise current about two times, the largest part of the output noise,
-* and keeps the tail 60 mV from triode at ss, -40 C. Equal drops keep the ratios.
+* 24 kohm res_high_po, a 60 mV drop. With gm R near 1.7 this roughly halves the
+* noise power of the second-stage sink, the largest part of the output noise.
+* Equal drops keep the ratios, and the OTA still has 124 mV of saturation margin
+* at ss, -40 C, 1.62 V.
 XMB IB IB SB VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRB SB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
-* IB decoupling, about 10 pF. With the diode's 1/gm it puts a pole near 600 kHz
-* on the bias line, so the bias core's noise and the diode's own are not
+* IB decoupling, about 10 pF. With the degenerated diode it puts a pole near
+* 400 kHz on the bias line, so the bias core's noise and the diode's own are not
 * folded into the band by the wide phase-1 loop.
 XCB IB VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 
@@ -55,7 +56,7 @@ XM2G X INP TAIL VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58
 XM3 D D VDD VDD sky130_fd_pr__pfet_01v8 w=35 l=2 ad=10.15 as=10.15 pd=70.58 ps=70.58
 XM4 X D VDD VDD sky130_fd_pr__pfet_01v8 w=35 l=2 ad=10.15 as=10.15 pd=70.58 ps=70.58
 
-* second stage, 20 uA at the load density so the stage adds no systematic offset
+* second stage, 8 x IB at the load density so the stage adds no systematic offset
 XM5A OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM5B OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM5C OUT X VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58

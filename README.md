@@ -40,7 +40,7 @@ With C2 = C3 = 200 fF and CA = 4 pF the transfer function is H(z) = −C2/(CA(1 
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads and bottom-plate loads, at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). All of them come from the CI run of commit ad89244 (`.ci/run` on a clean clone, 2026-12-24, 8 cores).
+Every figure below is from the schematic, with estimated wire loads and bottom-plate loads, at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). All of them come from the CI run of commit ad89244 (`.ci/run` on a clean clone, 2026-12-24, 8 cores), and the run of a7eaa6f, whose verdict was SIGNOFF OPEN, gave the same figures.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -115,7 +115,7 @@ Every result in this table is from the schematic, in the last run of each target
 | CPU time of one clock period, whole channel at reltol 1e-4 | 1.58 s | `make sim` at tt, step bench, 181 periods in 286 s on an idle machine |
 | CPU time of one clock period, trim search at the default tolerance | 0.48 s (0.43 to 0.62 s) | the 90 later trim decisions of the CI run, 125 periods each, 8 runs sharing 8 cores |
 | Clock periods of one trim sample | 1206 | 990 in the search, then 36 in each of six readings |
-| Wall time of `.ci/run` | 44 min | CI run of commit ad89244 on 8 cores, of which `signoff run` took 2654 s |
+| Wall time of `.ci/run` | 41 min | CI run of commit a7eaa6f on 8 cores, 2460 s in all, of which `signoff run` took 2450 s; the run of ad89244 took 44 min |
 
 The trim rows need six samples at each of three corners, which makes the trim bench about four fifths of the CPU time of the run. The run stays inside its 120-minute limit on 8 cores, but not the 30 minutes that it aims at, and on a machine with 2 cores it would take over two hours, beyond that limit. The search and the readings are where a cheaper model of the channel would pay off.
 
