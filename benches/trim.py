@@ -18,18 +18,17 @@ code = result["code"]
 print(f"search ended at code {code}: {1e3 * result['settled_v']:+.4f} mV after {result['cycles']} cycles", flush=True)
 
 # read the die before and after trim
-before, pole, rms = offset.fresh_offset(tester, 32, "untrimmed")
-print(f"untrimmed offset at code 32: {1e3 * before:+.4f} mV (pole {pole:.5f} fixed, fit {1e6 * rms:.2f} uV)",
-      flush=True)
-worst, pole, rms = offset.fresh_offset(tester, code, "trimmed")
+print(f"each reading below is extrapolated with the fixed pole {offset.CHANNEL_POLE:.5f}", flush=True)
+before, rms = offset.fresh_offset(tester, 32, "untrimmed")
+print(f"untrimmed offset at code 32: {1e3 * before:+.4f} mV (fit {1e6 * rms:.2f} uV)", flush=True)
+worst, rms = offset.fresh_offset(tester, code, "trimmed")
 print(f"trimmed offset at {offset.TRIM_VDD:g} V, {offset.TRIM_TEMP:g} C: {1e3 * worst:+.4f} mV "
-      f"(pole {pole:.5f} fixed, fit {1e6 * rms:.2f} uV)", flush=True)
+      f"(fit {1e6 * rms:.2f} uV)", flush=True)
 
 # hold the trimmed code over supply and temperature
 for vdd, temp in offset.HOLD_POINTS:
-    value, pole, rms = offset.fresh_offset(setup.at(vdd=vdd, temp=temp), code, f"hold_{vdd:g}V_{temp:g}C")
-    print(f"trimmed offset at {vdd:g} V, {temp:g} C: {1e3 * value:+.4f} mV (pole {pole:.5f} fixed, "
-          f"fit {1e6 * rms:.2f} uV)", flush=True)
+    value, rms = offset.fresh_offset(setup.at(vdd=vdd, temp=temp), code, f"hold_{vdd:g}V_{temp:g}C")
+    print(f"trimmed offset at {vdd:g} V, {temp:g} C: {1e3 * value:+.4f} mV (fit {1e6 * rms:.2f} uV)", flush=True)
     worst = value if abs(value) > abs(worst) else worst
 
 print(f"offset_before_mv = {1e3 * before:.4f}")

@@ -41,14 +41,20 @@ def sample(time, values, instants, name="waveform"):
     return np.interp(instants, time, values)
 
 
+def settling_samples(samples):
+    """The samples as a float array, refused unless there are at least 8 finite ones."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or samples.size < 8 or not np.all(np.isfinite(samples)):
+        raise MeasurementError("settling fit needs at least 8 finite samples")
+    return samples
+
+
 def fit_settling(samples, pole_bounds=(0.5, 0.999)):
     """Fit y[n] = final + (y[0] - final) * pole**n to a sampled first-order settling.
 
     Returns (final, pole, rms residual).
     """
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or samples.size < 8 or not np.all(np.isfinite(samples)):
-        raise MeasurementError("settling fit needs at least 8 finite samples")
+    samples = settling_samples(samples)
     index = np.arange(samples.size)
     span = samples[-1] - samples[0]
     guess_pole = 0.95
@@ -70,9 +76,7 @@ def fit_settling(samples, pole_bounds=(0.5, 0.999)):
 
 def fit_known_pole(samples, pole):
     """Fit y[n] = final + (y[0] - final) * pole**n with the pole given; returns (final, rms residual)."""
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or samples.size < 8 or not np.all(np.isfinite(samples)):
-        raise MeasurementError("settling fit needs at least 8 finite samples")
+    samples = settling_samples(samples)
     if not 0 < pole < 1:
         raise MeasurementError(f"pole {pole} is not inside (0, 1)")
     decay = pole ** np.arange(samples.size)

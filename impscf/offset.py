@@ -109,8 +109,7 @@ def chained_trim(setup, progress=print):
     cycle += trim.NEXT_WAIT_CYCLES
     chain.run_to(cycle)
     settled = float(chain.output([cycle])[0])
-    return {"code": code, "before_v": readings[0][1] - decks.VCM_V, "settled_v": settled - decks.VCM_V,
-            "readings": readings, "cycles": cycle + 1}
+    return {"code": code, "settled_v": settled - decks.VCM_V, "readings": readings, "cycles": cycle + 1}
 
 
 def fresh_offset(setup, code, name, cycles=READ_CYCLES):
@@ -131,7 +130,7 @@ wrdata {name}.txt v(vout)
     keep = np.concatenate(([True], np.diff(time) > 0))
     samples = measure.sample(time[keep], vout[keep], [sample_time(c) for c in range(5, cycles)], "vout")
     final, rms = measure.fit_known_pole(samples, CHANNEL_POLE)
-    return final - decks.VCM_V, CHANNEL_POLE, rms
+    return final - decks.VCM_V, rms
 
 
 RANGE_CODES = (32, 33, 34, 36, 40, 48, 63, 31, 16, 8, 4, 2, 1, 0)
@@ -139,7 +138,7 @@ RANGE_CYCLES = 28
 
 
 def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print):
-    """Settled offset at each code, chained in one session, each extrapolated with its fitted pole."""
+    """Settled offset at each code, chained in one session, each extrapolated with the channel pole."""
     chain = ChannelSession(setup, code=codes[0], last_cycle=len(codes) * cycles, largest_step=LARGEST_STEP_S,
                            reltol=decks.ACCURATE_RELTOL, name="code_sweep")
     offsets = {}

@@ -19,7 +19,7 @@ def reading(point):
     process, temp, vdd = point
     corner = spice.Corner(process, vdd, temp)
     folder = spice.ROOT / "build" / "injection" / f"{process}_{temp:g}C_{vdd:g}V"
-    value, pole, rms = offset.fresh_offset(decks.from_corner(corner, folder), 32, "offset")
+    value, _ = offset.fresh_offset(decks.from_corner(corner, folder), 32, "offset")
     return point, value
 
 
