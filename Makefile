@@ -7,7 +7,7 @@ TEMP ?=
 SEED ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim trim test pytest signoff pending switches clock ota injection
+.PHONY: all tables sim trim test pytest signoff pending switches clock ota injection trimfit dacunit times
 
 all: test
 
@@ -33,8 +33,14 @@ ota:
 injection:
 	$(PYTHON) scripts/injection_bench.py
 
+dacunit:
+	$(PYTHON) scripts/dac_unit_bench.py
+
+trimfit:
+	$(PYTHON) scripts/trim_fit_check.py --corner "$(CORNER)" --seed "$(SEED)"
+
 # tests and sign-off
-test: pytest signoff pending
+test: pytest signoff pending times
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -44,6 +50,9 @@ signoff:
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+times:
+	$(PYTHON) scripts/bench_times.py
 
 pending:
 	@echo "Open items (signoff/pending):"

@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from impscf import noise, spice
+from impscf import decks, noise, spice
 
 CORNERS = {"tt": (1.8, 27.0), "ss": (1.62, -40.0), "ff": (1.98, 85.0)}
 CELLS = ["impscf_bias", "impscf_ota", "impscf_sc"]
@@ -168,7 +168,11 @@ def at(freq, values, point):
 
 def main():
     header, netlist, folder, temp, label = corner_setup()
-    print(f"noise estimate on {label}, blocks from the schematic", flush=True)
+    try:
+        source = decks.netlist_source(netlist_text(netlist)) if os.environ.get("SIGNOFF_HEADER") else "schematic"
+    except ValueError as error:
+        fail(str(error))
+    print(f"noise estimate on {label}, blocks from the {source}", flush=True)
     try:
         units = noise.array_capacitors(netlist_text(netlist))
     except noise.SpectrumError as error:
@@ -298,7 +302,7 @@ def main():
     print("The total is an estimate, because ngspice has no periodic noise analysis and its devices are silent "
           "in transient.")
     print("ota_uvrms (broadband) and flicker_uvrms (1/f) take the density of the OTA and its bias from ngspice "
-          ".noise of the schematic at this corner, from 1 Hz to 1 GHz. The model's offset path (gain 2 at DC, "
+          f".noise of the {source} at this corner, from 1 Hz to 1 GHz. The model's offset path (gain 2 at DC, "
           f"{float(noise.offset_gain(noise.FS / 2, c2, c3, ca)):.3f} at fs/2) and its folding at 256 kHz carry it "
           "to the output samples.")
     print(f"ktc_uvrms is from the model alone, the sampled kT/C closed form 2kT(C2+C3)/(C3(2CA+C3)) at {temp:g} C "

@@ -9,13 +9,13 @@ from impscf import cli, offset
 
 setup, corner = cli.setup("Run the production trim procedure on one mismatch sample.", "trim")
 print(f"trim at {offset.TRIM_TEMP:g} C and {offset.TRIM_VDD:g} V on {setup.corner}, seed {setup.seed}, "
-      f"from the schematic", flush=True)
+      f"from the {setup.source}", flush=True)
 
 # search at the tester's conditions
 tester = setup.at(vdd=offset.TRIM_VDD, temp=offset.TRIM_TEMP)
 result = offset.chained_trim(tester, progress=lambda line: print(line, flush=True))
 code = result["code"]
-print(f"search ended at code {code}: {1e3 * result['settled_v']:+.4f} mV after {result['cycles']} cycles", flush=True)
+print(f"search ended at code {code} after {result['cycles']} simulated cycles", flush=True)
 
 # read the die before and after trim
 print(f"each reading below is extrapolated with the fixed pole {offset.CHANNEL_POLE:.5f}", flush=True)

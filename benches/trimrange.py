@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from impscf import cli, offset
 
 setup, corner = cli.setup("Measure the trim range and the largest step between codes.", "trimrange")
-print(f"trim range on {setup.corner}, seed {setup.seed}, from the schematic", flush=True)
+print(f"trim range on {setup.corner}, seed {setup.seed}, from the {setup.source}", flush=True)
 
 offsets = offset.code_sweep(setup, progress=lambda line: print(line, flush=True))
 for name, value in offset.range_figures(offsets).items():

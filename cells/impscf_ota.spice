@@ -15,7 +15,13 @@ XRB SB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
 * IB decoupling, about 10 pF. With the degenerated diode it puts a pole near
 * 400 kHz on the bias line, so the bias core's noise and the diode's own are not
 * folded into the band by the wide phase-1 loop.
-XCB IB VSS sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* Six 28.5 um units, inside the 30 um side of the kit's MIM, give 9.85 pF.
+XCB1 IB VSS sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCB2 IB VSS sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCB3 IB VSS sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCB4 IB VSS sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCB5 IB VSS sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
+XCB6 IB VSS sky130_fd_pr__cap_mim_m3_1 w=28.5 l=28.5
 
 * tail, 7 x IB
 XMT1 TAIL IB ST1 VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
@@ -79,9 +85,14 @@ XM6H OUT IB S6H VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=
 XR6H S6H VSS VSS sky130_fd_pr__res_high_po w=0.35 l=22.5
 
 * Miller compensation with nulling resistor
-* The capacitor's bottom plate faces OUT, the low-impedance side.
-XRZ X CZ VSS sky130_fd_pr__res_high_po w=1 l=17
-XCC CZ OUT sky130_fd_pr__cap_mim_m3_1 w=54.6 l=54.6
+* RZ is 5.77 kohm at the kit's 1.41 um width. The 6 pF is four
+* 27.22 um units, inside the 30 um side of the kit's MIM. Bottom plates face
+* OUT, the low-impedance side.
+XRZ X CZ VSS sky130_fd_pr__res_high_po w=1.41 l=24.4
+XCC1 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=27.22 l=27.22
+XCC2 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=27.22 l=27.22
+XCC3 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=27.22 l=27.22
+XCC4 CZ OUT sky130_fd_pr__cap_mim_m3_1 w=27.22 l=27.22
 
 * offset trim
 * Sinking from X raises OUT and sinking from D lowers it.

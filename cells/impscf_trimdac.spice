@@ -1,8 +1,8 @@
 * impscf trim DAC
 
 * Unit current sink
-* Two 2.5/20 devices in series make one 2.5/40 unit, long for matching
-* (sigma about 0.7 % at 22 nA) and for output resistance.
+* Two 4/20 devices in series make one 4/40 unit, long for matching
+* (sigma 0.57 % at 36 nA, make dacunit) and for output resistance.
 .subckt impscf_trimdac_unit D G VSS
 XMA D G MID VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMB MID G VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -36,7 +36,8 @@ XSP VDD GDUMP N VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 
 .subckt impscf_trimdac UP DOWN IT TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS
 
-* reference diode, 17 units
+* reference diode, 18 units
+* 18 rather than 17 centres the step in its window over the corners.
 XD1 IT IT VSS impscf_trimdac_unit
 XD2 IT IT VSS impscf_trimdac_unit
 XD3 IT IT VSS impscf_trimdac_unit
@@ -54,6 +55,7 @@ XD14 IT IT VSS impscf_trimdac_unit
 XD15 IT IT VSS impscf_trimdac_unit
 XD16 IT IT VSS impscf_trimdac_unit
 XD17 IT IT VSS impscf_trimdac_unit
+XD18 IT IT VSS impscf_trimdac_unit
 
 * sign
 XSN TRIM5 SN VDD VSS impscf_trimdac_inv

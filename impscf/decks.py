@@ -22,6 +22,7 @@ class Setup:
     folder: Path
     corner: str
     seed: int | None = None
+    source: str = "schematic"
 
     def at(self, vdd=None, temp=None):
         """The same setup with the supply or temperature changed (mismatch draw unchanged)."""
@@ -34,7 +35,23 @@ class Setup:
             header, count = re.subn(r"^\.temp .*$", f".temp {temp}", header, flags=re.M)
             if count != 1:
                 raise ValueError("the header sets the temperature other than by one .temp line")
-        return Setup(header, self.netlist, self.folder, self.corner, self.seed)
+        return Setup(header, self.netlist, self.folder, self.corner, self.seed, self.source)
+
+
+def netlist_source(netlist):
+    """Say which leaf cells of a signoff cell netlist are extracted and which are schematic."""
+    extracted, schematic = [], []
+    for match in re.finditer(r"^\* (\w+)(, extracted by \w+)?[ \t]*$", netlist, re.M):
+        if match[1] in LEAF_CELLS:
+            (extracted if match[2] else schematic).append(match[1])
+    if not extracted and not schematic:
+        raise ValueError("the cell netlist names none of the channel's cells")
+    parts = []
+    if extracted:
+        parts.append(f"extracted layout of {', '.join(extracted)}")
+    if schematic:
+        parts.append(f"schematic of {', '.join(schematic)}")
+    return " and ".join(parts)
 
 
 def from_environment():
@@ -44,16 +61,16 @@ def from_environment():
     if missing:
         raise RuntimeError(f"not run by signoff: {', '.join(missing)} unset")
     seed = os.environ.get("SIGNOFF_SEED") or None
-    return Setup(Path(os.environ["SIGNOFF_HEADER"]).read_text(), Path(os.environ["SIGNOFF_NETLIST"]).read_text(),
-                 Path(os.environ["SIGNOFF_DIR"]), os.environ.get("SIGNOFF_CORNER", "?"),
-                 int(seed) if seed else None)
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    return Setup(Path(os.environ["SIGNOFF_HEADER"]).read_text(), netlist, Path(os.environ["SIGNOFF_DIR"]),
+                 os.environ.get("SIGNOFF_CORNER", "?"), int(seed) if seed else None, netlist_source(netlist))
 
 
 def from_corner(corner, folder, seed=None):
     """A setup built here from the kit and the committed cells."""
     from impscf.benchrun import leaf_cell
     netlist = "".join(leaf_cell(name) for name in LEAF_CELLS)
-    return Setup(spice.header(corner, seed), netlist, Path(folder), str(corner), seed)
+    return Setup(spice.header(corner, seed), netlist, Path(folder), str(corner), seed, "schematic")
 
 
 def trim_sources(code):

@@ -74,8 +74,7 @@ def fit_settling(samples, pole_bounds=(0.5, 0.999)):
     return float(final), float(pole), rms
 
 
-def fit_known_pole(samples, pole):
-    """Fit y[n] = final + (y[0] - final) * pole**n with the pole given; returns (final, rms residual)."""
+def _known_pole_coefficients(samples, pole):
     samples = settling_samples(samples)
     if not 0 < pole < 1:
         raise MeasurementError(f"pole {pole} is not inside (0, 1)")
@@ -83,7 +82,21 @@ def fit_known_pole(samples, pole):
     basis = np.column_stack((1 - decay, decay))
     coefficients = np.linalg.lstsq(basis, samples, rcond=None)[0]
     rms = float(np.sqrt(np.mean((basis @ coefficients - samples) ** 2)))
-    return float(coefficients[0]), rms
+    return coefficients, rms
+
+
+def fit_known_pole(samples, pole):
+    """Fit y[n] = final + (y[0] - final) * pole**n with the pole given; returns (final, rms residual)."""
+    (final, _), rms = _known_pole_coefficients(samples, pole)
+    return float(final), rms
+
+
+def predict_known_pole(samples, pole, index):
+    """The known-pole fit's value at sample index (which may lie past the record); returns (value, rms)."""
+    if index < 0:
+        raise MeasurementError(f"prediction index {index} lies before the record")
+    (final, start), rms = _known_pole_coefficients(samples, pole)
+    return float(final + (start - final) * pole ** index), rms
 
 
 def pole_to_hz(pole, clock_hz=CLOCK_HZ):

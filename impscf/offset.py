@@ -82,9 +82,21 @@ class ChannelSession:
         return measure.sample(time, self.session.vector("vout"), [sample_time(c) for c in cycles], "vout")
 
 
-def chained_trim(setup, progress=print):
-    """The production procedure, chained in one session from a railed output."""
-    last = trim.FIRST_WAIT_CYCLES + trim.CODE_BITS * trim.NEXT_WAIT_CYCLES
+# Each decision simulates only the first cycles after trim-mode entry or a code change
+# and reads the tester's sample at its full wait (240 or 125 cycles) from a known-pole
+# fit of the cycles after the skip. The skip keeps the large-signal recovery from the
+# railed start out of the first fit.
+SEARCH_CYCLES = (120, 48)
+SEARCH_SKIP_CYCLES = (40, 2)
+
+
+def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES):
+    """The production procedure, chained in one session from a railed output.
+
+    simulated gives the cycles run before the first and before each later decision; with
+    the tester's full waits the run also reads the sample that the fit predicts.
+    """
+    last = simulated[0] + (trim.CODE_BITS - 1) * simulated[1]
     chain = ChannelSession(setup, code=32, last_cycle=last, largest_step=LARGEST_STEP_S, reltol=decks.SEARCH_RELTOL,
                            initial={"vout": RAILED_OUTPUT_V}, name="trim_chain")
     cycle = -1
@@ -92,24 +104,33 @@ def chained_trim(setup, progress=print):
 
     def decide(trial):
         nonlocal cycle
+        kind = min(len(readings), 1)
+        wait = trim.wait_cycles(len(readings))
         if trial != chain.code:
             chain.set_code(trial)
-        cycle += trim.wait_cycles(len(readings))
+        first = cycle + 1
+        cycle += simulated[kind]
         started = clock.process_time()
         chain.run_to(cycle)
-        value = float(chain.output([cycle])[0])
+
+        # predict the tester's sample from the fitted cycles
+        fit_from = first + SEARCH_SKIP_CYCLES[kind]
+        fit_to = first + SEARCH_CYCLES[kind] - 1
+        value, rms = measure.predict_known_pole(chain.output(range(fit_from, fit_to + 1)), CHANNEL_POLE,
+                                                first + wait - 1 - fit_from)
+        reading = {"trial": trial, "predicted_v": value - decks.VCM_V, "fit_rms_v": rms}
+        if simulated[kind] >= wait:
+            reading["sampled_v"] = float(chain.output([first + wait - 1])[0]) - decks.VCM_V
         above = trim.is_above(value, decks.VCM_V)
-        readings.append((trial, value))
-        progress(f"decision {len(readings)}: code {trial}, offset {1e3 * (value - decks.VCM_V):+.4f} mV, "
-                 f"{'above' if above else 'below'} ({clock.process_time() - started:.1f} s CPU)")
+        readings.append(reading)
+        sampled = f", sampled {1e3 * reading['sampled_v']:+.4f} mV" if "sampled_v" in reading else ""
+        progress(f"decision {len(readings)}: code {trial}, predicted {1e3 * reading['predicted_v']:+.4f} mV at "
+                 f"cycle {wait}{sampled}, {'above' if above else 'below'} "
+                 f"(fit {1e6 * rms:.2f} uV, {clock.process_time() - started:.1f} s CPU)")
         return above
 
-    code, history = trim.search(decide)
-    chain.set_code(code)
-    cycle += trim.NEXT_WAIT_CYCLES
-    chain.run_to(cycle)
-    settled = float(chain.output([cycle])[0])
-    return {"code": code, "settled_v": settled - decks.VCM_V, "readings": readings, "cycles": cycle + 1}
+    code, _ = trim.search(decide)
+    return {"code": code, "readings": readings, "cycles": cycle + 1}
 
 
 def fresh_offset(setup, code, name, cycles=READ_CYCLES):

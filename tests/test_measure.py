@@ -172,3 +172,26 @@ def test_known_pole_fit_refuses_bad_input():
         measure.fit_known_pole([0.9] * 5, POLE)
     with pytest.raises(measure.MeasurementError):
         measure.fit_known_pole([0.9] * 20, 1.0)
+
+
+def test_known_pole_prediction_reads_ahead():
+    samples = settling(0.9002, 0.908, 48)
+    value, rms = measure.predict_known_pole(samples[2:], POLE, 125 - 1 - 2)
+    assert value == pytest.approx(settling(0.9002, 0.908, 125)[-1], abs=1e-9)
+    assert rms < 1e-9
+    # the far prediction is the final value, the near one the sample itself
+    assert measure.predict_known_pole(samples, POLE, 5000)[0] == pytest.approx(0.9002, abs=1e-9)
+    assert measure.predict_known_pole(samples, POLE, 10)[0] == pytest.approx(samples[10], abs=1e-12)
+
+
+def test_known_pole_prediction_of_a_falling_start():
+    value, _ = measure.predict_known_pole(settling(0.8996, 1.3, 120)[40:], POLE, 199)
+    assert value == pytest.approx(settling(0.8996, 1.3, 240)[-1], abs=1e-9)
+    assert value < 0.9
+
+
+def test_known_pole_prediction_refuses_bad_input():
+    with pytest.raises(measure.MeasurementError):
+        measure.predict_known_pole(settling(0.9, 0.91, 20), POLE, -1)
+    with pytest.raises(measure.MeasurementError):
+        measure.predict_known_pole([0.9] * 4, POLE, 10)

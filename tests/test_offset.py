@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from impscf import offset
+from impscf import decks, offset
 
 
 def sign_magnitude_offsets(step, middle=1.2e-3, unit_error=None):
@@ -53,3 +53,15 @@ def test_missing_reading_fails():
     del readings[16]
     with pytest.raises(KeyError):
         offset.range_figures(readings)
+
+
+def test_netlist_source_names_extracted_and_schematic_cells():
+    netlist = ("* The cells of bench trim\n* impscf_ota, extracted by Magic\n.subckt impscf_ota INN INP OUT\n.ends\n"
+               "* impscf_bias\n.subckt impscf_bias VDD VSS\n.ends\n* impscf_sc\n.subckt impscf_sc VIN\n.ends\n")
+    assert decks.netlist_source(netlist) == "extracted layout of impscf_ota and schematic of impscf_bias, impscf_sc"
+    assert decks.netlist_source("* impscf_bias\n* impscf_sc\n") == "schematic of impscf_bias, impscf_sc"
+
+
+def test_netlist_source_refuses_a_foreign_netlist():
+    with pytest.raises(ValueError):
+        decks.netlist_source("* nokit_cell, extracted by Magic\n.subckt nokit_cell A\n.ends\n")

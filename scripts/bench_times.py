@@ -1,0 +1,52 @@
+#!/usr/bin/env python3
+# Wall time of each bench run in a signoff run folder
+import sys
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def run_seconds(folder):
+    """Seconds from the run's command file to the last file that it wrote."""
+    starts = list(folder.glob("*.log.cmd"))
+    if len(starts) != 1:
+        raise ValueError(f"{folder}: expected one *.log.cmd, found {len(starts)}")
+    start = starts[0].stat().st_mtime
+    return max(path.stat().st_mtime for path in folder.iterdir() if path.is_file()) - start
+
+
+def corner_of(name, corners):
+    """The corner that a run folder's name begins with (samples and parameters follow it)."""
+    for corner in sorted(corners, key=len, reverse=True):
+        if name == corner or name.startswith(corner + "_"):
+            return corner
+    return "other"
+
+
+def table(spec_folder, corners):
+    times = defaultdict(lambda: [0.0, 0])
+    for bench in sorted(path for path in spec_folder.iterdir() if path.is_dir()):
+        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+            key = (bench.name, corner_of(run.name, corners))
+            times[key][0] += run_seconds(run)
+            times[key][1] += 1
+    return times
+
+
+if __name__ == "__main__":
+    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "impscf" / "spec"
+    corners = ("tt_27C_1v80", "ss_m40C_1v62", "ff_85C_1v98", "other")
+    if not folder.is_dir():
+        raise SystemExit(f"error: no run folder {folder}")
+    times = table(folder, corners)
+    if not times:
+        raise SystemExit(f"error: no bench runs under {folder}")
+    print(f"wall seconds of the bench runs under {folder} (runs sharing the machine's cores)")
+    print(f"{'bench':12s}" + "".join(f"{corner:>18s}" for corner in corners) + f"{'runs':>6s}")
+    for bench in sorted({bench for bench, _ in times}):
+        cells = [times.get((bench, corner)) for corner in corners]
+        row = "".join(f"{cell[0]:18.0f}" if cell else f"{'-':>18s}" for cell in cells)
+        print(f"{bench:12s}{row}{sum(cell[1] for cell in cells if cell):6d}")
+    total = sum(value[0] for value in times.values())
+    print(f"total {total:.0f} s in {sum(value[1] for value in times.values())} runs")
