@@ -7,7 +7,7 @@ TEMP ?=
 SEED ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim trim test pytest signoff pending switches clock ota injection trimfit dacunit times
+.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock ota injection trimfit dacunit times
 
 all: test
 
@@ -20,6 +20,19 @@ sim:
 trim:
 	$(PYTHON) benches/trim.py --corner "$(CORNER)" --seed "$(SEED)"
 
+# drawn core
+gds:
+	$(PYTHON) layout/impscf_ota.py
+	$(PYTHON) layout/impscf_sc.py
+
+layout: gds
+	signoff run signoff/core.toml
+	signoff sim signoff/impscf.toml step loop1 loop2 --corner tt_27C_1v80
+
+plots: gds
+	$(PYTHON) layout/plot.py build/gds/impscf_ota.gds doc/img/impscf_ota_layout.png
+	$(PYTHON) layout/plot.py build/gds/impscf_sc.gds doc/img/impscf_sc_layout.png
+
 # design benches outside CI
 switches:
 	$(PYTHON) scripts/switch_bench.py
@@ -30,7 +43,8 @@ clock:
 ota:
 	$(PYTHON) scripts/ota_bench.py --corner "$(CORNER)"
 
-injection:
+injection: gds
+	signoff extract signoff/core.toml impscf_ota impscf_sc
 	$(PYTHON) scripts/injection_bench.py
 
 dacunit:
@@ -40,7 +54,7 @@ trimfit:
 	$(PYTHON) scripts/trim_fit_check.py --corner "$(CORNER)" --seed "$(SEED)"
 
 # tests and sign-off
-test: pytest signoff pending times
+test: gds pytest signoff pending times
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -4,6 +4,7 @@
 
 * input sampling, S1 and S2
 * tg_lvt 0.42/1 meets 5.3 ns on 212 fF at ss -40 C 1.62 V over 0.5-1.3 V; nfet_01v8_lvt at its narrowest legal width
+* the drawn a2 and a3 carry about 230 fF at tt, C2 or C3 with the extracted plate and wiring loads
 XS1N VIN P1D a2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * PMOS carries the top of the range and the 0.9 V midpoint, where the NMOS is near threshold
 XS1P VIN P1DB a2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,6 +21,7 @@ XS6P a3 P2DB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2
 
 * summing-node pair, S3 and S4
 * 1/1 gives 8.6 ns on the 408 fF of node b at 0.9 V; S4 is an exact copy of S3 so that their channel charge cancels on VX
+* the drawn node b carries about 438 fF at tt, with the extracted plate and wiring loads
 XS3N b P1 VX VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS3P b P1B VX VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS4N b P2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -119,56 +121,5 @@ XDM_r7c6 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XDM_r7c7 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XDM_r7c8 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 XDM_r7c9 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-
-* estimated wire loads, to be dropped once the block is drawn
-CW_a2 a2 VSS 7.5f
-CW_a3 a3 VSS 7.5f
-CW_b b VSS 7.5f
-
-* estimated bottom-plate loads, metal3 under each unit over field (about 0.7 fF area and 1.3 fF fringe), to be dropped once the block is drawn
-CBP_r1c2 VOUT VSS 2f
-CBP_r1c3 VOUT VSS 2f
-CBP_r1c4 VOUT VSS 2f
-CBP_r1c5 VOUT VSS 2f
-CBP_r1c6 VOUT VSS 2f
-CBP_r1c7 VOUT VSS 2f
-CBP_r2c1 VOUT VSS 2f
-CBP_r2c2 VOUT VSS 2f
-CBP_r2c3 VOUT VSS 2f
-CBP_r2c4 VOUT VSS 2f
-CBP_r2c5 VOUT VSS 2f
-CBP_r2c6 VOUT VSS 2f
-CBP_r2c7 VOUT VSS 2f
-CBP_r2c8 VOUT VSS 2f
-CBP_r3c1 VOUT VSS 2f
-CBP_r3c2 VOUT VSS 2f
-CBP_r3c3 VOUT VSS 2f
-CBP_r3c4 a2 VSS 2f
-CBP_r3c5 a3 VSS 2f
-CBP_r3c6 VOUT VSS 2f
-CBP_r3c7 VOUT VSS 2f
-CBP_r3c8 VOUT VSS 2f
-CBP_r4c1 VOUT VSS 2f
-CBP_r4c2 VOUT VSS 2f
-CBP_r4c3 VOUT VSS 2f
-CBP_r4c4 a3 VSS 2f
-CBP_r4c5 a2 VSS 2f
-CBP_r4c6 VOUT VSS 2f
-CBP_r4c7 VOUT VSS 2f
-CBP_r4c8 VOUT VSS 2f
-CBP_r5c1 VOUT VSS 2f
-CBP_r5c2 VOUT VSS 2f
-CBP_r5c3 VOUT VSS 2f
-CBP_r5c4 VOUT VSS 2f
-CBP_r5c5 VOUT VSS 2f
-CBP_r5c6 VOUT VSS 2f
-CBP_r5c7 VOUT VSS 2f
-CBP_r5c8 VOUT VSS 2f
-CBP_r6c2 VOUT VSS 2f
-CBP_r6c3 VOUT VSS 2f
-CBP_r6c4 VOUT VSS 2f
-CBP_r6c5 VOUT VSS 2f
-CBP_r6c6 VOUT VSS 2f
-CBP_r6c7 VOUT VSS 2f
 
 .ends impscf_sc

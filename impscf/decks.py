@@ -66,11 +66,27 @@ def from_environment():
                  os.environ.get("SIGNOFF_CORNER", "?"), int(seed) if seed else None, netlist_source(netlist))
 
 
-def from_corner(corner, folder, seed=None):
-    """A setup built here from the kit and the committed cells."""
+DRAWN_CELLS = ("impscf_ota", "impscf_sc")
+EXTRACTED = ROOT / "build" / "extracted"
+
+
+def from_corner(corner, folder, seed=None, extracted=False):
+    """A setup built here from the kit and the committed cells, or with the drawn cells' extraction."""
     from impscf.benchrun import leaf_cell
-    netlist = "".join(leaf_cell(name) for name in LEAF_CELLS)
-    return Setup(spice.header(corner, seed), netlist, Path(folder), str(corner), seed, "schematic")
+    parts = []
+    for name in LEAF_CELLS:
+        if extracted and name in DRAWN_CELLS:
+            path = EXTRACTED / f"{name}.spice"
+            if not path.is_file():
+                raise FileNotFoundError(f"{path} is missing; run signoff extract signoff/core.toml {name}")
+            text = path.read_text()
+            if not re.match(rf"\* {name}, extracted by \w+\n", text):
+                raise ValueError(f"{path} does not begin as an extraction of {name}")
+            parts.append(text)
+        else:
+            parts.append(f"* {name}\n" + leaf_cell(name))
+    netlist = "".join(parts)
+    return Setup(spice.header(corner, seed), netlist, Path(folder), str(corner), seed, netlist_source(netlist))
 
 
 def trim_sources(code):

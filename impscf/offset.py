@@ -11,7 +11,7 @@ from impscf.ngshared import Session
 STOP_FRACTION = 0.75
 TIME_STEP_S = 20e-9
 LARGEST_STEP_S = 50e-9
-READ_CYCLES = 36
+READ_CYCLES = 24
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 HOLD_POINTS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]

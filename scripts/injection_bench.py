@@ -13,18 +13,20 @@ TEMPERATURES = (-40.0, 27.0, 85.0)
 SUPPLIES = (1.62, 1.8, 1.98)
 BUDGET_MV = 0.2
 WORKERS = 2
+EXTRACTED = "--schematic" not in sys.argv[1:]
 
 
 def reading(point):
     process, temp, vdd = point
     corner = spice.Corner(process, vdd, temp)
     folder = spice.ROOT / "build" / "injection" / f"{process}_{temp:g}C_{vdd:g}V"
-    value, _ = offset.fresh_offset(decks.from_corner(corner, folder), 32, "offset")
+    value, _ = offset.fresh_offset(decks.from_corner(corner, folder, extracted=EXTRACTED), 32, "offset")
     return point, value
 
 
 points = [(p, t, v) for p in PROCESSES for t in TEMPERATURES for v in SUPPLIES]
-print(f"channel offset at code 32 for {len(points)} points, from the schematic", flush=True)
+source = decks.from_corner(spice.Corner("tt", 1.8, 27.0), ".", extracted=EXTRACTED).source
+print(f"channel offset at code 32 for {len(points)} points, from the {source}", flush=True)
 results = {}
 with ProcessPoolExecutor(WORKERS) as pool:
     for point, value in pool.map(reading, points):

@@ -47,3 +47,17 @@ The two cases were rerun against references at a 2.5 ns largest step.
 | ff, 85 °C, 1.98 V, sample 3, code 30 | −0.032 mV | | +1.717 mV | +0.076 mV | |
 
 A grid of forced time points every 2 ns after each clock edge made the first case worse (−0.69 mV), because ngspice restarts at first order after every breakpoint. Every channel deck now runs with `reltol=1e-4` and a 50 ns largest step, which costs about 1.5 to 3 times the default. The trim search alone keeps the default, because its 990 chained cycles would otherwise exceed the 30 minutes that a bench run may take. Its readings at 27 °C and 1.8 V differ from those at 1e-4 by 62 µV at ff, 13 µV at tt and 42 µV at ss, which acts like a tester comparator's offset on the 0.22 mV threshold. The untrimmed and trimmed figures are read again at 1e-4 in runs of their own. Every held or swept reading is extrapolated with the capacitor-ratio pole of 20/21 instead of a free pole, which the scatter had pulled away. The remaining error of about 0.1 mV against the fine-step reference is carried in the trimmed-offset figures. The tighter tolerance also moved the step bench's DC gain at tt from −1.0022 to −0.99997, so the default tolerance had put a −0.2 % error on the gain as well.
+
+## Trim step at the edge of its window
+
+With a 17-unit reference diode the DAC unit was IT/17, and the largest step between adjacent codes was 0.491 mV at ss, −40 °C, 1.62 V against the 0.5 mV limit (0.456 mV at tt, 0.443 mV at ff). Mismatch adds to the nominal figure, and one sample at ss had already reached 0.505 mV. The step is 2·I_unit/gm1 and the window is 0.39 to 0.50 mV, so the unit current was lowered by 17/18 with an 18th diode unit. `trimrange` on the schematic now gives a largest step of 0.461 mV at ss with ranges of 14.43 mV down and 14.25 mV up.
+
+## Devices that the kit cannot draw
+
+The nulling resistor was res_high_po at w = 1 µm, a width for which the kit has no model or generator, and the 10 pF IB decoupling and 6 pF Miller capacitor were single MIM plates of 70 and 54.6 µm, beyond the 30 µm side of the kit's MIM device. RZ is now 1.41 µm wide and 24.4 µm long (5.765 kΩ against 5.771 kΩ at tt), CB is six 28.5 µm units (9.85 pF) and CC is four 27.22 µm units (5.99 pF). On the schematic loop1 gives 77.5°, 82.9° and 72.4° at tt, ss and ff (77.6°, 82.7° and 72.7° before), loop2 77.8°, 82.8° and 72.5°, and the noise estimate 116.4, 98.9 and 132.7 µV.
+
+## Cost of the trim search
+
+The trim search simulated every wait of the tester in full: 240 cycles before the first decision and 125 before each later one, 990 cycles with the final settling. At the search tolerance a cycle costs about 0.5 s of CPU, so the search was more than half of a trim sample and the trim rows set the length of the CI run. Each decision now simulates 120 cycles (first) or 48 cycles (later) and predicts the tester's sample at cycle 240 or 125 with a fit of the known capacitor-ratio pole 20/21, skipping the first 40 or 2 cycles. `make trimfit` runs the full waits on one sample and compares the prediction from the shortened record with the sample itself at each decision. At tt and ss (seed 1) the largest difference was 1.75 µV and no decision changed, against the 62 µV by which the search tolerance already moves a reading. The search now takes 360 cycles.
+
+Each offset reading then cost more than the whole search. A reading starts from VCM on every plate and fits the known pole over cycles 5 to 35. `scripts/reading_window_check.py` refitted the 36 readings of two trim samples at each of tt, ss and ff (schematic, 36-cycle records) over shorter records. Over cycles 5 to 23 the largest change was 1.89 µV, against about 0.1 mV of error that the readings carry from the time step. The readings now run 24 cycles, which saves a third of their cost. A trim sample now takes about 360 cycles at the search tolerance and 144 at the reading tolerance, against 990 and 216 before.
