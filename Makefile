@@ -34,7 +34,8 @@ plots: gds
 	$(PYTHON) layout/plot.py build/gds/impscf_sc.gds doc/img/impscf_sc_layout.png
 
 # design benches outside CI
-switches:
+switches: gds
+	signoff extract signoff/core.toml impscf_sc
 	$(PYTHON) scripts/switch_bench.py
 
 clock:

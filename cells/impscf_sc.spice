@@ -3,12 +3,11 @@
 .subckt impscf_sc VIN VCM VX VOUT P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS
 
 * input sampling, S1 and S2
-* tg_lvt 0.42/1 meets 5.3 ns on 212 fF at ss -40 C 1.62 V over 0.5-1.3 V; nfet_01v8_lvt at its narrowest legal width
-* the drawn a2 and a3 carry about 230 fF at tt, C2 or C3 with the extracted plate and wiring loads
+* tg_lvt 0.42/1 gives 6.5 ns on the 259 fF that the drawn a2 carries at ss -40 C 1.62 V, worst over 0.5-1.3 V; nfet_01v8_lvt at its narrowest legal width
 XS1N VIN P1D a2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * PMOS carries the top of the range and the 0.9 V midpoint, where the NMOS is near threshold
 XS1P VIN P1DB a2 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* same gate as S1 for a 4.9 ns worst case at 0.9 V
+* same gate as S1, 6.5 ns at 0.9 V on the drawn a2
 XS2N a2 P2D VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS2P a2 P2DB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -20,8 +19,7 @@ XS6N a3 P2D VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.121
 XS6P a3 P2DB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * summing-node pair, S3 and S4
-* 1/1 gives 8.6 ns on the 408 fF of node b at 0.9 V; S4 is an exact copy of S3 so that their channel charge cancels on VX
-* the drawn node b carries about 438 fF at tt, with the extracted plate and wiring loads
+* 1/1 gives 10.5 ns on the 496 fF that the drawn node b carries at ss -40 C 1.62 V, at 0.9 V; S4 is an exact copy of S3 so that their channel charge cancels on VX
 XS3N b P1 VX VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS3P b P1B VX VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS4N b P2 VCM VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58

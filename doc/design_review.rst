@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, each time from the specification and the plan alone, by working concrete cases through it. The table keeps each finding with its failing case, its severity, the fix taken and the test or run that covers it. Nothing in the reviews was simulated. The covering runs were made on the schematic.
+The plan was reviewed twice before circuit work, each time from the specification and the plan alone, by working concrete cases through it, and the first landing was reviewed once more. Each table keeps a finding with its failing case, its severity, the fix taken and the test or run that covers it. Nothing in the two plan reviews was simulated, and their covering runs were made on the schematic. The covering runs of the third table name their source.
 
 First review
 ------------
@@ -87,4 +87,44 @@ Second review
      - Gain, corner and phase margin bind on the extracted layout, but the only configuration judges schematics, so 1.2 fF of unequal coupling onto b (gain -1.006) would pass.
      - serious
      - A configuration of kind analog for the drawn core, with DRC and LVS, runs step, loop1 and loop2 on its extracted netlist at every corner against the same limits.
-     - Not built yet: the drawn core is on the pending list.
+     - ``signoff/core.toml`` (DRC, LVS, extraction and one bench on each drawn cell), and ``step``, ``loop1`` and ``loop2`` of ``signoff/impscf.toml`` on the extracted netlists at every corner.
+
+Review of the first landing
+---------------------------
+
+This review read the landed channel, reran CI on a clean clone and ran its own cases at corners, signals and mismatch samples that CI does not use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The largest trim step was 0.491 mV at ss, -40 C, 1.62 V against the 0.5 mV limit, and one mismatch sample at ss reached 0.505 mV.
+     - serious
+     - The DAC's reference diode has 18 units instead of 17, which lowers every step by 17/18.
+     - The ``trimrange`` bench at the three corners (0.431, 0.461 and 0.419 mV on the schematic, ranges at least 12.91 mV), and ``make crossings`` on 6 mismatch samples at ss.
+   * - 14
+     - The nulling resistor had a width that the kit does not draw, and the 10 pF and 6 pF MIM plates exceeded the largest MIM side of 30 um, so LVS could not match the OTA.
+     - serious
+     - RZ is 1.41 um wide with the same resistance, CB is six 28.5 um units and CC four 27.22 um units.
+     - ``loop1``, ``loop2`` and ``noise`` at the three corners on the schematic before the drawing, then LVS of ``impscf_ota`` in ``signoff/core.toml``.
+   * - 15
+     - Stray coupling onto node b acts as extra C2 (1 fF more from a2 than from a3 uses the whole gain window), and unequal coupling from P1B and P2B moves the offset with supply.
+     - serious
+     - a2 and a3 leave the quad as a mirrored pair and cross under a grounded ring, S3 and S4 are drawn as mirror images with mirrored phase buses, and b runs in a grounded channel. The extraction gives 8.8094 fF from a2 and 8.8101 fF from a3 to b, and 29.84 aF from P1B against 29.76 aF from P2B.
+     - The ``sc_ratio`` rows of ``signoff/core.toml`` (C2/C3 within 0.1 %, CA/C3 within 0.5 % of 20), ``dc_gain`` on the extracted netlists at every corner, and ``make injection`` on the extraction.
+   * - 16
+     - A configuration of kind analog fails every row whose bench holds a cell without layout, so step, loop1 and loop2 could never pass there, and command benches printed "from the schematic" whatever they were handed.
+     - serious
+     - ``signoff/core.toml`` holds one bench on each drawn cell alone (``ota_gain`` and ``sc_ratio``), fed by bench sources. Step, loop1 and loop2 stay in the models configuration, which simulates both extractions. The command benches name their source from the netlist that signoff hands them.
+     - Both configurations in CI, and ``tests/test_offset.py`` for the source names.
+   * - 17
+     - A trim sample cost about 816 CPU seconds, so the 18 samples ran in three rounds on 8 cores and CI took 41 to 44 minutes.
+     - serious
+     - Each trim decision simulates 120 or 48 cycles and predicts the tester's sample at cycle 240 or 125 with the known pole. Offset readings fit 24 cycles instead of 36.
+     - ``make trimfit`` at tt, ss and ff (largest prediction error 1.75 uV, no decision changed), ``scripts/reading_window_check.py`` (largest change 1.89 uV), and the CPU table of the README from the CI run.

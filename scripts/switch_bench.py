@@ -9,7 +9,7 @@ import statistics
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,6 +21,8 @@ from tables import read_columns  # noqa: E402
 
 CELL = spice.CELLS / "impscf_sc.spice"
 SUBCKT = "impscf_sc"
+EXTRACTED = ROOT / "build" / "extracted" / "impscf_sc.spice"
+EXTRACT_COMMAND = "python3 layout/impscf_sc.py && signoff extract signoff/core.toml impscf_sc"
 OUTPUT = ROOT / "build" / "switches"
 BUDGET = 20e-9
 SEEDS = tuple(range(1, 11))
@@ -164,6 +166,45 @@ def read_cell(text, name=SUBCKT):
     if missing:
         raise BenchError(f"no devices for {', '.join(missing)} in {name}")
     return Cell(ports, switches, dummies, tuple(capacitors))
+
+
+def read_extraction(text, nodes, name=SUBCKT):
+    """MIM devices and wiring capacitors of the extracted cell."""
+    title = f"* {name}, extracted by Magic"
+    if not text.lstrip().startswith(title):
+        raise BenchError(f"not a Magic extraction of {name} (no {title!r} line)")
+    _, lines = subckt_body(text, name)
+    capacitors = []
+    for line in lines:
+        fields = line.split()
+        kind = fields[0][0].upper()
+        if kind == "C":
+            if len(fields) < 4:
+                raise BenchError(f"unparsed capacitor: {line}")
+            capacitors.append(Capacitor(fields[0], tuple(fields[1:3]), value=parse_value(fields[3])))
+        elif kind == "X" and len(fields) > 3 and fields[3] == MIM:
+            values = parameters(fields[4:], line)
+            if "w" not in values or "l" not in values:
+                raise BenchError(f"capacitor without w and l: {line}")
+            capacitors.append(Capacitor(fields[0], tuple(fields[1:3]),
+                                        mim=(parse_value(values["w"]), parse_value(values["l"]))))
+        elif not (kind == "X" and len(fields) > 5 and MOS.match(fields[5])):
+            raise BenchError(f"unexpected element in the extraction: {line}")
+
+    # Fail on a load node that the layout does not carry
+    nets = {node for capacitor in capacitors for node in capacitor.nodes}
+    missing = sorted(node for node in nodes if node not in nets)
+    if missing:
+        raise BenchError(f"the extraction has no capacitor on {', '.join(missing)}")
+    return tuple(capacitors)
+
+
+def load_parts(capacitors, node):
+    """MIM units and wiring capacitance on a node."""
+    touching = [capacitor for capacitor in capacitors
+                if node in capacitor.nodes and capacitor.nodes[0] != capacitor.nodes[1]]
+    units = sum(1 for capacitor in touching if capacitor.mim)
+    return units, sum(capacitor.value for capacitor in touching if not capacitor.mim)
 
 
 def load_node(cell, switch):
@@ -319,6 +360,7 @@ def size_label(cell, switch, polarity):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cell", type=Path, default=CELL)
+    parser.add_argument("--extracted", type=Path, default=EXTRACTED)
     parser.add_argument("--workdir", type=Path, default=OUTPUT)
     args = parser.parse_args()
     started = time.time()
@@ -334,6 +376,23 @@ def main():
     for switch in SWITCH_NAMES:
         print(f"  {switch}: nfet {size_label(cell, switch, 'n')}, pfet {size_label(cell, switch, 'p')} um, "
               f"load node {nodes[switch]}")
+
+    # Replace the schematic's capacitors by the extracted ones
+    if not args.extracted.is_file():
+        print(f"no extracted netlist at {args.extracted}; make it with: {EXTRACT_COMMAND}", file=sys.stderr)
+        return 2
+    try:
+        cell = replace(cell, capacitors=read_extraction(args.extracted.read_text(), set(nodes.values())))
+    except (OSError, BenchError) as error:
+        print(f"cannot read the loads from {args.extracted}: {error}", file=sys.stderr)
+        return 2
+    load_nodes = sorted(set(nodes.values()))
+    shown = args.extracted.relative_to(ROOT) if args.extracted.is_relative_to(ROOT) else args.extracted
+    print(f"loads from the extracted layout {shown}, Ron from the schematic devices of {args.cell.name}:")
+    for node in load_nodes:
+        units, wiring = load_parts(cell.capacitors, node)
+        print(f"  {node}: {units} MIM units at the kit's value for each corner, "
+              f"plus {wiring * 1e15:.1f} fF of extracted wiring and plate capacitance")
     problems = matching_problems(cell)
     for problem in problems:
         print(f"  sizing rule broken: {problem}")
@@ -371,6 +430,7 @@ def main():
     # Report the worst point of each switch
     print(f"\nworst Ron*C over {VTERM[0]:g} to {VTERM[1]:g} V, every corner and seed, budget {BUDGET * 1e9:g} ns "
           "(3 sigma: mean plus three deviations of the seeds at the worst corner)")
+    print(f"Ron from the schematic devices of {args.cell.name}, C from the extracted layout {shown}")
     print(f"{'switch':6}  {'nfet W/L':9}  {'pfet W/L':9}  {'nominal ns':>10}  {'C fF':>6}  {'worst V':>7}  "
           f"{'Ron kohm':>8}  {'Ron*C ns':>8}  {'corner':13}  {'seed':>4}  {'3 sigma ns':>10}  result")
     missed = []
@@ -389,6 +449,16 @@ def main():
               f"{point['ron'] / 1e3:8.2f}  {point['tau'] * 1e9:8.2f}  {point['corner']:13}  "
               f"{point['seed'] or '-':>4}  {spread * 1e9:10.2f}  {verdict}")
         figures.append(f"{switch.lower()}_ron_c_ns = {point['tau'] * 1e9:.4g}")
+
+    # Report the load of each node at every corner
+    print("\nnode loads from the extracted layout, nominal runs, fF "
+          "(MIM units at the kit's value for the corner, wiring as extracted and not scaled with the corner)")
+    print(f"{'node':6}  {'MIM units':>9}  {'wiring':>7}  " + "  ".join(f"{name:>13}" for name in CORNERS))
+    for node in load_nodes:
+        switch = next(name for name in SWITCH_NAMES if nodes[name] == node)
+        units, wiring = load_parts(cell.capacitors, node)
+        loads = [results[(corner_name, None)][switch][0]["load"] for corner_name in CORNERS]
+        print(f"{node:6}  {units:9}  {wiring * 1e15:7.1f}  " + "  ".join(f"{load * 1e15:13.1f}" for load in loads))
     print("\n".join(figures))
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -1,5 +1,6 @@
 import math
 import sys
+from dataclasses import replace
 
 import pytest
 
@@ -38,6 +39,27 @@ def cell_text(s4_width=1, dummy_width=0.5, drop=None):
     if drop:
         lines = [line for line in lines if not line.startswith(drop)]
     return "\n".join(lines) + "\n"
+
+
+def extracted_text(flip=False, drop=None):
+    capacitors = [("X1", "b", "a2", "mim"), ("X2", "a2", "b", "mim"), ("X3", "b", "a3", "mim"),
+                  ("X4", "a3", "b", "mim"), ("X5", "VX", "VOUT", "mim"), ("X6", "VSS", "VSS", "mim"),
+                  ("Cw0", "a2", "VSS", "3e-15"), ("Cw1", "a2", "b", "1f"), ("Cw2", "b", "VSS", "2e-14"),
+                  ("Cw3", "VX", "b", "5e-16"), ("Cw4", "VCM", "a3", "2f"), ("Cw5", "P1", "P1B", "2f")]
+    lines = ["* impscf_sc, extracted by Magic",
+             ".subckt impscf_sc VIN VCM VX VOUT P1 P1B P1D P1DB P2 P2B P2D P2DB VDD VSS",
+             "X0 VIN P1D a2 VSS sky130_fd_pr__nfet_01v8_lvt ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 l=0.35"]
+    for name, left, right, value in capacitors:
+        if flip:
+            left, right = right, left
+        if value == "mim":
+            lines.append(f"{name} {left} {right} sky130_fd_pr__cap_mim_m3_1 l=6.92 w=6.92")
+        else:
+            lines.append(f"{name} {left} {right} {value}")
+    lines.append("Cw6 VSS a3\n+ 1.5f" if flip else "Cw6 a3 VSS\n+ 1.5f")
+    if drop:
+        lines = [line for line in lines if drop not in line.split()[1:3]]
+    return "\n".join(lines + [".ends impscf_sc"]) + "\n"
 
 
 def test_parse_value_suffixes():
@@ -98,6 +120,50 @@ def test_missing_unit_value_fails():
     cell = bench.read_cell(cell_text())
     with pytest.raises(bench.BenchError):
         bench.node_capacitance(cell, "a2", {})
+
+
+@pytest.mark.parametrize("flip", [False, True])
+def test_extracted_loads_known_answer(flip):
+    capacitors = bench.read_extraction(extracted_text(flip), {"a2", "a3", "b"})
+    assert bench.load_parts(capacitors, "a2") == (2, pytest.approx(4e-15))
+    assert bench.load_parts(capacitors, "a3") == (2, pytest.approx(3.5e-15))
+    assert bench.load_parts(capacitors, "b") == (4, pytest.approx(21.5e-15))
+
+    # Check that the schematic's estimated loads are dropped
+    cell = replace(bench.read_cell(cell_text()), capacitors=capacitors)
+    units = {(6.92, 6.92): 100e-15}
+    assert bench.node_capacitance(cell, "a2", units) == pytest.approx(204e-15)
+    assert bench.node_capacitance(cell, "a3", units) == pytest.approx(203.5e-15)
+    assert bench.node_capacitance(cell, "b", units) == pytest.approx(421.5e-15)
+
+
+def test_extraction_without_a_load_node_fails():
+    with pytest.raises(bench.BenchError, match="no capacitor on a3"):
+        bench.read_extraction(extracted_text(drop="a3"), {"a2", "a3", "b"})
+    with pytest.raises(bench.BenchError, match="c9"):
+        bench.read_extraction(extracted_text(), {"a2", "c9"})
+
+
+def test_schematic_or_garbled_extraction_fails():
+    with pytest.raises(bench.BenchError, match="not a Magic extraction"):
+        bench.read_extraction(cell_text(), {"a2"})
+    with pytest.raises(bench.BenchError, match="unexpected element"):
+        bench.read_extraction(extracted_text().replace("Cw5 P1 P1B 2f", "R0 P1 P1B 10"), {"a2"})
+    with pytest.raises(bench.BenchError, match="no .subckt"):
+        bench.read_extraction(extracted_text().replace(".subckt impscf_sc", ".subckt other"), {"a2"})
+
+
+@pytest.mark.parametrize("case", ["missing", "no_b"])
+def test_bench_stops_without_extracted_loads(case, tmp_path, monkeypatch, capsys):
+    extracted = tmp_path / "impscf_sc.spice"
+    if case == "no_b":
+        extracted.write_text(extracted_text(drop="b"))
+    workdir = tmp_path / "work"
+    monkeypatch.setattr(sys, "argv", ["switch_bench.py", "--extracted", str(extracted), "--workdir", str(workdir)])
+    assert bench.main() == 2
+    error = capsys.readouterr().err
+    assert ("no extracted netlist" in error) if case == "missing" else ("no capacitor on b" in error)
+    assert not workdir.exists()
 
 
 def test_ron_curve_known_answer(tmp_path):
