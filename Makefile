@@ -51,8 +51,9 @@ injection: gds
 dacunit:
 	$(PYTHON) scripts/dac_unit_bench.py
 
-trimfit:
-	$(PYTHON) scripts/trim_fit_check.py --corner "$(CORNER)" --seed "$(SEED)"
+trimfit: gds
+	signoff extract signoff/core.toml impscf_ota impscf_sc
+	$(PYTHON) scripts/trim_fit_check.py --corner "$(CORNER)" --seed "$(SEED)" --extracted
 
 # tests and sign-off
 test: gds pytest signoff pending times

@@ -47,9 +47,13 @@ def setup(description, default_folder):
     parser.add_argument("--temp", default=None)
     parser.add_argument("--seed", default=None)
     parser.add_argument("--folder", default=None)
+    parser.add_argument("--extracted", action="store_true", help="simulate the drawn cells' extraction")
     arguments = parser.parse_args()
     corner = corner_from(arguments.corner, arguments.vdd, arguments.temp)
     seed = None if arguments.seed in (None, "") else whole_number(arguments.seed, "SEED")
     folder = arguments.folder or os.path.join(spice.ROOT, "build", default_folder,
                                               f"{arguments.corner}_seed{seed or 0}")
-    return decks.from_corner(corner, folder, seed), corner
+    try:
+        return decks.from_corner(corner, folder, seed, extracted=arguments.extracted), corner
+    except (FileNotFoundError, ValueError) as error:
+        fail(str(error))

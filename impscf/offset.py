@@ -83,11 +83,14 @@ class ChannelSession:
 
 
 # Each decision simulates only the first cycles after trim-mode entry or a code change
-# and reads the tester's sample at its full wait (240 or 125 cycles) from a known-pole
-# fit of the cycles after the skip. The skip keeps the large-signal recovery from the
-# railed start out of the first fit.
+# and reads the tester's sample at its full wait (240 or 125 cycles) from a fit of the
+# cycles after the skip. The first fit also finds the pole, from the recovery of the
+# railed start, and the later fits use that pole: stray capacitance of the drawn array
+# moves it from 20/21 by about 1e-4, which would bias a 240-cycle prediction by 20 uV.
+# The skip keeps the large-signal part of that recovery out of the first fit.
 SEARCH_CYCLES = (120, 48)
 SEARCH_SKIP_CYCLES = (40, 2)
+SEARCH_POLE_BOUNDS = (0.9, 0.99)
 
 
 def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES):
@@ -101,9 +104,10 @@ def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES):
                            initial={"vout": RAILED_OUTPUT_V}, name="trim_chain")
     cycle = -1
     readings = []
+    pole = None
 
     def decide(trial):
-        nonlocal cycle
+        nonlocal cycle, pole
         kind = min(len(readings), 1)
         wait = trim.wait_cycles(len(readings))
         if trial != chain.code:
@@ -116,9 +120,11 @@ def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES):
         # predict the tester's sample from the fitted cycles
         fit_from = first + SEARCH_SKIP_CYCLES[kind]
         fit_to = first + SEARCH_CYCLES[kind] - 1
-        value, rms = measure.predict_known_pole(chain.output(range(fit_from, fit_to + 1)), CHANNEL_POLE,
-                                                first + wait - 1 - fit_from)
-        reading = {"trial": trial, "predicted_v": value - decks.VCM_V, "fit_rms_v": rms}
+        samples = chain.output(range(fit_from, fit_to + 1))
+        if pole is None:
+            _, pole, _ = measure.fit_settling(samples, SEARCH_POLE_BOUNDS)
+        value, rms = measure.predict_known_pole(samples, pole, first + wait - 1 - fit_from)
+        reading = {"trial": trial, "predicted_v": value - decks.VCM_V, "fit_rms_v": rms, "pole": pole}
         if simulated[kind] >= wait:
             reading["sampled_v"] = float(chain.output([first + wait - 1])[0]) - decks.VCM_V
         above = trim.is_above(value, decks.VCM_V)
@@ -126,7 +132,7 @@ def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES):
         sampled = f", sampled {1e3 * reading['sampled_v']:+.4f} mV" if "sampled_v" in reading else ""
         progress(f"decision {len(readings)}: code {trial}, predicted {1e3 * reading['predicted_v']:+.4f} mV at "
                  f"cycle {wait}{sampled}, {'above' if above else 'below'} "
-                 f"(fit {1e6 * rms:.2f} uV, {clock.process_time() - started:.1f} s CPU)")
+                 f"(pole {pole:.6f}, fit {1e6 * rms:.2f} uV, {clock.process_time() - started:.1f} s CPU)")
         return above
 
     code, _ = trim.search(decide)

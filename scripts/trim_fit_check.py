@@ -10,7 +10,7 @@ from impscf import cli, offset, trim
 setup, corner = cli.setup("Run the trim search with the tester's full waits and compare each fitted decision.",
                           "trimfit")
 tester = setup.at(vdd=offset.TRIM_VDD, temp=offset.TRIM_TEMP)
-print(f"trim search on {setup.corner}, seed {setup.seed}, waits {trim.FIRST_WAIT_CYCLES} and "
+print(f"trim search on {setup.corner}, seed {setup.seed}, from the {setup.source}, waits {trim.FIRST_WAIT_CYCLES} and "
       f"{trim.NEXT_WAIT_CYCLES} cycles, fits over cycles {offset.SEARCH_SKIP_CYCLES} to {offset.SEARCH_CYCLES}",
       flush=True)
 

@@ -195,3 +195,15 @@ def test_known_pole_prediction_refuses_bad_input():
         measure.predict_known_pole(settling(0.9, 0.91, 20), POLE, -1)
     with pytest.raises(measure.MeasurementError):
         measure.predict_known_pole([0.9] * 4, POLE, 10)
+
+
+def test_fitted_pole_predicts_a_railed_recovery():
+    pole = 0.952468
+    record = settling(0.8997, 1.3, 240, pole)
+    final, fitted, _ = measure.fit_settling(record[40:120], (0.9, 0.99))
+    assert fitted == pytest.approx(pole, abs=1e-8)
+    value, _ = measure.predict_known_pole(record[40:120], fitted, 199)
+    assert value == pytest.approx(record[239], abs=1e-8)
+    # the capacitor-ratio pole would miss by about 20 uV here
+    biased, _ = measure.predict_known_pole(record[40:120], POLE, 199)
+    assert abs(biased - record[239]) > 10e-6

@@ -61,3 +61,27 @@ The nulling resistor was res_high_po at w = 1 µm, a width for which the kit has
 The trim search simulated every wait of the tester in full: 240 cycles before the first decision and 125 before each later one, 990 cycles with the final settling. At the search tolerance a cycle costs about 0.5 s of CPU, so the search was more than half of a trim sample and the trim rows set the length of the CI run. Each decision now simulates 120 cycles (first) or 48 cycles (later) and predicts the tester's sample at cycle 240 or 125 with a fit of the known capacitor-ratio pole 20/21, skipping the first 40 or 2 cycles. `make trimfit` runs the full waits on one sample and compares the prediction from the shortened record with the sample itself at each decision. At tt and ss (seed 1) the largest difference was 1.75 µV and no decision changed, against the 62 µV by which the search tolerance already moves a reading. The search now takes 360 cycles.
 
 Each offset reading then cost more than the whole search. A reading starts from VCM on every plate and fits the known pole over cycles 5 to 35. `scripts/reading_window_check.py` refitted the 36 readings of two trim samples at each of tt, ss and ff (schematic, 36-cycle records) over shorter records. Over cycles 5 to 23 the largest change was 1.89 µV, against about 0.1 mV of error that the readings carry from the time step. The readings now run 24 cycles, which saves a third of their cost. A trim sample now takes about 360 cycles at the search tolerance and 144 at the reading tolerance, against 990 and 216 before.
+
+## MIM top plates shorted to their bottom plates
+
+The first drawing of impscf_ota joined neighbouring MIM top plates with met4 bridges. Magic's cap_mim_m3_1 device draws a met4 strip down one side of every unit, joined to the bottom plate by via3, and the bridges crossed it, so each capacitor group was shorted. LVS of the cell found it. The top plates now join through tabs into a met4 bus in the gap between the rows, and the bottom plates join through those strips.
+
+## Metal near the MIM and other layout rule failures
+
+Met3 within 1.34 µm of a MIM that is not its own plate breaks capm.11, so met3 bridges between plates failed and the 31.2 µm pitch left one plate 1.04 µm from its neighbour. No met3 now joins two plates, and the pitch is 31.6 µm. The 40 µm DAC units put n-diffusion more than 15 µm from a substrate tap (LU.2), so a tap runs between every two DAC rows and a second one between the mirror row and the input pair. The generator's implants on 5 µm fingers at a 3.2 µm pitch left 0.37 µm gaps against the 0.38 µm rule, so one implant rectangle now covers each row. In impscf_sc the widened local-interconnect pads on the switches' 0.17 µm tie rings broke li.3, and the wide met3 shield needed 0.5 µm of clearance (m3.3c and m3.3d). Every one of these was found by the DRC of `signoff/core.toml`.
+
+## IB shorted to VSS
+
+The gate bar of the IB mirror ran over the tied-off dummy at the end of the row, which joined IB to VSS. LVS found it. The bar now stops at the last active finger.
+
+## C2 and C3 unequal in the first array
+
+The first extraction of impscf_sc gave C2/C3 0.16 to 0.20 % high at the three corners, against the 0.1 % row. The plate tabs of the quad were placed by column instead of by role, so a2 and a3 did not leave as a mirrored pair, and both rows crossed the axis beside the via stack of b. The coupling to b was 9.03 fF from a2 and 8.87 fF from a3, and 0.27 fF against 0.05 fF to VX. The tabs are now placed by role, a2 and a3 cross under the grounded ring and stay off the axis. The extraction gives 8.8094 fF and 8.8101 fF to b, and `sc_ratio` reads C2/C3 0.021 to 0.028 % high. The bench itself first lost precision, because it kept each AC reading as a six-digit text value, and C3 is the difference of two 4.4 pF readings. It now reads the three runs from their own result sets.
+
+## Phase margin of the extracted OTA
+
+With impscf_ota extracted and the rest of loop1 from the schematic, the phase-1 margin at tt fell from 78.1° to about 75°. The wiring and bottom-plate capacitance on OUT (367 fF, mostly the Miller plates over the DAC array) cost 2.2°, and X and D (221 fF together) 2.6°. Moving the steering logic next to the core cut X and D to 108 and 100 fF and gave back 0.5°. The margin stays above 69° at every corner against the 60° row, so the Miller plates stay over the devices.
+
+## Search pole of the drawn channel
+
+With the drawn array, C3 and CA carry their own fringe and wiring capacitance, and `sc_ratio` reads CA/C3 0.19 % above 20 at tt. The channel pole then sits at about 0.95247 instead of 20/21. A fixed pole of 20/21 fitted to the railed recovery before the first trim decision left a residual of 10 µV rms and, by a synthetic check at that pole, a 23 µV error in the predicted sample at cycle 240. The first decision now fits the pole as well (bounded to 0.9 to 0.99) on that recovery, and every later decision uses the pole that it found. The offset readings keep the fixed pole, because their amplitude is only the offset itself and the same pole error moves them by about 2 µV.
