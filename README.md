@@ -25,7 +25,32 @@ With C2 = C3 = 200 fF and CA = 4 pF the transfer function is H(z) = −C2/(CA(1 
 | impscf_trimdac | `cells/impscf_trimdac.spice` | 6-bit sign-magnitude current DAC, code 32 is exactly zero, unselected units dumped |
 | impscf_sc | `cells/impscf_sc.spice` | six low-threshold transmission gates and the cap_mim_m3_1 array of 100 fF units |
 | impscf_clkgen | `cells/impscf_clkgen.spice` | non-overlapping generator for φ1, φ1d, φ2, φ2d and complements |
-| impscf | `cells/impscf.spice` | top netlist with estimated wire loads |
+| impscf | `cells/impscf.spice` | top netlist, with estimated wire loads on the nets between blocks |
+
+impscf_ota (with its DAC) and impscf_sc are drawn, and every bench of the channel simulates their extraction. impscf_bias and impscf_clkgen stay schematic.
+
+## Layout
+
+`layout/impscf_ota.py` and `layout/impscf_sc.py` write `build/gds/impscf_ota.gds` and `build/gds/impscf_sc.gds` with gdstk. The transistors and MIM units come from Magic's SKY130 device procedures, run at build time, and every placement and wire is written out by coordinates in the script.
+
+| Cell | Size | Arrangement |
+|---|---|---|
+| impscf_ota | 260 × 157 µm (40,893 µm²) | input pair in one ABBA row with end dummies, IB mirror fingers around their reference with the degeneration resistors below, pfet load and second stage interleaved in two rows, DAC array of 13 × 4 units (18 reference, 32 bit units, extra unit, dummies) with a dummy ring, the ten MIM units of CB and CC over the DAC |
+| impscf_sc | 103.4 × 92.0 µm (9,519 µm²) | 8 × 10 MIM grid, C2 and C3 as a mirrored quad at the centre inside a grounded ring, CA's 40 units around it, spares on VCM, dummy ring on VSS, one switch row under a grounded met3 shield with S3 and S4 drawn as mirror images |
+
+![impscf_ota layout](doc/img/impscf_ota_layout.png)
+
+![impscf_sc layout](doc/img/impscf_sc_layout.png)
+
+`signoff/core.toml` judges the two cells on their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, C-only extraction, and one bench on each cell fed by bench sources. These rows are the project's own and are not locked.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| OTA open-loop gain at 1 Hz, 2 pF on OUT and 4 pF to INN (`ota_gain`) | ≥ 70 dB | CORE_OTA |
+| C2/C3 error (`sc_ratio`) | within ±0.1 % | CORE_C2 |
+| CA/(20 C3) error (`sc_ratio`) | within ±0.5 % | CORE_CA |
+
+The extraction adds about 4.4 fF of edge capacitance to every MIM unit and a few tens of fF of wiring to each node. Ratios hold, because C2, C3 and CA all grow alike. The coupling onto node b is 8.8094 fF from a2 and 8.8101 fF from a3, and 29.84 aF from P1B against 29.76 aF from P2B.
 
 ## Ports
 
@@ -70,16 +95,19 @@ Rows of the specification that are not built yet (the model, the trim logic and 
 Set up once, then run the whole channel at a corner:
 
 ```
-python3 -m pip install numpy scipy matplotlib pytest
+python3 -m pip install numpy scipy matplotlib pytest gdstk
 make sim                                 # tt, 1.8 V, 27 C
 make sim CORNER=ss VDD=1.62 TEMP=-40
 make trim SEED=3 CORNER=tt               # production trim on one mismatch sample
-make test                                # pytest, then signoff run on every configuration
+make layout                              # draw the core, check it, rerun step, loop1 and loop2 on it
+make test                                # GDS, pytest, then signoff run on every configuration
 ```
 
-`make sim` prints the DC gain, the pole, the offset and the supply current from the step bench and the 2 kHz gain from the sine bench. `make trim` runs the tester's procedure at 27 °C and 1.8 V with VIN held at VCM, starting from VOUT at 1.3 V, and prints the offset before and after trim and the chosen code. An unknown corner, a supply outside 1.62 to 1.98 V, a temperature outside −40 to 85 °C or a seed that is not a whole number stops a target at once with the allowed values and writes nothing.
+`make sim` prints the DC gain, the pole, the offset and the supply current from the step bench and the 2 kHz gain from the sine bench. `make trim` runs the tester's procedure at 27 °C and 1.8 V with VIN held at VCM, starting from VOUT at 1.3 V, and prints the offset before and after trim and the chosen code. Both simulate the schematics of every cell, which is quicker than the extraction. An unknown corner, a supply outside 1.62 to 1.98 V, a temperature outside −40 to 85 °C or a seed that is not a whole number stops a target at once with the allowed values and writes nothing.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library. `make test` runs `signoff run signoff/impscf.toml`. Only a last line of SIGNOFF PASS means the design is signed off. While rows stand in `signoff/pending`, the verdict is SIGNOFF OPEN.
+`make gds` draws both cells, `make layout` then runs `signoff run signoff/core.toml` and `signoff sim signoff/impscf.toml step loop1 loop2` at tt on the extracted netlists, and `make plots` redraws the layout pictures.
+
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, Magic, netgen and KLayout. `make test` builds the GDS and runs `signoff run` on `signoff/core.toml` and `signoff/impscf.toml`. Only a last line of SIGNOFF PASS means the design is signed off. While rows stand in `signoff/pending`, the verdict of the channel is SIGNOFF OPEN. `make test` ends with the wall time of every bench run (`make times`).
 
 ## Production trim
 
@@ -90,7 +118,11 @@ The tester holds VIN at VCM and runs six decisions from the MSB down at 27 °C a
 | first | 240 cycles | 3.3 µV of a 400 mV start (VIN was at 0.5 V) |
 | later | 125 cycles | 18 µV of an 8 mV code change |
 
-If VOUT is above the threshold (ABOVE = 1) the trial bit is cleared, otherwise it is kept. CA is never reset, so each decision starts from the state that the previous code left, and the trim bench chains all of them in one ngspice session. The search runs at ngspice's default tolerance, so its readings carry up to 62 µV of error, much like a tester comparator's offset. The bench then reads the offset at code 32 and at the chosen code at 27 °C and 1.8 V, and at the chosen code at 1.62 and 1.98 V and at −40 and 85 °C, each in a run of its own at reltol 1e-4. The untrimmed figure is the reading at code 32, and the trimmed figure is the largest of the five readings at the chosen code.
+If VOUT is above the threshold (ABOVE = 1) the trial bit is cleared, otherwise it is kept. CA is never reset, so each decision starts from the state that the previous code left, and the trim bench chains all of them in one ngspice session. The search runs at ngspice's default tolerance, so its readings carry up to 62 µV of error, much like a tester comparator's offset.
+
+The bench does not simulate every cycle of the waits. Before the first decision it runs 120 cycles, fits the settling of cycles 40 to 119 with a free pole, and predicts the sample at cycle 240. Before each later decision it runs 48 cycles and predicts the sample at cycle 125 with the pole from the first fit. `make trimfit` runs the full waits on one sample and compares each prediction with the sample itself.
+
+The bench then reads the offset at code 32 and at the chosen code at 27 °C and 1.8 V, and at the chosen code at 1.62 and 1.98 V and at −40 and 85 °C, each in a run of its own at reltol 1e-4 that starts from VCM on every plate and fits 24 cycles with the capacitor-ratio pole. The untrimmed figure is the reading at code 32, and the trimmed figure is the largest of the five readings at the chosen code.
 
 ## Design benches
 
@@ -99,14 +131,17 @@ These make targets run the block benches that no row uses. Their last results ar
 | Target | What it runs | Last result | Budget |
 |---|---|---|---|
 | `make tables` | gm/ID tables of nfet_01v8, pfet_01v8 and their low-threshold flavours, switch Ron and delay over 0.5 to 1.3 V at tt and at ss, −40 °C, 1.62 V | 4.2 s CPU | |
-| `make switches` | Ron·C of every switch at its worst terminal voltage, ss, −40 °C, 1.62 V with high capacitors, seeds 1 to 10, plus ff, 85 °C and ss, 85 °C at 1.62 V (33 runs) | worst S3 11.62 ns (seed 5), S4 11.17 ns, S1 7.45 ns, S2 7.41 ns, S6 7.03 ns, S5 6.52 ns | 20 ns, met |
+| `make switches` | Ron·C of every switch at its worst terminal voltage, ss, −40 °C, 1.62 V with high capacitors, seeds 1 to 10, plus ff, 85 °C and ss, 85 °C at 1.62 V (33 runs). Ron from the schematic's devices, C from the extracted impscf_sc (b 496 fF, a2 and a3 260 fF at high capacitance) | worst S3 12.39 ns (seed 5), S4 11.91 ns, S1 8.04 ns, S2 7.99 ns, S6 7.59 ns, S5 7.04 ns | 20 ns, met |
 | `make clock` | impscf_clkgen loaded by impscf_sc and 20 fF of wire, at tt and six crossings | gap 7.82 ns, φ1 lead 9.30 ns, edge 0.78 ns, 0.33 µA at tt; least gap 4.09 ns and least lead 5.06 ns (ff, −40 °C, 1.98 V); slowest edge 0.81 ns; most current 1.29 µA (ff, 85 °C, 1.98 V) | gap ≥ 3 ns, lead ≥ 1 ns, edge ≤ 2 ns, ≤ 10 µA, met everywhere |
-| `make ota CORNER=ss` | impscf_ota with impscf_bias at ss, −40 °C, 1.62 V | input capacitance 199.9 fF, σ(Vos) 0.93 mV over seeds 1 to 10, A0 ≥ 78.7 dB over 0.45 to 1.35 V, PM 82.9° and 83.4°, least saturation margin 124 mV (xm2a at OUT = 1.35 V), 25.1 µA | ≤ 200 fF, ≤ 1.5 mV, ≥ 70 dB, ≥ 65°, ≥ 50 mV, ≤ 60 µA, met |
-| `make ota CORNER=tt` | the same at tt | 187.6 fF, σ(Vos) 0.90 mV, A0 ≥ 85.0 dB, PM 78.1° and 78.6°, margin 136 mV, 34.5 µA | met |
-| `make ota CORNER=ff` | the same at ff, 85 °C, 1.98 V | 186.8 fF, σ(Vos) 0.89 mV, A0 ≥ 85.7 dB, PM 73.3° and 73.8°, margin 134 mV, 46.1 µA | met |
-| `make injection` | channel offset at code 32 at 1.62, 1.8 and 1.98 V for tt, ss and ff at −40, 27 and 85 °C | largest change from 1.8 V 0.074 mV (tt, 85 °C, to 1.98 V) | 0.2 mV, met |
+| `make ota CORNER=ss` | impscf_ota with impscf_bias at ss, −40 °C, 1.62 V | input capacitance 199.9 fF, σ(Vos) 0.89 mV over seeds 1 to 10, A0 ≥ 78.7 dB over 0.45 to 1.35 V, PM 83.0° and 83.6°, least saturation margin 124 mV (xm2a at OUT = 1.35 V), 25.0 µA | ≤ 200 fF, ≤ 1.5 mV, ≥ 70 dB, ≥ 65°, ≥ 50 mV, ≤ 60 µA, met |
+| `make ota CORNER=tt` | the same at tt | 187.6 fF, σ(Vos) 0.85 mV, A0 ≥ 85.0 dB, PM 78.1° and 78.6°, margin 136 mV, 34.4 µA | met |
+| `make ota CORNER=ff` | the same at ff, 85 °C, 1.98 V | 186.8 fF, σ(Vos) 0.84 mV, A0 ≥ 85.7 dB, PM 73.0° and 73.5°, margin 134 mV, 46.0 µA | met |
+| `make injection` | channel offset at code 32 at 1.62, 1.8 and 1.98 V for tt, ss and ff at −40, 27 and 85 °C, on the extracted core | largest change from 1.8 V 0.114 mV (ff, −40 °C, to 1.98 V) | 0.2 mV, met |
+| `make dacunit` | current of 200 DAC units in one mismatch draw at tt, IT = 0.644 µA into the 18-unit diode | 36.3 nA a unit, σ 0.57 % | 0.8 % |
+| `make trimfit CORNER=tt` | the trim search on the extracted core with the tester's full waits, each decision also predicted from the shortened record (seed 1) | largest difference 0.1 µV, no decision changed; pole 0.952471 | 62 µV |
+| `make trimfit CORNER=ff` | the same at ff | largest difference 0.1 µV, no decision changed; pole 0.952486 | 62 µV |
 
-Every result in this table is from the schematic, in the last run of each target. The switch and clock benches do not include the OTA, so they were not rerun after its bias mirror changed.
+The `make ota` and `make dacunit` results are from the schematic of impscf_ota, run after the capacitors were split, RZ was resized and the DAC got its 18th diode unit. `make switches` and `make injection` use the extracted impscf_sc and impscf_ota, as the table says. The clock bench was not rerun after the array was drawn: it loads the clock with the switch gates, which the drawing did not change, and with 20 fF of estimated wire on each phase.
 
 ## Simulation cost
 
