@@ -7,7 +7,7 @@ TEMP ?=
 SEED ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock ota injection trimfit dacunit times
+.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock ota injection trimfit dacunit crossings times
 
 all: test
 
@@ -47,6 +47,9 @@ ota:
 injection: gds
 	signoff extract signoff/core.toml impscf_ota impscf_sc
 	$(PYTHON) scripts/injection_bench.py
+
+crossings:
+	$(PYTHON) scripts/crossings.py
 
 dacunit:
 	$(PYTHON) scripts/dac_unit_bench.py

@@ -8,11 +8,11 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def run_seconds(folder):
-    """Seconds from the run's command file to the last file that it wrote."""
-    starts = list(folder.glob("*.log.cmd"))
-    if len(starts) != 1:
-        raise ValueError(f"{folder}: expected one *.log.cmd, found {len(starts)}")
-    start = starts[0].stat().st_mtime
+    """Seconds from the run's first command file to the last file that it wrote."""
+    starts = [path.stat().st_mtime for path in folder.glob("*.log.cmd")]
+    if not starts:
+        raise ValueError(f"{folder}: no *.log.cmd, so the run's start is unknown")
+    start = min(starts)
     return max(path.stat().st_mtime for path in folder.iterdir() if path.is_file()) - start
 
 

@@ -38,3 +38,13 @@ def test_unknown_corner_is_kept_apart_and_missing_command_fails(tmp_path):
     empty.mkdir(parents=True)
     with pytest.raises(ValueError):
         bench_times.run_seconds(empty)
+
+
+def test_deck_and_post_count_from_the_first_command(tmp_path):
+    folder = tmp_path / "loop1" / "tt_27C_1v80"
+    make_run(folder, 100, 160)
+    post = folder / "post.log.cmd"
+    post.write_text("python3 post.py\n")
+    os.utime(post, (150, 150))
+    os.utime(folder / "run.log", (170, 170))
+    assert bench_times.run_seconds(folder) == pytest.approx(70)

@@ -85,3 +85,7 @@ With impscf_ota extracted and the rest of loop1 from the schematic, the phase-1 
 ## Search pole of the drawn channel
 
 With the drawn array, C3 and CA carry their own fringe and wiring capacitance, and `sc_ratio` reads CA/C3 0.19 % above 20 at tt. The channel pole then sits at about 0.95247 instead of 20/21. A fixed pole of 20/21 fitted to the railed recovery before the first trim decision left a residual of 10 µV rms and, by a synthetic check at that pole, a 23 µV error in the predicted sample at cycle 240. The first decision now fits the pole as well (bounded to 0.9 to 0.99) on that recovery, and every later decision uses the pole that it found. The offset readings keep the fixed pole, because their amplitude is only the offset itself and the same pole error moves them by about 2 µV.
+
+## Start-up bench too slow on the extracted OTA
+
+In the first CI run with both cells drawn, `reference_startup` had no figure at tt and ff for the 100 µs ramp: the run passed its 5 minute time-out. A probe of that deck run to 6 µs took 180 s for 8,343 time points, about 36 Newton iterations each, against 45 time points and 1.5 s with the schematic OTA, and 12 µs of the ramp took 15,000 points. Dropping the extracted wiring capacitance alone made it fast again; halving that set by rows found no single capacitor, only the ones on the trim DAC's steering nodes and their neighbours. Below a few tens of mV of supply those nodes sit between off devices and up to 0.2 pF of wiring, and Newton's updates there wander by a few µV, above the 1 µV default voltage tolerance. Neither gear integration, more iterations per point, a lower gmin, a 1 TΩ shunt on every node, KLU nor other pivot settings changed the count; a 10 µV tolerance did (the whole 141 µs run in 105 s). That tolerance is below reltol's share for every node above 10 mV, and the start time at the 1 µs ramp stays 0.5009 µs at tt with it and without it. The bench now sets vntol to 10 µV, its largest step follows the ramp, and the time-out is 10 minutes. `signoff sim signoff/impscf.toml startup` then gave 0.5009 µs (tt), 1.2809 µs (ss) and 0.3009 µs (ff) for the 1 µs ramp and settled before the end of the 100 µs ramp at all three.
