@@ -143,6 +143,20 @@ These make targets run the block benches that no row uses. Their last results ar
 
 The `make ota` and `make dacunit` results are from the schematic of impscf_ota, run after the capacitors were split, RZ was resized and the DAC got its 18th diode unit. `make switches` and `make injection` use the extracted impscf_sc and impscf_ota, as the table says. The clock bench was not rerun after the array was drawn: it loads the clock with the switch gates, which the drawing did not change, and with 20 fF of estimated wire on each phase.
 
+## Crossings
+
+`make crossings` runs `scripts/crossings.py`, which calls `signoff sim` on `crossings/impscf_crossings.toml`, a configuration outside signoff/ so that CI does not run it, one bench and one corner a run, and writes build/crossings/results.md. It holds the locked corners and the crossings that they leave out, with the channel's limits repeated. Every figure here is from the schematic: the crossings configuration gives no cell a layout key, and impscf_sc had already lost its estimated wire and bottom-plate loads when these runs were made, so the array's wiring is missing from them.
+
+| Run | Corners | Result |
+|---|---|---|
+| `step`, `loop1`, `loop2`, `refloop`, `startup` | ss 85 °C 1.62 V; ff −40 °C 1.98 V; ff 85 °C 1.62 V; sf and fs at −40 °C 1.62 V and at 85 °C 1.98 V; ss with low R and C at −40 °C 1.62 V; ff with high R and C at 85 °C 1.98 V | all met: gain −1.00023 to −0.999864, corner 1987.5 to 1988.0 Hz, phase margins 71.8 to 84.1° (phase 1 and 2) and 85.5 to 93.6° (trim reference loop), start-up at most 1.10 µs after a 1 µs ramp and settled before the end of a 100 µs ramp |
+| `startup_slow`, 1, 3 and 10 ms ramps | ff 85 °C 1.98 V, ss 85 °C 1.62 V | all six start: the reference is settled before the ramp ends, the kick node peaks at 420 to 604 mV (least at the 10 ms ramp, ff) and the reference turns on at 1.036 V of supply |
+| `brownout`, 1.8 V to 1.0 V for 20 µs with 1 µs edges | ff 85 °C 1.98 V, ss 85 °C 1.62 V | reference settled 0.40 µs (ff) and 0.66 µs (ss) after the supply came back; at 1.0 V it only sags and does not stop |
+| `trimrange`, 6 mismatch samples | ss −40 °C 1.62 V, where the nominal step is largest | least range 12.23 mV, largest step 0.461 mV (limits ≥ 12 mV and ≤ 0.5 mV) |
+| `step`, 10 mismatch samples | tt | gain mean −1.00002, σ 0.00059, from −1.00118 to −0.99931; corner mean 1988.04 Hz, σ 0.52 Hz, from 1987.17 to 1988.58 Hz |
+
+The nine crossings, the 6 trimrange samples and the first seven of the ten step samples came from one run of `make crossings` (123 min of wall time and 241 CPU-minutes on 2 slots); its last three step samples were stopped, so the step samples, the slow ramps and the brown-out were run again, each alone through `signoff sim crossings/impscf_crossings.toml`, and those runs give the figures above. No crossing failed.
+
 ## Simulation cost
 
 | Quantity | Figure | Run |
