@@ -42,13 +42,13 @@ impscf_ota (with its DAC) and impscf_sc are drawn, and every bench of the channe
 
 ![impscf_sc layout](doc/img/impscf_sc_layout.png)
 
-`signoff/core.toml` judges the two cells on their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, C-only extraction, and one bench on each cell fed by bench sources. These rows are the project's own and are not locked.
+`signoff/core.toml` judges the two cells on their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, C-only extraction, and one bench on each cell fed by bench sources. These rows are the project's own and are not locked. The figures are from `signoff run signoff/core.toml` in the CI run of commit e2b93e3, which passed DRC, LVS and extraction with both rows met (SIGNOFF PASS core); the planted layout fault, the VX strap left off one CA unit, was caught there by LVS of impscf_sc.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| OTA open-loop gain at 1 Hz, 2 pF on OUT and 4 pF to INN (`ota_gain`) | ≥ 70 dB | CORE_OTA |
-| C2/C3 error (`sc_ratio`) | within ±0.1 % | CORE_C2 |
-| CA/(20 C3) error (`sc_ratio`) | within ±0.5 % | CORE_CA |
+| OTA open-loop gain at 1 Hz, 2 pF on OUT and 4 pF to INN (`ota_gain`) | ≥ 70 dB | 88.45 | 84.83 | 88.58 | extracted |
+| C2/C3 error (`sc_ratio`) | within ±0.1 % | +0.024 | +0.021 | +0.028 | extracted |
+| CA/(20 C3) error (`sc_ratio`) | within ±0.5 % | +0.193 | +0.170 | +0.222 | extracted |
 
 The extraction adds about 4.4 fF of edge capacitance to every MIM unit and a few tens of fF of wiring to each node. Ratios hold, because C2, C3 and CA all grow alike. The coupling onto node b is 8.8094 fF from a2 and 8.8101 fF from a3, and 29.84 aF from P1B against 29.76 aF from P2B.
 
@@ -65,30 +65,32 @@ The extraction adds about 4.4 fF of edge capacitance to every MIM unit and a few
 
 ## Results
 
-Every figure below is from the schematic, with estimated wire loads and bottom-plate loads, at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). All of them come from the CI run of commit ad89244 (`.ci/run` on a clean clone, 2026-12-24, 8 cores), and the run of a7eaa6f, whose verdict was SIGNOFF OPEN, gave the same figures.
+Every figure below comes from the CI run of commit e2b93e3 (`.ci/run` on a clean clone, 2026-12-24, 8 cores, green), at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). "Extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics, which stay undrawn as the architecture's Layout section sets out. signoff's own table calls these runs "schematic", because it names a run after its least-drawn netlist.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| DC gain (step) | −1.005 to −0.995 V/V | −0.99997 | −0.99990 | −0.99993 | schematic, `step` |
-| Corner frequency (step pole) | 1900 to 2100 Hz | 1987.96 | 1988.01 | 1987.93 | schematic, `step` |
-| 2 kHz gain, typical row and every corner | 0.685 to 0.728 V/V | 0.70502 | 0.70503 | 0.70505 | schematic, `sine` |
-| Supply current, typical | ≤ 150 µA | 43.77 | (32.46) | (58.01) | schematic, `step` |
-| Offset before trim, 6 samples | reported | −2.48 to +1.90 mV | −2.50 to +1.86 mV | −2.44 to +1.94 mV | schematic, `trim` |
-| Offset after trim, largest over 1.62 to 1.98 V and −40 to 85 °C, 6 samples | ≤ 1.0 mV | 0.289 | 0.400 | 0.327 | schematic, `trim` |
-| Trim range down (code 32 to 0) | ≥ 12 mV | 14.39 | 15.29 | 13.94 | schematic, `trimrange` |
-| Trim range up (code 32 to 63) | ≥ 12 mV | 14.11 | 15.09 | 13.67 | schematic, `trimrange` |
-| Largest trim step | ≤ 0.5 mV | 0.456 | 0.491 | 0.443 | schematic, `trimrange` |
-| Output noise to 128 kHz, estimate | ≤ 150 µV rms | 116.4 | 98.9 | 132.6 | schematic `.noise` with the model's kT/C, `noise` |
-| OTA phase margin, phase 1 | ≥ 60° | 77.6 | 82.7 | 72.7 | schematic, `loop1` |
-| OTA phase margin, phase 2 | ≥ 60° | 77.8 | 82.7 | 72.8 | schematic, `loop2` |
+| DC gain (step) | −1.005 to −0.995 V/V | −0.99990 | −0.99988 | −0.99999 | extracted core, `step` |
+| Corner frequency (step pole) | 1900 to 2100 Hz | 1983.90 | 1984.43 | 1983.27 | extracted core, `step` |
+| 2 kHz gain, typical row and every corner | 0.685 to 0.728 V/V | 0.70430 | 0.70438 | 0.70417 | extracted core, `sine` |
+| Supply current, typical | ≤ 150 µA | 43.54 | | | extracted core, `step` |
+| Offset before trim, 6 samples | reported | −1.41 to +3.23 mV | −1.47 to +3.24 mV | −1.41 to +3.25 mV | extracted core, `trim` |
+| Offset after trim, largest over 1.62 to 1.98 V and −40 to 85 °C, 6 samples | ≤ 1.0 mV | 0.384 | 0.347 | 0.383 | extracted core, `trim` |
+| Trim range down (code 32 to 0) | ≥ 12 mV | 14.00 | 14.83 | 13.62 | extracted core, `trimrange` |
+| Trim range up (code 32 to 63) | ≥ 12 mV | 13.73 | 14.61 | 13.34 | extracted core, `trimrange` |
+| Largest trim step | ≤ 0.5 mV | 0.444 | 0.472 | 0.433 | extracted core, `trimrange` |
+| Output noise to 128 kHz, estimate | ≤ 150 µV rms | 109.9 | 93.5 | 125.3 | extracted core `.noise` with the model's kT/C, `noise` |
+| OTA phase margin, phase 1 | ≥ 60° | 74.4 | 80.1 | 69.2 | extracted OTA and array, schematic bias, `loop1` |
+| OTA phase margin, phase 2 | ≥ 60° | 74.5 | 80.0 | 69.1 | extracted OTA and array, schematic bias, `loop2` |
 | Trim reference loop phase margin | ≥ 60° | 90.4 | 94.9 | 85.4 | schematic, `refloop` |
-| Reference start-up after a 1 µs / 100 µs ramp | ≤ 20 µs | 0.50 / 0 | 1.28 / 0 | 0.30 / 0 | schematic, `startup` |
+| Reference start-up after a 1 µs / 100 µs ramp | ≤ 20 µs | 0.50 / 0 | 1.28 / 0 | 0.30 / 0 | schematic bias loaded by the extracted OTA, `startup` |
 | Model pole error, THD on the model | ≤ 3 %, < −70 dB | not built | | | pending |
 | Trim logic bench, reset test, routing and slack | | not built | | | pending |
 
-Supply current binds at tt only, so the ss and ff figures are given in parentheses. A start-up of 0 µs means that the reference was settled when the 100 µs ramp ended. The noise figure is an estimate, because ngspice has no periodic noise analysis; the `noise` bench takes the OTA's density from `.noise` and the sampled kT/C terms from the model's closed form. DC gain, corner frequency and phase margin bind on the extracted layout, which is not drawn yet, so these figures are from the schematic.
+Supply current binds at tt only. A start-up of 0 µs means that the reference was settled when the 100 µs ramp ended. The noise figure is an estimate, because ngspice has no periodic noise analysis; the `noise` bench takes the OTA's density from `.noise` and the sampled kT/C terms from the model's closed form. The planted circuit fault (the OTA's nulling resistor shorted) was caught by `phase_margin_phase1` in the same run, at 18.8 to 31.0° at the three corners.
 
-Rows of the specification that are not built yet (the model, the trim logic and the extracted layout) and every figure still unmet are listed in `signoff/pending`, which `make test` prints.
+Against the last green CI run (commit ad89244, schematic alone, before the repairs that followed the review of the first landing), the drawn core and those repairs together moved the figures as follows: DC gain by at most 0.0001, the corner from about 1988.0 Hz to 1983.3 to 1984.4 Hz (the array's own wiring puts CA 0.17 to 0.22 % above 20 C3, which moves the pole closer to 1), the 2 kHz gain from 0.7050 to 0.7042 to 0.7044, the phase margins down by 3.2° (tt), 2.6° (ss) and 3.5° (ff), the noise from 116.4, 98.9 and 132.6 µV to 109.9, 93.5 and 125.3 µV, and the largest trim step from 0.456, 0.491 and 0.443 mV to 0.444, 0.472 and 0.433 mV: the 18th reference-diode unit took it to 0.431, 0.461 and 0.419 mV on the schematic, and the extraction added about 0.012 mV. The offsets before and after trim moved with the drawn devices' mismatch draws, which are not the schematic's.
+
+Rows of the specification that are not built yet (the model and the trim logic) are listed in `signoff/pending`, which `make test` prints.
 
 ## Running it
 
@@ -100,6 +102,7 @@ make sim                                 # tt, 1.8 V, 27 C
 make sim CORNER=ss VDD=1.62 TEMP=-40
 make trim SEED=3 CORNER=tt               # production trim on one mismatch sample
 make layout                              # draw the core, check it, rerun step, loop1 and loop2 on it
+make crossings                           # corners, ramps and mismatch outside CI (about two hours)
 make test                                # GDS, pytest, then signoff run on every configuration
 ```
 
@@ -159,14 +162,28 @@ The nine crossings, the 6 trimrange samples and the first seven of the ten step 
 
 ## Simulation cost
 
+`make times` (`scripts/bench_times.py`) reads each run's folder after `signoff run` and gives the time from its first command file to the last file that it wrote. Every ngspice run is single-threaded and signoff ran eight at once on the 8 cores, so each run's wall time is close to its CPU time. Seconds in the CI run of commit e2b93e3, summed over the runs of each bench at each corner:
+
+| Bench | tt | ss | ff | Runs |
+|---|---|---|---|---|
+| trim (6 samples a corner) | 4584 | 4212 | 4221 | 18 |
+| trimrange | 1085 | 1068 | 1197 | 3 |
+| sine | 711 | 745 | 730 | 3 |
+| step | 504 | 519 | 512 | 3 |
+| startup (1 µs and 100 µs ramps) | 190 | 9 | 178 | 6 |
+| noise | 4 | 3 | 4 | 3 |
+| loop1 | 3 | 3 | 3 | 3 |
+| loop2 | 3 | 3 | 3 | 3 |
+| refloop | 1 | 1 | 1 | 3 |
+| all | | | | 20,496 s in 45 runs |
+
 | Quantity | Figure | Run |
 |---|---|---|
-| CPU time of one clock period, whole channel at reltol 1e-4 | 1.58 s | `make sim` at tt, step bench, 181 periods in 286 s on an idle machine |
-| CPU time of one clock period, trim search at the default tolerance | 0.48 s (0.43 to 0.62 s) | the 90 later trim decisions of the CI run, 125 periods each, 8 runs sharing 8 cores |
-| Clock periods of one trim sample | 1206 | 990 in the search, then 36 in each of six readings |
-| Wall time of `.ci/run` | 41 min | CI run of commit a7eaa6f on 8 cores, 2460 s in all, of which `signoff run` took 2450 s; the run of ad89244 took 44 min |
+| Trim sample | 723 s on average (702 to 764 s a corner) on the extracted core | the CI run above; the last CI run on the schematic alone took about 816 s a sample |
+| Clock periods of one trim sample | 504 | 360 in the search (120 before the first decision, 48 before each later one), then 24 in each of six readings; 1206 before the search was shortened |
+| Wall time of `.ci/run` | 54 min (3240 s) | the CI run above, of which `signoff run signoff/core.toml` took about 1 minute; the last CI runs on the schematic alone took 41 and 44 min |
 
-The trim rows need six samples at each of three corners, which makes the trim bench about four fifths of the CPU time of the run. The run stays inside its 120-minute limit on 8 cores, but not the 30 minutes that it aims at, and on a machine with 2 cores it would take over two hours, beyond that limit. The search and the readings are where a cheaper model of the channel would pay off.
+The shortened search and readings (see Production trim, and `make trimfit`, whose largest prediction error on the extracted core was 0.1 µV against the search's 62 µV) more than paid for the extraction's extra nodes, but the run still misses the 30 minutes that the specification aims at. The trim bench is 64 % of the CPU time. The bench runs add up to 20,496 s, 43 minutes on 8 cores even if they were packed perfectly; 30 minutes needs them under about 14,400 s, which means trim samples of about 380 s each (half of today's) with the other benches as they are, or 12 cores or more. A trim sample read through a model of the channel whose parameters come from the same corner's block benches, with a few transistor samples kept as a check, is the cut proposed for that.
 
 ## Documents
 
