@@ -1,0 +1,22 @@
+# trim_ctrl constraints
+
+current_design trim_ctrl
+
+# The channel clock is 3.906 us. The block is constrained at 20 ns so that its
+# slack measures the logic's own margin rather than the clock's slowness.
+set period 20.0
+create_clock -name clk -period $period [get_ports clk]
+
+# tester and reset inputs
+set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {trim_mode rst_n}]
+
+# The tester strobes above at the falling edge, half a period ahead of the edge that samples it.
+set_input_delay [expr {0.2 * $period}] -clock clk -clock_fall [get_ports above]
+
+# trim code and done to the DAC switches and the tester
+set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
+set_load 0.02 [all_outputs]
+
+# on-chip variation
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
