@@ -7,7 +7,7 @@ TEMP ?=
 SEED ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock ota injection trimfit dacunit crossings times
+.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock ota injection trimfit dacunit crossings times response
 
 all: test
 
@@ -58,6 +58,15 @@ trimfit: gds
 	signoff extract signoff/core.toml impscf_ota impscf_sc
 	$(PYTHON) scripts/trim_fit_check.py --corner "$(CORNER)" --seed "$(SEED)" --extracted
 
+# channel model and trim logic
+include mk/model.mk
+include mk/logic.mk
+
+# transistor points of the frequency response, outside CI
+response: gds
+	signoff extract signoff/core.toml impscf_ota impscf_sc
+	$(PYTHON) scripts/response_points.py --corner "$(CORNER)"
+
 # tests and sign-off
 test: gds pytest signoff pending times
 
@@ -75,4 +84,4 @@ times:
 
 pending:
 	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+	@if [ -s signoff/pending ]; then cat signoff/pending; else echo "none"; fi

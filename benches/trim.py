@@ -5,15 +5,25 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from impscf import cli, offset
+from impscf import cli, closedloop, offset
 
 setup, corner = cli.setup("Run the production trim procedure on one mismatch sample.", "trim")
 print(f"trim at {offset.TRIM_TEMP:g} C and {offset.TRIM_VDD:g} V on {setup.corner}, seed {setup.seed}, "
       f"from the {setup.source}", flush=True)
 
 # search at the tester's conditions
+# The first sample of each corner lets trim_ctrl drive the TRIM pins through the full
+# waits, and the others run the shortened chained search, to keep the bench in budget.
 tester = setup.at(vdd=offset.TRIM_VDD, temp=offset.TRIM_TEMP)
-result = offset.chained_trim(tester, progress=lambda line: print(line, flush=True))
+progress = lambda line: print(line, flush=True)
+if setup.seed in closedloop.LOGIC_SEEDS:
+    print("trim_ctrl runs the search on the channel through d_cosim", flush=True)
+    try:
+        result = closedloop.closed_loop_trim(tester, progress=progress)
+    except closedloop.ClosedLoopError as error:
+        raise SystemExit(f"error: {error}")
+else:
+    result = offset.chained_trim(tester, progress=progress)
 code = result["code"]
 print(f"search ended at code {code} after {result['cycles']} simulated cycles", flush=True)
 

@@ -102,8 +102,8 @@ SEARCH_RELTOL = 1e-3
 
 
 def channel(setup, vin="VINSRC vin_src 0 0.9", code=32, initial=None, title="impscf channel",
-            reltol=ACCURATE_RELTOL):
-    """Whole channel with its bench sources; no analysis."""
+            reltol=ACCURATE_RELTOL, trim=None):
+    """Whole channel with its bench sources; no analysis. trim replaces the TRIM pin sources."""
     initial = initial or {}
     levels = {"vout": VCM_V, "xdut.vx": VCM_V, "xdut.xsc.b": VCM_V, "xdut.xsc.a2": VCM_V, "xdut.xsc.a3": VCM_V}
     levels.update(initial)
@@ -120,9 +120,21 @@ VCLK clk_src 0 PULSE(0 {{vdd}} {CLOCK_DELAY_S} 2n 2n {PERIOD_S / 2 - 2e-9} {PERI
 RCLK clk_src clk 500
 {vin}
 RIN vin_src vin 10k
-{trim_sources(code)}
+{trim or trim_sources(code)}
 XDUT vdd vss vin vcm vout clk trim5 trim4 trim3 trim2 trim1 trim0 impscf
 CLOAD vout 0 2p
 .ic {ic}
 .options klu reltol={reltol:g}
+"""
+
+
+def sampled_transient(setup, vin, stop_s, title, data_file):
+    """The channel with a VIN source, run to stop_s, with VOUT and VIN written to data_file."""
+    return channel(setup, vin=vin, title=title) + f"""
+.control
+save v(vout) v(vin)
+tran 20n {stop_s:.9e} 0 50n
+wrdata {data_file} v(vout) v(vin)
+.endc
+.end
 """
