@@ -82,12 +82,17 @@ Second review
      - The sense of the trim was not defined, so a DAC that lowers VOUT with code and a search that clears the bit on ABOVE would walk to code 0 while both range rows still passed on magnitudes.
      - serious
      - A higher code raises VOUT and ABOVE clears the trial bit. The range figures are signed in that sense (``range_down_mv`` is the offset at code 32 less that at code 0), so a reversed DAC prints negative figures and fails.
-     - ``test_reversed_dac_runs_to_the_end_of_the_range``, ``test_reversed_dac_gives_negative_figures``, the ``trimrange`` bench. Replaying the bench's decisions through the trim logic waits for that logic.
+     - ``test_reversed_dac_runs_to_the_end_of_the_range``, ``test_reversed_dac_gives_negative_figures``, the ``trimrange`` bench, and the closed-loop trim run of finding 18, where trim_ctrl itself drives the TRIM pins.
    * - 12
      - Gain, corner and phase margin bind on the extracted layout, but the only configuration judges schematics, so 1.2 fF of unequal coupling onto b (gain -1.006) would pass.
      - serious
      - A configuration of kind analog for the drawn core, with DRC and LVS, runs step, loop1 and loop2 on its extracted netlist at every corner against the same limits.
      - ``signoff/core.toml`` (DRC, LVS, extraction and one bench on each drawn cell), and ``step``, ``loop1`` and ``loop2`` of ``signoff/impscf.toml`` on the extracted netlists at every corner.
+   * - 18
+     - The trim logic never meets the channel. The code is a fixed function of six ABOVE bits, so replaying recorded decisions covers a few of the 64 sequences and misses the interface. With TRIM reaching the pins bit-reversed, a die at +1.0 mV ends at code 60, which the DAC reads as code 15, and is left at -6.5 mV while every replay passes.
+     - serious
+     - The logic bench runs all 64 ABOVE sequences. At the first mismatch sample of each corner, the trim bench compiles trim_ctrl into d_cosim and lets it drive the channel's TRIM pins through the full waits, with ABOVE from a bench comparator against VCM + 0.22 mV latched as CLK falls at the end of phase 1. The codes that trim_ctrl drives before each decision, and the code it ends on, must equal those of the search over the same ABOVE readings, and DONE must rise only with the sixth decision, or the bench fails.
+     - ``logicsim`` (all 64 sequences), the ``trim`` bench at seed 1 of each corner, and ``tests/test_closedloop.py`` (reversed pins and an inverted ABOVE are refused). At tt, seed 1, on the extracted core the logic drove codes 32, 16, 24, 28, 26 and 27 and ended on 27 with DONE high, as the search did (794 s, run outside CI).
 
 Review of the first landing
 ---------------------------

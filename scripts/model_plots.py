@@ -180,7 +180,7 @@ def trim_figure(parameters, dies_path, image, samples_path=None):
         samples = load_samples(samples_path)
         top = axes.get_ylim()[1]
         axes.plot(samples[:, 0], np.full(len(samples), 0.9 * top), "v", color="black", markersize=6,
-                  label=f"transistors before trim, {len(samples)} samples")
+                  label=f"transistors before trim, {len(samples)} samples of the trim bench")
         axes.plot(samples[:, 1], np.full(len(samples), 0.8 * top), "v", color="tab:red", markersize=6,
                   label="transistors after trim, worst of the five readings")
         print(f"{len(samples)} transistor samples: before {np.min(samples[:, 0]):+.3f} to {np.max(samples[:, 0]):+.3f} mV, "

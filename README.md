@@ -83,14 +83,20 @@ Every figure below comes from the CI run of commit e2b93e3 (`.ci/run` on a clean
 | OTA phase margin, phase 2 | ≥ 60° | 74.5 | 80.0 | 69.1 | extracted OTA and array, schematic bias, `loop2` |
 | Trim reference loop phase margin | ≥ 60° | 90.4 | 94.9 | 85.4 | schematic, `refloop` |
 | Reference start-up after a 1 µs / 100 µs ramp | ≤ 20 µs | 0.50 / 0 | 1.28 / 0 | 0.30 / 0 | schematic bias loaded by the extracted OTA, `startup` |
-| Model pole error, THD on the model | ≤ 3 %, < −70 dB | not built | | | pending |
-| Trim logic bench, reset test, routing and slack | | not built | | | pending |
+| Model pole against the transistors' step pole | ≤ 3 % | 0.017 | 0.001 | 0.039 | model fitted to extracted-core block benches, against an extracted-core step, `model` (*) |
+| THD at 0.8 Vpp and 200 Hz, stretch | ≤ −70 dB | −76.3 | −78.4 | −83.9 | model, `model` (*) |
+| Trim logic bench failures | 0 | 0 | | | RTL in Verilator, `logicsim` (*) |
+| Outputs unknown after reset | 0 | 0 | | | RTL in Icarus, `logicreset` (*) |
+| Router violations | 0 | 0 | | | routed trim_ctrl, `flow` (*) |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 4.566 and 0.308 | | | routed trim_ctrl with its SPEF, `flow` (*) |
 
 Supply current binds at tt only. A start-up of 0 µs means that the reference was settled when the 100 µs ramp ended. The noise figure is an estimate, because ngspice has no periodic noise analysis; the `noise` bench takes the OTA's density from `.noise` and the sampled kT/C terms from the model's closed form. The planted circuit fault (the OTA's nulling resistor shorted) was caught by `phase_margin_phase1` in the same run, at 18.8 to 31.0° at the three corners.
 
 Against the last green CI run (commit ad89244, schematic alone, before the repairs that followed the review of the first landing), the drawn core and those repairs together moved the figures as follows: DC gain by at most 0.0001, the corner from about 1988.0 Hz to 1983.3 to 1984.4 Hz (the array's own wiring puts CA 0.17 to 0.22 % above 20 C3, which moves the pole closer to 1), the 2 kHz gain from 0.7050 to 0.7042 to 0.7044, the phase margins down by 3.2° (tt), 2.6° (ss) and 3.5° (ff), the noise from 116.4, 98.9 and 132.6 µV to 109.9, 93.5 and 125.3 µV, and the largest trim step from 0.456, 0.491 and 0.443 mV to 0.444, 0.472 and 0.433 mV: the 18th reference-diode unit took it to 0.431, 0.461 and 0.419 mV on the schematic, and the extraction added about 0.012 mV. The offsets before and after trim moved with the drawn devices' mismatch draws, which are not the schematic's.
 
-Rows of the specification that are not built yet (the model and the trim logic) are listed in `signoff/pending`, which `make test` prints.
+(*) These rows were built after that CI run. Their figures are from `signoff sim signoff/impscf.toml BENCH --corner NAME`, one bench at one corner, on the tree that added them. The logic rows sit at tt alone, because no process corner bears on the Verilator and Icarus benches and the flow times its own slow and fast sky130hd libraries.
+
+Every row of the specification is now built, so `signoff/pending`, which `make test` prints, is empty.
 
 ## Running it
 
@@ -103,14 +109,20 @@ make sim CORNER=ss VDD=1.62 TEMP=-40
 make trim SEED=3 CORNER=tt               # production trim on one mismatch sample
 make layout                              # draw the core, check it, rerun step, loop1 and loop2 on it
 make crossings                           # corners, ramps and mismatch outside CI (about two hours)
+make model CORNER=tt                     # fit the model from block benches, compare its step, plot it
+make modelplots                          # the model's frequency response, trim and noise figures
+make response                            # transistor sine runs at 1 to 16 kHz for the response plot
+make logic                               # trim_ctrl: Verilator bench, Icarus reset test, OpenROAD flow
 make test                                # GDS, pytest, then signoff run on every configuration
 ```
 
 `make sim` prints the DC gain, the pole, the offset and the supply current from the step bench and the 2 kHz gain from the sine bench. `make trim` runs the tester's procedure at 27 °C and 1.8 V with VIN held at VCM, starting from VOUT at 1.3 V, and prints the offset before and after trim and the chosen code. Both simulate the schematics of every cell, which is quicker than the extraction. An unknown corner, a supply outside 1.62 to 1.98 V, a temperature outside −40 to 85 °C or a seed that is not a whole number stops a target at once with the allowed values and writes nothing.
 
+`make model` runs the model bench outside signoff on the extracted core. It prints each parameter with the block bench that gave it, the pole of the model and of the transistors, and the THD, draws `doc/img/model_step_CORNER.png`, and runs the extra mismatch draws that set the spread of the model's dies (`scripts/model_dies.py`). `make modelplots` then draws the frequency response, the offset trim on 1000 model dies and the noise contributors from the tt run. Give it `RESPONSE_POINTS=build/response/tt/points.json` (from `make response`) and `TRIM_SAMPLES=` a signoff run folder of the trim bench to add the transistors' points. `make logicsim`, `make logicreset` and `make flow` run the three logic benches one at a time.
+
 `make gds` draws both cells, `make layout` then runs `signoff run signoff/core.toml` and `signoff sim signoff/impscf.toml step loop1 loop2` at tt on the extracted netlists, and `make plots` redraws the layout pictures.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, Magic, netgen and KLayout. `make test` builds the GDS and runs `signoff run` on `signoff/core.toml` and `signoff/impscf.toml`. Only a last line of SIGNOFF PASS means the design is signed off. While rows stand in `signoff/pending`, the verdict of the channel is SIGNOFF OPEN. `make test` ends with the wall time of every bench run (`make times`).
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys and the OpenROAD flow scripts (FLOW_HOME). `make test` builds the GDS and runs `signoff run` on `signoff/core.toml` and `signoff/impscf.toml`. Only a last line of SIGNOFF PASS means the design is signed off. While rows stand in `signoff/pending`, the verdict of the channel is SIGNOFF OPEN. `make test` ends with the wall time of every bench run (`make times`).
 
 ## Production trim
 
@@ -123,9 +135,35 @@ The tester holds VIN at VCM and runs six decisions from the MSB down at 27 °C a
 
 If VOUT is above the threshold (ABOVE = 1) the trial bit is cleared, otherwise it is kept. CA is never reset, so each decision starts from the state that the previous code left, and the trim bench chains all of them in one ngspice session. The search runs at ngspice's default tolerance, so its readings carry up to 62 µV of error, much like a tester comparator's offset.
 
-The bench does not simulate every cycle of the waits. Before the first decision it runs 120 cycles, fits the settling of cycles 40 to 119 with a free pole, and predicts the sample at cycle 240. Before each later decision it runs 48 cycles and predicts the sample at cycle 125 with the pole from the first fit. `make trimfit` runs the full waits on one sample and compares each prediction with the sample itself.
+On the first mismatch sample of each corner (seed 1) the trim controller itself runs the search. The bench compiles `rtl/trim_ctrl.sv` with ngspice's `vlnggen` script into a d_cosim library in the run folder, and trim_ctrl drives the channel's TRIM pins through the full waits, 866 cycles in one transient. A bench comparator holds ABOVE against VCM + 0.22 mV and is latched as CLK falls at the end of φ1. Just before each decision edge the bench reads the code on the pins and the latched ABOVE, runs the search over those ABOVE readings, and fails unless every trial code and the final code agree and DONE rises only with the sixth decision. At tt, seed 1, on the extracted core the logic drove 32, 16, 24, 28, 26 and 27 and ended on 27, as the search did. That run took 794 s on a shared machine, against 360 cycles for the shortened search below.
+
+On the other samples the bench does not simulate every cycle of the waits. Before the first decision it runs 120 cycles, fits the settling of cycles 40 to 119 with a free pole, and predicts the sample at cycle 240. Before each later decision it runs 48 cycles and predicts the sample at cycle 125 with the pole from the first fit. `make trimfit` runs the full waits on one sample and compares each prediction with the sample itself.
 
 The bench then reads the offset at code 32 and at the chosen code at 27 °C and 1.8 V, and at the chosen code at 1.62 and 1.98 V and at −40 and 85 °C, each in a run of its own at reltol 1e-4 that starts from VCM on every plate and fits 24 cycles with the capacitor-ratio pole. The untrimmed figure is the reading at code 32, and the trimmed figure is the largest of the five readings at the chosen code.
+
+## Trim logic
+
+trim_ctrl (`rtl/trim_ctrl.sv`) is the on-chip controller of the production procedure. It is synthesisable SystemVerilog in one clock domain on the rising edge of CLK, with an asynchronous active-low reset, and drives TRIM[5:0] of the channel.
+
+| Port | Width | Direction | Description |
+|---|---|---|---|
+| clk | 1 | input | the channel's CLK |
+| rst_n | 1 | input | asynchronous reset, active low; trim = 32, done = 0 |
+| trim_mode | 1 | input | a rising edge seen on clk starts a search at code 32; low stops a search and holds the code |
+| above | 1 | input | the tester's answer, sampled on the decision edge; 1 clears the trial bit |
+| trim | 6 | output | code to the trim DAC, held outside a search |
+| done | 1 | output | asserted with the sixth decision, held until the next search starts |
+
+The waits are the parameters FIRST_WAIT (240 cycles from entry) and NEXT_WAIT (125 cycles from each code change), so the decisions fall on edges 240, 365, 490, 615, 740 and 865 after the entry edge.
+
+| Bench | Row | What it does |
+|---|---|---|
+| `logicsim` (`make logicsim`) | `logic_bench` | Verilator bench around a reference model of the procedure that counts edges upward: all 64 ABOVE sequences, resets and trim-mode exits at 13 points of a search, trim mode held after DONE, and 400 bursts of random traffic, checking trim and done on every edge |
+| `logicreset` (`make logicreset`) | `logic_reset` | Icarus test that powers up with every input unknown, asserts reset while the clock is still unknown, runs the clock in reset, releases it and clocks on, and counts the output bits that are X or Z at each of those four points |
+| `flow` (`make flow`) | `logic_routed`, `logic_setup_slack`, `logic_hold_slack` | the stock OpenROAD flow on sky130hd (`flow/trim_ctrl/`), repaired at the slow and fast corners, then routed timing with each corner's Liberty loaded alone and a 5 % derate |
+| `trim`, first sample of each corner | finding 14 of the design review | trim_ctrl drives the channel's TRIM pins through d_cosim (see Production trim) |
+
+The flow constrains clk at 20 ns, far above the channel's 3.9 µs, so its slack measures the logic and not the clock. ABOVE is timed from the falling edge, as the tester strobes it there.
 
 ## Design benches
 
@@ -187,5 +225,6 @@ The shortened search and readings (see Production trim, and `make trimfit`, whos
 
 ## Documents
 
+- `doc/datasheet.md` is the user's datasheet: pins, the tester procedure and its timing, the trim_ctrl interface, every row with its figures at tt, ss and ff, and the main curves.
 - `doc/design_review.rst` keeps the findings of the plan's reviews with the fix and the run that covers each.
 - `doc/design-notes.md` keeps the design failures met while the channel was built, with cause and fix.

@@ -89,3 +89,15 @@ With the drawn array, C3 and CA carry their own fringe and wiring capacitance, a
 ## Start-up bench too slow on the extracted OTA
 
 In the first CI run with both cells drawn, `reference_startup` had no figure at tt and ff for the 100 µs ramp: the run passed its 5 minute time-out. A probe of that deck run to 6 µs took 180 s for 8,343 time points, about 36 Newton iterations each, against 45 time points and 1.5 s with the schematic OTA, and 12 µs of the ramp took 15,000 points. Dropping the extracted wiring capacitance alone made it fast again; halving that set by rows found no single capacitor, only the ones on the trim DAC's steering nodes and their neighbours. Below a few tens of mV of supply those nodes sit between off devices and up to 0.2 pF of wiring, and Newton's updates there wander by a few µV, above the 1 µV default voltage tolerance. Neither gear integration, more iterations per point, a lower gmin, a 1 TΩ shunt on every node, KLU nor other pivot settings changed the count; a 10 µV tolerance did (the whole 141 µs run in 105 s). That tolerance is below reltol's share for every node above 10 mV, and the start time at the 1 µs ramp stays 0.5009 µs at tt with it and without it. The bench now sets vntol to 10 µV, its largest step follows the ramp, and the time-out is 10 minutes. `signoff sim signoff/impscf.toml startup` then gave 0.5009 µs (tt), 1.2809 µs (ss) and 0.3009 µs (ff) for the 1 µs ramp and settled before the end of the 100 µs ramp at all three.
+
+## trim_ctrl silent under d_cosim with Icarus
+
+The first closed-loop deck loaded trim_ctrl into d_cosim with `simulation="ivlng"` and an image from `iverilog`. ngspice ran without a message, but every output stayed at 0 and the block's `initial` text never printed, even for a one-gate test module. A missing image made the run hang instead. Naming the VVP library and the shim's VPI module in `lib_args`, or putting their folder on the linker's path, changed nothing, and the cause was not found. The bench now compiles trim_ctrl with ngspice's `vlnggen` script (Verilator) into a library in the run folder. The same one-gate test and the trim search then behaved as the RTL says.
+
+## Verilator read a comment as a pragma
+
+The d_cosim wrapper of trim_ctrl began a comment with the simulator's own name followed by an apostrophe, and `vlnggen` stopped with BADVLTPRAGMA. Because the script still exits with status 0, the closed-loop bench checks that the library file exists after the build. The comment was reworded.
+
+## Closed-loop trim three times slower than the search
+
+With trim_ctrl, its bridges and the bench comparator in the deck, 40 cycles of the channel on the extracted core at tt took 87 s of wall time against 36 s with fixed trim sources, and 16,247 time points against 6,672. Moving the digital clock edges onto the analog clock's own breakpoints and fixing the comparator's input changed nothing. ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device. The closed-loop run now sets `xtrtol=7`, which restores the step control of the chained search (30 s and 6,713 time points for the same 40 cycles).

@@ -1,0 +1,188 @@
+# impscf datasheet
+
+impscf is the battery-voltage filter channel of a fuel gauge, delivered as a hard macro for SKY130 with 1.8 V devices only. It is a single-ended, parasitic-insensitive switched-capacitor damped integrator that gives a first-order low-pass with a gain of −1 around a 0.9 V common mode and a 2.0 kHz corner at a 256 kHz clock. A 6-bit current trim in the OTA's first stage cancels the offset. The production tester sets it through the on-chip trim controller trim_ctrl, and the code then stays fixed over supply and temperature.
+
+The transfer function is set by capacitor ratios and the clock alone. With C2 = C3 = 200 fF and CA = 4 pF,
+
+    H(z) = −C2 / (CA (1 − z⁻¹) + C3)
+
+so the DC gain is −C2/C3 = −1 and the pole sits at z = CA/(CA + C3) = 20/21, which is 1.988 kHz at 256 kHz.
+
+## Block diagram
+
+```
+                 +----------- impscf_sc -----------+      +--- impscf_ota ---+
+    VIN --10k----| C2 samples VIN (S1, S2)         |--VX--| -                |
+    VCM ---------| C3 damps CA (S5, S6)            |      | +  (VCM)     OUT |--+-- VOUT -- 2 pF
+                 | b to VX or VCM (S3, S4)         |      +----^------^------+  |
+                 +----------------^----------------+           |      |         |
+    CLK -- impscf_clkgen -- phi1 phi1d phi2 phi2d and complements |   |         |
+    VDD -- impscf_bias ---- IB (constant gm) ------------------+      |         |
+                       +--- IT = VCM/R_T -- impscf_trimdac -----------+ TRIM[5:0]
+                                                                      ^
+    clk, rst_n, trim_mode, above -- trim_ctrl ------------------------+  done
+```
+
+| Block | Contents |
+|---|---|
+| impscf_sc | six low-threshold transmission gates and a 100 fF cap_mim_m3_1 array (C2, C3 of two units, CA of 40) |
+| impscf_ota | two-stage Miller OTA with nulling resistor and the 6-bit sign-magnitude trim DAC |
+| impscf_bias | constant-gm bias and the V-to-I converter that sets the DAC's reference current |
+| impscf_clkgen | non-overlapping generator for φ1, φ1d, φ2, φ2d and their complements |
+| trim_ctrl | synthesisable successive-approximation controller for the tester (sky130hd cells) |
+
+φ1 is high while CLK is high. VOUT is valid at the end of φ1, that is, just before each falling edge of CLK.
+
+## Pins
+
+The channel macro and trim_ctrl are separate blocks. trim_ctrl drives TRIM[5:0] of the channel, and the tester reaches its inputs through the chip's test port.
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V, 0 V | one supply |
+| VIN | input | 0.5 to 1.3 V | divided battery voltage, through 10 kΩ |
+| VCM | input | 0.9 V | common mode, drives gates and switched capacitors only |
+| VOUT | output | VCM − (VIN − VCM) | low-pass output, 2 pF load, valid at the end of φ1 |
+| CLK | input | 256 kHz, 50 % duty, 0 to VDD | sampling clock, also the clock of trim_ctrl |
+| TRIM[5:0] | input | static, 0 to VDD | trim code; code 32 is zero trim and a higher code raises VOUT |
+
+## trim_ctrl interface
+
+trim_ctrl (`rtl/trim_ctrl.sv`) is one clock domain on the rising edge of CLK, with an asynchronous reset.
+
+| Port | Width | Direction | Description |
+|---|---|---|---|
+| clk | 1 | input | CLK of the channel |
+| rst_n | 1 | input | reset, active low; trim = 32, done = 0 |
+| trim_mode | 1 | input | a rising edge sampled on clk starts a search; low stops it and holds the code |
+| above | 1 | input | sampled on the decision edge; 1 clears the trial bit |
+| trim | 6 | output | code to the trim DAC, held outside a search |
+| done | 1 | output | asserted with the sixth decision and held until the next search starts |
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| FIRST_WAIT | 240 | clock cycles from trim-mode entry to the first decision |
+| NEXT_WAIT | 125 | clock cycles from a code change to the next decision |
+
+On the clock edge that sees trim_mode rise, trim_ctrl sets the code to 32 with bit 5 as the first trial. At each decision the trial bit is cleared when above is 1, the next lower bit is set as the new trial, and the wait restarts. After the bit-0 decision the code is final and done is asserted. Outside trim mode the controller holds the code that was set, and a reset returns it to 32.
+
+## Production trim
+
+The tester runs the trim at 27 °C and 1.8 V with VIN held at VCM. The steps are:
+
+1. Hold rst_n low for at least one CLK period, then release it. TRIM is 32.
+2. Raise trim_mode. The rising edge of CLK that sees it high is edge 0.
+3. Compare VOUT with VCM + 0.22 mV (half a nominal trim step) at the end of φ1 of every cycle, and present the result on above before the next rising edge of CLK.
+4. Wait for done, then lower trim_mode. The code stays as set, and you can read it from TRIM[5:0] for the test log.
+
+| Decision | Clock edge after entry | Trial code set before it | Time after entry at 256 kHz |
+|---|---|---|---|
+| 1 (bit 5) | 240 | 32 | 0.94 ms |
+| 2 (bit 4) | 365 | 16 or 48 | 1.43 ms |
+| 3 (bit 3) | 490 | | 1.91 ms |
+| 4 (bit 2) | 615 | | 2.40 ms |
+| 5 (bit 1) | 740 | | 2.89 ms |
+| 6 (bit 0) | 865 | | 3.38 ms |
+
+The first wait lets VOUT settle to 3.3 µV from a 400 mV start, and each later wait to 18 µV of an 8 mV code change. CA is never reset, so each decision starts from the state that the previous code left.
+
+## Electrical characteristics
+
+Every figure names its run and its source. "Extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics. The channel figures are from the CI run of commit e2b93e3 (`.ci/run` on a clean clone, all rows met). The model and logic figures are from `signoff sim signoff/impscf.toml model` and `signoff sim signoff/impscf.toml logicsim`, `logicreset` and `flow`, run one bench at one corner on the tree of this release. The corners are tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C).
+
+| Parameter | Row | Limit | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|---|
+| DC gain | `dc_gain` | −1.005 to −0.995 V/V | −0.99990 | −0.99988 | −0.99999 | extracted core, `step`, CI e2b93e3 |
+| Corner frequency | `corner_frequency` | 1900 to 2100 Hz | 1983.90 | 1984.43 | 1983.27 | extracted core, `step`, CI e2b93e3 |
+| Gain at 2 kHz, typical | `function_typical` | 0.685 to 0.728 V/V | 0.70430 | | | extracted core, `sine`, CI e2b93e3 |
+| Gain at 2 kHz, every corner | `function` | 0.685 to 0.728 V/V | 0.70430 | 0.70438 | 0.70417 | extracted core, `sine`, CI e2b93e3 |
+| Supply current | `supply_current` | ≤ 150 µA | 43.54 | | | extracted core, `step`, CI e2b93e3 |
+| Offset before trim, 6 samples | `offset_untrimmed` | reported | −1.41 to +3.23 mV | −1.47 to +3.24 mV | −1.41 to +3.25 mV | extracted core, `trim`, CI e2b93e3 |
+| Offset after trim, largest over 1.62 to 1.98 V and −40 to 85 °C, 6 samples | `offset_trimmed` | ≤ 1.0 mV | 0.384 | 0.347 | 0.383 | extracted core, `trim`, CI e2b93e3 |
+| Trim range down (code 32 to 0) | `trim_range_down` | ≥ 12 mV | 14.00 | 14.83 | 13.62 | extracted core, `trimrange`, CI e2b93e3 |
+| Trim range up (code 32 to 63) | `trim_range_up` | ≥ 12 mV | 13.73 | 14.61 | 13.34 | extracted core, `trimrange`, CI e2b93e3 |
+| Largest trim step | `trim_step` | ≤ 0.5 mV | 0.444 | 0.472 | 0.433 | extracted core, `trimrange`, CI e2b93e3 |
+| Output noise to 128 kHz, an estimate | `output_noise` | ≤ 150 µV rms | 109.9 | 93.5 | 125.3 | extracted core `.noise` with the model's kT/C, `noise`, CI e2b93e3 |
+| OTA phase margin, phase 1 | `phase_margin_phase1` | ≥ 60° | 74.4 | 80.1 | 69.2 | extracted OTA and array, `loop1`, CI e2b93e3 |
+| OTA phase margin, phase 2 | `phase_margin_phase2` | ≥ 60° | 74.5 | 80.0 | 69.1 | extracted OTA and array, `loop2`, CI e2b93e3 |
+| Reference start-up after a 1 µs / 100 µs supply ramp | `reference_startup` | ≤ 20 µs | 0.50 / 0 | 1.28 / 0 | 0.30 / 0 | schematic bias loaded by the extracted OTA, `startup`, CI e2b93e3 |
+| Trim reference loop phase margin | `trim_reference_phase_margin` | ≥ 60° | 90.4 | 94.9 | 85.4 | schematic, `refloop`, CI e2b93e3 |
+| Model pole against the transistors' | `model_pole` | ≤ 3 % | 0.017 | 0.001 | 0.039 | model fitted to extracted-core block benches against an extracted-core step, `model` |
+| THD at 0.8 Vpp and 200 Hz (stretch) | `thd_model` | ≤ −70 dB | −76.3 | −78.4 | −83.9 | model, `model` |
+| Failed checks of the trim logic bench | `logic_bench` | 0 | 0 of 263,774 | | | RTL in Verilator, `logicsim` |
+| Unknown outputs after reset | `logic_reset` | 0 | 0 | | | RTL in Icarus, `logicreset` |
+| Router violations | `logic_routed` | 0 | 0 | | | routed trim_ctrl, `flow` |
+| Worst setup slack, slow and fast corners, 5 % derate | `logic_setup_slack` | ≥ 0 ns | 4.566 | | | routed trim_ctrl with its SPEF, `flow` |
+| Worst hold slack, slow and fast corners, 5 % derate | `logic_hold_slack` | ≥ 0 ns | 0.308 | | | routed trim_ctrl with its SPEF, `flow` |
+
+The logic rows are judged once, under the tt column, because the Verilator and Icarus benches see no process corner and the flow times its own slow (ss, −40 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) sky130hd libraries. The clock of trim_ctrl is constrained at 20 ns, so its slack measures the logic and not the channel's 3.9 µs clock. A start-up of 0 µs means that the reference was settled before the 100 µs ramp ended. Supply current binds at tt only. The noise figure is an estimate, because ngspice has no periodic noise analysis.
+
+trim_ctrl synthesises to 107 sky130hd cells (22 flip-flops, 1,160 µm² of cells) and is routed in a 60 × 60 µm block.
+
+## Curves
+
+### Step response
+
+A 0.2 V step on VIN, sampled at the end of φ1. The model (line) is fitted to block benches of the extracted core at the same corner, and the transistor samples (points) are a 50-period step of the whole extracted core. Both come from `make model CORNER=tt|ss|ff`.
+
+![Step response at tt](img/model_step_tt.png)
+
+![Step response at ss](img/model_step_ss.png)
+
+![Step response at ff](img/model_step_ff.png)
+
+### Frequency response
+
+The model's response about VCM from 10 Hz to 128 kHz, with the ideal H(z) of pole 20/21 for comparison. The round points are the transistors' step fit (gain and pole) evaluated as a first-order section, and the square points are sine runs of the extracted core at tt, seed 1, at 1, 2, 4, 8 and 16 kHz (`make response`). The model is from `make model CORNER=tt`.
+
+| Frequency | Ideal H(z) | Model, tt | Transistors, tt, seed 1 |
+|---|---|---|---|
+| 1 kHz | 0.8934 | 0.8929 | 0.8921 |
+| 2 kHz | 0.7050 | 0.7043 | 0.7036 |
+| 4 kHz | 0.4452 | 0.4445 | 0.4442 |
+| 8 kHz | 0.2415 | 0.2411 | 0.2411 |
+| 16 kHz | 0.1241 | 0.1238 | 0.1242 |
+
+The gains are magnitudes in V/V. The transistors sit 0.1 to 0.2 % below the ideal response up to 8 kHz, as the extracted array's wiring puts CA about 0.2 % above 20 C3.
+
+![Frequency response](img/frequency_response.png)
+
+### Noise by contributor
+
+The model's output noise to 128 kHz at tt, split by contributor. The kT/C terms of C2 and C3 are sampled in both phases, and the OTA parts are its input-referred density from `.noise`, folded by sampling. This is an estimate, from `make model CORNER=tt`.
+
+| Contributor | Output noise (µV rms) |
+|---|---|
+| kT/C of C2 | 31.1 |
+| kT/C of C3 | 31.1 |
+| OTA broadband | 92.6 |
+| OTA 1/f | 38.5 |
+| Total | 109.5 |
+
+![Noise by contributor](img/noise_contributors.png)
+
+### Offset before and after trim
+
+The production trim on 1000 model dies at tt (`make model CORNER=tt`, dies drawn with the fixed seed 2027). Each die's OTA offset and trim step follow the spread of 16 mismatch draws of the extracted OTA with its DAC (seeds 7 to 22): an offset σ of 1.105 mV, a 4.77 % spread of the DAC's common scale and 0.58 % left on the 16-unit weight. The model trims each die at 27 °C and 1.8 V, then reads it again at 1.62 and 1.98 V and at −40 and 85 °C. The markers are the six mismatch samples of the trim bench on the extracted core at tt (`signoff sim signoff/impscf.toml trim --corner tt_27C_1v80` on the tree of this release), whose first sample was trimmed by trim_ctrl itself.
+
+| Figure | Model, 1000 dies | Transistors, 6 samples |
+|---|---|---|
+| Offset before trim, σ | 2.44 mV | 1.98 mV |
+| Offset before trim, largest | 7.07 mV | 3.23 mV |
+| Offset after trim, largest over supply and temperature | 0.718 mV | 0.384 mV |
+| Dies above 1 mV after trim | none | none |
+
+![Offset before and after trim](img/offset_trim.png)
+
+## Layout
+
+| Cell | Size | Contents |
+|---|---|---|
+| impscf_ota | 260 × 157 µm | input pair in one ABBA row with end dummies, IB mirror, second stage, DAC array of 13 × 4 units with a dummy ring, CB and CC over the DAC |
+| impscf_sc | 103.4 × 92.0 µm | 8 × 10 MIM grid with C2 and C3 as a mirrored quad at the centre, CA around it, switch row under a grounded met3 shield |
+
+impscf_bias, impscf_clkgen and trim_ctrl are not drawn yet. Their figures in this datasheet come from their schematics (and, for trim_ctrl, from the routed block of the OpenROAD flow).
+
+![impscf_ota layout](img/impscf_ota_layout.png)
+
+![impscf_sc layout](img/impscf_sc_layout.png)
