@@ -92,7 +92,7 @@ Second review
      - The trim logic never meets the channel. The code is a fixed function of six ABOVE bits, so replaying recorded decisions covers a few of the 64 sequences and misses the interface. With TRIM reaching the pins bit-reversed, a die at +1.0 mV ends at code 60, which the DAC reads as code 15, and is left at -6.5 mV while every replay passes.
      - serious
      - The logic bench runs all 64 ABOVE sequences. At the first mismatch sample of each corner, the trim bench compiles trim_ctrl into d_cosim and lets it drive the channel's TRIM pins through the full waits, with ABOVE from a bench comparator against VCM + 0.22 mV latched as CLK falls at the end of phase 1. The codes that trim_ctrl drives before each decision, and the code it ends on, must equal those of the search over the same ABOVE readings, and DONE must rise only with the sixth decision, or the bench fails.
-     - ``logicsim`` (all 64 sequences), the ``trim`` bench at seed 1 of each corner, and ``tests/test_closedloop.py`` (reversed pins and an inverted ABOVE are refused). At tt, seed 1, on the extracted core the logic drove codes 32, 16, 24, 28, 26 and 27 and ended on 27 with DONE high, as the search did (794 s, run outside CI).
+     - ``logicsim`` (all 64 sequences), the ``trim`` bench at seed 1 of each corner, and ``tests/test_closedloop.py`` (reversed pins and an inverted ABOVE are refused). At tt, seed 1, on the extracted core the logic drove codes 32, 16, 24, 28, 26 and 27 and ended on 27 with DONE high, as the search did; in the CI run of commit 59624be it did so at seed 1 of tt, ss and ff.
 
 Review of the first landing
 ---------------------------

@@ -42,7 +42,7 @@ impscf_ota (with its DAC) and impscf_sc are drawn, and every bench of the channe
 
 ![impscf_sc layout](doc/img/impscf_sc_layout.png)
 
-`signoff/core.toml` judges the two cells on their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, C-only extraction, and one bench on each cell fed by bench sources. These rows are the project's own and are not locked. The figures are from `signoff run signoff/core.toml` in the CI run of commit e2b93e3, which passed DRC, LVS and extraction with both rows met (SIGNOFF PASS core); the planted layout fault, the VX strap left off one CA unit, was caught there by LVS of impscf_sc.
+`signoff/core.toml` judges the two cells on their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, C-only extraction, and one bench on each cell fed by bench sources. These rows are the project's own and are not locked. The figures are from `signoff run signoff/core.toml` in the CI run of commit 59624be, which passed DRC, LVS and extraction with both rows met (SIGNOFF PASS core); the planted layout fault, the VX strap left off one CA unit, was caught there by LVS of impscf_sc.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -65,7 +65,7 @@ The extraction adds about 4.4 fF of edge capacitance to every MIM unit and a few
 
 ## Results
 
-Every figure below comes from the CI run of commit e2b93e3 (`.ci/run` on a clean clone, 2026-12-24, 8 cores, green), at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). "Extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics, which stay undrawn as the architecture's Layout section sets out. signoff's own table calls these runs "schematic", because it names a run after its least-drawn netlist.
+Every figure below comes from the CI run of commit 59624be (`.ci/run` on a clean clone, 2026-12-25, 8 cores, green: SIGNOFF PASS core and SIGNOFF PASS impscf with all 20 rows met and the three planted faults caught), at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). "Extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics, which stay undrawn as the architecture's Layout section sets out. signoff's own table calls these runs "schematic", because it names a run after its least-drawn netlist.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -83,18 +83,18 @@ Every figure below comes from the CI run of commit e2b93e3 (`.ci/run` on a clean
 | OTA phase margin, phase 2 | ≥ 60° | 74.5 | 80.0 | 69.1 | extracted OTA and array, schematic bias, `loop2` |
 | Trim reference loop phase margin | ≥ 60° | 90.4 | 94.9 | 85.4 | schematic, `refloop` |
 | Reference start-up after a 1 µs / 100 µs ramp | ≤ 20 µs | 0.50 / 0 | 1.28 / 0 | 0.30 / 0 | schematic bias loaded by the extracted OTA, `startup` |
-| Model pole against the transistors' step pole | ≤ 3 % | 0.017 | 0.001 | 0.039 | model fitted to extracted-core block benches, against an extracted-core step, `model` (*) |
-| THD at 0.8 Vpp and 200 Hz, stretch | ≤ −70 dB | −76.3 | −78.4 | −83.9 | model, `model` (*) |
-| Trim logic bench failures | 0 | 0 | | | RTL in Verilator, `logicsim` (*) |
-| Outputs unknown after reset | 0 | 0 | | | RTL in Icarus, `logicreset` (*) |
-| Router violations | 0 | 0 | | | routed trim_ctrl, `flow` (*) |
-| Worst setup and hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 4.566 and 0.308 | | | routed trim_ctrl with its SPEF, `flow` (*) |
+| Model pole against the transistors' step pole | ≤ 3 % | 0.017 | 0.001 | 0.039 | model fitted to extracted-core block benches, against an extracted-core step, `model` |
+| THD at 0.8 Vpp and 200 Hz, stretch | ≤ −70 dB | −76.3 | −78.4 | −83.9 | model, `model` |
+| Trim logic bench failures | 0 | 0 | | | RTL in Verilator, `logicsim` |
+| Outputs unknown after reset | 0 | 0 | | | RTL in Icarus, `logicreset` |
+| Router violations | 0 | 0 | | | routed trim_ctrl, `flow` |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 4.566 and 0.308 | | | routed trim_ctrl with its SPEF, `flow` |
 
-Supply current binds at tt only. A start-up of 0 µs means that the reference was settled when the 100 µs ramp ended. The noise figure is an estimate, because ngspice has no periodic noise analysis; the `noise` bench takes the OTA's density from `.noise` and the sampled kT/C terms from the model's closed form. The planted circuit fault (the OTA's nulling resistor shorted) was caught by `phase_margin_phase1` in the same run, at 18.8 to 31.0° at the three corners.
+Supply current binds at tt only. A start-up of 0 µs means that the reference was settled when the 100 µs ramp ended. The noise figure is an estimate, because ngspice has no periodic noise analysis; the `noise` bench takes the OTA's density from `.noise` and the sampled kT/C terms from the model's closed form. In the same run the planted faults were caught: the OTA's nulling resistor shorted by `phase_margin_phase1` at 18.8 to 31.0° at the three corners, S6 driven from the wrong phase by `model_pole` at 42.7 to 44.7 %, and the trim decision taken a cycle late by `logic_bench` with 61,421 failed checks.
 
 Against the last green CI run (commit ad89244, schematic alone, before the repairs that followed the review of the first landing), the drawn core and those repairs together moved the figures as follows: DC gain by at most 0.0001, the corner from about 1988.0 Hz to 1983.3 to 1984.4 Hz (the array's own wiring puts CA 0.17 to 0.22 % above 20 C3, which moves the pole closer to 1), the 2 kHz gain from 0.7050 to 0.7042 to 0.7044, the phase margins down by 3.2° (tt), 2.6° (ss) and 3.5° (ff), the noise from 116.4, 98.9 and 132.6 µV to 109.9, 93.5 and 125.3 µV, and the largest trim step from 0.456, 0.491 and 0.443 mV to 0.444, 0.472 and 0.433 mV: the 18th reference-diode unit took it to 0.431, 0.461 and 0.419 mV on the schematic, and the extraction added about 0.012 mV. The offsets before and after trim moved with the drawn devices' mismatch draws, which are not the schematic's.
 
-(*) These rows were built after that CI run. Their figures are from `signoff sim signoff/impscf.toml BENCH --corner NAME`, one bench at one corner, on the tree that added them. The logic rows sit at tt alone, because no process corner bears on the Verilator and Icarus benches and the flow times its own slow and fast sky130hd libraries.
+The logic rows sit at tt alone, because no process corner bears on the Verilator and Icarus benches and the flow times its own slow and fast sky130hd libraries. Every channel figure is the same to the digits shown as in the CI run of commit e2b93e3, the last one before the model and the logic were added: the benches are deterministic and the channel did not change.
 
 Every row of the specification is now built, so `signoff/pending`, which `make test` prints, is empty.
 
@@ -135,7 +135,7 @@ The tester holds VIN at VCM and runs six decisions from the MSB down at 27 °C a
 
 If VOUT is above the threshold (ABOVE = 1) the trial bit is cleared, otherwise it is kept. CA is never reset, so each decision starts from the state that the previous code left, and the trim bench chains all of them in one ngspice session. The search runs at ngspice's default tolerance, so its readings carry up to 62 µV of error, much like a tester comparator's offset.
 
-On the first mismatch sample of each corner (seed 1) the trim controller itself runs the search. The bench compiles `rtl/trim_ctrl.sv` with ngspice's `vlnggen` script into a d_cosim library in the run folder, and trim_ctrl drives the channel's TRIM pins through the full waits, 866 cycles in one transient. A bench comparator holds ABOVE against VCM + 0.22 mV and is latched as CLK falls at the end of φ1. Just before each decision edge the bench reads the code on the pins and the latched ABOVE, runs the search over those ABOVE readings, and fails unless every trial code and the final code agree and DONE rises only with the sixth decision. At tt, seed 1, on the extracted core the logic drove 32, 16, 24, 28, 26 and 27 and ended on 27, as the search did. That run took 794 s on a shared machine, against 360 cycles for the shortened search below.
+On the first mismatch sample of each corner (seed 1) the trim controller itself runs the search. The bench compiles `rtl/trim_ctrl.sv` with ngspice's `vlnggen` script into a d_cosim library in the run folder, and trim_ctrl drives the channel's TRIM pins through the full waits, 866 cycles in one transient. A bench comparator holds ABOVE against VCM + 0.22 mV and is latched as CLK falls at the end of φ1. Just before each decision edge the bench reads the code on the pins and the latched ABOVE, runs the search over those ABOVE readings, and fails unless every trial code and the final code agree and DONE rises only with the sixth decision. In the CI run of commit 59624be, at seed 1 of tt, ss and ff on the extracted core, the logic drove 32, 16, 24, 28, 26 and 27 and ended on 27 with DONE high, as the search did at each corner. Those samples took 2031, 2116 and 1781 s, against 1146 to 1426 s for the shortened search below on the same run.
 
 On the other samples the bench does not simulate every cycle of the waits. Before the first decision it runs 120 cycles, fits the settling of cycles 40 to 119 with a free pole, and predicts the sample at cycle 240. Before each later decision it runs 48 cycles and predicts the sample at cycle 125 with the pole from the first fit. `make trimfit` runs the full waits on one sample and compares each prediction with the sample itself.
 
@@ -200,28 +200,35 @@ The nine crossings, the 6 trimrange samples and the first seven of the ten step 
 
 ## Simulation cost
 
-`make times` (`scripts/bench_times.py`) reads each run's folder after `signoff run` and gives the time from its first command file to the last file that it wrote. Every ngspice run is single-threaded and signoff ran eight at once on the 8 cores, so each run's wall time is close to its CPU time. Seconds in the CI run of commit e2b93e3, summed over the runs of each bench at each corner:
+`make times` (`scripts/bench_times.py`) reads each run's folder after `signoff run` and gives the time from its first command file to the last file that it wrote. Every ngspice run is single-threaded and signoff ran eight at once on the 8 cores, so each run's wall time is close to its CPU time. Seconds in the CI run of commit 59624be, summed over the runs of each bench at each corner:
 
 | Bench | tt | ss | ff | Runs |
 |---|---|---|---|---|
-| trim (6 samples a corner) | 4584 | 4212 | 4221 | 18 |
-| trimrange | 1085 | 1068 | 1197 | 3 |
-| sine | 711 | 745 | 730 | 3 |
-| step | 504 | 519 | 512 | 3 |
-| startup (1 µs and 100 µs ramps) | 190 | 9 | 178 | 6 |
-| noise | 4 | 3 | 4 | 3 |
+| trim (6 samples a corner, the first through trim_ctrl) | 8439 | 8429 | 7125 | 18 |
+| trimrange | 1461 | 1471 | 1603 | 3 |
+| sine | 1110 | 1071 | 1199 | 3 |
+| step | 776 | 740 | 713 | 3 |
+| model | 296 | 274 | 328 | 3 |
+| startup (1 µs and 100 µs ramps) | 198 | 9 | 209 | 6 |
+| flow (trim_ctrl through OpenROAD) | 106 | | | 1 |
+| logicsim | 11 | | | 1 |
+| noise | 4 | 3 | 3 | 3 |
 | loop1 | 3 | 3 | 3 | 3 |
-| loop2 | 3 | 3 | 3 | 3 |
+| loop2 | 3 | 2 | 3 | 3 |
 | refloop | 1 | 1 | 1 | 3 |
-| all | | | | 20,496 s in 45 runs |
+| logicreset | 0 | | | 1 |
+| all | | | | 35,595 s in 51 runs |
 
 | Quantity | Figure | Run |
 |---|---|---|
-| Trim sample | 723 s on average (702 to 764 s a corner) on the extracted core | the CI run above; the last CI run on the schematic alone took about 816 s a sample |
-| Clock periods of one trim sample | 504 | 360 in the search (120 before the first decision, 48 before each later one), then 24 in each of six readings; 1206 before the search was shortened |
-| Wall time of `.ci/run` | 54 min (3240 s) | the CI run above, of which `signoff run signoff/core.toml` took about 1 minute; the last CI runs on the schematic alone took 41 and 44 min |
+| Trim sample through trim_ctrl | 2031, 2116 and 1781 s (tt, ss, ff), 866 clock periods in one transient | the CI run above |
+| Shortened trim sample | 1282 s on average at tt (1155 to 1339 s), 1263 s at ss, 1069 s at ff, 504 clock periods | the CI run above; 723 s on average in the CI run of commit e2b93e3 |
+| Wall time of `signoff run signoff/impscf.toml` | 5181 s for the benches, then 680 s for the three planted faults | the CI run above |
+| Wall time of `.ci/run` | 98 min (5908 s) | the CI run above; 54 min in the CI run of commit e2b93e3 |
 
-The shortened search and readings (see Production trim, and `make trimfit`, whose largest prediction error on the extracted core was 0.1 µV against the search's 62 µV) more than paid for the extraction's extra nodes, but the run still misses the 30 minutes that the specification aims at. The trim bench is 64 % of the CPU time. The bench runs add up to 20,496 s, 43 minutes on 8 cores even if they were packed perfectly; 30 minutes needs them under about 14,400 s, which means trim samples of about 380 s each (half of today's) with the other benches as they are, or 12 cores or more. A trim sample read through a model of the channel whose parameters come from the same corner's block benches, with a few transistor samples kept as a check, is the cut proposed for that.
+The benches that did not change between the two CI runs took longer in the second: step 1.45 times, sine 1.55 times and trimrange 1.35 times as long. Their decks and netlists are the same and their figures agree to the last digit, so the machine of the second run, or the load on it, was slower; how much of the rise in wall time is the machine's was not measured apart from that. The new benches added 1,015 s (model, flow, logicsim, logicreset) and the three samples through trim_ctrl about 2,300 s over shortened samples on the same run.
+
+The run misses the 30 minutes that the specification aims at by a wide margin. The trim bench is 67 % of the CPU time. The bench runs add up to 35,595 s, 74 minutes on 8 cores even if they were packed perfectly. At the speeds of the CI run of commit e2b93e3 (the ratios above, 1.35 to 1.55), the benches would add up to about 23,000 to 26,000 s and still need 48 to 55 minutes. The cut proposed for that is a trim sample read through the model of the channel, whose parameters come from the same corner's block benches (the `model` bench already fits them in about 5 minutes a corner), with the sample through trim_ctrl and a few transistor samples kept as a check.
 
 ## Documents
 
