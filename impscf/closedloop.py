@@ -4,7 +4,7 @@ import shutil
 import subprocess
 
 from impscf import decks, spice, trim
-from impscf.offset import RAILED_OUTPUT_V, sample_time, supply_of
+from impscf.offset import LARGEST_STEP_S, RAILED_OUTPUT_V, TIME_STEP_S, sample_time, supply_of
 
 RTL = spice.ROOT / "rtl" / "trim_ctrl.sv"
 WRAPPER = spice.ROOT / "rtl" / "tb" / "trim_ctrl_cosim.sv"
@@ -13,8 +13,6 @@ LOGIC_SEEDS = (1,)
 RESET_RELEASE_S = 0.5e-6
 MODE_ENTRY_S = 0.6e-6
 READ_LEAD_S = 100e-9
-TIME_STEP_S = 20e-9
-LARGEST_STEP_S = 50e-9
 
 
 class ClosedLoopError(RuntimeError):
@@ -29,6 +27,11 @@ def decision_edges():
         edge += trim.wait_cycles(index)
         edges.append(edge)
     return edges
+
+
+def read_edges(edges):
+    """Edges before which the pins are read: each decision edge, then the one after the last."""
+    return edges + [edges[-1] + 1]
 
 
 def build_logic(folder):
@@ -81,9 +84,8 @@ def read_time(edge):
 def deck(setup, library, edges):
     supply = supply_of(setup)
     stop = decks.CLOCK_DELAY_S + (edges[-1] + 1) * decks.PERIOD_S
-    reads = list(enumerate(edges)) + [(len(edges), edges[-1] + 1)]
     measures = []
-    for index, edge in reads:
+    for index, edge in enumerate(read_edges(edges)):
         for node in ["above", "done"] + [f"trim{bit}" for bit in range(trim.CODE_BITS)]:
             measures.append(f"meas tran {node}_{index} find v({node}) at={read_time(edge):.9e}")
         measures.append(f"meas tran vout_{index} find v(vout) at={sample_time(edge - 1):.9e}")
@@ -152,9 +154,9 @@ def closed_loop_trim(setup, progress=print):
 
     # read the pins just before each decision and after the last
     readings = []
-    for index in range(len(edges) + 1):
+    for index, edge in enumerate(read_edges(edges)):
         code = sum(level(figures, f"trim{bit}_{index}", supply) << bit for bit in range(trim.CODE_BITS))
-        readings.append({"edge": edges[index] if index < len(edges) else edges[-1] + 1, "code": code,
+        readings.append({"edge": edge, "code": code,
                          "above": level(figures, f"above_{index}", supply),
                          "done": level(figures, f"done_{index}", supply),
                          "vout_v": reading_of(figures, f"vout_{index}")})

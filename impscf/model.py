@@ -7,10 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from impscf import measure, noise, trim
+from impscf import decks, measure, noise, trim
 
-CLOCK_HZ = 256e3
-VCM_V = 0.9
+CLOCK_HZ = measure.CLOCK_HZ
+VCM_V = decks.VCM_V
 BOLTZMANN = noise.BOLTZMANN
 KELVIN = noise.KELVIN
 NEWTON_STEPS = 8
