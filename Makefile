@@ -7,7 +7,7 @@ TEMP ?=
 SEED ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock ota injection trimfit dacunit crossings times response
+.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock ota injection trimfit dacunit crossings times response biascurrents
 
 all: test
 
@@ -53,6 +53,9 @@ crossings:
 
 dacunit:
 	$(PYTHON) scripts/dac_unit_bench.py
+
+biascurrents:
+	$(PYTHON) scripts/bias_currents.py
 
 trimfit: gds
 	signoff extract signoff/core.toml impscf_ota impscf_sc
