@@ -86,7 +86,7 @@ Second review
    * - 12
      - Gain, corner and phase margin bind on the extracted layout, but the only configuration judges schematics, so 1.2 fF of unequal coupling onto b (gain -1.006) would pass.
      - serious
-     - A configuration of kind analog for the drawn core, with DRC and LVS, runs step, loop1 and loop2 on its extracted netlist at every corner against the same limits.
+     - The drawn core (impscf_ota and impscf_sc) has a configuration of kind analog, ``signoff/core.toml``, with DRC, LVS, extraction and one bench on each cell alone (``ota_gain`` and ``sc_ratio``). Step, loop1 and loop2 stay in ``signoff/impscf.toml``, which gives both drawn cells their layout key, so they run at every corner on the extraction of those two cells with impscf_bias and impscf_clkgen still schematic.
      - ``signoff/core.toml`` (DRC, LVS, extraction and one bench on each drawn cell), and ``step``, ``loop1`` and ``loop2`` of ``signoff/impscf.toml`` on the extracted netlists at every corner.
    * - 18
      - The trim logic never meets the channel. The code is a fixed function of six ABOVE bits, so replaying recorded decisions covers a few of the 64 sequences and misses the interface. With TRIM reaching the pins bit-reversed, a die at +1.0 mV ends at code 60, which the DAC reads as code 15, and is left at -6.5 mV while every replay passes.
