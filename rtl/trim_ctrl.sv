@@ -8,6 +8,8 @@ module trim_ctrl #(
     input  logic       rst_n,
     input  logic       trim_mode,
     input  logic       above,
+    input  logic [5:0] fuse_code,
+    input  logic       fuse_valid,
     output logic [5:0] trim,
     output logic       done
 );
@@ -15,6 +17,7 @@ module trim_ctrl #(
     localparam logic [5:0] MID_CODE = 6'b100000;
 
     logic       mode_last;
+    logic       loaded;
     logic [5:0] trial;
     logic [7:0] count;
 
@@ -22,16 +25,23 @@ module trim_ctrl #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             mode_last <= 1'b0;
+            loaded <= 1'b0;
             trim <= MID_CODE;
             trial <= 6'b0;
             count <= 8'd0;
             done <= 1'b0;
         end else begin
             mode_last <= trim_mode;
+            loaded <= 1'b1;
 
             // stop when the tester leaves trim mode
             if (!trim_mode) begin
                 trial <= 6'b0;
+
+                // Load the stored code on the first edge after reset only. The select is a
+                // conditional operator so that an unknown fuse_valid shows as an unknown code.
+                if (!loaded)
+                    trim <= fuse_valid ? fuse_code : MID_CODE;
 
             // start a new search
             end else if (!mode_last) begin

@@ -110,7 +110,7 @@ def main():
                               TIMING_SDC=str(FLOW_DIR / "constraint.sdc"),
                               TIMING_SPEF=str(results / "6_final.spef"))
             log_name = f"timing_{corner}.log"
-            run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "2",
+            run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1",
                  str(FLOW_DIR / "final_timing.tcl")], folder, log_name, timing_env)
             slacks[corner] = corner_slacks((folder / log_name).read_text(), corner)
             print(f"{corner} corner ({liberty}): setup slack {slacks[corner]['setup']:.3f} ns, "

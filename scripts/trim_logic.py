@@ -49,7 +49,7 @@ def run(command, folder, log_name):
 
 def self_check(folder):
     build = folder / "verilator"
-    run([VERILATOR, "--binary", "--timing", "-j", "2", "-Wall", "--timescale", "1ns/1ps",
+    run([VERILATOR, "--binary", "--timing", "-j", "1", "-Wall", "--timescale", "1ns/1ps",
          "--top-module", "trim_ctrl_tb", "-Mdir", str(build), str(RTL), str(SELF_CHECK)],
         folder, "build.log")
     output = run([str(build / "Vtrim_ctrl_tb")], folder, "sim.log")

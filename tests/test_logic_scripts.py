@@ -1,4 +1,5 @@
 import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -78,3 +79,60 @@ def test_waits_agree_with_the_python_reference():
         text = path.read_text()
         assert int(re.search(r"FIRST_WAIT = (\d+)", text).group(1)) == trim.FIRST_WAIT_CYCLES
         assert int(re.search(r"NEXT_WAIT = (\d+)", text).group(1)) == trim.NEXT_WAIT_CYCLES
+
+
+def rtl_ports(text):
+    """Direction and name of every port of the module in text."""
+    return re.findall(r"^\s*(input|output)\s+logic\s*(?:\[\d+:\d+\])?\s*(\w+)[,\s]*$", text,
+                      flags=re.MULTILINE)
+
+
+def test_rtl_has_the_stored_code_ports():
+    ports = rtl_ports((ROOT / "rtl" / "trim_ctrl.sv").read_text())
+    assert ("input", "fuse_code") in ports
+    assert ("input", "fuse_valid") in ports
+    assert [name for direction, name in ports if direction == "output"] == ["trim", "done"]
+
+
+def test_every_input_of_the_flow_is_constrained():
+    sdc = (ROOT / "flow" / "trim_ctrl" / "constraint.sdc").read_text()
+    constrained = set()
+    for line in sdc.splitlines():
+        if re.match(r"\s*(create_clock|set_input_delay|set_false_path)\b", line):
+            constrained.update(re.findall(r"\b(\w+)(?:\[\*\])?(?=[\s}\]])", line.split("get_ports", 1)[-1]))
+    inputs = [name for direction, name in rtl_ports((ROOT / "rtl" / "trim_ctrl.sv").read_text())
+              if direction == "input"]
+    assert len(inputs) == 6
+    missing = [name for name in inputs if name not in constrained]
+    assert not missing, f"inputs with no clock, delay or false path: {missing}"
+
+
+def test_cosim_wrapper_keeps_two_vectors_and_ties_the_fuses_off():
+    text = (ROOT / "rtl" / "tb" / "trim_ctrl_cosim.sv").read_text()
+    ports = re.findall(r"^\s*(input|output)\s+logic\s*(\[\d+:\d+\])?\s*(\w+)", text, flags=re.MULTILINE)
+    assert ports == [("input", "[3:0]", "inputs"), ("output", "[6:0]", "outputs")]
+    assert re.search(r"\.fuse_valid\(1'b0\)", text)
+    assert re.search(r"\.fuse_code\(6'd\d+\)", text)
+
+
+def test_late_decision_fault_still_applies_and_is_late(tmp_path):
+    patch_file = ROOT / "tests" / "cases" / "faults" / "trim_ctrl_late_decision.patch"
+    copy = tmp_path / "rtl" / "trim_ctrl.sv"
+    copy.parent.mkdir()
+    copy.write_text((ROOT / "rtl" / "trim_ctrl.sv").read_text())
+
+    # apply it to a copy, as the sign-off does
+    result = subprocess.run(["patch", "-p1", "--fuzz=0", "-i", str(patch_file)], cwd=tmp_path,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    patched = copy.read_text()
+    assert "count <= 8'(NEXT_WAIT);" in patched
+    assert "count <= 8'(NEXT_WAIT - 1);" not in patched
+    assert patch_file.read_text().splitlines()[0].startswith("Deliberate test bug")
+
+
+def test_benches_and_flow_ask_for_one_thread():
+    assert '"-j", "1"' in (ROOT / "scripts" / "trim_logic.py").read_text()
+    assert '"-threads", "1"' in (ROOT / "scripts" / "trim_flow.py").read_text()
+    config = (ROOT / "flow" / "trim_ctrl" / "config.mk").read_text()
+    assert re.search(r"^export NUM_CORES = 1$", config, flags=re.MULTILINE)

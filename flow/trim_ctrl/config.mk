@@ -21,5 +21,5 @@ export DIE_AREA = 0 0 60 60
 export CORE_AREA = 10 10 50 50
 export PLACE_DENSITY = 0.5
 
-export NUM_CORES = 2
+export NUM_CORES = 1
 export OR_SEED = 1

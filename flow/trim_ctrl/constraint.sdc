@@ -13,6 +13,10 @@ set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {trim_mode rst_n}]
 # The tester strobes above at the falling edge, half a period ahead of the edge that samples it.
 set_input_delay [expr {0.2 * $period}] -clock clk -clock_fall [get_ports above]
 
+# The stored code comes from fuses that settle before reset is released and do not
+# change while the block runs, so its paths are not timed.
+set_false_path -from [get_ports {fuse_code[*] fuse_valid}]
+
 # trim code and done to the DAC switches and the tester
 set_output_delay [expr {0.2 * $period}] -clock clk [all_outputs]
 set_load 0.02 [all_outputs]

@@ -5,11 +5,14 @@
 module trim_ctrl_reset_tb;
 
     localparam real HALF_PERIOD = 1953.0;
+    localparam int SAMPLES = 5;
 
     logic       clk;
     logic       rst_n;
     logic       trim_mode;
     logic       above;
+    logic [5:0] fuse_code;
+    logic       fuse_valid;
     logic [5:0] trim;
     logic       done;
 
@@ -21,20 +24,28 @@ module trim_ctrl_reset_tb;
         .rst_n(rst_n),
         .trim_mode(trim_mode),
         .above(above),
+        .fuse_code(fuse_code),
+        .fuse_valid(fuse_valid),
         .trim(trim),
         .done(done)
     );
 
-    task automatic sample(string where);
+    function automatic int unknown_bits();
         logic [6:0] outputs;
-        int unknown;
+        int count;
         outputs = {trim, done};
-        unknown = 0;
+        count = 0;
         foreach (outputs[index])
-            if (outputs[index] === 1'bx || outputs[index] === 1'bz) unknown++;
+            if (outputs[index] === 1'bx || outputs[index] === 1'bz) count++;
+        return count;
+    endfunction
+
+    task automatic sample(string where);
+        int unknown;
+        unknown = unknown_bits();
         unknown_total += unknown;
         samples++;
-        $display("%-28s trim = %b done = %b, %0d unknown", where, trim, done, unknown);
+        $display("%-36s trim = %b done = %b, %0d unknown", where, trim, done, unknown);
     endtask
 
     task automatic clock_cycle();
@@ -43,32 +54,56 @@ module trim_ctrl_reset_tb;
     endtask
 
     initial begin
+        int unknown;
+
         // Power up with every input unknown, then pull reset low while the
         // clock and the other inputs are still unknown.
         clk = 1'bx;
         rst_n = 1'bx;
         trim_mode = 1'bx;
         above = 1'bx;
+        fuse_code = 6'bx;
+        fuse_valid = 1'bx;
         #(HALF_PERIOD) rst_n = 1'b0;
         #1 sample("reset, clock unknown");
 
-        // run the clock in reset with trim mode and above unknown
+        // run the clock in reset with trim mode, above and the fuses unknown
         #(HALF_PERIOD) clk = 1'b0;
         repeat (3) clock_cycle();
         sample("reset, clock running");
 
-        // release reset between edges with trim mode low and above unknown
+        // release reset with trim mode and fuse_valid low, the stored code unknown
         trim_mode = 1'b0;
+        fuse_valid = 1'b0;
         #(HALF_PERIOD / 2) rst_n = 1'b1;
         #1 sample("reset released");
 
         repeat (4) clock_cycle();
         sample("four clocks, trim mode 0");
 
-        if (samples != 4) begin
-            $display("ERROR: %0d of 4 samples taken", samples);
+        // fuse inputs unknown again after the load
+        fuse_valid = 1'bx;
+        repeat (4) clock_cycle();
+        sample("four clocks, fuses unknown");
+
+        if (samples != SAMPLES) begin
+            $display("ERROR: %0d of %0d samples taken", samples, SAMPLES);
             $fatal(1);
         end
+
+        // A release with fuse_valid unknown is outside the block's contract and is not
+        // counted. It must give an unknown code, or the simulation would hide an undriven fuse.
+        #(HALF_PERIOD / 2) rst_n = 1'b0;
+        #(HALF_PERIOD / 2) rst_n = 1'b1;
+        clock_cycle();
+        unknown = unknown_bits();
+        $display("%-36s trim = %b done = %b, %0d unknown, not counted",
+                 "release with fuse_valid unknown", trim, done, unknown);
+        if (unknown == 0) begin
+            $display("ERROR: fuse_valid unknown at release gave a known code");
+            $fatal(1);
+        end
+
         $display("unknown_outputs = %0d", unknown_total);
         $finish;
     end

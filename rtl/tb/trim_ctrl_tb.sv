@@ -15,6 +15,8 @@ module trim_ctrl_tb;
     logic       rst_n = 1'b1;
     logic       trim_mode = 1'b0;
     logic       above = 1'b0;
+    logic [5:0] fuse_code = 6'd0;
+    logic       fuse_valid = 1'b0;
     logic [5:0] trim;
     logic       done;
 
@@ -23,24 +25,29 @@ module trim_ctrl_tb;
         .rst_n(rst_n),
         .trim_mode(trim_mode),
         .above(above),
+        .fuse_code(fuse_code),
+        .fuse_valid(fuse_valid),
         .trim(trim),
         .done(done)
     );
 
     // Reference of the tester's procedure. It counts edges up from the last code change
     // and keeps the decision index, unlike the controller's down-counter and bit mask.
+    // It also counts edges from reset release, and only the first of them reads the fuses.
     int       model_code;
     bit       model_done;
     bit       model_active;
     int       model_decision;
     int       model_elapsed;
     bit       model_mode_last;
+    int       model_edges;
 
     int       checks = 0;
     int       failures = 0;
     int       cycles = 0;
     int       answers = 0;
     bit       answers_valid = 1'b0;
+    bit       fuse_noise = 1'b0;
     bit [31:0] noise = 32'h1d87_2b41;
 
     function automatic void model_reset();
@@ -50,11 +57,17 @@ module trim_ctrl_tb;
         model_decision = 0;
         model_elapsed = 0;
         model_mode_last = 1'b0;
+        model_edges = 0;
     endfunction
 
-    function automatic void model_edge(bit mode, bit answer);
+    function automatic void model_edge(bit mode, bit answer, bit [5:0] stored, bit stored_valid);
         int wait_cycles;
         int bit_index;
+
+        // stored code at power-up, outside trim mode
+        if (model_edges == 0 && !mode)
+            model_code = stored_valid ? int'(stored) : 32;
+        model_edges++;
 
         if (mode && !model_mode_last) begin
             model_code = 32;
@@ -116,18 +129,23 @@ module trim_ctrl_tb;
 
     // Drive above between edges, as the tester strobes it at the falling edge. On a decision
     // edge it carries the scripted answer; elsewhere it is noise, so sampling on a wrong edge shows.
-    task automatic drive_above();
+    // The fuse inputs get noise too once the code has loaded, because they must then be ignored.
+    task automatic drive_inputs();
         if (answers_valid && decision_next(trim_mode))
             above = answers[DECISIONS - 1 - model_decision];
         else
             above = next_noise();
+        if (fuse_noise && model_edges > 0) begin
+            fuse_code = 6'(next_number(64));
+            fuse_valid = next_noise();
+        end
     endtask
 
     task automatic run_cycles(int count, string where);
         repeat (count) begin
-            drive_above();
+            drive_inputs();
             #(HALF_PERIOD) clk = 1'b1;
-            if (rst_n) model_edge(trim_mode, above);
+            if (rst_n) model_edge(trim_mode, above, fuse_code, fuse_valid);
             cycles++;
             if (cycles > MAX_CYCLES) begin
                 $display("ERROR: bench ran past %0d cycles", MAX_CYCLES);
@@ -166,6 +184,8 @@ module trim_ctrl_tb;
     initial begin
         int pattern;
         int cut;
+        int code;
+        int valid;
 
         model_reset();
         apply_reset("initial");
@@ -223,13 +243,57 @@ module trim_ctrl_tb;
         trim_mode = 1'b0;
         run_cycles(3, "idle after second search");
 
-        // random trim mode, answers and resets
+        // every stored code, valid and not, then scrambled fuse inputs after the load
+        $display("stored-code loads: 64 codes, valid and not valid");
+        fuse_noise = 1'b1;
+        for (code = 0; code < 64; code++) begin
+            for (valid = 0; valid < 2; valid++) begin
+                fuse_code = 6'(code);
+                fuse_valid = valid[0];
+                apply_reset($sformatf("load %0d valid %0d", code, valid));
+                run_cycles(1, $sformatf("load %0d valid %0d", code, valid));
+                run_cycles(4, $sformatf("load %0d valid %0d, held", code, valid));
+            end
+        end
+        $display("  %0d checks, %0d failures", checks, failures);
+
+        // a search after every valid load, then trim mode left
+        $display("trim-mode entry after a load: 64 codes");
+        for (code = 0; code < 64; code++) begin
+            fuse_code = 6'(code);
+            fuse_valid = 1'b1;
+            apply_reset($sformatf("entry after load %0d", code));
+            run_cycles(2 + code % 3, $sformatf("entry after load %0d, idle", code));
+            full_search((code * 29 + 7) % 64, $sformatf("entry after load %0d", code));
+            trim_mode = 1'b0;
+            run_cycles(3, $sformatf("entry after load %0d, exit", code));
+        end
+        $display("  %0d checks, %0d failures", checks, failures);
+
+        // trim mode already high at reset release with a valid stored code
+        $display("trim mode high at reset release: 8 codes");
+        for (code = 5; code < 64; code += 8) begin
+            fuse_code = 6'(code);
+            fuse_valid = 1'b1;
+            trim_mode = 1'b1;
+            apply_reset($sformatf("mode high at release, code %0d", code));
+            full_search(code ^ 42, $sformatf("mode high at release, code %0d", code));
+            trim_mode = 1'b0;
+            run_cycles(5, $sformatf("mode high at release, code %0d, exit", code));
+        end
+        $display("  %0d checks, %0d failures", checks, failures);
+
+        // random trim mode, answers, stored codes and resets
         $display("random traffic: 400 bursts");
         answers_valid = 1'b0;
         repeat (400) begin
             trim_mode = next_number(8) != 0;
             run_cycles(1 + next_number(200), "random");
-            if (next_number(50) == 0) apply_reset("random");
+            if (next_number(50) == 0) begin
+                fuse_code = 6'(next_number(64));
+                fuse_valid = next_noise();
+                apply_reset("random");
+            end
         end
 
         if (checks == 0) begin
