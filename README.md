@@ -151,15 +151,19 @@ trim_ctrl (`rtl/trim_ctrl.sv`) is the on-chip controller of the production proce
 | rst_n | 1 | input | asynchronous reset, active low; trim = 32, done = 0 |
 | trim_mode | 1 | input | a rising edge seen on clk starts a search at code 32; low stops a search and holds the code |
 | above | 1 | input | the tester's answer, sampled on the decision edge; 1 clears the trial bit |
+| fuse_code | 6 | input | stored trim code, read once after reset |
+| fuse_valid | 1 | input | high when fuse_code holds a programmed code; must be driven before reset is released |
 | trim | 6 | output | code to the trim DAC, held outside a search |
 | done | 1 | output | asserted with the sixth decision, held until the next search starts |
+
+Reset sets the code to 32. On the first rising edge of CLK after reset is released, with trim_mode low, the code is loaded from fuse_code if fuse_valid is high and stays at 32 if it is low. If trim_mode is already high at that edge, the search starts at 32 and the fuses are not read. After that edge the fuse inputs are ignored until the next reset. The tester reads TRIM[5:0] once done is high and programs that code into the fuses with the valid bit set, and at every power-up the chip presents them at reset release. The fuse inputs are static, so the flow does not time them (a false path in `flow/trim_ctrl/constraint.sdc`), and the d_cosim wrapper of the trim bench ties fuse_valid low.
 
 The waits are the parameters FIRST_WAIT (240 cycles from entry) and NEXT_WAIT (125 cycles from each code change), so the decisions fall on edges 240, 365, 490, 615, 740 and 865 after the entry edge.
 
 | Bench | Row | What it does |
 |---|---|---|
-| `logicsim` (`make logicsim`) | `logic_bench` | Verilator bench around a reference model of the procedure that counts edges upward: all 64 ABOVE sequences, resets and trim-mode exits at 13 points of a search, trim mode held after DONE, and 400 bursts of random traffic, checking trim and done on every edge |
-| `logicreset` (`make logicreset`) | `logic_reset` | Icarus test that powers up with every input unknown, asserts reset while the clock is still unknown, runs the clock in reset, releases it and clocks on, and counts the output bits that are X or Z at each of those four points |
+| `logicsim` (`make logicsim`) | `logic_bench` | Verilator bench around a reference model of the procedure that counts edges upward: all 64 ABOVE sequences, resets and trim-mode exits at 13 points of a search, trim mode held after DONE, 400 bursts of random traffic with random fuse inputs at each reset, all 64 stored codes loaded with fuse_valid high and low, a trim-mode entry after each valid load, trim mode high at reset release, and fuse inputs scrambled after the load, checking trim and done on every edge |
+| `logicreset` (`make logicreset`) | `logic_reset` | Icarus test that powers up with every input unknown (the fuse inputs too), asserts reset while the clock is still unknown, runs the clock in reset, releases it with fuse_valid low and fuse_code unknown and clocks on, then makes fuse_valid unknown again after the load, and counts the output bits that are X or Z at each of those five points. A last release with fuse_valid unknown must give an unknown code, and is printed but not counted |
 | `flow` (`make flow`) | `logic_routed`, `logic_setup_slack`, `logic_hold_slack` | the stock OpenROAD flow on sky130hd (`flow/trim_ctrl/`), repaired at the slow and fast corners, then routed timing with each corner's Liberty loaded alone and a 5 % derate |
 | `trim`, first sample of each corner | finding 14 of the design review | trim_ctrl drives the channel's TRIM pins through d_cosim (see Production trim) |
 

@@ -1,6 +1,6 @@
 # impscf datasheet
 
-impscf is the battery-voltage filter channel of a fuel gauge, delivered as a hard macro for SKY130 with 1.8 V devices only. It is a single-ended, parasitic-insensitive switched-capacitor damped integrator that gives a first-order low-pass with a gain of −1 around a 0.9 V common mode and a 2.0 kHz corner at a 256 kHz clock. A 6-bit current trim in the OTA's first stage cancels the offset. The production tester sets it through the on-chip trim controller trim_ctrl, and the code then stays fixed over supply and temperature.
+impscf is the battery-voltage filter channel of a fuel gauge, delivered as a hard macro for SKY130 with 1.8 V devices only. It is a single-ended, parasitic-insensitive switched-capacitor damped integrator that gives a first-order low-pass with a gain of −1 around a 0.9 V common mode and a 2.0 kHz corner at a 256 kHz clock. A 6-bit current trim in the OTA's first stage cancels the offset. The production tester sets it through the on-chip trim controller trim_ctrl, the code is stored in fuses, and trim_ctrl loads it again at every power-up. The code then stays fixed over supply and temperature.
 
 The transfer function is set by capacitor ratios and the clock alone. With C2 = C3 = 200 fF and CA = 4 pF,
 
@@ -21,6 +21,7 @@ so the DC gain is −C2/C3 = −1 and the pole sits at z = CA/(CA + C3) = 20/21,
                        +--- IT = VCM/R_T -- impscf_trimdac -----------+ TRIM[5:0]
                                                                       ^
     clk, rst_n, trim_mode, above -- trim_ctrl ------------------------+  done
+    fuse_code[5:0], fuse_valid ----------^
 ```
 
 | Block | Contents |
@@ -54,8 +55,10 @@ trim_ctrl (`rtl/trim_ctrl.sv`) is one clock domain on the rising edge of CLK, wi
 |---|---|---|---|
 | clk | 1 | input | CLK of the channel |
 | rst_n | 1 | input | reset, active low; trim = 32, done = 0 |
-| trim_mode | 1 | input | a rising edge sampled on clk starts a search; low stops it and holds the code |
+| trim_mode | 1 | input | a rising edge sampled on clk starts a search at code 32; low stops it and holds the code |
 | above | 1 | input | sampled on the decision edge; 1 clears the trial bit |
+| fuse_code | 6 | input | stored trim code, read once after reset |
+| fuse_valid | 1 | input | high when fuse_code holds a programmed code; must be driven before reset is released |
 | trim | 6 | output | code to the trim DAC, held outside a search |
 | done | 1 | output | asserted with the sixth decision and held until the next search starts |
 
@@ -64,7 +67,9 @@ trim_ctrl (`rtl/trim_ctrl.sv`) is one clock domain on the rising edge of CLK, wi
 | FIRST_WAIT | 240 | clock cycles from trim-mode entry to the first decision |
 | NEXT_WAIT | 125 | clock cycles from a code change to the next decision |
 
-On the clock edge that sees trim_mode rise, trim_ctrl sets the code to 32 with bit 5 as the first trial. At each decision the trial bit is cleared when above is 1, the next lower bit is set as the new trial, and the wait restarts. After the bit-0 decision the code is final and done is asserted. Outside trim mode the controller holds the code that was set, and a reset returns it to 32.
+On the clock edge that sees trim_mode rise, trim_ctrl sets the code to 32 with bit 5 as the first trial. At each decision the trial bit is cleared when above is 1, the next lower bit is set as the new trial, and the wait restarts. After the bit-0 decision the code is final and done is asserted. Outside trim mode the controller holds the code that was set.
+
+Reset sets the code to 32. On the first rising edge of CLK after reset is released, with trim_mode low, the code is loaded from fuse_code if fuse_valid is high and stays at 32 if it is low. If trim_mode is already high at that edge, the edge counts as a trim-mode entry, so the search starts at 32 and the fuses are not read. After that edge the fuse inputs are ignored until the next reset, and the code changes only when a search runs. Between reset release and the first edge the code is 32. An unknown fuse_valid gives an unknown code in simulation, so an undriven fuse input shows in your chip-level simulation.
 
 ## Production trim
 
@@ -73,7 +78,10 @@ The tester runs the trim at 27 °C and 1.8 V with VIN held at VCM. The steps are
 1. Hold rst_n low for at least one CLK period, then release it. TRIM is 32.
 2. Raise trim_mode. The rising edge of CLK that sees it high is edge 0.
 3. Compare VOUT with VCM + 0.22 mV (half a nominal trim step) at the end of φ1 of every cycle, and present the result on above before the next rising edge of CLK.
-4. Wait for done, then lower trim_mode. The code stays as set, and you can read it from TRIM[5:0] for the test log.
+4. Wait for done, then lower trim_mode. The code stays as set. Read it from TRIM[5:0] while done is high.
+5. Program that code into the fuses with the valid bit set.
+
+At every power-up the chip presents the fuse contents on fuse_code with fuse_valid high at reset release, and trim_ctrl loads the code on the first clock. A die whose fuses are not programmed has fuse_valid low and runs at code 32, untrimmed.
 
 | Decision | Clock edge after entry | Trial code set before it | Time after entry at 256 kHz |
 |---|---|---|---|
