@@ -365,7 +365,7 @@ def core():
     spine_via("X", rz_top)
     via(top, X_RZ, rz_bottom, "met1", "met4")
 
-    # place the input pair in common centroid
+    # interleave the input pair in one row
     y_n1 = CY0 + Y_N1
     for index, kind in enumerate(PAIR):
         x = CX0 + 1.3 + index * 2.6
