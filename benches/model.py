@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 # Model fit against the transistors
+import json
 import sys
 import time
 from pathlib import Path
@@ -14,7 +15,6 @@ from impscf import blocks, cli, measure, model
 SINE_AMPLITUDE_V = 0.4
 SINE_HZ = 200.0
 SINE_PERIODS = 16
-CHARGE_DEGREE = 3
 
 
 def fail(message):
@@ -28,46 +28,40 @@ def table(rows):
         print(f"{name:<24}{value:>16}  {bench}", flush=True)
 
 
-def charge_fit(levels, residual):
-    """Coefficients of a cubic in the level; the constant and linear terms are returned apart."""
-    coefficients = np.polynomial.polynomial.polyfit(levels, residual, CHARGE_DEGREE)
-    return coefficients[0], coefficients[1], list(coefficients[2:])
-
-
 def fit(setup, folder):
     """Run the block benches and build the model's parameters from them."""
     rows = []
     started = time.monotonic()
 
-    # read the array and its held-node charge
+    # charge per volt that the array moves onto the held summing node
     print("array bench: held summing node, one array and clock generator for each level", flush=True)
     array = blocks.array_bench(setup, folder / "array")
-    capacitors, wiring, units = array["capacitors"], array["wiring_f"], array["units_f"]
-    counts = array["unit_counts"]
-    for part in ("C2", "C3", "CA"):
-        rows.append((part, f"{1e15 * capacitors[part]:.2f} fF",
-                     f"netlist: {counts[part]} units at {1e15 * units[part] / counts[part]:.3f} fF as simulated "
-                     f"+ {1e15 * wiring[part]:.2f} fF of wiring in parallel"))
-    rows.append(("Cb", f"{1e15 * capacitors['Cb']:.2f} fF", "netlist: wiring from b to fixed nets"))
-    rows.append(("Cx", f"{1e15 * capacitors['Cx']:.2f} fF", "netlist: wiring from VX to fixed nets"))
-
-    # split the held-node charge into the capacitors and the switches' share
-    points = np.asarray(array["points"])
-    charge = np.asarray(array["charge_c"])
-    residual = -charge - capacitors["C2"] * (points[:, 0] - model.VCM_V) - capacitors["C3"] * (points[:, 1] - model.VCM_V)
-    on_input = np.isclose(points[:, 1], model.VCM_V)
-    on_output = np.isclose(points[:, 0], model.VCM_V)
-    centre = on_input & on_output
-    if centre.sum() != 1 or on_input.sum() < CHARGE_DEGREE + 2 or on_output.sum() < CHARGE_DEGREE + 2:
-        raise blocks.BenchError("the array bench did not give the levels that the charge fit needs")
-    _, linear_s1, charge_s1 = charge_fit(points[on_input, 0] - model.VCM_V, residual[on_input])
-    _, linear_s5, charge_s5 = charge_fit(points[on_output, 1] - model.VCM_V, residual[on_output])
-    charge_c = float(residual[centre][0])
+    measured = blocks.array_capacitors(array["points"], array["phase1_c"], array["phase2_c"])
+    netlist, wiring, units, counts = array["capacitors"], array["wiring_f"], array["units_f"], array["unit_counts"]
+    checks = {}
+    for part, axis in (("C2", "VIN, whole cycle"), ("C3", "VOUT, whole cycle"), ("CA", "VOUT, phase 2")):
+        checks[f"{part.lower()}_array_vs_netlist_pct"] = 100 * (measured[part] / netlist[part] - 1)
+        rows.append((part, f"{1e15 * measured[part]:.2f} fF",
+                     f"array: charge per volt of {axis}; netlist {1e15 * netlist[part]:.2f} fF "
+                     f"({counts[part]} units at {1e15 * units[part] / counts[part]:.3f} fF + "
+                     f"{1e15 * wiring[part]:.2f} fF of wiring), "
+                     f"{checks[f'{part.lower()}_array_vs_netlist_pct']:+.3f} %"))
+    rows.append(("Cb", f"{1e15 * netlist['Cb']:.2f} fF", "netlist: wiring from b to fixed nets"))
+    rows.append(("Cx", f"{1e15 * netlist['Cx']:.2f} fF", "netlist: wiring from VX to fixed nets"))
+    slopes = measured["slopes"]
+    rows.append(("phase 1 per volt", f"{1e15 * slopes['phase1_per_vin']:.2f} {1e15 * slopes['phase1_per_vout']:.2f} fF",
+                 "array: charge onto the array per volt of VIN and of VOUT, S3 closed"))
+    rows.append(("phase 2 per volt", f"{1e15 * slopes['phase2_per_vin']:.2f} {1e15 * slopes['phase2_per_vout']:.2f} fF",
+                 "array: the same with S3 open, VOUT back to VCM"))
+    charge_c, charge_s1, charge_s5 = measured["q0"], measured["charge_s1"], measured["charge_s5"]
     rows.append(("q0", f"{1e18 * charge_c:+.2f} aC", "array: switch charge on the held summing node, VIN = VOUT = VCM"))
     rows.append(("q(S1) x^2, x^3", " ".join(f"{1e18 * value:+.2f}" for value in charge_s1) + " aC/V^k",
                  "array: charge against VIN beyond C2"))
     rows.append(("q(S5) u^2, u^3", " ".join(f"{1e18 * value:+.2f}" for value in charge_s5) + " aC/V^k",
                  "array: charge against VOUT beyond C3"))
+    points = np.asarray(array["points"])
+    on_input = np.isclose(points[:, 1], model.VCM_V)
+    on_output = np.isclose(points[:, 0], model.VCM_V)
     steps = np.asarray(array["steps_v"])
     rows.append(("S1 step on a2", f"{1e3 * steps[on_input, 0].min():+.2f}..{1e3 * steps[on_input, 0].max():+.2f} mV",
                  f"array: as S1 opens, {1e9 * array['s3_lead_s']:.1f} ns after S3, over VIN 0.5 to 1.3 V"))
@@ -92,23 +86,20 @@ def fit(setup, folder):
     print(f"noise bench done after {time.monotonic() - started:.0f} s", flush=True)
 
     parameters = model.Parameters(
-        c2=capacitors["C2"], c3=capacitors["C3"], ca=capacitors["CA"], cb=capacitors["Cb"], cx=capacitors["Cx"],
+        c2=measured["C2"], c3=measured["C3"], ca=measured["CA"], cb=netlist["Cb"], cx=netlist["Cx"],
         gain_levels_v=list(ota["levels_v"]), gain=list(ota["gain"]), offset_v=ota["offset_v"],
         charge_c=charge_c, charge_s1=charge_s1, charge_s5=charge_s5, temp_c=blocks.temperature_of(setup),
         noise_frequency_hz=list(spectrum["frequency_hz"]), noise_density=list(spectrum["density"]),
         noise_flicker=list(spectrum["flicker"]),
-        sources={"c2": "netlist", "c3": "netlist", "ca": "netlist", "cb": "netlist", "cx": "netlist",
+        sources={"c2": "array", "c3": "array", "ca": "array", "cb": "netlist", "cx": "netlist",
                  "gain": "ota", "offset_v": "ota", "charge": "array", "noise": "noise"})
     table(rows)
 
-    # compare the array's charge per volt with the netlist
-    # A slope of the switch charge in VIN or VOUT acts as a capacitor error; the model keeps the
-    # netlist's capacitors, so the slope is shown here as a check rather than fitted.
-    checks = {"c2_charge_error_pct": 100 * linear_s1 / capacitors["C2"],
-              "c3_charge_error_pct": 100 * linear_s5 / capacitors["C3"]}
-    print(f"array charge per volt beyond the netlist: {checks['c2_charge_error_pct']:+.3f} % of C2 against VIN, "
-          f"{checks['c3_charge_error_pct']:+.3f} % of C3 against VOUT", flush=True)
-    return parameters, checks, time.monotonic() - started
+    print("array against netlist: " + ", ".join(f"{part} {checks[f'{part.lower()}_array_vs_netlist_pct']:+.3f} %"
+                                              for part in ("C2", "C3", "CA")), flush=True)
+    charges = {"points": [list(point) for point in array["points"]], "phase1_c": array["phase1_c"],
+               "phase2_c": array["phase2_c"], "netlist_f": {part: netlist[part] for part in ("C2", "C3", "CA")}}
+    return parameters, checks, charges, time.monotonic() - started
 
 
 def main():
@@ -119,7 +110,7 @@ def main():
     print(f"model bench on {setup.corner}, blocks from the {setup.source}", flush=True)
 
     try:
-        parameters, checks, fit_seconds = fit(setup, folder)
+        parameters, checks, charges, fit_seconds = fit(setup, folder)
 
         # transistor step
         print(f"step bench: whole channel, {blocks.STEP_BEFORE} + {blocks.STEP_AFTER} periods, "
@@ -161,6 +152,8 @@ def main():
     print(f"f_corner_model_hz = {corner_model:.2f}")
     print(f"gain_transistors = {transistors['gain']:.5f}")
     print(f"gain_model = {predicted['gain']:.5f}")
+    for part in ("c2", "c3", "ca"):
+        print(f"{part}_array_ff = {1e15 * getattr(parameters, part):.3f}")
     for name, value in checks.items():
         print(f"{name} = {value:.4f}")
     print(f"pole_signed_error_pct = {error_pct:.4f}")
@@ -172,8 +165,10 @@ def main():
               "transistors": {"vin": list(step["vin"]), "vout": list(step["vout"]), "before": before,
                               "pole": transistors["pole"], "gain": transistors["gain"]},
               "model_step": {"vout": list(output + model.VCM_V), "pole": predicted["pole"], "gain": predicted["gain"]},
-              "pole_error_pct": error_pct, "thd_db": thd, "checks": checks}
+              "pole_error_pct": error_pct, "thd_db": thd, "checks": checks, "array": charges}
     model.save(parameters, folder / "parameters.json", record)
+    (folder / "array_charges.json").write_text(json.dumps(
+        {"generator": "benches/model.py", "corner": setup.corner, "source": setup.source, **charges}, indent=1) + "\n")
     print(f"parameters and step records in {folder / 'parameters.json'}")
 
 

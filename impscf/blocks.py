@@ -13,6 +13,10 @@ INPUT_LEVELS_V = (0.5, 0.7, 0.9, 1.1, 1.3)
 ARRAY_OUTPUT_LEVELS_V = (0.5, 0.7, 1.1, 1.3)
 CHARGE_CYCLES = (1, 2)
 STEADY_CHARGE_C = 0.05e-15
+CHARGE_SCALE_F = 1e-12
+VOUT_EDGE_PHASE = 0.125
+VOUT_EDGE_S = 20e-9
+CHARGE_DEGREE = 3
 STEP_BEFORE = 10
 STEP_AFTER = 40
 STEP_V = 0.2
@@ -197,10 +201,16 @@ def follower_codes(setup, folder, codes, name="codes"):
 
 
 def array_deck(setup, points, units):
-    """One array with its own clock generator for each (VIN, VOUT) point, VX held at VCM."""
+    """One array with its own clock generator for each (VIN, VOUT) point, VX held at VCM.
+
+    VOUT sits at its level through phase 1 and returns to VCM in phase 2, so that phase 2
+    moves CA's charge alone onto VX while phase 1 moves C2's, C3's and CA's.
+    """
     period = decks.PERIOD_S
     delay = decks.CLOCK_DELAY_S
     stop = delay + (CHARGE_CYCLES[-1] + 0.8) * period
+    rise = delay + VOUT_EDGE_PHASE * period
+    width = period / 2 - VOUT_EDGE_S
     lines = ["* impscf model array charge bench", setup.header, setup.netlist,
              "VDD vdd 0 {vdd}", f"VCMSRC vcm_src 0 {VCM_V}",
              f"VCLK clk_src 0 PULSE(0 {{vdd}} {delay} 2n 2n {period / 2 - 2e-9} {period})"]
@@ -213,18 +223,26 @@ def array_deck(setup, points, units):
                   f"VINSRC_{index} vin_src_{index} 0 {vin}",
                   f"RIN_{index} vin_src_{index} vin_{index} 10k",
                   f"VX_{index} vx_{index} 0 {VCM_V}",
-                  f"VOUT_{index} vout_{index} 0 {vout}",
-                  f"xsc_{index} vin_{index} vcm_{index} vx_{index} vout_{index} {nets} vdd 0 impscf_sc"]
+                  f"VOUT_{index} vout_{index} 0 PULSE({VCM_V} {vout} {rise:.9e} {VOUT_EDGE_S} {VOUT_EDGE_S} "
+                  f"{width:.9e} {period:.9e})",
+                  f"xsc_{index} vin_{index} vcm_{index} vx_{index} vout_{index} {nets} vdd 0 impscf_sc",
+                  f"FQ_{index} 0 q_{index} VX_{index} 1",
+                  f"CQ_{index} q_{index} 0 {CHARGE_SCALE_F:g}",
+                  f"RQ_{index} q_{index} 0 1e12"]
         # estimated wire loads of the top level on the phases and VIN
         lines += [f"cwire_{phase}_{index} {phase}_{index} 0 20f" for phase in phases]
         lines.append(f"cwire_vin_{index} vin_{index} 0 15f")
-    saves = ["v(p1d_0)", "v(p1_0)"] + [f"v(xsc_{k}.{node})" for k in range(len(points)) for node in ("a2", "a3")]
-    control = [f"save {' '.join(saves)} " + " ".join(f"i(vx_{k})" for k in range(len(points))),
+    # count the charge through each held VX on a capacitor of its own
+    # The trapezoidal sum of the held source's current under Gear integration read C2 and C3
+    # 0.4 % low. A capacitor fed that current is integrated by the same formula as the array,
+    # so its voltage follows the array's charge exactly. .ic holds it at 0 for the operating point,
+    # and 1 Tohm gives it a DC path that leaks under 4 aC a phase.
+    lines.append(".ic " + " ".join(f"v(q_{k})=0" for k in range(len(points))))
+    plates = [f"v(xsc_{k}.{node})" for k in range(len(points)) for node in ("a2", "a3")]
+    counters = [f"v(q_{k})" for k in range(len(points))]
+    control = [f"save v(p1d_0) v(p1_0) {' '.join(counters + plates)}",
                f"tran 0.2n {stop:.9e} 0 20n", "set wr_singlescale", "set wr_vecnames",
-               "wrdata array.txt " + " ".join(["v(p1_0)", "v(p1d_0)"]
-                                               + [f"i(vx_{k})" for k in range(len(points))]
-                                               + [f"v(xsc_{k}.{node})" for k in range(len(points))
-                                                  for node in ("a2", "a3")]),
+               "wrdata array.txt " + " ".join(["v(p1_0)", "v(p1d_0)"] + counters + plates),
                "op"]
     sums = unit_sums(units, "xsc_0")
     control += [f"let {part.lower()}_units_f = {expression}\nprint {part.lower()}_units_f"
@@ -246,13 +264,6 @@ def crossing(time, values, level, rising, after):
     return float(time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k]))
 
 
-def integrate(time, values, start, stop):
-    grid = (time > start) & (time < stop)
-    t = np.concatenate(([start], time[grid], [stop]))
-    v = np.concatenate(([np.interp(start, time, values)], values[grid], [np.interp(stop, time, values)]))
-    return float(np.trapezoid(v, t))
-
-
 def array_points():
     return [(level, VCM_V) for level in INPUT_LEVELS_V] + [(VCM_V, level) for level in ARRAY_OUTPUT_LEVELS_V]
 
@@ -272,22 +283,28 @@ def array_bench(setup, folder, points=None, name="array"):
     keep = np.concatenate(([True], np.diff(data[:, 0]) > 0))
     data = data[keep]
     time, p1, p1d = data[:, 0], data[:, 1], data[:, 2]
-    currents = data[:, 3:3 + len(points)]
+    counted = CHARGE_SCALE_F * data[:, 3:3 + len(points)]
     plates = data[:, 3 + len(points):]
     vdd = supply_of(setup)
 
-    # charge per cycle, each cycle from the middle of phase 2 to the next
-    results = []
+    # charge of each phase, from the middle of phase 2 to the middle of phase 1 and on
+    phase1, phase2 = [], []
     for index, (vin, vout) in enumerate(points):
         charges = []
         for cycle in CHARGE_CYCLES:
             start = decks.CLOCK_DELAY_S + (cycle - 0.25) * decks.PERIOD_S
-            # ngspice counts a source's current from + through the source, so charge into the pin is minus it
-            charges.append(-integrate(time, currents[:, index], start, start + decks.PERIOD_S))
-        if abs(charges[1] - charges[0]) > STEADY_CHARGE_C:
-            raise BenchError(f"{name}: charge per cycle at VIN {vin} V, VOUT {vout} V changed by "
-                             f"{1e15 * abs(charges[1] - charges[0]):.3f} fC between cycles")
-        results.append(charges[-1])
+            middle = start + decks.PERIOD_S / 2
+            # The counter takes the charge that the array draws from VX, so charge into VX's pin is minus it.
+            levels = np.interp([start, middle, start + decks.PERIOD_S], time, counted[:, index])
+            charges.append((-(levels[1] - levels[0]), -(levels[2] - levels[1])))
+        for phase in (0, 1):
+            change = abs(charges[1][phase] - charges[0][phase])
+            if change > STEADY_CHARGE_C:
+                raise BenchError(f"{name}: charge of phase {phase + 1} at VIN {vin} V, VOUT {vout} V changed by "
+                                 f"{1e15 * change:.3f} fC between cycles")
+        phase1.append(charges[-1][0])
+        phase2.append(charges[-1][1])
+    results = [first + second for first, second in zip(phase1, phase2)]
 
     # steps on a2 and a3 as S1 and S5 open, in the last cycle
     opening = decks.CLOCK_DELAY_S + (CHARGE_CYCLES[-1] + 0.25) * decks.PERIOD_S
@@ -302,10 +319,59 @@ def array_bench(setup, folder, points=None, name="array"):
 
     capacitors = {"C2": figures["c2_units_f"] + wiring["C2"], "C3": figures["c3_units_f"] + wiring["C3"],
                   "CA": figures["ca_units_f"] + wiring["CA"], "Cb": wiring["Cb"], "Cx": wiring["Cx"]}
-    return {"points": points, "charge_c": results, "steps_v": steps, "capacitors": capacitors,
+    return {"points": points, "charge_c": results, "phase1_c": phase1, "phase2_c": phase2, "steps_v": steps,
+            "capacitors": capacitors,
             "units_f": {part: figures[f"{part.lower()}_units_f"] for part in ("C2", "C3", "CA")},
             "unit_counts": {part: len(names) for part, names in units.items()}, "wiring_f": wiring,
             "s3_lead_s": fall - s3_open}
+
+
+def array_capacitors(points, phase1_c, phase2_c, degree=CHARGE_DEGREE):
+    """C2, C3 and CA as the charge that each phase of the array bench moves per volt, with the switches' share.
+
+    The charges are those that array_bench gives for each (VIN, VOUT) point. C2 and C3 are the slopes
+    at VCM of the whole cycle's charge against VIN and against VOUT, and CA that of phase 2 against
+    VOUT. What the capacitors leave of the cycle's charge is the switches' share: q0 at VCM and the
+    terms of degree 2 and up in each input.
+    """
+    try:
+        points = np.asarray(points, dtype=float)
+        phase1 = np.asarray(phase1_c, dtype=float)
+        phase2 = np.asarray(phase2_c, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise BenchError(f"array charges are not numbers: {error}") from error
+    if points.ndim != 2 or points.shape[1] != 2 or phase1.shape != (len(points),) or phase2.shape != (len(points),):
+        raise BenchError(f"array charges: {len(phase1)} and {len(phase2)} charges for {len(points)} (VIN, VOUT) points")
+    if not (np.all(np.isfinite(points)) and np.all(np.isfinite(phase1)) and np.all(np.isfinite(phase2))):
+        raise BenchError("array charges: a level or charge is not finite")
+
+    # the two axes through VCM
+    signal_in, signal_out = points[:, 0] - VCM_V, points[:, 1] - VCM_V
+    on_input = np.isclose(signal_out, 0.0)
+    on_output = np.isclose(signal_in, 0.0)
+    centre = on_input & on_output
+    for label, axis in (("VIN", on_input), ("VOUT", on_output)):
+        levels = np.unique(np.round(points[axis, 0 if label == "VIN" else 1], 6))
+        if centre.sum() != 1 or levels.size < degree + 2:
+            raise BenchError(f"array charges: {levels.size} levels of {label} through VCM, "
+                             f"{degree + 2} with VCM itself needed for a fit of degree {degree}")
+
+    # Minus the charge into VX's pin is the charge that the array takes from VX.
+    polyfit = np.polynomial.polynomial.polyfit
+    taken = -(phase1 + phase2)
+    by_input = polyfit(signal_in[on_input], taken[on_input], degree)
+    by_output = polyfit(signal_out[on_output], taken[on_output], degree)
+    slopes = {"phase1_per_vin": polyfit(signal_in[on_input], -phase1[on_input], degree)[1],
+              "phase2_per_vin": polyfit(signal_in[on_input], -phase2[on_input], degree)[1],
+              "phase1_per_vout": polyfit(signal_out[on_output], -phase1[on_output], degree)[1],
+              "phase2_per_vout": polyfit(signal_out[on_output], -phase2[on_output], degree)[1]}
+    capacitors = {"C2": float(by_input[1]), "C3": float(by_output[1]), "CA": float(-slopes["phase2_per_vout"])}
+    for part, value in capacitors.items():
+        if value <= 0:
+            raise BenchError(f"array charges give {part} = {1e15 * value:.3f} fF, which is no capacitor")
+    return {**capacitors, "q0": float(taken[centre][0]), "charge_s1": [float(value) for value in by_input[2:]],
+            "charge_s5": [float(value) for value in by_output[2:]],
+            "slopes": {name: float(value) for name, value in slopes.items()}}
 
 
 # OTA noise in the phase 1 network

@@ -25,13 +25,13 @@ class ModelError(ValueError):
 class Parameters:
     """Capacitors in farads, voltages in volts, charges in coulombs per clock period.
 
-    gain holds the OTA's open-loop gain at each output level of gain_levels_v; an empty
-    list means an ideal amplifier. charge_c is the charge that the switches leave on the
-    summing node each period with VIN and VOUT at VCM. charge_s1 and charge_s5 hold the
-    coefficients of (VIN - VCM)**2, **3, ... and (VOUT - VCM)**2, **3, ... of the charge that
-    S1 and S5 leave on C2 and C3 as they open, as far as it reaches the summing node. Their
-    linear parts are not kept, because a charge in proportion to the signal is a capacitor,
-    and the capacitors are read from the netlist.
+    c2, c3 and ca are the charge per volt that the array moves onto the summing node through
+    its switches; cb and cx are wiring from b and VX to fixed nets. gain holds the OTA's
+    open-loop gain at each output level of gain_levels_v; an empty list means an ideal
+    amplifier. charge_c is the charge that the switches leave on the summing node each period
+    with VIN and VOUT at VCM. charge_s1 and charge_s5 hold the coefficients of (VIN - VCM)**2,
+    **3, ... and (VOUT - VCM)**2, **3, ... of the rest of that charge. Their linear parts are
+    not kept, because a charge in proportion to the signal is already in c2 and c3.
     """
     c2: float
     c3: float

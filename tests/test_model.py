@@ -1,5 +1,6 @@
 """Channel model."""
 
+import json
 import math
 import subprocess
 import sys
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from impscf import model, noise
+from impscf import blocks, model, noise
 
 CASES = Path(__file__).parent / "cases" / "model"
 UNIT = 100e-15
@@ -267,3 +268,109 @@ def test_plot_script_fails_on_garbled_tone_points(tmp_path):
                              str(CASES / "garbled_points.json")], capture_output=True, text=True, cwd=tmp_path)
     assert result.returncode != 0
     assert "garbled_points.json is garbled" in result.stderr
+
+
+# array charges
+
+
+def array_charges(c2, c3, ca, q0=-20e-18, s1=(-10e-18, 200e-18), s5=(150e-18, -240e-18), injection=5e-18):
+    """Charges into VX's pin of each phase at the bench's points, for known capacitors and switch charge."""
+    points = blocks.array_points()
+    phase1, phase2 = [], []
+    for vin, vout in points:
+        x, u = vin - model.VCM_V, vout - model.VCM_V
+        switch = q0 + sum(value * x ** power for power, value in enumerate(s1, start=2)) \
+            + sum(value * u ** power for power, value in enumerate(s5, start=2))
+        # phase 2 gives CA's charge back, with an injection that moves with VIN; phase 1 takes the rest
+        taken_phase2 = -ca * u + injection * x
+        taken = c2 * x + c3 * u + switch
+        phase1.append(-(taken - taken_phase2))
+        phase2.append(-taken_phase2)
+    return points, phase1, phase2
+
+
+def test_array_charges_give_the_capacitors_back():
+    print("array charges of C2 = 208.75 fF, C3 = 208.75 fF, CA = 4183.74 fF with switch charge: all three to 1e-9")
+    c2, c3, ca = 208.75e-15, 208.75e-15, 4183.74e-15
+    points, phase1, phase2 = array_charges(c2, c3, ca)
+    measured = blocks.array_capacitors(points, phase1, phase2)
+    assert measured["C2"] == pytest.approx(c2, rel=1e-9)
+    assert measured["C3"] == pytest.approx(c3, rel=1e-9)
+    assert measured["CA"] == pytest.approx(ca, rel=1e-9)
+    assert measured["q0"] == pytest.approx(-20e-18, rel=1e-9)
+    assert measured["charge_s1"] == pytest.approx([-10e-18, 200e-18], rel=1e-6)
+    assert measured["charge_s5"] == pytest.approx([150e-18, -240e-18], rel=1e-6)
+    assert measured["slopes"]["phase1_per_vout"] == pytest.approx(c3 + ca, rel=1e-9)
+    assert measured["slopes"]["phase2_per_vout"] == pytest.approx(-ca, rel=1e-9)
+
+
+def test_half_a_c3_moves_the_model_gain_to_minus_two():
+    print("C3 that moves half its charge: C3 100 fF from the array, model gain -2, pole 40/41")
+    points, phase1, phase2 = array_charges(2 * UNIT, UNIT, 40 * UNIT, q0=0.0, s1=(), s5=(), injection=0.0)
+    measured = blocks.array_capacitors(points, phase1, phase2)
+    assert measured["C3"] == pytest.approx(UNIT, rel=1e-9)
+    parameters = ideal(c2=measured["C2"], c3=measured["C3"], ca=measured["CA"])
+    assert model.dc_gain(parameters) == pytest.approx(-2.0, rel=1e-9)
+    assert model.pole(parameters) == pytest.approx(40 / 41, rel=1e-9)
+
+
+def test_swapped_phases_are_refused():
+    print("phase 1 and phase 2 charges swapped: CA comes out negative and is refused")
+    points, phase1, phase2 = array_charges(2 * UNIT, 2 * UNIT, 40 * UNIT)
+    with pytest.raises(blocks.BenchError, match="CA"):
+        blocks.array_capacitors(points, phase2, phase1)
+
+
+def test_charge_of_the_wrong_sign_is_refused():
+    print("charges with their sign flipped: C2 negative, refused")
+    points, phase1, phase2 = array_charges(2 * UNIT, 2 * UNIT, 40 * UNIT)
+    with pytest.raises(blocks.BenchError, match="C2"):
+        blocks.array_capacitors(points, [-value for value in phase1], [-value for value in phase2])
+
+
+@pytest.mark.parametrize("damage", ["nan", "short", "no_centre", "few_levels", "text"])
+def test_garbled_array_charges_are_refused(damage):
+    print(f"array charges with {damage}: refused")
+    points, phase1, phase2 = array_charges(2 * UNIT, 2 * UNIT, 40 * UNIT)
+    if damage == "nan":
+        phase1[3] = float("nan")
+    elif damage == "short":
+        phase2 = phase2[:-1]
+    elif damage == "no_centre":
+        keep = [k for k, (vin, vout) in enumerate(points) if not (vin == model.VCM_V and vout == model.VCM_V)]
+        points, phase1, phase2 = [points[k] for k in keep], [phase1[k] for k in keep], [phase2[k] for k in keep]
+    elif damage == "few_levels":
+        points, phase1, phase2 = points[:3] + points[5:], phase1[:3] + phase1[5:], phase2[:3] + phase2[5:]
+    elif damage == "text":
+        phase1[0] = "0.1f"
+    with pytest.raises(blocks.BenchError):
+        blocks.array_capacitors(points, phase1, phase2)
+
+
+def recorded(name):
+    record = json.loads((CASES / name).read_text())
+    measured = blocks.array_capacitors(record["points"], record["phase1_c"], record["phase2_c"])
+    print(f"{name}: C2, C3, CA " + ", ".join(f"{1e15 * measured[part]:.2f}" for part in ("C2", "C3", "CA"))
+          + " fF against the netlist's " + ", ".join(f"{1e15 * record['netlist_f'][part]:.2f}" for part in ("C2", "C3", "CA")))
+    return measured, record["netlist_f"]
+
+
+def test_recorded_array_charges_match_the_netlist():
+    measured, netlist = recorded("array_tt.json")
+    for part in ("C2", "C3", "CA"):
+        assert measured[part] == pytest.approx(netlist[part], rel=1e-3)
+
+
+def test_recorded_s6_slip_loses_a_third_of_c3():
+    print("S6's p-channel half on phase 1: C2 and CA as drawn, C3 at most 80 % of the netlist's")
+    measured, netlist = recorded("array_tt_s6_wrong_phase.json")
+    assert measured["C2"] == pytest.approx(netlist["C2"], rel=1e-3)
+    assert measured["CA"] == pytest.approx(netlist["CA"], rel=1e-3)
+    assert 0.5 * netlist["C3"] < measured["C3"] < 0.8 * netlist["C3"]
+
+
+def test_garbled_recorded_array_charges_fail():
+    record = json.loads((CASES / "array_garbled.json").read_text())
+    print("array_garbled.json: a charge of null and a point without its VOUT")
+    with pytest.raises(blocks.BenchError):
+        blocks.array_capacitors(record["points"], record["phase1_c"], record["phase2_c"])

@@ -101,3 +101,7 @@ The d_cosim wrapper of trim_ctrl began a comment with the simulator's own name f
 ## Closed-loop trim three times slower than the search
 
 With trim_ctrl, its bridges and the bench comparator in the deck, 40 cycles of the channel on the extracted core at tt took 87 s of wall time against 36 s with fixed trim sources, and 16,247 time points against 6,672. Moving the digital clock edges onto the analog clock's own breakpoints and fixing the comparator's input changed nothing. ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device. The closed-loop run now sets `xtrtol=7`, which restores the step control of the chained search (30 s and 6,713 time points for the same 40 cycles).
+
+## Array charge read low by the sum of the source current
+
+The model first took C2, C3 and CA from the netlist and used the array bench only for the switch charge, because the bench's charge per volt disagreed with the netlist: at tt it read C2 0.361 % and C3 0.402 % low. The bench summed the held VX source's current with the trapezoidal rule, while ngspice had integrated the array's charges with Gear's formula, so the sum did not telescope and lost part of every transfer. The same error put spurious terms into the switch charge (+150 and −238 aC/V² and aC/V³ against VOUT), and these set the model's THD at −76.3 dB. Each held VX now feeds an F source into a 1 pF counter capacitor, which ngspice integrates with the same formula as the array, so the counter's voltage follows the charge exactly. The counter starts from an `.ic` of 0 V, because a floating counter node made the operating point fail. At tt the array bench now gives C2, C3 and CA within 0.005 % of the netlist, the switch-charge terms are below 5 aC/V³, and the model takes its three capacitors from the bench.
