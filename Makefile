@@ -71,7 +71,13 @@ response: gds
 	$(PYTHON) scripts/response_points.py --corner "$(CORNER)"
 
 # tests and sign-off
-test: gds pytest signoff pending times
+# Each part prints its own wall time, so the CI log gives the cost of every part.
+test:
+	@for part in gds pytest signoff pending times; do \
+		started=$$(date +%s); \
+		$(MAKE) --no-print-directory $$part || exit 1; \
+		echo "make $$part took $$(( $$(date +%s) - started )) s"; \
+	done
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -79,7 +85,9 @@ pytest:
 signoff:
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
+		started=$$(date +%s); \
 		signoff run $$config || exit 1; \
+		echo "signoff run $$config took $$(( $$(date +%s) - started )) s"; \
 	done
 
 times:

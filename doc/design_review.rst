@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, each time from the specification and the plan alone, by working concrete cases through it, and the first landing was reviewed once more. Each table keeps a finding with its failing case, its severity, the fix taken and the test or run that covers it. Nothing in the two plan reviews was simulated, and their covering runs were made on the schematic. The covering runs of the third table name their source.
+The plan was reviewed twice before circuit work, each time from the specification and the plan alone, by working concrete cases through it, and the first and second landings were reviewed once more each. Each table keeps a finding with its failing case, its severity, the fix taken and the test or run that covers it. Nothing in the two plan reviews was simulated, and their covering runs were made on the schematic. The covering runs of the third table name their source.
 
 First review
 ------------
@@ -133,3 +133,68 @@ This review read the landed channel, reran CI on a clean clone and ran its own c
      - serious
      - Each trim decision simulates 120 or 48 cycles and predicts the tester's sample at cycle 240 or 125 with the known pole. Offset readings fit 24 cycles instead of 36.
      - ``make trimfit`` at tt, ss and ff (largest prediction error 1.75 uV, no decision changed), ``scripts/reading_window_check.py`` (largest change 1.89 uV), and the CPU table of the README from the CI run.
+
+Review of the second landing
+----------------------------
+
+This review read the channel after its core was drawn and its model, logic and datasheet added, reran CI on a clean clone and ran its own cases on the extracted core. Findings 21, 26 and 28 are fixed with the drawing of the whole macro, and their fix column says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - trim_ctrl had no input for a stored code and reset put TRIM back to 32, so a trimmed die ran untrimmed after every power-up (the CI samples sit at -1.47 to +3.25 mV before trim).
+     - serious
+     - trim_ctrl has fuse_code[5:0] and fuse_valid. On the first clock after reset release with trim_mode low it loads fuse_code when fuse_valid is high and 32 when it is low, then ignores the fuse inputs until the next reset. A trim-mode entry still starts at 32.
+     - ``logicsim`` (all 64 codes with fuse_valid high and low, a trim-mode entry after each valid load, trim mode high at release, fuse inputs scrambled after the load), ``logicreset`` (fuse inputs unknown through reset), and ``flow`` with the new ports. FIGURES_LOGIC
+   * - 20
+     - The model read C2, C3 and CA from the netlist and dropped the charge per volt that its array bench measured, so model_pole compared the netlist's capacitor ratio with a step of the same netlist, and a slip such as S6 on the wrong phase could not reach the model.
+     - serious
+     - The model's C2 and C3 are the charge per cycle that the array moves onto the held summing node per volt of VIN and of VOUT, and CA the charge of phase 2 per volt of VOUT, through the switches as drawn, with the netlist values printed beside them. The charge is counted on a bench capacitor, because the trapezoidal sum of the held source's current read C2 and C3 0.4 % low under Gear integration. The S6 slip is now caught through the model's own DC gain (row ``model_dc_gain``).
+     - The ``model`` bench at tt, ss and ff, ``tests/test_model.py``, and the S6 fault. FIGURES_MODEL
+   * - 21
+     - The input pair's single row of 7 + 7 fingers puts the centroids of its two sides 0.14 of a pitch apart, and the load mirror's rows are 3 + 4 and 4 + 3, while the layout script called the pair common-centroid.
+     - moderate
+     - Fixed with the drawing of the whole macro. Until then the layout script calls the pair's row interleaved, which is what it is.
+     - Not covered yet.
+   * - 22
+     - The closed-loop trim run replayed the search over trim_ctrl's own latched ABOVE and never compared it with VOUT, so a bench comparator with the wrong sense, threshold or strobe would pass.
+     - moderate
+     - FIX_ABOVE
+     - COVER_ABOVE
+   * - 23
+     - The shorted nulling resistor patched the layout script alone, so LVS of impscf_ota refused it before any bench, and only one circuit fault changed both views.
+     - moderate
+     - The circuit fault draws RZ 6.1 um long instead of 24.4 um in the schematic and the layout script together, which LVS accepts. The layout-only strap is a layout fault of ``signoff/core.toml``.
+     - The quarter-length fault is caught by ``phase_margin_phase1`` (FIGURES_RZ), the strap by ``lvs:impscf_ota``.
+   * - 24
+     - ota_gain fed impscf_ota the typical IB and IT at every corner and read the gain at OUT = VCM alone, while the OTA's budget holds over 0.45 to 1.35 V.
+     - moderate
+     - Each corner of ``signoff/core.toml`` gives the deck the IB and IT that impscf_bias gives the OTA there (``make biascurrents``: 2.228 and 0.644 uA at tt, 1.611 and 0.602 uA at ss, 2.970 and 0.707 uA at ff), and the deck reads the gain at OUT = 0.45, 0.9 and 1.35 V with the least binding.
+     - ``ota_gain`` in ``signoff/core.toml``. FIGURES_OTA
+   * - 25
+     - The fix column of finding 12 said that a configuration of kind analog runs step, loop1 and loop2 on the extracted netlist, while ``signoff/core.toml`` holds ota_gain and sc_ratio.
+     - minor
+     - That row now states what was built.
+     - This table.
+   * - 26
+     - The crossings configuration gives no cell a layout key, and impscf_sc had already lost its estimated loads, so the crossings ran without the array's wiring that moved the corner by 0.2 % and the trim step by 0.012 mV.
+     - moderate
+     - Fixed with the drawing of the whole macro, which reruns the crossings on the drawn cells. Until then the README labels the crossings as schematic without the array's wiring.
+     - Not covered yet.
+   * - 27
+     - CI took 98 minutes against the 120-minute landing limit, with bench runs adding up to 35,595 CPU seconds, two thirds of them trim samples, and the three trimrange runs starting last.
+     - serious
+     - FIX_COST
+     - COVER_COST
+   * - 28
+     - Both edges of the trim window sit within 2 % of their limits over mismatch: a largest step of 0.4996 mV at ss on the extracted core and a least range of 12.23 mV over the crossings' six samples at ss.
+     - moderate
+     - Fixed with the drawing of the whole macro, which cuts the mismatch that moves the step and the range.
+     - Not covered yet.
