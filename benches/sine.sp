@@ -2,7 +2,7 @@
 .include ../cells/impscf.spice
 
 .param period={1/256k} clock_delay=1u
-.param settle_cycles=128 measure_cycles=128
+.param settle_cycles=32 measure_cycles=128
 .param stop_at={clock_delay + (settle_cycles + measure_cycles + 1)*period}
 
 * supply, reference and clock
@@ -28,7 +28,10 @@ VT0 trim0 0 0
 XDUT vdd vss vin vcm vout clk trim5 trim4 trim3 trim2 trim1 trim0 impscf
 CLOAD vout 0 2p
 
-.ic v(vout)=0.9 v(xdut.vx)=0.9 v(xdut.xsc.b)=0.9 v(xdut.xsc.a2)=0.9 v(xdut.xsc.a3)=0.9
+* Start VOUT where the ideal filter's steady state puts it before the first sample,
+* 0.2 V * |H| * sin(arg H - pi/128) = +100 mV, so little of the start-up settling is left
+* to fit out after the 32 settling cycles.
+.ic v(vout)=1.0 v(xdut.vx)=0.9 v(xdut.xsc.b)=0.9 v(xdut.xsc.a2)=0.9 v(xdut.xsc.a3)=0.9
 
 * KLU gives the same samples as the default solver, about a fifth faster. The
 * tighter reltol keeps the charge that the switches leave each cycle accurate.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from impscf import cli, closedloop, offset
+from impscf import cli, closedloop, decks, offset
 
 setup, corner = cli.setup("Run the production trim procedure on one mismatch sample.", "trim")
 print(f"trim at {offset.TRIM_TEMP:g} C and {offset.TRIM_VDD:g} V on {setup.corner}, seed {setup.seed}, "
@@ -34,6 +34,16 @@ print(f"untrimmed offset at code 32: {1e3 * before:+.4f} mV (fit {1e6 * rms:.2f}
 worst, rms = offset.fresh_offset(tester, code, "trimmed")
 print(f"trimmed offset at {offset.TRIM_VDD:g} V, {offset.TRIM_TEMP:g} C: {1e3 * worst:+.4f} mV "
       f"(fit {1e6 * rms:.2f} uV)", flush=True)
+
+# compare the search with the readings of the codes that it tried
+if setup.seed in closedloop.LOGIC_SEEDS:
+    searched = {reading["code"]: reading["vout_v"] - decks.VCM_V for reading in result["readings"][:-1]}
+else:
+    searched = {reading["trial"]: reading["predicted_v"] for reading in result["readings"]}
+for name, tried, read in (("code 32", 32, before), (f"code {code}", code, worst)):
+    if tried in searched:
+        print(f"search against the reading at {name}: {1e3 * searched[tried]:+.4f} mV against {1e3 * read:+.4f} mV, "
+              f"{1e6 * (searched[tried] - read):+.1f} uV", flush=True)
 
 # hold the trimmed code over supply and temperature
 for vdd, temp in offset.HOLD_POINTS:

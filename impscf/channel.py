@@ -10,6 +10,7 @@ from impscf import measure
 
 VCM_V = 0.9
 SINE_CYCLES = 128
+SETTLING_POLE = 20 / 21
 
 
 def read_wrdata(path, columns):
@@ -66,7 +67,7 @@ def sine_figures(folder, log_text):
     instants = measure.sample_instants(first, count, settings["clock_delay_s"])
     out = measure.sample(time, vout, instants, "vout")
     source = measure.sample(time, vin, instants, "vin")
-    return {"gain_2k": measure.gain_at_tone(source, out, SINE_CYCLES)}
+    return {"gain_2k": measure.gain_at_tone(source, out, SINE_CYCLES, settling_pole=SETTLING_POLE)}
 
 
 def post(kind):

@@ -4,7 +4,7 @@ import shutil
 import subprocess
 
 from impscf import decks, spice, trim
-from impscf.offset import LARGEST_STEP_S, RAILED_OUTPUT_V, TIME_STEP_S, sample_time, supply_of
+from impscf.offset import LARGEST_STEP_S, RAILED_OUTPUT_V, TIME_STEP_S, supply_of
 
 RTL = spice.ROOT / "rtl" / "trim_ctrl.sv"
 WRAPPER = spice.ROOT / "rtl" / "tb" / "trim_ctrl_cosim.sv"
@@ -81,6 +81,11 @@ def read_time(edge):
     return decks.CLOCK_DELAY_S + edge * decks.PERIOD_S - READ_LEAD_S
 
 
+def strobe_search_from(edge):
+    """A time in the clock cycle before the decision edge, ahead of the falling edge that strobes ABOVE."""
+    return decks.CLOCK_DELAY_S + (edge - 1) * decks.PERIOD_S + decks.PERIOD_S / 4
+
+
 def deck(setup, library, edges):
     supply = supply_of(setup)
     stop = decks.CLOCK_DELAY_S + (edges[-1] + 1) * decks.PERIOD_S
@@ -88,7 +93,8 @@ def deck(setup, library, edges):
     for index, edge in enumerate(read_edges(edges)):
         for node in ["above", "done"] + [f"trim{bit}" for bit in range(trim.CODE_BITS)]:
             measures.append(f"meas tran {node}_{index} find v({node}) at={read_time(edge):.9e}")
-        measures.append(f"meas tran vout_{index} find v(vout) at={sample_time(edge - 1):.9e}")
+        measures.append(f"meas tran vout_{index} find v(vout) when v(clk_src)={supply / 2:.4f} fall=1 "
+                        f"td={strobe_search_from(edge):.9e}")
     saves = " ".join(["v(vout)", "v(above)", "v(done)"] + [f"v(trim{bit})" for bit in range(trim.CODE_BITS)])
     return decks.channel(setup, initial={"vout": RAILED_OUTPUT_V}, title="impscf trim with trim_ctrl",
                          reltol=decks.SEARCH_RELTOL, trim=logic_lines(supply, library)) + f"""
@@ -118,6 +124,19 @@ def level(figures, name, supply):
     return int(value > 0.5)
 
 
+def check_comparator(reading, decision, progress=print):
+    """The latched ABOVE against VOUT read at the strobe; a disagreement within the search tolerance is only reported."""
+    margin = reading["vout_v"] - decks.VCM_V - trim.THRESHOLD_V
+    if bool(reading["above"]) == trim.is_above(reading["vout_v"], decks.VCM_V):
+        return True
+    text = (f"decision {decision}: ABOVE latched {reading['above']} with VOUT {1e6 * margin:+.1f} uV "
+            f"from VCM + {1e3 * trim.THRESHOLD_V:.2f} mV at the strobe")
+    if abs(margin) > trim.SEARCH_TOLERANCE_V:
+        raise ClosedLoopError(text)
+    progress(f"{text}, within the {1e6 * trim.SEARCH_TOLERANCE_V:.0f} uV search tolerance")
+    return False
+
+
 def replay(readings, progress=print):
     """The search over the logic's ABOVE readings, which must match its codes and DONE; returns the code."""
     if len(readings) != trim.CODE_BITS + 1:
@@ -130,7 +149,8 @@ def replay(readings, progress=print):
             raise ClosedLoopError(f"decision {decide.count}: trim_ctrl drives code {reading['code']}, "
                                   f"the search expects {trial}")
         progress(f"decision {decide.count} at edge {reading['edge']}: code {trial}, VOUT "
-                 f"{1e3 * (reading['vout_v'] - decks.VCM_V):+.4f} mV from VCM, ABOVE {reading['above']}")
+                 f"{1e3 * (reading['vout_v'] - decks.VCM_V):+.4f} mV from VCM at the strobe, ABOVE {reading['above']}")
+        check_comparator(reading, decide.count, progress)
         return reading["above"]
 
     decide.count = 0

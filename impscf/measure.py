@@ -99,6 +99,28 @@ def predict_known_pole(samples, pole, index):
     return float(final + (start - final) * pole ** index), rms
 
 
+def fit_common_pole(records, pole_bounds):
+    """One pole shared by several settlings, each with its own start and final level.
+
+    Returns (pole, [(final, rms residual)] in the order of the records).
+    """
+    from scipy.optimize import minimize_scalar
+
+    records = [settling_samples(record) for record in records]
+    if not records:
+        raise MeasurementError("a shared pole needs at least one settling")
+    low, high = pole_bounds
+
+    def squares(pole):
+        return sum(record.size * _known_pole_coefficients(record, pole)[1] ** 2 for record in records)
+
+    result = minimize_scalar(squares, bounds=(low, high), method="bounded", options={"xatol": 1e-9})
+    pole = float(result.x)
+    if not result.success or min(pole - low, high - pole) < 1e-6 * (high - low):
+        raise MeasurementError(f"shared pole fit ended at {pole:.7f}, on its bounds {low} to {high}")
+    return pole, [fit_known_pole(record, pole) for record in records]
+
+
 def pole_to_hz(pole, clock_hz=CLOCK_HZ):
     """Corner frequency of a sampled pole z = pole."""
     if not 0 < pole < 1:
@@ -138,12 +160,37 @@ def tone(samples, cycles_per_period):
     return 2 * np.sum((samples - samples.mean()) * basis) / samples.size
 
 
-def gain_at_tone(input_samples, output_samples, cycles_per_period):
-    """Magnitude of the output tone over the input tone."""
+def tone_beside_settling(samples, cycles_per_period, pole):
+    """Complex amplitude of the tone, as tone() gives it, fitted beside an offset and a settling of the given pole.
+
+    The fit takes out what is left of the start-up transient, which would otherwise leak
+    into the tone.
+    """
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 1 or not np.all(np.isfinite(samples)):
+        raise MeasurementError("tone needs finite 1-D samples")
+    periods = samples.size / cycles_per_period
+    if samples.size < cycles_per_period or abs(periods - round(periods)) > 1e-9:
+        raise MeasurementError(f"{samples.size} samples do not hold a whole number of "
+                               f"{cycles_per_period}-sample periods")
+    if not 0 < pole < 1:
+        raise MeasurementError(f"pole {pole} is not inside (0, 1)")
+    angle = 2 * np.pi * np.arange(samples.size) / cycles_per_period
+    basis = np.column_stack((np.ones(samples.size), np.cos(angle), np.sin(angle), pole ** np.arange(samples.size)))
+    _, cosine, sine, _ = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    return complex(cosine, -sine)
+
+
+def gain_at_tone(input_samples, output_samples, cycles_per_period, settling_pole=None):
+    """Magnitude of the output tone over the input tone, with the output's settling fitted out if its pole is given."""
     source = tone(input_samples, cycles_per_period)
     if abs(source) < 1e-6:
         raise MeasurementError("input tone is missing")
-    return float(abs(tone(output_samples, cycles_per_period) / source))
+    if settling_pole is None:
+        output = tone(output_samples, cycles_per_period)
+    else:
+        output = tone_beside_settling(output_samples, cycles_per_period, settling_pole)
+    return float(abs(output / source))
 
 
 def phase_margin(frequency, loop_gain):

@@ -1,5 +1,6 @@
 """Offset readings of the channel in ngspice: chained trim search and code sweeps."""
 
+import json
 import re
 import time as clock
 
@@ -11,7 +12,8 @@ from impscf.ngshared import Session
 STOP_FRACTION = 0.75
 TIME_STEP_S = 20e-9
 LARGEST_STEP_S = 50e-9
-READ_CYCLES = 24
+READ_CYCLES = 12
+READ_SKIP_CYCLES = 3
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 HOLD_POINTS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
@@ -88,16 +90,29 @@ class ChannelSession:
 # railed start, and the later fits use that pole: stray capacitance of the drawn array
 # moves it from 20/21 by about 1e-4, which would bias a 240-cycle prediction by 20 uV.
 # The skip keeps the large-signal part of that recovery out of the first fit.
-SEARCH_CYCLES = (120, 48)
-SEARCH_SKIP_CYCLES = (40, 2)
+SEARCH_CYCLES = (60, 16)
+SEARCH_SKIP_CYCLES = (30, 2)
 SEARCH_POLE_BOUNDS = (0.9, 0.99)
 
 
-def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES):
+def tester_sample(chained, chain_before, tester_before, pole, wait):
+    """The tester's VOUT a wait after a code change, from the chain's prediction for the same wait.
+
+    The chain and the tester differ only by what each had left to settle at the code
+    change, and that difference decays with the channel pole.
+    """
+    return chained - (chain_before - tester_before) * pole ** wait
+
+
+def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES, windows=SEARCH_CYCLES):
     """The production procedure, chained in one session from a railed output.
 
-    simulated gives the cycles run before the first and before each later decision; with
-    the tester's full waits the run also reads the sample that the fit predicts.
+    simulated gives the cycles run before the first and before each later decision, and
+    windows the cycles of each that the fits use. A later
+    decision starts from the chain's own state, which a shortened record leaves short of
+    settled, and its prediction is moved by what the chain had left at the code change
+    against the tester's predicted VOUT there. With the tester's full waits the run also
+    reads the sample itself.
     """
     last = simulated[0] + (trim.CODE_BITS - 1) * simulated[1]
     chain = ChannelSession(setup, code=32, last_cycle=last, largest_step=LARGEST_STEP_S, reltol=decks.SEARCH_RELTOL,
@@ -119,14 +134,18 @@ def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES):
 
         # predict the tester's sample from the fitted cycles
         fit_from = first + SEARCH_SKIP_CYCLES[kind]
-        fit_to = first + SEARCH_CYCLES[kind] - 1
+        fit_to = first + windows[kind] - 1
         samples = chain.output(range(fit_from, fit_to + 1))
         if pole is None:
             _, pole, _ = measure.fit_settling(samples, SEARCH_POLE_BOUNDS)
         value, rms = measure.predict_known_pole(samples, pole, first + wait - 1 - fit_from)
+        if kind == 1:
+            chain_before = float(chain.output([first - 1])[0])
+            value = tester_sample(value, chain_before, readings[-1]["predicted_v"] + decks.VCM_V, pole, wait)
         reading = {"trial": trial, "predicted_v": value - decks.VCM_V, "fit_rms_v": rms, "pole": pole}
         if simulated[kind] >= wait:
             reading["sampled_v"] = float(chain.output([first + wait - 1])[0]) - decks.VCM_V
+            reading["record_v"] = [float(value) - decks.VCM_V for value in chain.output(range(first, cycle + 1))]
         above = trim.is_above(value, decks.VCM_V)
         readings.append(reading)
         sampled = f", sampled {1e3 * reading['sampled_v']:+.4f} mV" if "sampled_v" in reading else ""
@@ -155,30 +174,51 @@ wrdata {name}.txt v(vout)
     data = np.loadtxt(setup.folder / f"{name}.txt", ndmin=2)
     time, vout = data[:, 0], data[:, 1]
     keep = np.concatenate(([True], np.diff(time) > 0))
-    samples = measure.sample(time[keep], vout[keep], [sample_time(c) for c in range(5, cycles)], "vout")
+    samples = measure.sample(time[keep], vout[keep], [sample_time(c) for c in range(READ_SKIP_CYCLES, cycles)], "vout")
     final, rms = measure.fit_known_pole(samples, CHANNEL_POLE)
     return final - decks.VCM_V, rms
 
 
-RANGE_CODES = (32, 33, 34, 36, 40, 48, 63, 31, 16, 8, 4, 2, 1, 0)
-RANGE_CYCLES = 28
+# The sweep walks the codes in order, so no code change moves the output by more than the
+# 16-unit step (about 7 mV), and starts at code 0 with VOUT already near its level. The
+# pole is fitted over every code at once, because a 20/21 pole on a 7 mV step leaves
+# about 9 uV in a 14-cycle fit.
+RANGE_CODES = (0, 1, 2, 4, 8, 16, 31, 32, 33, 34, 36, 40, 48, 63)
+RANGE_CYCLES = 14
+RANGE_SKIP_CYCLES = (4, 2)
+RANGE_START_V = -14e-3
+RANGE_POLE_BOUNDS = (0.93, 0.97)
 
 
 def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print):
-    """Settled offset at each code, chained in one session, each extrapolated with the channel pole."""
+    """Settled offset at each code, chained in one session, with one pole fitted over every code."""
     chain = ChannelSession(setup, code=codes[0], last_cycle=len(codes) * cycles, largest_step=LARGEST_STEP_S,
-                           reltol=decks.ACCURATE_RELTOL, name="code_sweep")
-    offsets = {}
+                           reltol=decks.ACCURATE_RELTOL, initial={"vout": decks.VCM_V + RANGE_START_V},
+                           name="code_sweep")
+    records = []
     cycle = -1
-    for code in codes:
+    for index, code in enumerate(codes):
         if code != chain.code:
             chain.set_code(code)
         first = cycle + 1
         cycle += cycles
+        started = clock.process_time()
         chain.run_to(cycle)
-        final, rms = measure.fit_known_pole(chain.output(range(first + 2, cycle + 1)), CHANNEL_POLE)
+        skip = RANGE_SKIP_CYCLES[min(index, 1)]
+        records.append(chain.output(range(first + skip, cycle + 1)))
+        progress(f"code {code}: cycles {first} to {cycle} ({clock.process_time() - started:.1f} s CPU)")
+
+    # fit every code with the shared pole, and with 20/21 for comparison
+    pole, fits = measure.fit_common_pole(records, RANGE_POLE_BOUNDS)
+    offsets = {}
+    for code, record, (final, rms) in zip(codes, records, fits):
         offsets[code] = final - decks.VCM_V
-        progress(f"code {code}: {1e3 * offsets[code]:+.4f} mV (fit {1e6 * rms:.2f} uV)")
+        fixed = measure.fit_known_pole(record, CHANNEL_POLE)[0] - decks.VCM_V
+        progress(f"code {code}: {1e3 * offsets[code]:+.4f} mV (fit {1e6 * rms:.2f} uV; "
+                 f"{1e6 * (fixed - offsets[code]):+.2f} uV with the pole 20/21)")
+    progress(f"shared pole {pole:.6f}")
+    (setup.folder / "code_sweep.json").write_text(json.dumps(
+        {"codes": list(codes), "pole": pole, "records_v": [[float(value) for value in record] for record in records]}))
     return offsets
 
 

@@ -3,15 +3,15 @@ import pytest
 from impscf import closedloop, decks, trim
 
 
-def logic_readings(offset_mv, bit_order=range(trim.CODE_BITS), invert_above=False):
-    """Pins that a correct (or a faulty) trim_ctrl shows to the bench for a die of a given offset."""
+def logic_readings(offset_mv, bit_order=range(trim.CODE_BITS), invert_above=False, threshold_mv=0.22, sense=1):
+    """Pins that a correct (or a faulty) trim_ctrl and comparator show to the bench for a die of a given offset."""
     step_mv = 0.44
     edges = closedloop.decision_edges()
     readings = []
     code, trial = 32, 32
     for index in range(trim.CODE_BITS):
         output_mv = offset_mv + (code - 32) * step_mv
-        above = int(output_mv > step_mv / 2)
+        above = int(sense * (output_mv - threshold_mv) > 0)
         pins = sum(((code >> bit) & 1) << position for position, bit in enumerate(bit_order))
         readings.append({"edge": edges[index], "code": pins, "above": above, "done": 0,
                          "vout_v": decks.VCM_V + output_mv / 1e3})
@@ -61,3 +61,43 @@ def test_level_refuses_a_pin_between_rails():
     assert closedloop.level({"trim3_0": 1.79}, "trim3_0", 1.8) == 1
     with pytest.raises(closedloop.ClosedLoopError, match="no reading"):
         closedloop.level({}, "trim3_0", 1.8)
+
+
+def test_comparator_check_passes_a_correct_comparator():
+    for offset_mv in (1.0, -3.5, 0.0, 13.0, 0.23, 0.21):
+        lines = []
+        closedloop.replay(logic_readings(offset_mv), progress=lines.append)
+        assert not any("tolerance" in line for line in lines)
+
+
+def test_comparator_check_fails_a_reversed_comparator():
+    with pytest.raises(closedloop.ClosedLoopError, match="decision 1: ABOVE latched 0"):
+        closedloop.replay(logic_readings(1.0, sense=-1), progress=lambda line: None)
+
+
+def test_comparator_check_fails_a_threshold_at_vcm():
+    # VOUT 0.05 mV above VCM is 0.17 mV below the tester's threshold
+    with pytest.raises(closedloop.ClosedLoopError, match="decision 1: ABOVE latched 1 with VOUT -170.0 uV"):
+        closedloop.replay(logic_readings(0.05, threshold_mv=0.0), progress=lambda line: None)
+
+
+def test_comparator_check_fails_a_doubled_threshold():
+    with pytest.raises(closedloop.ClosedLoopError, match="ABOVE latched 0"):
+        closedloop.replay(logic_readings(0.40, threshold_mv=0.44), progress=lambda line: None)
+
+
+def test_comparator_disagreement_near_the_threshold_is_reported():
+    # 30 uV above the threshold is inside the search tolerance, so it is reported and not failed
+    lines = []
+    code = closedloop.replay(logic_readings(0.25, threshold_mv=0.30), progress=lines.append)
+    assert code == closedloop.replay(logic_readings(0.25, threshold_mv=0.30), progress=lambda line: None)
+    reported = [line for line in lines if "tolerance" in line]
+    assert len(reported) == 1 and reported[0].startswith("decision 1: ABOVE latched 0 with VOUT +30.0 uV")
+    assert trim.SEARCH_TOLERANCE_V < 0.22e-3 - 0.05e-3
+
+
+def test_comparator_check_refuses_a_missing_reading():
+    reading = logic_readings(1.0)[0]
+    del reading["vout_v"]
+    with pytest.raises(KeyError):
+        closedloop.check_comparator(reading, 1)

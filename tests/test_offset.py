@@ -65,3 +65,20 @@ def test_netlist_source_names_extracted_and_schematic_cells():
 def test_netlist_source_refuses_a_foreign_netlist():
     with pytest.raises(ValueError):
         decks.netlist_source("* nokit_cell, extracted by Magic\n.subckt nokit_cell A\n.ends\n")
+
+
+def test_tester_sample_takes_out_the_chain_history():
+    pole = 20 / 21
+    # a chain that changed code 7.7 mV short of settled sits 18 uV off the tester 125 cycles later
+    left = 7.7e-3 * pole ** 125
+    assert 1.5e-5 < left < 2.5e-5
+    assert offset.tester_sample(1e-3 + left, 7.7e-3, 0.0, pole, 125) == pytest.approx(1e-3, abs=1e-12)
+    assert offset.tester_sample(1e-3, 2e-3, 2e-3, pole, 125) == pytest.approx(1e-3, abs=1e-15)
+    assert offset.tester_sample(1e-3, 5e-3, 0.0, pole, 0) == pytest.approx(-4e-3, abs=1e-15)
+
+
+def test_sweep_codes_walk_in_order_and_cover_the_superposition():
+    codes = list(offset.RANGE_CODES)
+    assert codes == sorted(codes) and len(set(codes)) == len(codes)
+    readings, value = sign_magnitude_offsets(0.44e-3)
+    assert offset.superpose(readings) == pytest.approx([value(code) for code in range(64)], abs=1e-12)
