@@ -95,7 +95,7 @@ def deck(setup, library, edges):
             measures.append(f"meas tran {node}_{index} find v({node}) at={read_time(edge):.9e}")
         measures.append(f"meas tran vout_{index} find v(vout) when v(clk_src)={supply / 2:.4f} fall=1 "
                         f"td={strobe_search_from(edge):.9e}")
-    saves = " ".join(["v(vout)", "v(above)", "v(done)"] + [f"v(trim{bit})" for bit in range(trim.CODE_BITS)])
+    saves = " ".join(["v(vout)", "v(clk_src)", "v(above)", "v(done)"] + [f"v(trim{bit})" for bit in range(trim.CODE_BITS)])
     return decks.channel(setup, initial={"vout": RAILED_OUTPUT_V}, title="impscf trim with trim_ctrl",
                          reltol=decks.SEARCH_RELTOL, trim=logic_lines(supply, library)) + f"""
 .control

@@ -101,3 +101,15 @@ def test_comparator_check_refuses_a_missing_reading():
     del reading["vout_v"]
     with pytest.raises(KeyError):
         closedloop.check_comparator(reading, 1)
+
+
+def test_deck_saves_every_node_that_its_measures_read(tmp_path):
+    import re
+    setup = decks.Setup(".param vdd=1.8\n.temp 27\n", "", tmp_path, "tt")
+    text = closedloop.deck(setup, tmp_path / closedloop.LIBRARY, closedloop.decision_edges())
+    saved = set(re.findall(r"v\((\w+)\)", re.search(r"^save (.*)$", text, re.M)[1]))
+    measured = {node for line in re.findall(r"^meas .*$", text, re.M) for node in re.findall(r"v\((\w+)\)", line)}
+    assert {"vout", "clk_src", "above"} <= measured
+    assert measured <= saved
+    strobes = re.findall(r"^meas tran vout_\d+ find v\(vout\) when v\(clk_src\)=0\.9000 fall=1 td=(\S+)$", text, re.M)
+    assert len(strobes) == trim.CODE_BITS + 1
