@@ -99,28 +99,6 @@ def predict_known_pole(samples, pole, index):
     return float(final + (start - final) * pole ** index), rms
 
 
-def fit_common_pole(records, pole_bounds):
-    """One pole shared by several settlings, each with its own start and final level.
-
-    Returns (pole, [(final, rms residual)] in the order of the records).
-    """
-    from scipy.optimize import minimize_scalar
-
-    records = [settling_samples(record) for record in records]
-    if not records:
-        raise MeasurementError("a shared pole needs at least one settling")
-    low, high = pole_bounds
-
-    def squares(pole):
-        return sum(record.size * _known_pole_coefficients(record, pole)[1] ** 2 for record in records)
-
-    result = minimize_scalar(squares, bounds=(low, high), method="bounded", options={"xatol": 1e-9})
-    pole = float(result.x)
-    if not result.success or min(pole - low, high - pole) < 1e-6 * (high - low):
-        raise MeasurementError(f"shared pole fit ended at {pole:.7f}, on its bounds {low} to {high}")
-    return pole, [fit_known_pole(record, pole) for record in records]
-
-
 def pole_to_hz(pole, clock_hz=CLOCK_HZ):
     """Corner frequency of a sampled pole z = pole."""
     if not 0 < pole < 1:

@@ -1,6 +1,5 @@
 """Offset readings of the channel in ngspice: chained trim search and code sweeps."""
 
-import json
 import re
 import time as clock
 
@@ -179,46 +178,25 @@ wrdata {name}.txt v(vout)
     return final - decks.VCM_V, rms
 
 
-# The sweep walks the codes in order, so no code change moves the output by more than the
-# 16-unit step (about 7 mV), and starts at code 0 with VOUT already near its level. The
-# pole is fitted over every code at once, because a 20/21 pole on a 7 mV step leaves
-# about 9 uV in a 14-cycle fit.
-RANGE_CODES = (0, 1, 2, 4, 8, 16, 31, 32, 33, 34, 36, 40, 48, 63)
-RANGE_CYCLES = 14
-RANGE_SKIP_CYCLES = (4, 2)
-RANGE_START_V = -14e-3
-RANGE_POLE_BOUNDS = (0.93, 0.97)
+RANGE_CODES = (32, 33, 34, 36, 40, 48, 63, 31, 16, 8, 4, 2, 1, 0)
+RANGE_CYCLES = 28
 
 
 def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print):
-    """Settled offset at each code, chained in one session, with one pole fitted over every code."""
+    """Settled offset at each code, chained in one session, each extrapolated with the channel pole."""
     chain = ChannelSession(setup, code=codes[0], last_cycle=len(codes) * cycles, largest_step=LARGEST_STEP_S,
-                           reltol=decks.ACCURATE_RELTOL, initial={"vout": decks.VCM_V + RANGE_START_V},
-                           name="code_sweep")
-    records = []
+                           reltol=decks.ACCURATE_RELTOL, name="code_sweep")
+    offsets = {}
     cycle = -1
-    for index, code in enumerate(codes):
+    for code in codes:
         if code != chain.code:
             chain.set_code(code)
         first = cycle + 1
         cycle += cycles
-        started = clock.process_time()
         chain.run_to(cycle)
-        skip = RANGE_SKIP_CYCLES[min(index, 1)]
-        records.append(chain.output(range(first + skip, cycle + 1)))
-        progress(f"code {code}: cycles {first} to {cycle} ({clock.process_time() - started:.1f} s CPU)")
-
-    # fit every code with the shared pole, and with 20/21 for comparison
-    pole, fits = measure.fit_common_pole(records, RANGE_POLE_BOUNDS)
-    offsets = {}
-    for code, record, (final, rms) in zip(codes, records, fits):
+        final, rms = measure.fit_known_pole(chain.output(range(first + 2, cycle + 1)), CHANNEL_POLE)
         offsets[code] = final - decks.VCM_V
-        fixed = measure.fit_known_pole(record, CHANNEL_POLE)[0] - decks.VCM_V
-        progress(f"code {code}: {1e3 * offsets[code]:+.4f} mV (fit {1e6 * rms:.2f} uV; "
-                 f"{1e6 * (fixed - offsets[code]):+.2f} uV with the pole 20/21)")
-    progress(f"shared pole {pole:.6f}")
-    (setup.folder / "code_sweep.json").write_text(json.dumps(
-        {"codes": list(codes), "pole": pole, "records_v": [[float(value) for value in record] for record in records]}))
+        progress(f"code {code}: {1e3 * offsets[code]:+.4f} mV (fit {1e6 * rms:.2f} uV)")
     return offsets
 
 

@@ -209,29 +209,6 @@ def test_fitted_pole_predicts_a_railed_recovery():
     assert abs(biased - record[239]) > 10e-6
 
 
-def test_common_pole_fit_finds_the_pole_of_several_settlings():
-    generator = np.random.default_rng(3)
-    records = [settling(final, start, 12, pole=0.95247) + generator.normal(0, 3e-7, 12)
-               for final, start in [(0.886, 0.889), (0.8864, 0.886), (0.893, 0.8864), (0.9, 0.893)]]
-    pole, fits = measure.fit_common_pole(records, (0.93, 0.97))
-    assert pole == pytest.approx(0.95247, abs=2e-5)
-    for (final, rms), expected in zip(fits, (0.886, 0.8864, 0.893, 0.9)):
-        assert final == pytest.approx(expected, abs=3e-6)
-        assert rms < 1e-6
-    # a 20/21 pole on the same records leaves microvolts
-    assert abs(measure.fit_known_pole(records[2], POLE)[0] - 0.893) > 5e-6
-
-
-def test_common_pole_fit_refuses_a_pole_outside_its_bounds():
-    records = [settling(0.9, 0.91, 12, pole=0.8)]
-    with pytest.raises(measure.MeasurementError, match="bounds"):
-        measure.fit_common_pole(records, (0.93, 0.97))
-    with pytest.raises(measure.MeasurementError):
-        measure.fit_common_pole([[0.9, 0.91]], (0.93, 0.97))
-    with pytest.raises(measure.MeasurementError):
-        measure.fit_common_pole([], (0.93, 0.97))
-
-
 def test_tone_beside_settling_takes_out_the_start_up():
     cycles = 128
     n = np.arange(cycles)

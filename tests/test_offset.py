@@ -76,9 +76,3 @@ def test_tester_sample_takes_out_the_chain_history():
     assert offset.tester_sample(1e-3, 2e-3, 2e-3, pole, 125) == pytest.approx(1e-3, abs=1e-15)
     assert offset.tester_sample(1e-3, 5e-3, 0.0, pole, 0) == pytest.approx(-4e-3, abs=1e-15)
 
-
-def test_sweep_codes_walk_in_order_and_cover_the_superposition():
-    codes = list(offset.RANGE_CODES)
-    assert codes == sorted(codes) and len(set(codes)) == len(codes)
-    readings, value = sign_magnitude_offsets(0.44e-3)
-    assert offset.superpose(readings) == pytest.approx([value(code) for code in range(64)], abs=1e-12)
