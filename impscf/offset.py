@@ -179,7 +179,7 @@ wrdata {name}.txt v(vout)
 
 
 RANGE_CODES = (32, 33, 34, 36, 40, 48, 63, 31, 16, 8, 4, 2, 1, 0)
-RANGE_CYCLES = 28
+RANGE_CYCLES = 20
 
 
 def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print):

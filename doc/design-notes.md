@@ -101,3 +101,61 @@ The d_cosim wrapper of trim_ctrl began a comment with the simulator's own name f
 ## Closed-loop trim three times slower than the search
 
 With trim_ctrl, its bridges and the bench comparator in the deck, 40 cycles of the channel on the extracted core at tt took 87 s of wall time against 36 s with fixed trim sources, and 16,247 time points against 6,672. Moving the digital clock edges onto the analog clock's own breakpoints and fixing the comparator's input changed nothing. ngspice lowers trtol from 7 to 1 for the whole circuit as soon as it holds an XSPICE device. The closed-loop run now sets `xtrtol=7`, which restores the step control of the chained search (30 s and 6,713 time points for the same 40 cycles).
+
+## Cost of the sign-off
+
+The bench runs of `signoff run signoff/impscf.toml` added up to about 25,600 CPU-seconds, two thirds of it in the trim bench, and the entries below cut it. Each change was run against the unchanged tree (commit 74b4288) on the same machine, old and new bench started together at the same corner and sample, with every run single-threaded through `signoff sim signoff/impscf.toml BENCH --corner CORNER` on the extracted core. CPU seconds were read from each run's process and its children. The machine was shared, so the seconds are good as ratios between the two columns of one table and not as absolute figures.
+
+signoff starts the runs in the order of the rows of the locked limits file (each row's corners, then its samples) and gives them to a pool as wide as the machine. The order of the `[[bench]]` entries in `signoff/impscf.toml` plays no part, so the trim-range runs still start after the 18 trim runs.
+
+## Shorter trim search
+
+The search simulated 120 cycles before the first decision and 48 before each later one. It now simulates 60 and 16 and fits cycles 30 to 59 and 2 to 15. A chain that changes code after 16 cycles carries what it has not settled into the next decision, so each later prediction is moved by the chain's VOUT at the code change against the tester's VOUT there (the previous prediction), decayed over the 125-cycle wait. A first version that used only the fitted settled level and the tester's VOUT missed by up to 7.7 µV, because a code change also moves VOUT at once, before the settling starts.
+
+`make trimfit` now refits the full-wait records of every decision over the shortened windows, with the state that a shortened chain leaves at each code change added back. On seed 1 of the extracted core the largest difference from the sampled value was 1.53 µV at tt and 1.31 µV at ff, and no decision changed. The search now takes 140 cycles instead of 360.
+
+## Shorter offset readings
+
+Each reading now runs 12 cycles and fits cycles 3 to 11 with the fixed pole, instead of 24 cycles fitted from cycle 5. `scripts/reading_window_check.py` refitted 10 readings of 36 cycles (seed 2 of tt and ff, code 32, at 27 °C and 1.8 V and at the four hold points). Against the fit of cycles 5 to 35 the 12-cycle fit moved them by 4.9 µV at most (tt, 1.98 V, −40 °C), the 24-cycle fit by 0.9 µV. Longer short windows did not do better (16 cycles: 4.3 µV), so the part that remains is a slow drift of a few µV and not the settling itself. It is small against the 0.1 mV that every reading carries from the time step.
+
+Putting the readings of one die into fewer runs (code 32 and the chosen code in one run, both supplies of a temperature in another) was weighed and not done. A run of the operating point and two cycles cost 5.9 s against about 30 s for a 12-cycle reading (tt, seed 2), so three fewer runs would save about 18 s of a sample, and a supply step inside a run would add a settling of the bias circuit that the fixed-pole fit does not model.
+
+| Sample (extracted core) | CPU, 74b4288 | CPU, shortened | Untrimmed offset | Trimmed offset, largest | Code |
+|---|---|---|---|---|---|
+| tt, seed 2 | 643 s | 374 s | −1.2400 → −1.2382 mV | 0.1600 → 0.1601 mV | 35, 35 |
+| ff, seed 10001 | 731 s | 388 s | −1.9595 → −1.9592 mV | 0.2086 → 0.2085 mV | 37, 37 |
+| ff, seed 10002 | 682 s | 392 s | +1.7239 → +1.7235 mV | 0.1690 → 0.1689 mV | 28, 28 |
+
+These come from one batch of 16 runs on four cores, all started together (`signoff sim ... trim --corner tt_27C_1v80 --samples 2` and `--corner ff_85C_1v98 --samples 2 --seed 1` in each tree). None of the 18 readings moved by more than 3.5 µV (ff, seed 10001, 1.98 V, −40 °C: 0.1857 → 0.1822 mV), and every search prediction stayed within 1.7 µV of the old one.
+
+## Sine record from the steady state
+
+The sine bench started VOUT at VCM and let 128 cycles settle before the 128 that it measures. It now starts VOUT at +100 mV, where the ideal filter's steady state puts it before the first sample, settles 32 cycles, and fits the measured cycles with the tone, an offset and a settling of the pole 20/21, so what is left of the start-up does not leak into the tone. The run is 161 cycles instead of 257.
+
+At tt the old bench read 0.704302 and the new one 0.704297 (`signoff sim signoff/impscf.toml sine --corner tt_27C_1v80` in each tree, started together on one core, 650 s against 450 s of CPU). The old record refitted with the settling term gives 0.7042972, so the 5e-6 between the two is the start-up that the old bench's 128 settling cycles had left in its record.
+
+## Shorter step record rejected
+
+The step bench was run with 40 cycles before the step and 90 after instead of 60 and 120 (429 s against 329 s of CPU at tt, the same batch as the sine runs). The gain moved from −0.999904 to −0.999892 and the corner from 1983.902 to 1983.899 Hz. Refitting the old record over the shorter windows moved the gain by only 3e-6, and the rest came from the input level, which the bench reads over the last 10 cycles of the record and which was 4.3 µV lower after 90 cycles than after 120. The saving was about 350 CPU-seconds over the three corners, so the bench was left as it was.
+
+## Trim-range sweep in code order rejected
+
+The sweep reads 14 codes for 28 cycles each in one session, from code 32 up to 63 and then from 31 down to 0, fitted with the pole 20/21. A version walked the codes from 0 to 63, started VOUT at −14 mV, ran 14 cycles a code and fitted one pole over all of them. At tt it took 428 s of CPU against 857 s, but the shared pole came out at 0.952178, the free poles of single codes scattered from 0.95159 to 0.95267, and the figures moved: range down 13.9973 → 14.0142 mV, range up 13.7270 → 13.7274 mV, largest step 0.4439 → 0.4520 mV. A 14-cycle record after an unsettled code change does not hold the pole well enough, so that version was dropped.
+
+## Comparator check in the closed-loop trim
+
+The closed-loop trim sample replayed the search over the ABOVE readings that trim_ctrl latched, so a comparator of the wrong sense or threshold would have gone unnoticed as long as the logic followed it. The bench now reads VOUT at each strobe (where the clock source falls through half the supply in the cycle before the decision edge) and fails unless the latched ABOVE equals VOUT against VCM + 0.22 mV. A disagreement within the search tolerance of the threshold is printed and not failed. The first run of the check failed at the end of its transient, because the run saved only the nodes that it already read and not the clock source, and a test now compares the deck's saved nodes with its measures.
+
+The tolerance is the largest difference between the search at reltol 1e-3 and a reading of the same code at 1e-4, taken over every trim sample run for these entries (tt seeds 1 and 2, ff seeds 10001 and 10002, both trees).
+
+| Sample (extracted core) | Code 32 | Chosen code |
+|---|---|---|
+| tt, seed 1 (trim_ctrl, VOUT 50 ns before the strobe) | −78.0 µV | −84.3 µV (27) |
+| tt, seed 1 (trim_ctrl, VOUT at the strobe) | −73.9 µV | −80.6 µV (27) |
+| tt, seed 2 | −21.3 µV | −20.3 µV (35) |
+| ff, seed 10001 | −12.1 µV | −14.1 µV (37) |
+| ff, seed 10002 | −33.9 µV | −40.1 µV (28) |
+
+The largest is 84 µV, above the 62 µV given so far and the 71 µV seen with `make trim SEED=3 CORNER=tt` on the schematic, so the tolerance is 0.1 mV (`SEARCH_TOLERANCE_V` in `impscf/trim.py`). In the closed-loop run at tt, seed 1, every decision agreed with VOUT, the closest being 25.5 µV below the threshold (code 27).
+
+The sweep keeps its order and its fixed pole, and each code now runs 20 cycles instead of 28. At tt (`signoff sim signoff/impscf.toml trimrange --corner tt_27C_1v80`, each run on a core of its own, the old one first) it took 565 s of CPU against 857 s, and no code's reading moved by more than 2.5 µV (code 31). Range down went from 13.9973 to 13.9960 mV, range up from 13.7270 to 13.7251 mV, and the largest step from 0.4439 mV (codes 33 to 34) to 0.4469 mV (codes 7 to 8). A step of the superposed table is the sum of up to six differences of readings, so a few µV on each reading can move it by that much and move where the largest step falls.
