@@ -158,4 +158,23 @@ The tolerance is the largest difference between the search at reltol 1e-3 and a 
 
 The largest is 84 µV, above the 62 µV given so far and the 71 µV seen with `make trim SEED=3 CORNER=tt` on the schematic, so the tolerance is 0.1 mV (`SEARCH_TOLERANCE_V` in `impscf/trim.py`). In the closed-loop run at tt, seed 1, every decision agreed with VOUT, the closest being 25.5 µV below the threshold (code 27).
 
-The sweep keeps its order and its fixed pole, and each code now runs 20 cycles instead of 28. At tt (`signoff sim signoff/impscf.toml trimrange --corner tt_27C_1v80`, each run on a core of its own, the old one first) it took 565 s of CPU against 857 s, and no code's reading moved by more than 2.5 µV (code 31). Range down went from 13.9973 to 13.9960 mV, range up from 13.7270 to 13.7251 mV, and the largest step from 0.4439 mV (codes 33 to 34) to 0.4469 mV (codes 7 to 8). A step of the superposed table is the sum of up to six differences of readings, so a few µV on each reading can move it by that much and move where the largest step falls.
+The sweep keeps its order and its fixed pole, and each code now runs 20 cycles instead of 28. At tt (`signoff sim signoff/impscf.toml trimrange --corner tt_27C_1v80`, each run on a core of its own, the old one first) it took 565 s of CPU against 857 s, and no code's reading moved by more than 2.5 µV (code 31). Range down went from 13.9973 to 13.9960 mV, range up from 13.7270 to 13.7251 mV, and the largest step from 0.4439 mV (codes 33 to 34) to 0.4469 mV (codes 7 to 8). A step of the superposed table combines up to six readings (codes 7 to 8 takes codes 8, 4, 2, 1 and twice code 0), so a few µV on each can move it by that much and move where the largest step falls.
+
+## Trim sample through trim_ctrl
+
+The sample of seed 1 keeps its 866-cycle closed-loop run and gains only the shorter readings. At tt it took 781 s of CPU against 826 s for the old bench, each run on a core of its own but not at the same time (the new run shared its core for part of its 17 minutes, and its first run had failed on the missing clock vector). Every figure stayed within 0.8 µV: untrimmed 2.3801 → 2.3796 mV, trimmed largest 0.3838 → 0.3835 mV, code 27 from both, with the same six trial codes and ABOVE answers.
+
+## Result
+
+| Bench, corner | CPU, 74b4288 | CPU, now | Figures, 74b4288 → now | Runs |
+|---|---|---|---|---|
+| trim, tt, seed 1 (trim_ctrl) | 826 s | 781 s | 2.3801 → 2.3796 mV, 0.3838 → 0.3835 mV, code 27 | one core each, not together |
+| trim, tt, seed 2 | 643 s | 374 s | −1.2400 → −1.2382 mV, 0.1600 → 0.1601 mV, code 35 | together, 16 runs on 4 cores |
+| trim, tt, seed 2 | 488 s | 225 s | the same | one core each |
+| trim, ff, seeds 10001 and 10002 | 731 and 682 s | 388 and 392 s | see the offset readings above | together, 16 runs on 4 cores |
+| trimrange, tt | 857 s | 565 s | 13.9973 → 13.9960, 13.7270 → 13.7251, 0.4439 → 0.4469 mV | one core each, one after the other |
+| trimrange, ff | 829 s | 594 s | 13.6199 → 13.6183, 13.3427 → 13.3422, 0.4332 → 0.4312 mV | together, one core each |
+| sine, tt | 650 s | 450 s | 0.704302 → 0.704297 | together on one core |
+| step, tt | 429 s | unchanged | | |
+
+Scaled bench by bench from the 25,600 CPU-seconds of the faster CI machine (15 shortened trim samples at about 0.55 of their time, the 3 samples through trim_ctrl at 0.95, trim range at 0.69, sine at 0.69, the rest unchanged), the configuration should now take about 17,800 CPU-seconds, a cut of about 30 %. That misses the 12,000 that halving would need. The three samples through trim_ctrl (about 3,700 s) and the 108 offset readings at reltol 1e-4 (about 40 % of what remains of the trim bench) are now the largest parts, and neither the closed-loop waits nor the reading tolerance can be cut without a new proof.
