@@ -107,11 +107,10 @@ def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES, windows=SEARCH_
     """The production procedure, chained in one session from a railed output.
 
     simulated gives the cycles run before the first and before each later decision, and
-    windows the cycles of each that the fits use. A later
-    decision starts from the chain's own state, which a shortened record leaves short of
-    settled, and its prediction is moved by what the chain had left at the code change
-    against the tester's predicted VOUT there. With the tester's full waits the run also
-    reads the sample itself.
+    windows the cycles of each that the fits use. A later decision starts from the chain's
+    own state, which a shortened record leaves short of settled, so its prediction is moved
+    by what the chain had left at the code change against the tester's predicted VOUT
+    there. With the tester's full waits the run also reads the sample itself.
     """
     last = simulated[0] + (trim.CODE_BITS - 1) * simulated[1]
     chain = ChannelSession(setup, code=32, last_cycle=last, largest_step=LARGEST_STEP_S, reltol=decks.SEARCH_RELTOL,
@@ -144,7 +143,7 @@ def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES, windows=SEARCH_
         reading = {"trial": trial, "predicted_v": value - decks.VCM_V, "fit_rms_v": rms, "pole": pole}
         if simulated[kind] >= wait:
             reading["sampled_v"] = float(chain.output([first + wait - 1])[0]) - decks.VCM_V
-            reading["record_v"] = [float(value) - decks.VCM_V for value in chain.output(range(first, cycle + 1))]
+            reading["record_v"] = [float(sample) - decks.VCM_V for sample in chain.output(range(first, cycle + 1))]
         above = trim.is_above(value, decks.VCM_V)
         readings.append(reading)
         sampled = f", sampled {1e3 * reading['sampled_v']:+.4f} mV" if "sampled_v" in reading else ""

@@ -104,7 +104,7 @@ With trim_ctrl, its bridges and the bench comparator in the deck, 40 cycles of t
 
 ## Cost of the sign-off
 
-The bench runs of `signoff run signoff/impscf.toml` added up to about 25,600 CPU-seconds, two thirds of it in the trim bench, and the entries below cut it. Each change was run against the unchanged tree (commit 74b4288) on the same machine, old and new bench started together at the same corner and sample, with every run single-threaded through `signoff sim signoff/impscf.toml BENCH --corner CORNER` on the extracted core. CPU seconds were read from each run's process and its children. The machine was shared, so the seconds are good as ratios between the two columns of one table and not as absolute figures.
+The bench runs of `signoff run signoff/impscf.toml` added up to about 25,600 CPU-seconds, two thirds of it in the trim bench, and the entries below cut it. Each change was run against the unchanged tree (commit 74b4288) on the same machine, at the same corner and sample and, where the last table says so, started together, with every run single-threaded through `signoff sim signoff/impscf.toml BENCH --corner CORNER` on the extracted core. No run was made at ss. CPU seconds were read from each run's process and its children. The machine was shared, so the seconds are good as ratios between old and new and not as absolute figures. A first batch of 16 runs on four cores lost its step, sine and trim-range runs to their time-outs, which count wall time, and those were run again with at most two runs on a core.
 
 signoff starts the runs in the order of the rows of the locked limits file (each row's corners, then its samples) and gives them to a pool as wide as the machine. The order of the `[[bench]]` entries in `signoff/impscf.toml` plays no part, so the trim-range runs still start after the 18 trim runs.
 
@@ -136,11 +136,15 @@ At tt the old bench read 0.704302 and the new one 0.704297 (`signoff sim signoff
 
 ## Shorter step record rejected
 
-The step bench was run with 40 cycles before the step and 90 after instead of 60 and 120 (429 s against 329 s of CPU at tt, the same batch as the sine runs). The gain moved from −0.999904 to −0.999892 and the corner from 1983.902 to 1983.899 Hz. Refitting the old record over the shorter windows moved the gain by only 3e-6, and the rest came from the input level, which the bench reads over the last 10 cycles of the record and which was 4.3 µV lower after 90 cycles than after 120. The saving was about 350 CPU-seconds over the three corners, so the bench was left as it was.
+The step bench was run with 40 cycles before the step and 90 after instead of 60 and 120 (429 s against 329 s of CPU at tt, old and new started together on one core). The gain moved from −0.999904 to −0.999892 and the corner from 1983.902 to 1983.899 Hz. Refitting the old record over the shorter windows moved the gain by only 3e-6, and the rest came from the input level, which the bench reads over the last 10 cycles of the record and which was 4.3 µV lower after 90 cycles than after 120. The saving was about 350 CPU-seconds over the three corners, so the bench was left as it was.
+
+## Shorter trim-range records
+
+The trim-range sweep reads 14 codes in one session, from code 32 up to 63 and then from 31 down to 0, each fitted with the pole 20/21. Each code now runs 20 cycles instead of 28. At tt (`signoff sim signoff/impscf.toml trimrange --corner tt_27C_1v80`, each run on a core of its own, the old one first) it took 565 s of CPU against 857 s, and no code's reading moved by more than 2.5 µV (code 31). Range down went from 13.9973 to 13.9960 mV, range up from 13.7270 to 13.7251 mV, and the largest step from 0.4439 mV (codes 33 to 34) to 0.4469 mV (codes 7 to 8). A step of the superposed table combines up to six readings (codes 7 to 8 takes codes 8, 4, 2, 1 and twice code 0), so a few µV on each can move it by that much and move where the largest step falls. At ff, with old and new started together, it took 594 s against 829 s, and the three figures went from 13.6199, 13.3427 and 0.4332 mV to 13.6183, 13.3422 and 0.4312 mV.
 
 ## Trim-range sweep in code order rejected
 
-The sweep reads 14 codes for 28 cycles each in one session, from code 32 up to 63 and then from 31 down to 0, fitted with the pole 20/21. A version walked the codes from 0 to 63, started VOUT at −14 mV, ran 14 cycles a code and fitted one pole over all of them. At tt it took 428 s of CPU against 857 s, but the shared pole came out at 0.952178, the free poles of single codes scattered from 0.95159 to 0.95267, and the figures moved: range down 13.9973 → 14.0142 mV, range up 13.7270 → 13.7274 mV, largest step 0.4439 → 0.4520 mV. A 14-cycle record after an unsettled code change does not hold the pole well enough, so that version was dropped.
+A first version walked the codes from 0 to 63, started VOUT at −14 mV, ran 14 cycles a code and fitted one pole over all of them. At tt it took 428 s of CPU against 857 s for the 28-cycle sweep, but the shared pole came out at 0.952178, the free poles of single codes scattered from 0.95159 to 0.95267, and the figures moved: range down 13.9973 → 14.0142 mV, range up 13.7270 → 13.7274 mV, largest step 0.4439 → 0.4520 mV. A 14-cycle record after an unsettled code change does not hold the pole well enough, so that version was dropped.
 
 ## Comparator check in the closed-loop trim
 
@@ -158,13 +162,11 @@ The tolerance is the largest difference between the search at reltol 1e-3 and a 
 
 The largest is 84 µV, above the 62 µV given so far and the 71 µV seen with `make trim SEED=3 CORNER=tt` on the schematic, so the tolerance is 0.1 mV (`SEARCH_TOLERANCE_V` in `impscf/trim.py`). In the closed-loop run at tt, seed 1, every decision agreed with VOUT, the closest being 25.5 µV below the threshold (code 27).
 
-The sweep keeps its order and its fixed pole, and each code now runs 20 cycles instead of 28. At tt (`signoff sim signoff/impscf.toml trimrange --corner tt_27C_1v80`, each run on a core of its own, the old one first) it took 565 s of CPU against 857 s, and no code's reading moved by more than 2.5 µV (code 31). Range down went from 13.9973 to 13.9960 mV, range up from 13.7270 to 13.7251 mV, and the largest step from 0.4439 mV (codes 33 to 34) to 0.4469 mV (codes 7 to 8). A step of the superposed table combines up to six readings (codes 7 to 8 takes codes 8, 4, 2, 1 and twice code 0), so a few µV on each can move it by that much and move where the largest step falls.
-
 ## Trim sample through trim_ctrl
 
 The sample of seed 1 keeps its 866-cycle closed-loop run and gains only the shorter readings. At tt it took 781 s of CPU against 826 s for the old bench, each run on a core of its own but not at the same time (the new run shared its core for part of its 17 minutes, and its first run had failed on the missing clock vector). Every figure stayed within 0.8 µV: untrimmed 2.3801 → 2.3796 mV, trimmed largest 0.3838 → 0.3835 mV, code 27 from both, with the same six trial codes and ABOVE answers.
 
-## Result
+## Cost after these changes
 
 | Bench, corner | CPU, 74b4288 | CPU, now | Figures, 74b4288 → now | Runs |
 |---|---|---|---|---|
