@@ -207,3 +207,21 @@ def test_fitted_pole_predicts_a_railed_recovery():
     # the capacitor-ratio pole would miss by about 20 uV here
     biased, _ = measure.predict_known_pole(record[40:120], POLE, 199)
     assert abs(biased - record[239]) > 10e-6
+
+
+def test_tone_beside_settling_takes_out_the_start_up():
+    cycles = 128
+    n = np.arange(cycles)
+    theta = 2 * np.pi / cycles
+    source = 0.9 + 0.2 * np.sin(theta * n)
+    response = ideal_channel(theta)
+    steady = 0.9 + 0.2 * abs(response) * np.sin(theta * n + np.angle(response))
+    output = steady + 20e-3 * POLE ** n
+    exact = abs(response)
+    assert measure.gain_at_tone(source, output, cycles, settling_pole=POLE) == pytest.approx(exact, rel=1e-9)
+    assert abs(measure.gain_at_tone(source, output, cycles) - exact) > 2e-5
+    assert measure.gain_at_tone(source, -output, cycles, settling_pole=POLE) == pytest.approx(exact, rel=1e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.tone_beside_settling(output[:100], cycles, POLE)
+    with pytest.raises(measure.MeasurementError):
+        measure.tone_beside_settling(output, cycles, 1.2)
