@@ -34,6 +34,14 @@ def table(spec_folder, corners):
     return times
 
 
+def span_seconds(folder):
+    """Seconds from the first to the last file written anywhere below a folder."""
+    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    if not times:
+        raise ValueError(f"{folder}: no files, so its span is unknown")
+    return max(times) - min(times)
+
+
 if __name__ == "__main__":
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "impscf" / "spec"
     corners = ("tt_27C_1v80", "ss_m40C_1v62", "ff_85C_1v98", "other")
@@ -50,3 +58,7 @@ if __name__ == "__main__":
         print(f"{bench:12s}{row}{sum(cell[1] for cell in cells if cell):6d}")
     total = sum(value[0] for value in times.values())
     print(f"total {total:.0f} s in {sum(value[1] for value in times.values())} runs")
+
+    # report the fault reruns of every configuration, which run after its benches
+    for faults in sorted(folder.parent.parent.glob("*/faults")):
+        print(f"fault reruns of {faults.parent.name}: {span_seconds(faults):.0f} s of wall time")

@@ -48,3 +48,12 @@ def test_deck_and_post_count_from_the_first_command(tmp_path):
     os.utime(post, (150, 150))
     os.utime(folder / "run.log", (170, 170))
     assert bench_times.run_seconds(folder) == pytest.approx(70)
+
+
+def test_span_covers_every_file_below_and_empty_fails(tmp_path):
+    make_run(tmp_path / "faults" / "one", 500, 520)
+    make_run(tmp_path / "faults" / "two" / "spec", 530, 590)
+    assert bench_times.span_seconds(tmp_path / "faults") == pytest.approx(90)
+    (tmp_path / "empty").mkdir()
+    with pytest.raises(ValueError):
+        bench_times.span_seconds(tmp_path / "empty")
