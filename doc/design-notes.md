@@ -112,7 +112,7 @@ signoff starts the runs in the order of the rows of the locked limits file (each
 
 The search simulated 120 cycles before the first decision and 48 before each later one. It now simulates 60 and 16 and fits cycles 30 to 59 and 2 to 15. A chain that changes code after 16 cycles carries what it has not settled into the next decision, so each later prediction is moved by the chain's VOUT at the code change against the tester's VOUT there (the previous prediction), decayed over the 125-cycle wait. A first version that used only the fitted settled level and the tester's VOUT missed by up to 7.7 µV, because a code change also moves VOUT at once, before the settling starts.
 
-`make trimfit` now refits the full-wait records of every decision over the shortened windows, with the state that a shortened chain leaves at each code change added back. On seed 1 of the extracted core the largest difference from the sampled value was 1.53 µV at tt and 1.31 µV at ff, and no decision changed. The search now takes 140 cycles instead of 360.
+`make trimfit` now refits the full-wait records of every decision over the shortened windows, with the state that a shortened chain leaves at each code change added back. With `make trimfit CORNER=tt` and `make trimfit CORNER=ff` (seed 1, extracted core) the largest difference from the sampled value was 1.53 µV at tt and 1.28 µV at ff, against 3.4 and 3.5 µV for 12-cycle records, and no decision changed. The search now takes 140 cycles instead of 360.
 
 ## Shorter offset readings
 
