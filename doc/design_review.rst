@@ -152,12 +152,12 @@ This review read the channel after its core was drawn and its model, logic and d
      - trim_ctrl had no input for a stored code and reset put TRIM back to 32, so a trimmed die ran untrimmed after every power-up (the CI samples sit at -1.47 to +3.25 mV before trim).
      - serious
      - trim_ctrl has fuse_code[5:0] and fuse_valid. On the first clock after reset release with trim_mode low it loads fuse_code when fuse_valid is high and 32 when it is low, then ignores the fuse inputs until the next reset. A trim-mode entry still starts at 32.
-     - ``logicsim`` (all 64 codes with fuse_valid high and low, a trim-mode entry after each valid load, trim mode high at release, fuse inputs scrambled after the load), ``logicreset`` (fuse inputs unknown through reset), and ``flow`` with the new ports. FIGURES_LOGIC
+     - ``logicsim`` (all 64 codes with fuse_valid high and low, a trim-mode entry after each valid load, trim mode high at release, fuse inputs scrambled after the load), ``logicreset`` (fuse inputs unknown through reset), and ``flow`` with the new ports. On the RTL, ``signoff sim`` gave 0 failures in 386,998 checks, 0 unknown outputs, and a routed block with 0 violations, 4.450 ns of setup slack and 0.302 ns of hold slack.
    * - 20
      - The model read C2, C3 and CA from the netlist and dropped the charge per volt that its array bench measured, so model_pole compared the netlist's capacitor ratio with a step of the same netlist, and a slip such as S6 on the wrong phase could not reach the model.
      - serious
      - The model's C2 and C3 are the charge per cycle that the array moves onto the held summing node per volt of VIN and of VOUT, and CA the charge of phase 2 per volt of VOUT, through the switches as drawn, with the netlist values printed beside them. The charge is counted on a bench capacitor, because the trapezoidal sum of the held source's current read C2 and C3 0.4 % low under Gear integration. The S6 slip is now caught through the model's own DC gain (row ``model_dc_gain``).
-     - The ``model`` bench at tt, ss and ff, ``tests/test_model.py``, and the S6 fault. FIGURES_MODEL
+     - The ``model`` bench at tt, ss and ff, ``tests/test_model.py``, and the S6 fault. In ``signoff sim`` runs on the extracted core, model_pole was 0.0031, 0.0029 and 0.036 % at tt, ss and ff, and the model's DC gain -0.99996, -0.99992 and -1.00006. With S6 on the wrong phase the array bench read C3 28 to 39 % low, and the model's DC gain was -1.370, -1.391 and -1.325.
    * - 21
      - The input pair's single row of 7 + 7 fingers puts the centroids of its two sides 0.14 of a pitch apart, and the load mirror's rows are 3 + 4 and 4 + 3, while the layout script called the pair common-centroid.
      - moderate
@@ -166,18 +166,18 @@ This review read the channel after its core was drawn and its model, logic and d
    * - 22
      - The closed-loop trim run replayed the search over trim_ctrl's own latched ABOVE and never compared it with VOUT, so a bench comparator with the wrong sense, threshold or strobe would pass.
      - moderate
-     - FIX_ABOVE
-     - COVER_ABOVE
+     - At every decision the closed-loop sample reads VOUT at the strobe and fails unless the latched ABOVE equals VOUT against VCM + 0.22 mV. A disagreement within 0.1 mV of the threshold, the search tolerance, is reported and not failed. That tolerance rests on the largest difference between the search at reltol 1e-3 and a reading at 1e-4, measured again over tt (seeds 1 and 2) and ff (seeds 10001 and 10002) on the extracted core: 84 uV.
+     - The first sample of the ``trim`` bench at each corner, and ``tests/test_closedloop.py`` (a reversed comparator, a threshold at VCM and a doubled threshold must fail).
    * - 23
      - The shorted nulling resistor patched the layout script alone, so LVS of impscf_ota refused it before any bench, and only one circuit fault changed both views.
      - moderate
      - The circuit fault draws RZ 6.1 um long instead of 24.4 um in the schematic and the layout script together, which LVS accepts. The layout-only strap is a layout fault of ``signoff/core.toml``.
-     - The quarter-length fault is caught by ``phase_margin_phase1`` (FIGURES_RZ), the strap by ``lvs:impscf_ota``.
+     - The quarter-length fault is caught by ``phase_margin_phase1`` (40.1, 47.1 and 35.3 degrees at tt, ss and ff on the extracted core in ``signoff sim`` runs), the strap by ``lvs:impscf_ota``.
    * - 24
      - ota_gain fed impscf_ota the typical IB and IT at every corner and read the gain at OUT = VCM alone, while the OTA's budget holds over 0.45 to 1.35 V.
      - moderate
      - Each corner of ``signoff/core.toml`` gives the deck the IB and IT that impscf_bias gives the OTA there (``make biascurrents``: 2.228 and 0.644 uA at tt, 1.611 and 0.602 uA at ss, 2.970 and 0.707 uA at ff), and the deck reads the gain at OUT = 0.45, 0.9 and 1.35 V with the least binding.
-     - ``ota_gain`` in ``signoff/core.toml``. FIGURES_OTA
+     - ``ota_gain`` in ``signoff/core.toml``. In ``signoff sim`` runs the least gain was 86.63, 80.81 and 87.64 dB at tt, ss and ff.
    * - 25
      - The fix column of finding 12 said that a configuration of kind analog runs step, loop1 and loop2 on the extracted netlist, while ``signoff/core.toml`` holds ota_gain and sc_ratio.
      - minor
@@ -191,8 +191,8 @@ This review read the channel after its core was drawn and its model, logic and d
    * - 27
      - CI took 98 minutes against the 120-minute landing limit, with bench runs adding up to 35,595 CPU seconds, two thirds of them trim samples, and the three trimrange runs starting last.
      - serious
-     - FIX_COST
-     - COVER_COST
+     - The search simulates 60 and 16 cycles instead of 120 and 48 and corrects each later prediction for what the chain had not settled at the code change. Offset readings run 12 cycles instead of 24 and each trim-range code 20 instead of 28. The sine bench starts near its steady state, settles 32 cycles instead of 128 and fits out the rest of its start-up. Each change was run beside the old bench on one machine, and no figure moved by more than 5 uV (the sine gain by 5e-6). The bench CPU fell by about 30 %, short of the half that was aimed at, as the README's Simulation cost section records.
+     - ``make trimfit`` at tt and ff (largest prediction error 1.53 uV, no decision changed), ``scripts/reading_window_check.py`` (largest change 4.9 uV), the side-by-side runs in ``doc/design-notes.md``, and the README's cost table from the CI run.
    * - 28
      - Both edges of the trim window sit within 2 % of their limits over mismatch: a largest step of 0.4996 mV at ss on the extracted core and a least range of 12.23 mV over the crossings' six samples at ss.
      - moderate
