@@ -107,6 +107,7 @@ python3 -m pip install numpy scipy matplotlib pytest gdstk
 make sim                                 # tt, 1.8 V, 27 C
 make sim CORNER=ss VDD=1.62 TEMP=-40
 make trim SEED=3 CORNER=tt               # production trim on one mismatch sample
+make biascurrents                        # IB and IT of the bias into the OTA at tt, ss and ff
 make layout                              # draw the core, check it, rerun step, loop1 and loop2 on it
 make crossings                           # corners, ramps and mismatch outside CI (about two hours)
 make model CORNER=tt                     # fit the model from block benches, compare its step, plot it
@@ -118,7 +119,7 @@ make test                                # GDS, pytest, then signoff run on ever
 
 `make sim` prints the DC gain, the pole, the offset and the supply current from the step bench and the 2 kHz gain from the sine bench. `make trim` runs the tester's procedure at 27 °C and 1.8 V with VIN held at VCM, starting from VOUT at 1.3 V, and prints the offset before and after trim and the chosen code. Both simulate the schematics of every cell, which is quicker than the extraction. An unknown corner, a supply outside 1.62 to 1.98 V, a temperature outside −40 to 85 °C or a seed that is not a whole number stops a target at once with the allowed values and writes nothing.
 
-`make model` runs the model bench outside signoff on the extracted core. It prints each parameter with the block bench that gave it, the pole of the model and of the transistors, and the THD, draws `doc/img/model_step_CORNER.png`, and runs the extra mismatch draws that set the spread of the model's dies (`scripts/model_dies.py`). `make modelplots` then draws the frequency response, the offset trim on 1000 model dies and the noise contributors from the tt run. Give it `RESPONSE_POINTS=build/response/tt/points.json` (from `make response`) and `TRIM_SAMPLES=` a signoff run folder of the trim bench to add the transistors' points. `make logicsim`, `make logicreset` and `make flow` run the three logic benches one at a time.
+`make model` runs the model bench outside signoff on the extracted core. The model's C2 and C3 are the charge per cycle that the array bench moves onto the held summing node per volt of VIN and of VOUT, and CA is the charge of phase 2 per volt of VOUT, all through the switches as they are. The bench prints the netlist's capacitors beside them as a check (at tt they agree within 0.005 %), so a switch that loses sampled charge moves the model as it moves the transistors. It prints each parameter with the block bench that gave it, the pole of the model and of the transistors, and the THD, draws `doc/img/model_step_CORNER.png`, and runs the extra mismatch draws that set the spread of the model's dies (`scripts/model_dies.py`). `make modelplots` then draws the frequency response, the offset trim on 1000 model dies and the noise contributors from the tt run. Give it `RESPONSE_POINTS=build/response/tt/points.json` (from `make response`) and `TRIM_SAMPLES=` a signoff run folder of the trim bench to add the transistors' points. `make logicsim`, `make logicreset` and `make flow` run the three logic benches one at a time.
 
 `make gds` draws both cells, `make layout` then runs `signoff run signoff/core.toml` and `signoff sim signoff/impscf.toml step loop1 loop2` at tt on the extracted netlists, and `make plots` redraws the layout pictures.
 
@@ -133,13 +134,13 @@ The tester holds VIN at VCM and runs six decisions from the MSB down at 27 °C a
 | first | 240 cycles | 3.3 µV of a 400 mV start (VIN was at 0.5 V) |
 | later | 125 cycles | 18 µV of an 8 mV code change |
 
-If VOUT is above the threshold (ABOVE = 1) the trial bit is cleared, otherwise it is kept. CA is never reset, so each decision starts from the state that the previous code left, and the trim bench chains all of them in one ngspice session. The search runs at ngspice's default tolerance, so its readings carry up to 62 µV of error, much like a tester comparator's offset.
+If VOUT is above the threshold (ABOVE = 1) the trial bit is cleared, otherwise it is kept. CA is never reset, so each decision starts from the state that the previous code left, and the trim bench chains all of them in one ngspice session. The search runs at ngspice's default tolerance, so its readings differ from the accurate readings by up to 84 µV (tt, seed 1, code 27, the largest over tt seeds 1 and 2 and ff seeds 10001 and 10002 on the extracted core), much like a tester comparator's offset. The bench takes 0.1 mV as the search tolerance.
 
-On the first mismatch sample of each corner (seed 1) the trim controller itself runs the search. The bench compiles `rtl/trim_ctrl.sv` with ngspice's `vlnggen` script into a d_cosim library in the run folder, and trim_ctrl drives the channel's TRIM pins through the full waits, 866 cycles in one transient. A bench comparator holds ABOVE against VCM + 0.22 mV and is latched as CLK falls at the end of φ1. Just before each decision edge the bench reads the code on the pins and the latched ABOVE, runs the search over those ABOVE readings, and fails unless every trial code and the final code agree and DONE rises only with the sixth decision. In the CI run of commit 59624be, at seed 1 of tt, ss and ff on the extracted core, the logic drove 32, 16, 24, 28, 26 and 27 and ended on 27 with DONE high, as the search did at each corner. Those samples took 2031, 2116 and 1781 s, against 1146 to 1426 s for the shortened search below on the same run.
+On the first mismatch sample of each corner (seed 1) the trim controller itself runs the search. The bench compiles `rtl/trim_ctrl.sv` with ngspice's `vlnggen` script into a d_cosim library in the run folder, and trim_ctrl drives the channel's TRIM pins through the full waits, 866 cycles in one transient. A bench comparator holds ABOVE against VCM + 0.22 mV and is latched as CLK falls at the end of φ1. Just before each decision edge the bench reads the code on the pins and the latched ABOVE, runs the search over those ABOVE readings, and fails unless every trial code and the final code agree and DONE rises only with the sixth decision. It also reads VOUT at each strobe and fails unless the latched ABOVE equals VOUT against VCM + 0.22 mV. A disagreement within the search tolerance of the threshold is reported and does not fail. CLOSEDLOOP_CI
 
-On the other samples the bench does not simulate every cycle of the waits. Before the first decision it runs 120 cycles, fits the settling of cycles 40 to 119 with a free pole, and predicts the sample at cycle 240. Before each later decision it runs 48 cycles and predicts the sample at cycle 125 with the pole from the first fit. `make trimfit` runs the full waits on one sample and compares each prediction with the sample itself.
+On the other samples the bench does not simulate every cycle of the waits. Before the first decision it runs 60 cycles, fits the settling of cycles 30 to 59 with a free pole, and predicts the sample at cycle 240. Before each later decision it runs 16 cycles and predicts the sample at cycle 125 from cycles 2 to 15 with the pole from the first fit. A chain that changes code after 16 cycles has not settled, so each later prediction is corrected by what the chain had left at the code change against the tester's predicted VOUT there, decayed over the 125-cycle wait. `make trimfit` runs the full waits on one sample and compares each prediction from the shortened records with the sample itself. At seed 1 of the extracted core the largest difference was 1.53 µV at tt and 1.28 µV at ff, and no decision changed.
 
-The bench then reads the offset at code 32 and at the chosen code at 27 °C and 1.8 V, and at the chosen code at 1.62 and 1.98 V and at −40 and 85 °C, each in a run of its own at reltol 1e-4 that starts from VCM on every plate and fits 24 cycles with the capacitor-ratio pole. The untrimmed figure is the reading at code 32, and the trimmed figure is the largest of the five readings at the chosen code.
+The bench then reads the offset at code 32 and at the chosen code at 27 °C and 1.8 V, and at the chosen code at 1.62 and 1.98 V and at −40 and 85 °C, each in a run of its own at reltol 1e-4 that starts from VCM on every plate, runs 12 cycles and fits cycles 3 to 11 with the capacitor-ratio pole. Against a fit of cycles 5 to 35 the 12-cycle fit moves a reading by at most 4.9 µV (`scripts/reading_window_check.py` on 10 readings at tt and ff, seed 2), against the 0.1 mV that every reading carries from the time step. The untrimmed figure is the reading at code 32, and the trimmed figure is the largest of the five readings at the chosen code.
 
 ## Trim logic
 
@@ -183,8 +184,9 @@ These make targets run the block benches that no row uses. Their last results ar
 | `make ota CORNER=ff` | the same at ff, 85 °C, 1.98 V | 186.8 fF, σ(Vos) 0.84 mV, A0 ≥ 85.7 dB, PM 73.0° and 73.5°, margin 134 mV, 46.0 µA | met |
 | `make injection` | channel offset at code 32 at 1.62, 1.8 and 1.98 V for tt, ss and ff at −40, 27 and 85 °C, on the extracted core | largest change from 1.8 V 0.114 mV (ff, −40 °C, to 1.98 V) | 0.2 mV, met |
 | `make dacunit` | current of 200 DAC units in one mismatch draw at tt, IT = 0.644 µA into the 18-unit diode | 36.3 nA a unit, σ 0.57 % | 0.8 % |
-| `make trimfit CORNER=tt` | the trim search on the extracted core with the tester's full waits, each decision also predicted from the shortened record (seed 1) | largest difference 0.1 µV, no decision changed; pole 0.952471 | 62 µV |
-| `make trimfit CORNER=ff` | the same at ff | largest difference 0.1 µV, no decision changed; pole 0.952486 | 62 µV |
+| `make trimfit CORNER=tt` | the trim search on the extracted core with the tester's full waits, each decision also predicted from the 60- and 16-cycle records with the shortened chain's state at each code change (seed 1) | largest difference 1.53 µV, no decision changed | 0.1 mV |
+| `make trimfit CORNER=ff` | the same at ff | largest difference 1.28 µV, no decision changed | 0.1 mV |
+| `make biascurrents` | IB and IT that the schematic of impscf_bias gives impscf_ota at tt, ss and ff, the values that `signoff/core.toml` feeds the OTA gain bench | 2.228 and 0.644 µA at tt, 1.611 and 0.602 µA at ss, 2.970 and 0.707 µA at ff | |
 
 The `make ota` and `make dacunit` results are from the schematic of impscf_ota, run after the capacitors were split, RZ was resized and the DAC got its 18th diode unit. `make switches` and `make injection` use the extracted impscf_sc and impscf_ota, as the table says. The clock bench was not rerun after the array was drawn: it loads the clock with the switch gates, which the drawing did not change, and with 20 fF of estimated wire on each phase.
 

@@ -131,7 +131,7 @@ trim_ctrl synthesises to 107 sky130hd cells (22 flip-flops, 1,160 µm² of cells
 
 ### Step response
 
-A 0.2 V step on VIN, sampled at the end of φ1. The model (line) is fitted to block benches of the extracted core at the same corner, and the transistor samples (points) are a 50-period step of the whole extracted core. Both come from `make model CORNER=tt|ss|ff`.
+A 0.2 V step on VIN, sampled at the end of φ1. The model (line) is fitted to block benches of the extracted core at the same corner, with C2, C3 and CA taken from the charge that the array bench moves per volt, and the transistor samples (points) are a 50-period step of the whole extracted core. Both come from `make model CORNER=tt|ss|ff` on commit 87131cc, whose model and block benches are those of this release.
 
 ![Step response at tt](img/model_step_tt.png)
 
@@ -141,7 +141,7 @@ A 0.2 V step on VIN, sampled at the end of φ1. The model (line) is fitted to bl
 
 ### Frequency response
 
-The model's response about VCM from 10 Hz to 128 kHz, with the ideal H(z) of pole 20/21 for comparison. The round points are the transistors' step fit (gain and pole) evaluated as a first-order section, and the square points are sine runs of the extracted core at tt, seed 1, at 1, 2, 4, 8 and 16 kHz (`make response`). The model is from `make model CORNER=tt`.
+The model's response about VCM from 10 Hz to 128 kHz, with the ideal H(z) of pole 20/21 for comparison. The round points are the transistors' step fit (gain and pole) evaluated as a first-order section, and the square points are sine runs of the extracted core at tt, seed 1, at 1, 2, 4, 8 and 16 kHz (`make response`). The model column and the plot are from `make model CORNER=tt` on commit 59624be, when the model still read C2, C3 and CA from the netlist. They were not redrawn, because the array bench's capacitors agree with the netlist's within 0.005 % at tt.
 
 | Frequency | Ideal H(z) | Model, tt | Transistors, tt, seed 1 |
 |---|---|---|---|
@@ -157,7 +157,7 @@ The gains are magnitudes in V/V. The transistors sit 0.1 to 0.2 % below the idea
 
 ### Noise by contributor
 
-The model's output noise to 128 kHz at tt, split by contributor. The kT/C terms of C2 and C3 are sampled in both phases, and the OTA parts are its input-referred density from `.noise`, folded by sampling. This is an estimate, from `make model CORNER=tt`.
+The model's output noise to 128 kHz at tt, split by contributor. The kT/C terms of C2 and C3 are sampled in both phases, and the OTA parts are its input-referred density from `.noise`, folded by sampling. This is an estimate, from `make model CORNER=tt` and `make modelplots` on commit b8415c0. The plot was drawn with the model of commit 59624be and gives the same figures to the digits shown.
 
 | Contributor | Output noise (µV rms) |
 |---|---|
@@ -176,9 +176,11 @@ The production trim on 1000 model dies at tt (`make model CORNER=tt`, dies drawn
 | Figure | Model, 1000 dies | Transistors, 6 samples |
 |---|---|---|
 | Offset before trim, σ | 2.44 mV | 1.98 mV |
-| Offset before trim, largest | 7.07 mV | 3.23 mV |
-| Offset after trim, largest over supply and temperature | 0.718 mV | 0.384 mV |
+| Offset before trim, largest | 7.09 mV | 3.23 mV |
+| Offset after trim, largest over supply and temperature | 0.709 mV | 0.384 mV |
 | Dies above 1 mV after trim | none | none |
+
+The model column is from `make model CORNER=tt` and `make modelplots` on commit b8415c0, with the model built on the array bench. The plot and the transistor column are from commit 59624be, whose model gave 7.07 and 0.718 mV for the two largest figures.
 
 ![Offset before and after trim](img/offset_trim.png)
 
