@@ -121,11 +121,8 @@ def step_response(samples_before, samples_after, input_before, input_after):
             "level_before": level_before, "level_after": level_after, "fit_rms": rms}
 
 
-def tone(samples, cycles_per_period):
-    """Complex amplitude of a tone that completes one period in cycles_per_period samples.
-
-    The record must hold a whole number of tone periods.
-    """
+def tone_record(samples, cycles_per_period):
+    """Samples as an array, refused unless they are finite and hold whole tone periods."""
     samples = np.asarray(samples, dtype=float)
     if samples.ndim != 1 or not np.all(np.isfinite(samples)):
         raise MeasurementError("tone needs finite 1-D samples")
@@ -133,6 +130,15 @@ def tone(samples, cycles_per_period):
     if samples.size < cycles_per_period or abs(periods - round(periods)) > 1e-9:
         raise MeasurementError(f"{samples.size} samples do not hold a whole number of "
                                f"{cycles_per_period}-sample periods")
+    return samples
+
+
+def tone(samples, cycles_per_period):
+    """Complex amplitude of a tone that completes one period in cycles_per_period samples.
+
+    The record must hold a whole number of tone periods.
+    """
+    samples = tone_record(samples, cycles_per_period)
     index = np.arange(samples.size)
     basis = np.exp(-2j * np.pi * index / cycles_per_period)
     return 2 * np.sum((samples - samples.mean()) * basis) / samples.size
@@ -144,13 +150,7 @@ def tone_beside_settling(samples, cycles_per_period, pole):
     The fit takes out what is left of the start-up transient, which would otherwise leak
     into the tone.
     """
-    samples = np.asarray(samples, dtype=float)
-    if samples.ndim != 1 or not np.all(np.isfinite(samples)):
-        raise MeasurementError("tone needs finite 1-D samples")
-    periods = samples.size / cycles_per_period
-    if samples.size < cycles_per_period or abs(periods - round(periods)) > 1e-9:
-        raise MeasurementError(f"{samples.size} samples do not hold a whole number of "
-                               f"{cycles_per_period}-sample periods")
+    samples = tone_record(samples, cycles_per_period)
     if not 0 < pole < 1:
         raise MeasurementError(f"pole {pole} is not inside (0, 1)")
     angle = 2 * np.pi * np.arange(samples.size) / cycles_per_period

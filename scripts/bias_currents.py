@@ -6,13 +6,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from impscf import spice  # noqa: E402
+from impscf import cli, spice  # noqa: E402
 
-CORNERS = {
-    "tt": spice.Corner("tt", 1.8, 27),
-    "ss": spice.Corner("ss", 1.62, -40),
-    "ff": spice.Corner("ff", 1.98, 85),
-}
+CORNERS = {name: spice.Corner(name, vdd, temp) for name, (vdd, temp) in cli.PROCESS_CORNERS.items()}
 WORK = ROOT / "build" / "bias_currents"
 
 
