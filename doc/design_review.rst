@@ -166,8 +166,8 @@ This review read the channel after its core was drawn and its model, logic and d
    * - 22
      - The closed-loop trim run replayed the search over trim_ctrl's own latched ABOVE and never compared it with VOUT, so a bench comparator with the wrong sense, threshold or strobe would pass.
      - moderate
-     - At every decision the closed-loop sample reads VOUT at the strobe and fails unless the latched ABOVE equals VOUT against VCM + 0.22 mV. A disagreement within 0.1 mV of the threshold, the search tolerance, is reported and not failed. That tolerance rests on the largest difference between the search at reltol 1e-3 and a reading at 1e-4, measured again over tt (seeds 1 and 2) and ff (seeds 10001 and 10002) on the extracted core: 84 uV.
-     - The first sample of the ``trim`` bench at each corner, and ``tests/test_closedloop.py`` (a reversed comparator, a threshold at VCM and a doubled threshold must fail).
+     - At every decision the closed-loop sample reads VOUT at the strobe and fails unless the latched ABOVE equals VOUT against VCM + 0.22 mV. A disagreement within 0.1 mV of the threshold, the search tolerance, is reported and not failed. That tolerance rests on the largest difference between the search at reltol 1e-3 and a reading at 1e-4, measured again over tt (seeds 1 and 2) and ff (seeds 10001 and 10002) on the extracted core at 84 uV, and at 96 uV (ff, seed 1, code 27) in the CI run of commit b8415c0.
+     - The first sample of the ``trim`` bench at each corner (in the CI run of commit b8415c0 every latched ABOVE agreed with VOUT, the closest 25.5 uV below the threshold), and ``tests/test_closedloop.py`` (a reversed comparator, a threshold at VCM and a doubled threshold must fail).
    * - 23
      - The shorted nulling resistor patched the layout script alone, so LVS of impscf_ota refused it before any bench, and only one circuit fault changed both views.
      - moderate

@@ -42,11 +42,11 @@ impscf_ota (with its DAC) and impscf_sc are drawn, and every bench of the channe
 
 ![impscf_sc layout](doc/img/impscf_sc_layout.png)
 
-`signoff/core.toml` judges the two cells on their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, C-only extraction, and one bench on each cell fed by bench sources. These rows are the project's own and are not locked. The figures are from `signoff run signoff/core.toml` in the CI run of commit 59624be, which passed DRC, LVS and extraction with both rows met (SIGNOFF PASS core); the planted layout fault, the VX strap left off one CA unit, was caught there by LVS of impscf_sc.
+`signoff/core.toml` judges the two cells on their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, C-only extraction, and one bench on each cell fed by bench sources. These rows are the project's own and are not locked. The figures are from `signoff run signoff/core.toml` in the CI run of commit b8415c0, which passed DRC, LVS and extraction with every row met (SIGNOFF PASS core). Both planted layout faults were caught there by LVS: the VX strap left off one CA unit by LVS of impscf_sc, and a met1 strap that shorts the nulling resistor by LVS of impscf_ota. The OTA gain bench feeds impscf_ota the IB and IT that impscf_bias gives it at each corner (`make biascurrents`) and reads the gain at OUT = 0.45, 0.9 and 1.35 V. The least of the three binds, and it fell at 1.35 V at tt and ss and at 0.45 V at ff.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| OTA open-loop gain at 1 Hz, 2 pF on OUT and 4 pF to INN (`ota_gain`) | ≥ 70 dB | 88.45 | 84.83 | 88.58 | extracted |
+| OTA open-loop gain at 1 Hz, 2 pF on OUT and 4 pF to INN, least over OUT = 0.45, 0.9 and 1.35 V (`ota_gain`) | ≥ 70 dB | 86.63 | 80.81 | 87.64 | extracted |
 | C2/C3 error (`sc_ratio`) | within ±0.1 % | +0.024 | +0.021 | +0.028 | extracted |
 | CA/(20 C3) error (`sc_ratio`) | within ±0.5 % | +0.193 | +0.170 | +0.222 | extracted |
 
@@ -65,38 +65,39 @@ The extraction adds about 4.4 fF of edge capacitance to every MIM unit and a few
 
 ## Results
 
-Every figure below comes from the CI run of commit 59624be (`.ci/run` on a clean clone, 2026-12-25, 8 cores, green: SIGNOFF PASS core and SIGNOFF PASS impscf with all 20 rows met and the three planted faults caught), at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). "Extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics, which stay undrawn as the architecture's Layout section sets out. signoff's own table calls these runs "schematic", because it names a run after its least-drawn netlist.
+Every figure below comes from the CI run of commit b8415c0 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 8 cores, green: SIGNOFF PASS core and SIGNOFF PASS impscf with all 20 locked rows and the project's own `model_dc_gain` row met, and the five planted faults caught), at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). "Extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics, which stay undrawn as the architecture's Layout section sets out. signoff's own table calls these runs "schematic", because it names a run after its least-drawn netlist.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | DC gain (step) | −1.005 to −0.995 V/V | −0.99990 | −0.99988 | −0.99999 | extracted core, `step` |
 | Corner frequency (step pole) | 1900 to 2100 Hz | 1983.90 | 1984.43 | 1983.27 | extracted core, `step` |
-| 2 kHz gain, typical row and every corner | 0.685 to 0.728 V/V | 0.70430 | 0.70438 | 0.70417 | extracted core, `sine` |
+| 2 kHz gain, typical row and every corner | 0.685 to 0.728 V/V | 0.70430 | 0.70438 | 0.70416 | extracted core, `sine` |
 | Supply current, typical | ≤ 150 µA | 43.54 | | | extracted core, `step` |
-| Offset before trim, 6 samples | reported | −1.41 to +3.23 mV | −1.47 to +3.24 mV | −1.41 to +3.25 mV | extracted core, `trim` |
+| Offset before trim, 6 samples | reported | −1.41 to +3.23 mV | −1.47 to +3.25 mV | −1.41 to +3.25 mV | extracted core, `trim` |
 | Offset after trim, largest over 1.62 to 1.98 V and −40 to 85 °C, 6 samples | ≤ 1.0 mV | 0.384 | 0.347 | 0.383 | extracted core, `trim` |
 | Trim range down (code 32 to 0) | ≥ 12 mV | 14.00 | 14.83 | 13.62 | extracted core, `trimrange` |
 | Trim range up (code 32 to 63) | ≥ 12 mV | 13.73 | 14.61 | 13.34 | extracted core, `trimrange` |
-| Largest trim step | ≤ 0.5 mV | 0.444 | 0.472 | 0.433 | extracted core, `trimrange` |
+| Largest trim step | ≤ 0.5 mV | 0.447 | 0.473 | 0.431 | extracted core, `trimrange` |
 | Output noise to 128 kHz, estimate | ≤ 150 µV rms | 109.9 | 93.5 | 125.3 | extracted core `.noise` with the model's kT/C, `noise` |
 | OTA phase margin, phase 1 | ≥ 60° | 74.4 | 80.1 | 69.2 | extracted OTA and array, schematic bias, `loop1` |
 | OTA phase margin, phase 2 | ≥ 60° | 74.5 | 80.0 | 69.1 | extracted OTA and array, schematic bias, `loop2` |
 | Trim reference loop phase margin | ≥ 60° | 90.4 | 94.9 | 85.4 | schematic, `refloop` |
 | Reference start-up after a 1 µs / 100 µs ramp | ≤ 20 µs | 0.50 / 0 | 1.28 / 0 | 0.30 / 0 | schematic bias loaded by the extracted OTA, `startup` |
-| Model pole against the transistors' step pole | ≤ 3 % | 0.017 | 0.001 | 0.039 | model fitted to extracted-core block benches, against an extracted-core step, `model` |
-| THD at 0.8 Vpp and 200 Hz, stretch | ≤ −70 dB | −76.3 | −78.4 | −83.9 | model, `model` |
+| Model pole against the transistors' step pole | ≤ 3 % | 0.0031 | 0.0029 | 0.036 | model fitted to extracted-core block benches, against an extracted-core step, `model` |
+| Model DC gain, the project's own row | −1.005 to −0.995 V/V | −0.99996 | −0.99992 | −1.00006 | model fitted to extracted-core block benches, `model` |
+| THD at 0.8 Vpp and 200 Hz, stretch | ≤ −70 dB | −113.9 | −103.6 | −112.9 | model, `model` |
 | Trim logic bench failures | 0 | 0 | | | RTL in Verilator, `logicsim` |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus, `logicreset` |
 | Router violations | 0 | 0 | | | routed trim_ctrl, `flow` |
-| Worst setup and hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 4.566 and 0.308 | | | routed trim_ctrl with its SPEF, `flow` |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 4.450 and 0.302 | | | routed trim_ctrl with its SPEF, `flow` |
 
-Supply current binds at tt only. A start-up of 0 µs means that the reference was settled when the 100 µs ramp ended. The noise figure is an estimate, because ngspice has no periodic noise analysis; the `noise` bench takes the OTA's density from `.noise` and the sampled kT/C terms from the model's closed form. In the same run the planted faults were caught: the OTA's nulling resistor shorted by `phase_margin_phase1` at 18.8 to 31.0° at the three corners, S6 driven from the wrong phase by `model_pole` at 42.7 to 44.7 %, and the trim decision taken a cycle late by `logic_bench` with 61,421 failed checks.
+Supply current binds at tt only. A start-up of 0 µs means that the reference was settled when the 100 µs ramp ended. The noise figure is an estimate, because ngspice has no periodic noise analysis; the `noise` bench takes the OTA's density from `.noise` and the sampled kT/C terms from the model's closed form. In the same run the planted faults of the channel were caught: the nulling resistor drawn a quarter of its length in the schematic and the layout alike by `phase_margin_phase1` at 35.3 to 47.1°, S6 driven from the wrong phase by the model's own DC gain (`model_dc_gain`) at −1.325 to −1.391, because the array bench now sees C3 damp CA by less than its size, and the trim decision taken a cycle late by `logic_bench` with 86,988 failed checks.
 
 Against the last green CI run (commit ad89244, schematic alone, before the repairs that followed the review of the first landing), the drawn core and those repairs together moved the figures as follows: DC gain by at most 0.0001, the corner from about 1988.0 Hz to 1983.3 to 1984.4 Hz (the array's own wiring puts CA 0.17 to 0.22 % above 20 C3, which moves the pole closer to 1), the 2 kHz gain from 0.7050 to 0.7042 to 0.7044, the phase margins down by 3.2° (tt), 2.6° (ss) and 3.5° (ff), the noise from 116.4, 98.9 and 132.6 µV to 109.9, 93.5 and 125.3 µV, and the largest trim step from 0.456, 0.491 and 0.443 mV to 0.444, 0.472 and 0.433 mV: the 18th reference-diode unit took it to 0.431, 0.461 and 0.419 mV on the schematic, and the extraction added about 0.012 mV. The offsets before and after trim moved with the drawn devices' mismatch draws, which are not the schematic's.
 
-The logic rows sit at tt alone, because no process corner bears on the Verilator and Icarus benches and the flow times its own slow and fast sky130hd libraries. Every channel figure is the same to the digits shown as in the CI run of commit e2b93e3, the last one before the model and the logic were added: the benches are deterministic and the channel did not change.
+The logic rows sit at tt alone, because no process corner bears on the Verilator and Icarus benches and the flow times its own slow and fast sky130hd libraries. Against the CI run of commit 59624be, the shortened records moved the largest trim step from 0.444 to 0.447 mV at tt, 0.472 to 0.473 mV at ss and 0.433 to 0.431 mV at ff, because a step of the superposed code table combines up to six readings, each of which moved by up to 2.5 µV, and the largest step now falls between codes 7 and 8 at tt. The 2 kHz gain moved by 5e-6, the start-up that the old sine record still held. Every other channel figure is the same to the digits shown. The model's pole and THD moved because its capacitors now come from the array bench, whose charge is counted on a bench capacitor. The old trapezoidal sum of the source current had read C2 and C3 0.4 % low and added false nonlinear charge terms, which set the old THD of −76 to −84 dB.
 
-Every row of the specification is now built, so `signoff/pending`, which `make test` prints, is empty.
+Every row of the specification is built. `signoff/pending`, which `make test` prints, holds one row of the project's own: the CI run misses the specification's 30-minute aim, and its bench CPU fell by about 30 % against the half that was aimed at (see Simulation cost).
 
 ## Running it
 
@@ -134,9 +135,9 @@ The tester holds VIN at VCM and runs six decisions from the MSB down at 27 °C a
 | first | 240 cycles | 3.3 µV of a 400 mV start (VIN was at 0.5 V) |
 | later | 125 cycles | 18 µV of an 8 mV code change |
 
-If VOUT is above the threshold (ABOVE = 1) the trial bit is cleared, otherwise it is kept. CA is never reset, so each decision starts from the state that the previous code left, and the trim bench chains all of them in one ngspice session. The search runs at ngspice's default tolerance, so its readings differ from the accurate readings by up to 84 µV (tt, seed 1, code 27, the largest over tt seeds 1 and 2 and ff seeds 10001 and 10002 on the extracted core), much like a tester comparator's offset. The bench takes 0.1 mV as the search tolerance.
+If VOUT is above the threshold (ABOVE = 1) the trial bit is cleared, otherwise it is kept. CA is never reset, so each decision starts from the state that the previous code left, and the trim bench chains all of them in one ngspice session. The search runs at ngspice's default tolerance, so its readings differ from the accurate readings by up to 96 µV (ff, seed 1, code 27, in the CI run of commit b8415c0, where tt and ss gave 81 and 52 µV at seed 1), much like a tester comparator's offset. The bench takes 0.1 mV as the search tolerance. That bound has little room, so a closed-loop decision that falls inside it is reported and never failed.
 
-On the first mismatch sample of each corner (seed 1) the trim controller itself runs the search. The bench compiles `rtl/trim_ctrl.sv` with ngspice's `vlnggen` script into a d_cosim library in the run folder, and trim_ctrl drives the channel's TRIM pins through the full waits, 866 cycles in one transient. A bench comparator holds ABOVE against VCM + 0.22 mV and is latched as CLK falls at the end of φ1. Just before each decision edge the bench reads the code on the pins and the latched ABOVE, runs the search over those ABOVE readings, and fails unless every trial code and the final code agree and DONE rises only with the sixth decision. It also reads VOUT at each strobe and fails unless the latched ABOVE equals VOUT against VCM + 0.22 mV. A disagreement within the search tolerance of the threshold is reported and does not fail. CLOSEDLOOP_CI
+On the first mismatch sample of each corner (seed 1) the trim controller itself runs the search. The bench compiles `rtl/trim_ctrl.sv` with ngspice's `vlnggen` script into a d_cosim library in the run folder, and trim_ctrl drives the channel's TRIM pins through the full waits, 866 cycles in one transient. A bench comparator holds ABOVE against VCM + 0.22 mV and is latched as CLK falls at the end of φ1. Just before each decision edge the bench reads the code on the pins and the latched ABOVE, runs the search over those ABOVE readings, and fails unless every trial code and the final code agree and DONE rises only with the sixth decision. It also reads VOUT at each strobe and fails unless the latched ABOVE equals VOUT against VCM + 0.22 mV. A disagreement within the search tolerance of the threshold is reported and does not fail. In the CI run of commit b8415c0, at seed 1 of tt, ss and ff on the extracted core, the logic drove 32, 16, 24, 28, 26 and 27 and ended on 27 with DONE high, as the search did at each corner, and every latched ABOVE agreed with VOUT at the strobe (the closest was VOUT 25.5 µV below the threshold at the sixth decision at tt). Those samples took 860, 842 and 1130 s, against 282 to 350 s for the shortened samples below on the same run.
 
 On the other samples the bench does not simulate every cycle of the waits. Before the first decision it runs 60 cycles, fits the settling of cycles 30 to 59 with a free pole, and predicts the sample at cycle 240. Before each later decision it runs 16 cycles and predicts the sample at cycle 125 from cycles 2 to 15 with the pole from the first fit. A chain that changes code after 16 cycles has not settled, so each later prediction is corrected by what the chain had left at the code change against the tester's predicted VOUT there, decayed over the 125-cycle wait. `make trimfit` runs the full waits on one sample and compares each prediction from the shortened records with the sample itself. At seed 1 of the extracted core the largest difference was 1.53 µV at tt and 1.28 µV at ff, and no decision changed.
 
@@ -206,35 +207,44 @@ The nine crossings, the 6 trimrange samples and the first seven of the ten step 
 
 ## Simulation cost
 
-`make times` (`scripts/bench_times.py`) reads each run's folder after `signoff run` and gives the time from its first command file to the last file that it wrote. Every ngspice run is single-threaded and signoff ran eight at once on the 8 cores, so each run's wall time is close to its CPU time. Seconds in the CI run of commit 59624be, summed over the runs of each bench at each corner:
+`make times` (`scripts/bench_times.py`) reads each run's folder after `signoff run` and gives the time from its first command file to the last file that it wrote, and the span of each configuration's fault reruns. Every ngspice run is single-threaded and signoff ran eight at once on the 8 cores, so each run's wall time is close to its CPU time. Seconds in the CI run of commit b8415c0, summed over the runs of each bench at each corner, beside the CI run of commit 59624be:
 
-| Bench | tt | ss | ff | Runs |
-|---|---|---|---|---|
-| trim (6 samples a corner, the first through trim_ctrl) | 8439 | 8429 | 7125 | 18 |
-| trimrange | 1461 | 1471 | 1603 | 3 |
-| sine | 1110 | 1071 | 1199 | 3 |
-| step | 776 | 740 | 713 | 3 |
-| model | 296 | 274 | 328 | 3 |
-| startup (1 µs and 100 µs ramps) | 198 | 9 | 209 | 6 |
-| flow (trim_ctrl through OpenROAD) | 106 | | | 1 |
-| logicsim | 11 | | | 1 |
-| noise | 4 | 3 | 3 | 3 |
-| loop1 | 3 | 3 | 3 | 3 |
-| loop2 | 3 | 2 | 3 | 3 |
-| refloop | 1 | 1 | 1 | 3 |
-| logicreset | 0 | | | 1 |
-| all | | | | 35,595 s in 51 runs |
+| Bench | tt | ss | ff | Runs | All corners, 59624be |
+|---|---|---|---|---|---|
+| trim (6 samples a corner, the first through trim_ctrl) | 2344 | 2387 | 2773 | 18 | 23,993 |
+| trimrange | 843 | 826 | 879 | 3 | 4,535 |
+| step | 456 | 446 | 480 | 3 | 2,229 |
+| sine | 414 | 400 | 404 | 3 | 3,380 |
+| model | 263 | 289 | 311 | 3 | 898 |
+| startup (1 µs and 100 µs ramps) | 186 | 7 | 195 | 6 | 416 |
+| flow (trim_ctrl through OpenROAD) | 142 | | | 1 | 106 |
+| logicsim | 26 | | | 1 | 11 |
+| noise, loop1, loop2, refloop, logicreset | 10 | 10 | 10 | 13 | 30 |
+| all | | | | 51 | 14,101 s (35,595 s) |
 
-| Quantity | Figure | Run |
+| Part of `.ci/run` | Wall time | Run |
 |---|---|---|
-| Trim sample through trim_ctrl | 2031, 2116 and 1781 s (tt, ss, ff), 866 clock periods in one transient | the CI run above |
-| Shortened trim sample | 1282 s on average at tt (1155 to 1339 s), 1263 s at ss, 1069 s at ff, 504 clock periods | the CI run above; 723 s on average in the CI run of commit e2b93e3 |
-| Wall time of `signoff run signoff/impscf.toml` | 5181 s for the benches, then 680 s for the three planted faults | the CI run above |
-| Wall time of `.ci/run` | 98 min (5908 s) | the CI run above; 54 min in the CI run of commit e2b93e3 |
+| install (packages already present) and `make gds` | about 10 s and 1 s | the CI run of commit b8415c0 |
+| pytest (204 tests) | 16 s | the same |
+| `signoff run signoff/core.toml`, faults included | 25 s (fault reruns 9 s) | the same |
+| `signoff run signoff/impscf.toml` | 2603 s: 2013 s for the rows, then 590 s for the three planted faults | the same |
+| whole `.ci/run` | 2645 s (44 min) | the same; 5908 s (98 min) in the CI run of commit 59624be, 4308 s (72 min) in a rerun of commit 74b4288 on a faster machine |
 
-The benches that did not change between the two CI runs took longer in the second: step 1.45 times, sine 1.55 times and trimrange 1.35 times as long. Their decks and netlists are the same and their figures agree to the last digit, so the machine of the second run, or the load on it, was slower; how much of the rise in wall time is the machine's was not measured apart from that. The new benches added 1,015 s (model, flow, logicsim, logicreset) and the three samples through trim_ctrl about 2,300 s over shortened samples on the same run.
+The two CI runs were made on machines that ran the same benches at different speeds, so the comparison that counts is the side-by-side one below. Each old bench (commit 74b4288) and its new version ran on one machine at the same corner and sample, single-threaded, through `signoff sim`. CPU seconds:
 
-The run misses the 30 minutes that the specification aims at by a wide margin. The trim bench is 67 % of the CPU time. The bench runs add up to 35,595 s, 74 minutes on 8 cores even if they were packed perfectly. At the speeds of the CI run of commit e2b93e3 (the ratios above, 1.35 to 1.55), the benches would add up to about 23,000 to 26,000 s and still need 48 to 55 minutes. The cut proposed for that is a trim sample read through the model of the channel, whose parameters come from the same corner's block benches (the `model` bench already fits them in about 5 minutes a corner), with the sample through trim_ctrl and a few transistor samples kept as a check.
+| Bench, corner, sample | Old | New | How they ran |
+|---|---|---|---|
+| trim, tt, seed 1 (through trim_ctrl) | 826 | 781 | one core each, not at the same time |
+| trim, tt, seed 2 | 488 | 225 | one core each |
+| trim, ff, seeds 10001 and 10002 | 731 and 682 | 388 and 392 | together, 16 runs on 4 cores |
+| trimrange, tt | 857 | 565 | one core each, one after the other |
+| trimrange, ff | 829 | 594 | together, one core each |
+| sine, tt | 650 | 450 | together on one core |
+| step, tt | 429 | unchanged | |
+
+Scaled bench by bench, the new benches take about 0.70 of the old CPU time. No figure moved by more than 5 µV (the offset readings by at most 3.5 µV, the trim-range readings by 2.5 µV, the search predictions by 1.7 µV) or, for the 2 kHz gain, by 5e-6. `doc/design-notes.md` records each change with its runs, and the attempts that were rejected: a 14-cycle trim-range sweep in code order with one fitted pole, which moved the largest step by 8 µV, a shorter step record, which moved the gain by 1.2e-5 for about 350 s, and readings merged into fewer runs, which would save about 18 s a sample.
+
+The run misses the specification's 30-minute aim, and the bench CPU fell by about 30 % instead of the half that was aimed at. What is left is the three samples through trim_ctrl (2,832 s in this run, 866 clock periods each through the tester's full waits), the 108 offset readings of the trim bench at reltol 1e-4 (about two thirds of each shortened sample), and trimrange and step, which also run at 1e-4. Halving would need a reading method that is cheaper than reltol 1e-4 at the same accuracy, proven against the 2.5 ns references of the design notes. At the present cost, the bench runs add up to 29 minutes on 8 cores even if packed perfectly, so 30 minutes for the whole run would need about 12 cores. The fault reruns take 590 s, most of it the model bench rerun at three corners for the S6 fault.
 
 ## Documents
 

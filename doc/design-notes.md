@@ -164,7 +164,7 @@ The tolerance is the largest difference between the search at reltol 1e-3 and a 
 | ff, seed 10001 | −12.1 µV | −14.1 µV (37) |
 | ff, seed 10002 | −33.9 µV | −40.1 µV (28) |
 
-The largest is 84 µV, above the 62 µV given so far and the 71 µV seen with `make trim SEED=3 CORNER=tt` on the schematic, so the tolerance is 0.1 mV (`SEARCH_TOLERANCE_V` in `impscf/trim.py`). In the closed-loop run at tt, seed 1, every decision agreed with VOUT, the closest being 25.5 µV below the threshold (code 27).
+The largest is 84 µV, above the 62 µV given so far and the 71 µV seen with `make trim SEED=3 CORNER=tt` on the schematic, so the tolerance is 0.1 mV (`SEARCH_TOLERANCE_V` in `impscf/trim.py`). In the closed-loop run at tt, seed 1, every decision agreed with VOUT, the closest being 25.5 µV below the threshold (code 27). The CI run of commit b8415c0 gave 96.0 µV at ff, seed 1, code 27 (81 µV at tt and 52 µV at ss), inside the 0.1 mV tolerance but with little room, so a tighter tolerance would need a search at a finer reltol, which costs about three times as much per cycle.
 
 ## Trim sample through trim_ctrl
 
