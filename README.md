@@ -124,7 +124,7 @@ make test                                # GDS, pytest, then signoff run on ever
 
 `make gds` draws both cells, `make layout` then runs `signoff run signoff/core.toml` and `signoff sim signoff/impscf.toml step loop1 loop2` at tt on the extracted netlists, and `make plots` redraws the layout pictures.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys and the OpenROAD flow scripts (FLOW_HOME). `make test` builds the GDS and runs `signoff run` on `signoff/core.toml` and `signoff/impscf.toml`. Only a last line of SIGNOFF PASS means the design is signed off. While rows stand in `signoff/pending`, the verdict of the channel is SIGNOFF OPEN. `make test` ends with the wall time of every bench run (`make times`).
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys and the OpenROAD flow scripts (FLOW_HOME). `make test` builds the GDS and runs `signoff run` on `signoff/core.toml` and `signoff/impscf.toml`. Only a last line of SIGNOFF PASS means the design is signed off. A row of `signoff/pending` under the name of a configuration turns that verdict into SIGNOFF OPEN. The one row there now, on the CI time, is the project's own and is printed by `make test` without changing a verdict. Each part of `make test` prints its own wall time, and `make test` ends with the wall time of every bench run and of the fault reruns (`make times`).
 
 ## Production trim
 
