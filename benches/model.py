@@ -165,7 +165,7 @@ def main():
               "transistors": {"vin": list(step["vin"]), "vout": list(step["vout"]), "before": before,
                               "pole": transistors["pole"], "gain": transistors["gain"]},
               "model_step": {"vout": list(output + model.VCM_V), "pole": predicted["pole"], "gain": predicted["gain"]},
-              "pole_error_pct": error_pct, "thd_db": thd, "checks": checks, "array": charges}
+              "pole_error_pct": error_pct, "thd_db": thd, "checks": checks}
     model.save(parameters, folder / "parameters.json", record)
     (folder / "array_charges.json").write_text(json.dumps(
         {"generator": "benches/model.py", "corner": setup.corner, "source": setup.source, **charges}, indent=1) + "\n")

@@ -128,13 +128,12 @@ def check_comparator(reading, decision, progress=print):
     """The latched ABOVE against VOUT read at the strobe; a disagreement within the search tolerance is only reported."""
     margin = reading["vout_v"] - decks.VCM_V - trim.THRESHOLD_V
     if bool(reading["above"]) == trim.is_above(reading["vout_v"], decks.VCM_V):
-        return True
+        return
     text = (f"decision {decision}: ABOVE latched {reading['above']} with VOUT {1e6 * margin:+.1f} uV "
             f"from VCM + {1e3 * trim.THRESHOLD_V:.2f} mV at the strobe")
     if abs(margin) > trim.SEARCH_TOLERANCE_V:
         raise ClosedLoopError(text)
     progress(f"{text}, within the {1e6 * trim.SEARCH_TOLERANCE_V:.0f} uV search tolerance")
-    return False
 
 
 def replay(readings, progress=print):

@@ -5,7 +5,7 @@ ZERO_CODE = 32
 NOMINAL_STEP_V = 0.44e-3
 THRESHOLD_V = NOMINAL_STEP_V / 2
 
-# The search runs at reltol 1e-3, and its readings have differed by up to 84 uV from the
+# The search runs at reltol 1e-3, and its readings have differed by up to 96 uV from the
 # same code read at 1e-4, so a decision this close to the threshold is not judged.
 SEARCH_TOLERANCE_V = 0.1e-3
 FIRST_WAIT_CYCLES = 240
