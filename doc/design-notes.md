@@ -184,3 +184,7 @@ The sample of seed 1 keeps its 866-cycle closed-loop run and gains only the shor
 | step, tt | 429 s | unchanged | | |
 
 Scaled bench by bench from the 25,600 CPU-seconds of the faster CI machine (15 shortened trim samples at about 0.55 of their time, the 3 samples through trim_ctrl at 0.95, trim range at 0.69, sine at 0.69, the rest unchanged), the configuration should now take about 17,800 CPU-seconds, a cut of about 30 %. That misses the 12,000 that halving would need. The three samples through trim_ctrl (about 3,700 s) and the 108 offset readings at reltol 1e-4 (about 40 % of what remains of the trim bench) are now the largest parts, and neither the closed-loop waits nor the reading tolerance can be cut without a new proof.
+
+## Quarter-length nulling resistor shorted X to VDD
+
+The planted design slip draws RZ 6.1 µm long instead of 24.4 µm in the schematic and in the layout script. The first layout patch moved the met1-to-met2 via and the met2 wire of X down to the shorter resistor's head, and LVS of impscf_ota found X joined to VDD, because that wire then crossed a VDD strap. The patch now keeps the via and the wire where they were and runs a met1 strip along the resistor from each new head to them. `signoff run signoff/core.toml --only lvs,drc` passed on the patched copy, and loop1 on its extraction gave 40.1, 47.1 and 35.3° at tt, ss and ff.
