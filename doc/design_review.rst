@@ -1,61 +1,71 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, each time from the specification and the plan alone, by working concrete cases through it, and the first and second landings were reviewed once more each. Each table keeps a finding with its failing case, its severity, the fix taken and the test or run that covers it. Nothing in the two plan reviews was simulated, and their covering runs were made on the schematic. The covering runs of the third table name their source.
+The plan was reviewed twice before circuit work, each time from the specification and the plan alone, by working concrete cases through it, and the first and second landings were reviewed once more each. Each table keeps a finding with its failing case, its severity, the fix taken and the test or run that covers it. Nothing in the two plan reviews was simulated, and their covering runs were made on the schematic. The covering runs of the third table name their source. The first column is this document's own number and the second the number that the design review gives the finding. The two differ from the second table on, and the three cases of the second table have no number in the design review.
 
 First review
 ------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 5 29 8 29 25
 
    * - No.
+     - Finding
      - Failing case
      - Severity
      - Fix
      - Covered by
    * - 1
+     - 1
      - A sign-only search stops on the last code before the zero crossing and leaves up to a whole step (0.50 mV), which took the after-trim sum to 1.09 to 1.15 mV.
      - blocking
      - ABOVE is judged against VCM plus half a nominal step (0.22 mV), so the search rounds and the residual stays within 0.28 mV.
      - ``tests/test_trim.py`` (crossings at 43.98, 43.40, 20.02 and 20.60 with steps of 0.39 and 0.50 mV), the ``offset_trimmed`` row.
    * - 2
+     - 2
      - CA is never reset, so every decision starts from the output that the previous code left. With 60 cycles a die at +6.94 mV clears bit 4 wrongly.
      - serious
      - The tester waits 240 cycles before the first decision and 125 before each later one. The trim bench chains every decision in one ngspice session that stops, alters the trim sources and resumes.
      - ``test_chained_settling_ends_at_code_16``, the ``trim`` bench.
    * - 3
+     - 3
      - The NMOS channel charge that the summing-node switches leave on VX follows VDD, about 3.9 mV/V at the output.
      - blocking
      - C2 and C3 share node b and one switch pair (S3, S4), the unit is 100 fF, and half-size antiphase dummies on VX take back the VDD-proportional charge.
      - ``make injection`` (offset at 1.62, 1.8 and 1.98 V), the hold points of the ``trim`` bench. The last ``make injection`` run found at most 0.074 mV of change from 1.8 V, against the 0.2 mV budget.
    * - 4
+     - 4
      - Near-minimum nfet_01v8 and pfet_01v8 switches do not conduct at 0.9 V at ss, -40 C, 1.62 V.
      - serious
      - Every switch is a low-threshold transmission gate sized from the switch tables at its worst terminal voltage at ss, -40 C, 1.62 V.
      - ``make switches`` (worst Ron times C with mismatch), the ``step`` and ``sine`` benches at ss.
    * - 5
+     - 5
      - An offset-binary DAC puts its major carry at zero trim, where most dies trim.
      - serious
      - Sign-magnitude steering: TRIM5 picks the load node, TRIM4..0 set the magnitude, code 32 is exactly zero and the carries sit 16 steps away.
      - ``tests/test_offset.py``, the ``trimrange`` bench (``step_max_mv``).
    * - 6
+     - 6
      - A pfet_01v8_lvt input pair cannot meet both the offset and the input-capacitance budgets.
      - serious
      - nfet_01v8 input pair, with the beta-multiplier's ratioed device of the same type.
      - ``make ota`` (input capacitance, offset over seeds 1 to 10, headroom at ss).
    * - 7
+     - 7
      - VX has no DC path, so .op leaves the OTA output at a rail and AC and noise runs report a circuit that is not biased as in use.
      - serious
      - The loop and noise decks close a bench-only DC path from VOUT to VX, print the operating point and refuse to measure when VOUT is more than 20 mV from VCM. Transients start from VCM on VX, b, a2, a3 and VOUT.
      - ``loop1`` and ``loop2`` benches, ``tests/test_loop_dc_path.py`` (the deck without its DC path must be refused).
    * - 8
+     - 8
      - The CPU budget rested on an unmeasured price for one clock period and left out the fault reruns.
      - serious
      - The CPU seconds of one simulated clock period are measured by ``make sim`` and recorded in the README, with the wall time of the CI run.
      - ``make sim`` and the trim bench's own CPU log, recorded in the README with the wall time of the CI run.
    * - 9
+     - 9
      - Integrating .noise of the static phase-1 network reads the OTA's low-frequency noise 1.74 times too low and misses the folded thermal part.
      - minor
      - The noise bench passes the OTA's input-referred density through the offset-path transfer with folding and adds the model's kT/C terms, and says which part comes from where.
@@ -66,29 +76,34 @@ Second review
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 5 29 8 29 25
 
    * - No.
+     - Finding
      - Failing case
      - Severity
      - Fix
      - Covered by
    * - 10
+     - none
      - Trim mode entered with VIN at 0.5 V leaves VOUT at 1.3 V. After 90 cycles 5 mV of that remains, so a die at -3 mV reads +2 mV, clears the MSB and ends at code 31 with -3.4 mV.
      - serious
      - The first decision waits 240 cycles from trim-mode entry (3.3 uV left of 400 mV) and every later one 125 cycles (18 uV left of an 8 mV code change). Every trim bench run starts from VOUT at 1.3 V.
      - ``test_first_wait_recovers_from_a_railed_input``, the ``trim`` bench.
    * - 11
+     - none
      - The sense of the trim was not defined, so a DAC that lowers VOUT with code and a search that clears the bit on ABOVE would walk to code 0 while both range rows still passed on magnitudes.
      - serious
      - A higher code raises VOUT and ABOVE clears the trial bit. The range figures are signed in that sense (``range_down_mv`` is the offset at code 32 less that at code 0), so a reversed DAC prints negative figures and fails.
      - ``test_reversed_dac_runs_to_the_end_of_the_range``, ``test_reversed_dac_gives_negative_figures``, the ``trimrange`` bench, and the closed-loop trim run of finding 18, where trim_ctrl itself drives the TRIM pins.
    * - 12
+     - none
      - Gain, corner and phase margin bind on the extracted layout, but the only configuration judges schematics, so 1.2 fF of unequal coupling onto b (gain -1.006) would pass.
      - serious
      - The drawn core (impscf_ota and impscf_sc) has a configuration of kind analog, ``signoff/core.toml``, with DRC, LVS, extraction and one bench on each cell alone (``ota_gain`` and ``sc_ratio``). Step, loop1 and loop2 stay in ``signoff/impscf.toml``, which gives both drawn cells their layout key, so they run at every corner on the extraction of those two cells with impscf_bias and impscf_clkgen still schematic.
      - ``signoff/core.toml`` (DRC, LVS, extraction and one bench on each drawn cell), and ``step``, ``loop1`` and ``loop2`` of ``signoff/impscf.toml`` on the extracted netlists at every corner.
    * - 18
+     - 14
      - The trim logic never meets the channel. The code is a fixed function of six ABOVE bits, so replaying recorded decisions covers a few of the 64 sequences and misses the interface. With TRIM reaching the pins bit-reversed, a die at +1.0 mV ends at code 60, which the DAC reads as code 15, and is left at -6.5 mV while every replay passes.
      - serious
      - The logic bench runs all 64 ABOVE sequences. At the first mismatch sample of each corner, the trim bench compiles trim_ctrl into d_cosim and lets it drive the channel's TRIM pins through the full waits, with ABOVE from a bench comparator against VCM + 0.22 mV latched as CLK falls at the end of phase 1. The codes that trim_ctrl drives before each decision, and the code it ends on, must equal those of the search over the same ABOVE readings, and DONE must rise only with the sixth decision, or the bench fails.
@@ -101,34 +116,40 @@ This review read the landed channel, reran CI on a clean clone and ran its own c
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 5 29 8 29 25
 
    * - No.
+     - Finding
      - Failing case
      - Severity
      - Fix
      - Covered by
    * - 13
+     - 10
      - The largest trim step was 0.491 mV at ss, -40 C, 1.62 V against the 0.5 mV limit, and one mismatch sample at ss reached 0.505 mV.
      - serious
      - The DAC's reference diode has 18 units instead of 17, which lowers every step by 17/18.
      - The ``trimrange`` bench at the three corners (0.431, 0.461 and 0.419 mV on the schematic, ranges at least 12.91 mV), and ``make crossings`` on 6 mismatch samples at ss.
    * - 14
+     - 11
      - The nulling resistor had a width that the kit does not draw, and the 10 pF and 6 pF MIM plates exceeded the largest MIM side of 30 um, so LVS could not match the OTA.
      - serious
      - RZ is 1.41 um wide with the same resistance, CB is six 28.5 um units and CC four 27.22 um units.
      - ``loop1``, ``loop2`` and ``noise`` at the three corners on the schematic before the drawing, then LVS of ``impscf_ota`` in ``signoff/core.toml``.
    * - 15
+     - 12
      - Stray coupling onto node b acts as extra C2 (1 fF more from a2 than from a3 uses the whole gain window), and unequal coupling from P1B and P2B moves the offset with supply.
      - serious
      - a2 and a3 leave the quad as a mirrored pair and cross under a grounded ring, S3 and S4 are drawn as mirror images with mirrored phase buses, and b runs in a grounded channel. The extraction gives 8.8094 fF from a2 and 8.8101 fF from a3 to b, and 29.84 aF from P1B against 29.76 aF from P2B.
      - The ``sc_ratio`` rows of ``signoff/core.toml`` (C2/C3 within 0.1 %, CA/C3 within 0.5 % of 20), ``dc_gain`` on the extracted netlists at every corner, and ``make injection`` on the extraction.
    * - 16
+     - 13
      - A configuration of kind analog fails every row whose bench holds a cell without layout, so step, loop1 and loop2 could never pass there, and command benches printed "from the schematic" whatever they were handed.
      - serious
      - ``signoff/core.toml`` holds one bench on each drawn cell alone (``ota_gain`` and ``sc_ratio``), fed by bench sources. Step, loop1 and loop2 stay in the models configuration, which simulates both extractions. The command benches name their source from the netlist that signoff hands them.
      - Both configurations in CI, and ``tests/test_offset.py`` for the source names.
    * - 17
+     - 15
      - A trim sample cost about 816 CPU seconds, so the 18 samples ran in three rounds on 8 cores and CI took 41 to 44 minutes.
      - serious
      - Each trim decision simulates 120 or 48 cycles and predicts the tester's sample at cycle 240 or 125 with the known pole. Offset readings fit 24 cycles instead of 36.
@@ -137,63 +158,74 @@ This review read the landed channel, reran CI on a clean clone and ran its own c
 Review of the second landing
 ----------------------------
 
-This review read the channel after its core was drawn and its model, logic and datasheet added, reran CI on a clean clone and ran its own cases on the extracted core. Findings 21, 26 and 28 are fixed with the drawing of the whole macro, and their fix column says so.
+This review read the channel after its core was drawn and its model, logic and datasheet added, reran CI on a clean clone and ran its own cases on the extracted core. Findings 21, 26 and 28 here (18, 23 and 25 of the design review) are fixed with the drawing of the whole macro, and their fix column says so.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 8 30 28
+   :widths: 4 5 29 8 29 25
 
    * - No.
+     - Finding
      - Failing case
      - Severity
      - Fix
      - Covered by
    * - 19
+     - 16
      - trim_ctrl had no input for a stored code and reset put TRIM back to 32, so a trimmed die ran untrimmed after every power-up (the CI samples sit at -1.47 to +3.25 mV before trim).
      - serious
      - trim_ctrl has fuse_code[5:0] and fuse_valid. On the first clock after reset release with trim_mode low it loads fuse_code when fuse_valid is high and 32 when it is low, then ignores the fuse inputs until the next reset. A trim-mode entry still starts at 32.
      - ``logicsim`` (all 64 codes with fuse_valid high and low, a trim-mode entry after each valid load, trim mode high at release, fuse inputs scrambled after the load), ``logicreset`` (fuse inputs unknown through reset), and ``flow`` with the new ports. On the RTL, ``signoff sim`` gave 0 failures in 386,998 checks, 0 unknown outputs, and a routed block with 0 violations, 4.450 ns of setup slack and 0.302 ns of hold slack.
    * - 20
+     - 17
      - The model read C2, C3 and CA from the netlist and dropped the charge per volt that its array bench measured, so model_pole compared the netlist's capacitor ratio with a step of the same netlist, and a slip such as S6 on the wrong phase could not reach the model.
      - serious
      - The model's C2 and C3 are the charge per cycle that the array moves onto the held summing node per volt of VIN and of VOUT, and CA the charge of phase 2 per volt of VOUT, through the switches as drawn, with the netlist values printed beside them. The charge is counted on a bench capacitor, because the trapezoidal sum of the held source's current read C2 and C3 0.4 % low under Gear integration. The S6 slip is now caught through the model's own DC gain (row ``model_dc_gain``).
      - The ``model`` bench at tt, ss and ff, ``tests/test_model.py``, and the S6 fault. In ``signoff sim`` runs on the extracted core, model_pole was 0.0031, 0.0029 and 0.036 % at tt, ss and ff, and the model's DC gain -0.99996, -0.99992 and -1.00006. With S6 on the wrong phase the array bench read C3 28 to 39 % low, and the model's DC gain was -1.370, -1.391 and -1.325.
    * - 21
+     - 18
      - The input pair's single row of 7 + 7 fingers puts the centroids of its two sides 0.14 of a pitch apart, and the load mirror's rows are 3 + 4 and 4 + 3, while the layout script called the pair common-centroid.
      - moderate
      - Fixed with the drawing of the whole macro. Until then the layout script calls the pair's row interleaved, which is what it is.
      - Not covered yet.
    * - 22
+     - 19
      - The closed-loop trim run replayed the search over trim_ctrl's own latched ABOVE and never compared it with VOUT, so a bench comparator with the wrong sense, threshold or strobe would pass.
      - moderate
      - At every decision the closed-loop sample reads VOUT at the strobe and fails unless the latched ABOVE equals VOUT against VCM + 0.22 mV. A disagreement within 0.1 mV of the threshold, the search tolerance, is reported and not failed. That tolerance rests on the largest difference between the search at reltol 1e-3 and a reading at 1e-4, measured again over tt (seeds 1 and 2) and ff (seeds 10001 and 10002) on the extracted core at 84 uV, and at 96 uV (ff, seed 1, code 27) in the CI run of commit b8415c0.
      - The first sample of the ``trim`` bench at each corner (in the CI run of commit b8415c0 every latched ABOVE agreed with VOUT, the closest 25.5 uV below the threshold), and ``tests/test_closedloop.py`` (a reversed comparator, a threshold at VCM and a doubled threshold must fail).
    * - 23
+     - 20
      - The shorted nulling resistor patched the layout script alone, so LVS of impscf_ota refused it before any bench, and only one circuit fault changed both views.
      - moderate
      - The circuit fault draws RZ 6.1 um long instead of 24.4 um in the schematic and the layout script together, which LVS accepts. The layout-only strap is a layout fault of ``signoff/core.toml``.
      - The quarter-length fault is caught by ``phase_margin_phase1`` (40.1, 47.1 and 35.3 degrees at tt, ss and ff on the extracted core in ``signoff sim`` runs), the strap by ``lvs:impscf_ota``.
    * - 24
+     - 21
      - ota_gain fed impscf_ota the typical IB and IT at every corner and read the gain at OUT = VCM alone, while the OTA's budget holds over 0.45 to 1.35 V.
      - moderate
      - Each corner of ``signoff/core.toml`` gives the deck the IB and IT that impscf_bias gives the OTA there (``make biascurrents``: 2.228 and 0.644 uA at tt, 1.611 and 0.602 uA at ss, 2.970 and 0.707 uA at ff), and the deck reads the gain at OUT = 0.45, 0.9 and 1.35 V with the least binding.
      - ``ota_gain`` in ``signoff/core.toml``. In ``signoff sim`` runs the least gain was 86.63, 80.81 and 87.64 dB at tt, ss and ff.
    * - 25
+     - 22
      - The fix column of finding 12 said that a configuration of kind analog runs step, loop1 and loop2 on the extracted netlist, while ``signoff/core.toml`` holds ota_gain and sc_ratio.
      - minor
      - That row now states what was built.
      - This table.
    * - 26
+     - 23
      - The crossings configuration gives no cell a layout key, and impscf_sc had already lost its estimated loads, so the crossings ran without the array's wiring that moved the corner by 0.2 % and the trim step by 0.012 mV.
      - moderate
      - Fixed with the drawing of the whole macro, which reruns the crossings on the drawn cells. Until then the README labels the crossings as schematic without the array's wiring.
      - Not covered yet.
    * - 27
+     - 24
      - CI took 98 minutes against the 120-minute landing limit, with bench runs adding up to 35,595 CPU seconds, two thirds of them trim samples, and the three trimrange runs starting last.
      - serious
      - The search simulates 60 and 16 cycles instead of 120 and 48 and corrects each later prediction for what the chain had not settled at the code change. Offset readings run 12 cycles instead of 24 and each trim-range code 20 instead of 28. The sine bench starts near its steady state, settles 32 cycles instead of 128 and fits out the rest of its start-up. Each change was run beside the old bench on one machine, and no figure moved by more than 5 uV (the sine gain by 5e-6). The bench CPU fell by about 30 %, short of the half that was aimed at, as the README's Simulation cost section records.
      - ``make trimfit`` at tt and ff (largest prediction error 1.53 uV, no decision changed), ``scripts/reading_window_check.py`` (largest change 4.9 uV), the side-by-side runs in ``doc/design-notes.md``, and the README's cost table from the CI run.
    * - 28
+     - 25
      - Both edges of the trim window sit within 2 % of their limits over mismatch: a largest step of 0.4996 mV at ss on the extracted core and a least range of 12.23 mV over the crossings' six samples at ss.
      - moderate
      - Fixed with the drawing of the whole macro, which cuts the mismatch that moves the step and the range.
