@@ -6,6 +6,7 @@ module trim_ctrl_reset_tb;
 
     localparam real HALF_PERIOD = 1953.0;
     localparam int SAMPLES = 5;
+    localparam int SYNC_EDGES = 2;
 
     logic       clk;
     logic       rst_n;
@@ -93,9 +94,10 @@ module trim_ctrl_reset_tb;
 
         // A release with fuse_valid unknown is outside the block's contract and is not
         // counted. It must give an unknown code, or the simulation would hide an undriven fuse.
+        // The load comes on the third edge after the release, past the reset synchronizer.
         #(HALF_PERIOD / 2) rst_n = 1'b0;
         #(HALF_PERIOD / 2) rst_n = 1'b1;
-        clock_cycle();
+        repeat (SYNC_EDGES + 1) clock_cycle();
         unknown = unknown_bits();
         $display("%-36s trim = %b done = %b, %0d unknown, not counted",
                  "release with fuse_valid unknown", trim, done, unknown);
