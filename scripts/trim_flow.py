@@ -18,6 +18,7 @@ LIBERTY = {
     "fast": "sky130_fd_sc_hd__ff_n40C_1v95.lib",
 }
 FLOW_FOLDERS = ("logs", "objects", "reports", "results")
+CHECK_KINDS = ("setup", "hold", "recovery", "removal")
 
 
 class FlowError(RuntimeError):
@@ -37,9 +38,9 @@ def route_violations(route_log, drc_report):
 
 
 def corner_slacks(text, corner):
-    """Setup and hold slack in ns that final_timing.tcl printed for one corner."""
+    """Setup, hold, recovery and removal slack in ns that final_timing.tcl printed for one corner."""
     slacks = {}
-    for kind in ("setup", "hold"):
+    for kind in CHECK_KINDS:
         values = re.findall(rf"^corner {corner} {kind}_slack (\S+)$", text, flags=re.MULTILINE)
         if len(values) != 1:
             raise FlowError(f"{corner}: expected one {kind} slack, found {len(values)}")
@@ -52,6 +53,11 @@ def corner_slacks(text, corner):
             raise FlowError(f"{corner}: {kind} slack {value} means no path was timed")
         slacks[kind] = value
     return slacks
+
+
+def worst_slack(slacks, kind):
+    """The least slack of one kind over the corners."""
+    return min(corner[kind] for corner in slacks.values())
 
 
 def run(command, folder, log_name, env):
@@ -113,14 +119,15 @@ def main():
             run(["openroad", "-no_init", "-no_splash", "-exit", "-threads", "1",
                  str(FLOW_DIR / "final_timing.tcl")], folder, log_name, timing_env)
             slacks[corner] = corner_slacks((folder / log_name).read_text(), corner)
-            print(f"{corner} corner ({liberty}): setup slack {slacks[corner]['setup']:.3f} ns, "
-                  f"hold slack {slacks[corner]['hold']:.3f} ns", flush=True)
+            print(f"{corner} corner ({liberty}): "
+                  + ", ".join(f"{kind} slack {slacks[corner][kind]:.3f} ns" for kind in CHECK_KINDS),
+                  flush=True)
     except (FlowError, OSError) as error:
         raise SystemExit(f"error: {error}")
 
     print(f"route_violations = {violations}")
-    print(f"setup_slack_ns = {min(corner['setup'] for corner in slacks.values()):.3f}")
-    print(f"hold_slack_ns = {min(corner['hold'] for corner in slacks.values()):.3f}")
+    for kind in CHECK_KINDS:
+        print(f"{kind}_slack_ns = {worst_slack(slacks, kind):.3f}")
     print(f"wall time {time.monotonic() - started:.0f} s, flow alone {flow_seconds:.0f} s")
     sys.stdout.flush()
 

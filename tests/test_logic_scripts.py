@@ -53,15 +53,57 @@ def test_route_violations_need_a_count_that_the_report_agrees_with():
         trim_flow.route_violations(ROUTE_LOG, "")
 
 
+CORNER_TEXT = """\
+corner slow setup_endpoints 31
+corner slow setup_slack 4.5663
+corner slow hold_endpoints 31
+corner slow hold_slack 0.9513
+corner slow recovery_endpoints 24
+corner slow recovery_slack 18.7847
+corner slow removal_endpoints 24
+corner slow removal_slack 0.2444
+"""
+
+
 def test_corner_slacks_are_read_once_and_finite():
-    text = "corner slow setup_slack 4.5663\ncorner slow hold_slack 0.9513\n"
-    assert trim_flow.corner_slacks(text, "slow") == {"setup": 4.5663, "hold": 0.9513}
+    assert trim_flow.corner_slacks(CORNER_TEXT, "slow") == {
+        "setup": 4.5663, "hold": 0.9513, "recovery": 18.7847, "removal": 0.2444}
     with pytest.raises(trim_flow.FlowError):
-        trim_flow.corner_slacks(text, "fast")
-    with pytest.raises(trim_flow.FlowError):
-        trim_flow.corner_slacks("corner fast setup_slack 1e30\ncorner fast hold_slack 0.3\n", "fast")
-    with pytest.raises(trim_flow.FlowError):
-        trim_flow.corner_slacks("corner fast setup_slack INF\ncorner fast hold_slack 0.3\n", "fast")
+        trim_flow.corner_slacks(CORNER_TEXT, "fast")
+    fast = CORNER_TEXT.replace("slow", "fast")
+    for wrong in (fast.replace("setup_slack 4.5663", "setup_slack 1e30"),
+                  fast.replace("setup_slack 4.5663", "setup_slack INF"),
+                  fast + "corner fast hold_slack 0.3\n"):
+        with pytest.raises(trim_flow.FlowError):
+            trim_flow.corner_slacks(wrong, "fast")
+
+
+def test_a_missing_or_garbled_recovery_or_removal_slack_fails():
+    for kind in ("recovery", "removal"):
+        missing = "".join(line + "\n" for line in CORNER_TEXT.splitlines()
+                          if not line.startswith(f"corner slow {kind}_slack"))
+        with pytest.raises(trim_flow.FlowError, match=kind):
+            trim_flow.corner_slacks(missing, "slow")
+        garbled = re.sub(rf"{kind}_slack \S+", f"{kind}_slack -", CORNER_TEXT)
+        with pytest.raises(trim_flow.FlowError, match=kind):
+            trim_flow.corner_slacks(garbled, "slow")
+
+
+def test_worst_slack_takes_the_least_corner_in_either_order():
+    slow = {"setup": 4.5, "hold": 0.7, "recovery": 18.8, "removal": 0.24}
+    fast = {"setup": 5.6, "hold": 0.2, "recovery": 19.6, "removal": 0.15}
+    for slacks in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
+        assert trim_flow.worst_slack(slacks, "setup") == 4.5
+        assert trim_flow.worst_slack(slacks, "hold") == 0.2
+        assert trim_flow.worst_slack(slacks, "recovery") == 18.8
+        assert trim_flow.worst_slack(slacks, "removal") == 0.15
+
+
+def test_rst_n_is_a_false_path_and_has_no_input_delay():
+    sdc = (ROOT / "flow" / "trim_ctrl" / "constraint.sdc").read_text()
+    delays = [line for line in sdc.splitlines() if line.startswith("set_input_delay")]
+    assert delays and not any("rst_n" in line for line in delays)
+    assert re.search(r"^set_false_path -from \[get_ports rst_n\]$", sdc, flags=re.MULTILINE)
 
 
 def test_bench_final_code_matches_the_python_search():

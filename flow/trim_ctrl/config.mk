@@ -17,8 +17,8 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # A fixed die keeps the power grid legal for a block of a few dozen cells.
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 10 10 50 50
+export DIE_AREA = 0 0 70 70
+export CORE_AREA = 10 10 60 60
 export PLACE_DENSITY = 0.5
 
 export NUM_CORES = 1

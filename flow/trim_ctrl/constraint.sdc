@@ -7,8 +7,12 @@ current_design trim_ctrl
 set period 20.0
 create_clock -name clk -period $period [get_ports clk]
 
-# tester and reset inputs
-set_input_delay [expr {0.2 * $period}] -clock clk [get_ports {trim_mode rst_n}]
+# tester input
+set_input_delay [expr {0.2 * $period}] -clock clk [get_ports trim_mode]
+
+# rst_n comes from the power-on reset with no relation to clk and reaches only the reset
+# synchronizer, so it is not timed. The synchronized reset is, by its recovery and removal checks.
+set_false_path -from [get_ports rst_n]
 
 # The tester strobes above at the falling edge, half a period ahead of the edge that samples it.
 set_input_delay [expr {0.2 * $period}] -clock clk -clock_fall [get_ports above]
