@@ -34,7 +34,7 @@ module trim_ctrl_tb;
 
     // Reference of the tester's procedure. It counts edges up from the last code change
     // and keeps the decision index, unlike the controller's down-counter and bit mask.
-    // It also counts edges from reset release: the first SYNC_EDGES of them only retime the
+    // It also counts edges from reset release. The first SYNC_EDGES of them only retime the
     // release, and the next one reads the fuses.
     int       model_sync;
     int       model_stored;
