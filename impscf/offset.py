@@ -92,6 +92,7 @@ class ChannelSession:
 SEARCH_CYCLES = (60, 16)
 SEARCH_SKIP_CYCLES = (30, 2)
 SEARCH_POLE_BOUNDS = (0.9, 0.99)
+FULL_WAITS = (trim.FIRST_WAIT_CYCLES, trim.NEXT_WAIT_CYCLES)
 
 
 def tester_sample(chained, chain_before, tester_before, pole, wait):
@@ -103,14 +104,22 @@ def tester_sample(chained, chain_before, tester_before, pole, wait):
     return chained - (chain_before - tester_before) * pole ** wait
 
 
-def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES, windows=SEARCH_CYCLES):
+def first_prediction(samples, index):
+    """The first decision's fit: a free pole over the recovery, and VOUT at sample index; returns (value, pole, rms)."""
+    _, pole, _ = measure.fit_settling(samples, SEARCH_POLE_BOUNDS)
+    value, rms = measure.predict_known_pole(samples, pole, index)
+    return value, pole, rms
+
+
+def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES, reference_v=None, follow=None):
     """The production procedure, chained in one session from a railed output.
 
-    simulated gives the cycles run before the first and before each later decision, and
-    windows the cycles of each that the fits use. A later decision starts from the chain's
-    own state, which a shortened record leaves short of settled, so its prediction is moved
-    by what the chain had left at the code change against the tester's predicted VOUT
-    there. With the tester's full waits the run also reads the sample itself.
+    simulated gives the cycles run before the first and before each later decision. Where
+    they reach the tester's waits, the sample itself decides; otherwise the fit predicts it,
+    and a later prediction is moved by what the chain had left at the code change against
+    the tester's VOUT there. With reference_v, the accurate reading of code 32, each
+    decision is taken on the search's value less its difference from that reading at code
+    32. follow gives ABOVE answers to take in place of the chain's own.
     """
     last = simulated[0] + (trim.CODE_BITS - 1) * simulated[1]
     chain = ChannelSession(setup, code=32, last_cycle=last, largest_step=LARGEST_STEP_S, reltol=decks.SEARCH_RELTOL,
@@ -118,9 +127,10 @@ def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES, windows=SEARCH_
     cycle = -1
     readings = []
     pole = None
+    correction = 0.0
 
     def decide(trial):
-        nonlocal cycle, pole
+        nonlocal cycle, pole, correction
         kind = min(len(readings), 1)
         wait = trim.wait_cycles(len(readings))
         if trial != chain.code:
@@ -130,30 +140,47 @@ def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES, windows=SEARCH_
         started = clock.process_time()
         chain.run_to(cycle)
 
-        # predict the tester's sample from the fitted cycles
-        fit_from = first + SEARCH_SKIP_CYCLES[kind]
-        fit_to = first + windows[kind] - 1
-        samples = chain.output(range(fit_from, fit_to + 1))
-        if pole is None:
-            _, pole, _ = measure.fit_settling(samples, SEARCH_POLE_BOUNDS)
-        value, rms = measure.predict_known_pole(samples, pole, first + wait - 1 - fit_from)
-        if kind == 1:
-            chain_before = float(chain.output([first - 1])[0])
-            value = tester_sample(value, chain_before, readings[-1]["predicted_v"] + decks.VCM_V, pole, wait)
-        reading = {"trial": trial, "predicted_v": value - decks.VCM_V, "fit_rms_v": rms, "pole": pole}
+        # take the sample, or predict it from the fitted cycles
+        reading = {"trial": trial}
         if simulated[kind] >= wait:
-            reading["sampled_v"] = float(chain.output([first + wait - 1])[0]) - decks.VCM_V
+            value = float(chain.output([first + wait - 1])[0])
+            reading["sampled_v"] = value - decks.VCM_V
             reading["record_v"] = [float(sample) - decks.VCM_V for sample in chain.output(range(first, cycle + 1))]
-        above = trim.is_above(value, decks.VCM_V)
+            rms = 0.0
+        else:
+            fit_from = first + SEARCH_SKIP_CYCLES[kind]
+            samples = chain.output(range(fit_from, cycle + 1))
+            if pole is None:
+                value, pole, rms = first_prediction(samples, first + wait - 1 - fit_from)
+            else:
+                value, rms = measure.predict_known_pole(samples, pole, first + wait - 1 - fit_from)
+            if kind == 1:
+                chain_before = float(chain.output([first - 1])[0])
+                value = tester_sample(value, chain_before, readings[-1]["predicted_v"] + decks.VCM_V, pole, wait)
+            reading.update(fit_rms_v=rms, pole=pole)
+        reading["predicted_v"] = value - decks.VCM_V
+
+        # correct by the difference from the accurate reading at code 32
+        if not readings and reference_v is not None:
+            if trial != trim.ZERO_CODE:
+                raise trim.TrimError(f"the first decision is at code {trial}, not {trim.ZERO_CODE}")
+            correction = reading["predicted_v"] - reference_v
+        reading["corrected_v"] = reading["predicted_v"] - correction
+        above = trim.is_above(reading["corrected_v"], 0.0)
+        if follow is not None:
+            above = bool(follow[len(readings)])
         readings.append(reading)
-        sampled = f", sampled {1e3 * reading['sampled_v']:+.4f} mV" if "sampled_v" in reading else ""
-        progress(f"decision {len(readings)}: code {trial}, predicted {1e3 * reading['predicted_v']:+.4f} mV at "
-                 f"cycle {wait}{sampled}, {'above' if above else 'below'} "
-                 f"(pole {pole:.6f}, fit {1e6 * rms:.2f} uV, {clock.process_time() - started:.1f} s CPU)")
+
+        text = f"sampled {1e3 * reading['sampled_v']:+.4f} mV" if "sampled_v" in reading else \
+            f"predicted {1e3 * reading['predicted_v']:+.4f} mV"
+        fit = f"pole {pole:.6f}, fit {1e6 * rms:.2f} uV, " if pole is not None else ""
+        progress(f"decision {len(readings)}: code {trial}, {text} at cycle {wait}, "
+                 f"{1e3 * reading['corrected_v']:+.4f} mV corrected, {'above' if above else 'below'} "
+                 f"({fit}{clock.process_time() - started:.1f} s CPU)")
         return above
 
     code, _ = trim.search(decide)
-    return {"code": code, "readings": readings, "cycles": cycle + 1}
+    return {"code": code, "readings": readings, "cycles": cycle + 1, "correction_v": correction}
 
 
 def fresh_offset(setup, code, name, cycles=READ_CYCLES):

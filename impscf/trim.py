@@ -5,9 +5,6 @@ ZERO_CODE = 32
 NOMINAL_STEP_V = 0.44e-3
 THRESHOLD_V = NOMINAL_STEP_V / 2
 
-# The search runs at reltol 1e-3, and its readings have differed by up to 96 uV from the
-# same code read at 1e-4, so a decision this close to the threshold is not judged.
-SEARCH_TOLERANCE_V = 0.1e-3
 FIRST_WAIT_CYCLES = 240
 NEXT_WAIT_CYCLES = 125
 POWER_UP_WAIT_CYCLES = 190
@@ -61,3 +58,23 @@ def code_bits(code, bits=CODE_BITS):
     if not 0 <= code < (1 << bits):
         raise TrimError(f"code {code} is outside 0 to {(1 << bits) - 1}")
     return [(code >> bit) & 1 for bit in reversed(range(bits))]
+
+
+def search_errors(searched, readings, correction_v=0.0):
+    """The search's value at each accurately read code, less its correction and that reading."""
+    if not readings:
+        raise TrimError("no accurate reading to compare the search with")
+    missing = sorted(set(readings) - set(searched))
+    if missing:
+        raise TrimError(f"the search never read code {', '.join(map(str, missing))}")
+    return {code: searched[code] - correction_v - value for code, value in readings.items()}
+
+
+def compared_codes(code, searched):
+    """Codes at which the search error is taken: the chosen code, or the last trial when the correction used it."""
+    if code != ZERO_CODE and code in searched:
+        return [code]
+    others = [trial for trial in searched if trial != ZERO_CODE]
+    if not others:
+        raise TrimError("the search read no code but 32")
+    return [others[-1]]

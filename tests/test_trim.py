@@ -100,3 +100,26 @@ def test_code_bits_and_bad_codes():
         trim.code_bits(64)
     with pytest.raises(trim.TrimError):
         trim.code_bits(-1)
+
+
+def test_search_errors_are_corrected_and_signed():
+    searched = {32: -78e-6, 16: 1e-3, 24: 0.5e-3, 27: 0.1e-3}
+    errors = trim.search_errors(searched, {27: 0.18e-3}, correction_v=-78e-6)
+    assert errors == {27: pytest.approx(-2e-6, abs=1e-12)}
+    errors = trim.search_errors(searched, {27: 0.18e-3, 24: 0.5e-3})
+    assert errors == {27: pytest.approx(-80e-6, abs=1e-12), 24: pytest.approx(0.0, abs=1e-12)}
+
+
+def test_search_errors_refuse_a_code_the_search_never_read():
+    with pytest.raises(trim.TrimError, match="never read code 31"):
+        trim.search_errors({32: 0.0, 27: 0.0}, {31: 0.0})
+    with pytest.raises(trim.TrimError, match="no accurate reading"):
+        trim.search_errors({32: 0.0}, {})
+
+
+def test_compared_codes_avoid_the_code_of_the_correction():
+    assert trim.compared_codes(27, {32: 0, 16: 0, 24: 0, 28: 0, 26: 0, 27: 0}) == [27]
+    assert trim.compared_codes(32, {32: 0, 48: 0, 40: 0, 36: 0, 34: 0, 33: 0}) == [33]
+    assert trim.compared_codes(0, {32: 0, 16: 0, 8: 0, 4: 0, 2: 0, 1: 0}) == [1]
+    with pytest.raises(trim.TrimError):
+        trim.compared_codes(32, {32: 0})
