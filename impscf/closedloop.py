@@ -294,7 +294,7 @@ def replay(readings, settings, progress=print):
         progress(f"decision {decide.count} at edge {reading['edge']}: code {trial}, VOUT "
                  f"{1e3 * (reading['vout_v'] - decks.VCM_V):+.4f} mV from VCM and "
                  f"{1e6 * (reading['vout_v'] - settings['threshold_v']):+.1f} uV from the threshold at the strobe, "
-                 f"moving {1e3 * reading['slope_v_per_s']:+.3f} mV/s, ABOVE {reading['above']}")
+                 f"moving {reading['slope_v_per_s']:+.1f} V/s, ABOVE {reading['above']}")
         check_comparator(reading, decide.count, settings, progress)
         return reading["above"]
 
