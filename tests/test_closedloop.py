@@ -262,3 +262,39 @@ def test_deck_saves_every_node_that_its_measures_read(tmp_path):
     strobes = re.findall(r"^meas tran vout_(\d+) find v\(vout\) when v\(clk_src\)=0\.9000 fall=1 td=(\S+)$", text, re.M)
     assert [int(edge) for edge, _ in strobes] == closedloop.decision_edges()
     assert len(re.findall(r"^meas tran early_\d+ find v\(vout\) at=", text, re.M)) == trim.CODE_BITS
+
+
+# correction from the first decision's cycles
+
+def settling_file(path, final_v, pole, start_v=1.3):
+    """A wrdata file of VOUT settling from start_v to final_v by pole a cycle, with a repeated time point."""
+    from impscf import offset
+    lines = []
+    for cycle in range(offset.SEARCH_CYCLES[0]):
+        time = offset.sample_time(cycle)
+        value = final_v + (start_v - final_v) * pole ** cycle
+        lines += [f"{time - 100e-9:.12e} {value:.12e}", f"{time:.12e} {value:.12e}", f"{time:.12e} {value:.12e}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_correction_is_the_search_less_the_accurate_reading(tmp_path, monkeypatch):
+    pole = 0.95247
+    final = decks.VCM_V + 2.3e-3
+    monkeypatch.setattr(closedloop.spice, "run",
+                        lambda deck, workdir, keep: settling_file(workdir / "trim_first.txt", final, pole))
+    setup = decks.Setup(".param vdd=1.8\n.temp 27\n", "", tmp_path, "tt")
+    expected = final - decks.VCM_V + (1.3 - final) * pole ** (closedloop.decision_edges()[0] - 1)
+    correction = closedloop.first_decision_correction(setup, tmp_path / "lib.so", 2.38e-3, progress=quiet)
+    assert correction == pytest.approx(expected - 2.38e-3, abs=0.05e-6)
+    # 80 uV low, less the 3.2 uV that the recovery has left at the strobe of edge 242
+    assert correction == pytest.approx(-76.8e-6, abs=0.1e-6)
+
+
+def test_correction_refuses_a_missing_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(closedloop.spice, "run", lambda deck, workdir, keep: None)
+    setup = decks.Setup(".param vdd=1.8\n.temp 27\n", "", tmp_path, "tt")
+    with pytest.raises(closedloop.ClosedLoopError, match="trim_first.txt was not written"):
+        closedloop.first_decision_correction(setup, tmp_path / "lib.so", 0.0, progress=quiet)
+    (tmp_path / "trim_first.txt").write_text("1e-6\n2e-6\n")
+    with pytest.raises(closedloop.ClosedLoopError, match="no VOUT column"):
+        closedloop.first_decision_correction(setup, tmp_path / "lib.so", 0.0, progress=quiet)
