@@ -92,7 +92,6 @@ class ChannelSession:
 SEARCH_CYCLES = (60, 16)
 SEARCH_SKIP_CYCLES = (30, 2)
 SEARCH_POLE_BOUNDS = (0.9, 0.99)
-FULL_WAITS = (trim.FIRST_WAIT_CYCLES, trim.NEXT_WAIT_CYCLES)
 
 
 def tester_sample(chained, chain_before, tester_before, pole, wait):

@@ -11,6 +11,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from impscf import cli, decks, offset, trim
 
+FULL_WAITS = (trim.FIRST_WAIT_CYCLES, trim.NEXT_WAIT_CYCLES)
+
 
 def say(line):
     print(line, flush=True)
@@ -49,7 +51,7 @@ def main():
                               "each decision.", "trimfit")
     tester = setup.at(vdd=offset.TRIM_VDD, temp=offset.TRIM_TEMP)
     say(f"trim chains on {setup.corner}, seed {setup.seed}, from the {setup.source}: full waits "
-        f"{offset.FULL_WAITS} cycles against {offset.SEARCH_CYCLES}")
+        f"{FULL_WAITS} cycles against {offset.SEARCH_CYCLES}")
 
     # read code 32 as the bench does, for the decisions' correction
     started = clock.time()
@@ -58,7 +60,7 @@ def main():
 
     # run the tester's chain, then the bench's chain along the same codes
     say("full-wait chain")
-    full = in_child(tester, offset.FULL_WAITS, reference)
+    full = in_child(tester, FULL_WAITS, reference)
     say(f"full-wait chain ended on code {full['code']} ({full['cpu_s']:.0f} s CPU)")
     say("shortened chain, taking the full chain's answers")
     answers = [trim.is_above(reading["corrected_v"], 0.0) for reading in full["readings"]]
