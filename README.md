@@ -135,41 +135,72 @@ The tester holds VIN at VCM and runs six decisions from the MSB down at 27 °C a
 | first | 240 cycles | 3.3 µV of a 400 mV start (VIN was at 0.5 V) |
 | later | 125 cycles | 18 µV of an 8 mV code change |
 
-If VOUT is above the threshold (ABOVE = 1) the trial bit is cleared, otherwise it is kept. CA is never reset, so each decision starts from the state that the previous code left, and the trim bench chains all of them in one ngspice session. The search runs at ngspice's default tolerance, so its readings differ from the accurate readings by up to 96 µV (ff, seed 1, code 27, in the CI run of commit b8415c0, where tt and ss gave 81 and 52 µV at seed 1), much like a tester comparator's offset. The bench takes 0.1 mV as the search tolerance. That bound has little room, so a closed-loop decision that falls inside it is reported and never failed.
+If VOUT is above the threshold (ABOVE = 1) the trial bit is cleared, otherwise it is kept. CA is never reset, so each decision starts from the state that the previous code left, and the trim bench chains all of them in one ngspice session.
 
-On the first mismatch sample of each corner (seed 1) the trim controller itself runs the search. The bench compiles `rtl/trim_ctrl.sv` with ngspice's `vlnggen` script into a d_cosim library in the run folder, and trim_ctrl drives the channel's TRIM pins through the full waits, 866 cycles in one transient. A bench comparator holds ABOVE against VCM + 0.22 mV and is latched as CLK falls at the end of φ1. Just before each decision edge the bench reads the code on the pins and the latched ABOVE, runs the search over those ABOVE readings, and fails unless every trial code and the final code agree and DONE rises only with the sixth decision. It also reads VOUT at each strobe and fails unless the latched ABOVE equals VOUT against VCM + 0.22 mV. A disagreement within the search tolerance of the threshold is reported and does not fail. In the CI run of commit b8415c0, at seed 1 of tt, ss and ff on the extracted core, the logic drove 32, 16, 24, 28, 26 and 27 and ended on 27 with DONE high, as the search did at each corner, and every latched ABOVE agreed with VOUT at the strobe (the closest was VOUT 25.5 µV below the threshold at the sixth decision at tt). Those samples took 860, 842 and 1130 s, against 282 to 350 s for the shortened samples below on the same run.
+The search runs at ngspice's default tolerance (reltol 1e-3), and on each die its VOUT sits a nearly constant amount off the accurate reading at reltol 1e-4. For example, the search read 73.9 µV low at code 32 and 79.5 µV low at code 26 on the first sample at tt. The bench therefore reads code 32 accurately before the search starts, takes the search's difference from that reading at the first decision as the die's correction, and decides every trial on the search's value less that correction. The tester's comparator is thereby modelled on the accurate reading, and the search's own tolerance drops out of the decisions.
 
-On the other samples the bench does not simulate every cycle of the waits. Before the first decision it runs 60 cycles, fits the settling of cycles 30 to 59 with a free pole, and predicts the sample at cycle 240. Before each later decision it runs 16 cycles and predicts the sample at cycle 125 from cycles 2 to 15 with the pole from the first fit. A chain that changes code after 16 cycles has not settled, so each later prediction is corrected by what the chain had left at the code change against the tester's predicted VOUT there, decayed over the 125-cycle wait. `make trimfit` runs the full waits on one sample and compares each prediction from the shortened records with the sample itself. At seed 1 of the extracted core the largest difference was 1.53 µV at tt and 1.28 µV at ff, and no decision changed.
+The bench prints the figure `search_error_uv`, the magnitude of the difference between the corrected search and the accurate reading at the chosen code. Code 32 is left out, because the correction makes the difference zero there. When the search ends on code 32, the bench also reads its last trial code accurately and takes the figure there. No other code is read both ways. The project row `trim_search_error` holds this figure to 70 µV on every sample at each corner. The bound comes from the trimmed-offset limit. A search that is off by d leaves the residual at the tester's point within (0.22 mV − s − d, 0.22 mV + d], at most 0.28 mV + d for the largest allowed step s of 0.5 mV, and the architecture's after-trim budget gives 0.65 mV to step drift, supply and temperature at the hold points, so d may reach 1.0 − 0.28 − 0.65 = 0.07 mV.
 
-The bench then reads the offset at code 32 and at the chosen code at 27 °C and 1.8 V, and at the chosen code at 1.62 and 1.98 V and at −40 and 85 °C, each in a run of its own at reltol 1e-4 that starts from VCM on every plate, runs 12 cycles and fits cycles 3 to 11 with the capacitor-ratio pole. Against a fit of cycles 5 to 35 the 12-cycle fit moves a reading by at most 4.9 µV (`scripts/reading_window_check.py` on 10 readings at tt and ff, seed 2), against the 0.1 mV that every reading carries from the time step. The untrimmed figure is the reading at code 32, and the trimmed figure is the largest of the five readings at the chosen code.
+On the first mismatch sample of each corner (seed 1) the trim controller itself runs the search. The bench compiles `rtl/trim_ctrl.sv` with ngspice's `vlnggen` script into a d_cosim library in the run folder, and trim_ctrl drives the channel's TRIM pins through the full waits, 868 cycles in one transient. Reset is released at 0.5 µs and trim_mode rises at 0.6 µs, before the first rising edge of CLK at 1.0 µs (edge 0). trim_ctrl releases its reset through a two-flop synchronizer, so its search starts on edge 2 and the decisions fall on edges 242, 367, 492, 617, 742 and 867. The bench takes this latency from the constant `SYNCHRONIZER_EDGES` in `impscf/closedloop.py` and counts every read edge from it. It checks that TRIM is 32 with DONE low before edges 241 and 242 and that TRIM has left 32 before edge 243. A controller that starts its search on another edge therefore fails with a message that names the edge, instead of being read at the wrong edges.
+
+Before the long transient the bench runs the same deck over the first 60 cycles, predicts VOUT at the first decision from cycles 30 to 59, and takes its difference from the accurate reading of code 32 as the correction. The bench comparator's threshold (VTESTREF) is set to VCM + 0.22 mV plus that correction, and the comparator is latched as CLK falls at the end of φ1. Just before each decision edge the bench reads the code on the pins and the latched ABOVE, runs the search over those ABOVE readings, and fails unless every trial code and the final code agree and DONE rises only with the sixth decision.
+
+At each decision the bench also reads VOUT where CLK falls, and VOUT 51 ns earlier for its slope. It reads the threshold, the clock edge that latches ABOVE and the delays of the clock bridge, the inverter and the comparator from the deck that ran (`trim_logic.sp` in the run folder), and fails if VOUT was not read at that edge. A latched ABOVE that disagrees with VOUT against the threshold fails, unless VOUT lies within what it moves at that slope over the latch delay. With XSPICE's default of 1 ns a gate the delay is 3 ns. VOUT moved 66 to 75 V/s at the strobes at tt and 103 to 109 V/s at ff, so the window was 0.20 to 0.33 µV and any larger disagreement fails.
+
+With `signoff sim signoff/impscf.toml trim --corner tt_27C_1v80 --samples 2` (branch trim with the synchronized trim_ctrl), trim_ctrl drove codes 32, 16, 24, 28, 26 and 27 and ended on 26 with DONE high, as the search did, and every latched ABOVE agreed with VOUT. The closest decision was the sixth, with VOUT 52.3 µV above the threshold. At ff the codes were the same, and the closest decision was again the sixth, 28.9 µV above the threshold.
+
+On the other samples the bench does not simulate every cycle of the waits. Before the first decision it runs 60 cycles, fits the settling of cycles 30 to 59 with a free pole, and predicts the sample at cycle 240. Before each later decision it runs 16 cycles and predicts the sample at cycle 125 from cycles 2 to 15 with the pole from the first fit. A chain that changes code after 16 cycles has not settled, so each later prediction is corrected by what the chain had left at the code change against the tester's predicted VOUT there, decayed over the 125-cycle wait. `make trimfit` simulates this shortened chain and a chain with the tester's full waits on the same die, and compares each prediction with the full chain's sample. At seed 1 of the extracted core the largest difference was 1.29 µV at tt, 1.79 µV at ss and 0.83 µV at ff, and no decision changed.
+
+The bench then reads the chosen code at 27 °C and 1.8 V, and at 1.62 and 1.98 V and at −40 and 85 °C, each in a run of its own at reltol 1e-4 that starts from VCM on every plate, runs 12 cycles and fits cycles 3 to 11 with the capacitor-ratio pole, as it read code 32. Against a fit of cycles 5 to 35 the 12-cycle fit moves a reading by at most 4.9 µV (`scripts/reading_window_check.py` on 10 readings at tt and ff, seed 2), against the 0.1 mV that every reading carries from the time step. The untrimmed figure is the reading at code 32, and the trimmed figure is the largest of the five readings at the chosen code.
+
+| Figure, `signoff sim signoff/impscf.toml trim --samples 2` | tt, seed 1 | tt, seed 2 | ff, seed 1 | ff, seed 2 |
+|---|---|---|---|---|
+| `search_error_uv` (µV) | 2.08 | 1.05 | 23.81 | 1.32 |
+| `search_correction_uv` (µV) | −77.45 | −21.32 | −71.52 | −43.49 |
+| chosen code | 26 | 35 | 26 | 35 |
+| `offset_after_mv` | 0.2136 | 0.1601 | 0.1956 | 0.1601 |
+
+These come from branch trim with the present trim_ctrl. With the synchronized trim_ctrl, seed 1 gave 1.77 µV at tt and 23.50 µV at ff (corrections of −77.76 and −71.83 µV), with the same codes and readings.
 
 ## Trim logic
 
-trim_ctrl (`rtl/trim_ctrl.sv`) is the on-chip controller of the production procedure. It is synthesisable SystemVerilog in one clock domain on the rising edge of CLK, with an asynchronous active-low reset, and drives TRIM[5:0] of the channel.
+trim_ctrl (`rtl/trim_ctrl.sv`) is the on-chip controller of the production procedure. It is synthesisable SystemVerilog in one clock domain on the rising edge of CLK, and drives TRIM[5:0] of the channel. rst_n asserts the reset at once, and its release is retimed on CLK by a two-flop synchronizer inside the block. Only those two flops take rst_n on their reset pin. Every other flop is reset by the synchronizer's output and leaves reset on the same edge, so the stored code can no longer be torn by a release that falls close to a clock edge (finding 27 of the design review).
 
 | Port | Width | Direction | Description |
 |---|---|---|---|
 | clk | 1 | input | the channel's CLK |
-| rst_n | 1 | input | asynchronous reset, active low; trim = 32, done = 0 |
-| trim_mode | 1 | input | a rising edge seen on clk starts a search at code 32; low stops a search and holds the code |
-| above | 1 | input | the tester's answer, sampled on the decision edge; 1 clears the trial bit |
-| fuse_code | 6 | input | stored trim code, read once after reset |
-| fuse_valid | 1 | input | high when fuse_code holds a programmed code; must be driven before reset is released |
+| rst_n | 1 | input | asynchronous reset, active low, sets trim = 32 and done = 0 at once and is released through the two-flop synchronizer |
+| trim_mode | 1 | input | a rising edge seen on clk starts a search at code 32 unless a valid stored code has loaded. Low before done ends the search and returns the code to 32 |
+| above | 1 | input | the tester's answer, sampled on the decision edge. 1 clears the trial bit |
+| fuse_code | 6 | input | stored trim code, read on the first edge out of reset |
+| fuse_valid | 1 | input | high when fuse_code holds a programmed code. It locks trim mode out and must be driven before reset is released |
 | trim | 6 | output | code to the trim DAC, held outside a search |
 | done | 1 | output | asserted with the sixth decision, held until the next search starts |
 
-Reset sets the code to 32. On the first rising edge of CLK after reset is released, with trim_mode low, the code is loaded from fuse_code if fuse_valid is high and stays at 32 if it is low. If trim_mode is already high at that edge, the search starts at 32 and the fuses are not read. After that edge the fuse inputs are ignored until the next reset. The tester reads TRIM[5:0] once done is high and programs that code into the fuses with the valid bit set, and at every power-up the chip presents them at reset release. The fuse inputs are static, so the flow does not time them (a false path in `flow/trim_ctrl/constraint.sdc`), and the d_cosim wrapper of the trim bench ties fuse_valid low.
+Count the rising edges of CLK from the first one after rst_n rises, as edge 0. Edges 0 and 1 clock the synchronizer, and edge 2 is the first edge out of reset, the first at which the block sees trim_mode. A release that falls inside the synchronizer's recovery window of edge 0 can be taken on edge 1 instead, which moves every later edge by one.
 
-The waits are the parameters FIRST_WAIT (240 cycles from entry) and NEXT_WAIT (125 cycles from each code change), so the decisions fall on edges 240, 365, 490, 615, 740 and 865 after the entry edge.
+On the first edge out of reset the block reads the fuses, whatever trim_mode is. With fuse_valid high it loads fuse_code and locks trim mode out until the next reset, so a trim_mode that floats high in the field or a glitch on it leaves the stored code on TRIM. With fuse_valid low the code stays at 32, and a search starts on the first edge out of reset at which trim_mode is high and was low on the edge before, or at once if trim_mode is already high on that first edge. After the first edge the fuse inputs are ignored until the next reset. The fuse inputs are static, so the flow does not time them (a false path in `flow/trim_ctrl/constraint.sdc`), and the d_cosim wrapper of the trim bench ties fuse_valid low.
+
+The waits are the parameters FIRST_WAIT (240 cycles from entry) and NEXT_WAIT (125 cycles from each code change), so the decisions fall on edges 240, 365, 490, 615, 740 and 865 after the entry edge. If trim_mode falls before done, the search stops and TRIM returns to 32, the stored code of every die that can search (finding 30 of the design review). A one-cycle pulse on trim_mode after the load therefore ends on 32 as well. If trim_mode falls after done, the found code stays on TRIM until the next reset, and the tester reads it there and programs it into the fuses. A new trim-mode entry after done starts a new search at 32.
 
 | Bench | Row | What it does |
 |---|---|---|
-| `logicsim` (`make logicsim`) | `logic_bench` | Verilator bench around a reference model of the procedure that counts edges upward: all 64 ABOVE sequences, resets and trim-mode exits at 13 points of a search, trim mode held after DONE, 400 bursts of random traffic with random fuse inputs at each reset, all 64 stored codes loaded with fuse_valid high and low, a trim-mode entry after each valid load, trim mode high at reset release, and fuse inputs scrambled after the load, checking trim and done on every edge |
-| `logicreset` (`make logicreset`) | `logic_reset` | Icarus test that powers up with every input unknown (the fuse inputs too), asserts reset while the clock is still unknown, runs the clock in reset, releases it with fuse_valid low and fuse_code unknown and clocks on, then makes fuse_valid unknown again after the load, and counts the output bits that are X or Z at each of those five points. A last release with fuse_valid unknown must give an unknown code, and is printed but not counted |
-| `flow` (`make flow`) | `logic_routed`, `logic_setup_slack`, `logic_hold_slack` | the stock OpenROAD flow on sky130hd (`flow/trim_ctrl/`), repaired at the slow and fast corners, then routed timing with each corner's Liberty loaded alone and a 5 % derate |
+| `logicsim` (`make logicsim`) | `logic_bench` | Verilator bench around a reference model of the procedure that counts edges upward and holds the block in reset for two edges after every release. It runs all 64 ABOVE sequences, resets and trim-mode exits at 13 points of a search, trim mode held after done, all 64 stored codes loaded with fuse_valid high and low, a trim-mode entry after each load (locked out when valid, a full search when not), trim mode high at reset release with valid and not-valid fuses, reset released at eight phases of the CLK period, one-cycle trim_mode pulses after valid and not-valid loads, exits before done at 13 points with a valid stored code, fuse inputs scrambled after the load, and 400 bursts of random traffic with random fuse inputs at each reset. It checks trim and done against the model on every edge |
+| `logicreset` (`make logicreset`) | `logic_reset` | Icarus test that powers up with every input unknown (the fuse inputs too), asserts reset while the clock is still unknown, runs the clock in reset, releases it with fuse_valid low and fuse_code unknown and clocks on, then makes fuse_valid unknown again after the load, and counts the output bits that are X or Z at each of those five points. A last release with fuse_valid unknown must give an unknown code three edges later, and is printed but not counted |
+| `flow` (`make flow`) | `logic_routed`, `logic_setup_slack`, `logic_hold_slack`, `logic_recovery_slack`, `logic_removal_slack` | the stock OpenROAD flow on sky130hd (`flow/trim_ctrl/`), repaired at the slow and fast corners, then routed timing with each corner's Liberty loaded alone and a 5 % derate. Setup, hold, recovery and removal slack are read per endpoint by the role of its check. The last two rows are the project's own |
 | `trim`, first sample of each corner | finding 14 of the design review | trim_ctrl drives the channel's TRIM pins through d_cosim (see Production trim) |
+| `tests/test_trim_reset.py` | | synthesises `rtl/trim_ctrl.sv` with Yosys and fails unless exactly two flops take rst_n on their reset pin, chained from a constant one, with every other flop reset by the second. It refuses the controller as it was before the synchronizer (`tests/cases/logic/trim_ctrl_direct_reset.sv`, where all 23 flops take rst_n) |
 
-The flow constrains clk at 20 ns, far above the channel's 3.9 µs, so its slack measures the logic and not the clock. ABOVE is timed from the falling edge, as the tester strobes it there.
+The flow constrains clk at 20 ns, far above the channel's 3.9 µs, so its slack measures the logic and not the clock. ABOVE is timed from the falling edge, as the tester strobes it there. rst_n is a false path, because it comes from the power-on reset with no relation to CLK and reaches only the synchronizer. The synchronized reset is timed by the recovery and removal checks of the 24 flops that it resets.
+
+On commit a564d62 (`signoff sim signoff/impscf.toml BENCH --corner tt_27C_1v80` for `logicsim`, `logicreset` and `flow`), the bench gave 0 failures in 558,794 checks over 278,817 cycles, the reset test 0 unknown outputs, and the routed block 0 router violations with these slacks (routed netlist with its SPEF):
+
+| Corner | Setup | Hold | Recovery | Removal |
+|---|---|---|---|---|
+| slow (ss, −40 °C, 1.60 V) | 4.548 ns | 0.727 ns | 18.785 ns | 0.244 ns |
+| fast (ff, −40 °C, 1.95 V) | 5.635 ns | 0.219 ns | 19.640 ns | 0.151 ns |
+
+The hold figure no longer includes removal checks, which the timer's single worst slack mixes in. With the planted late decision applied to a copy of that tree, `logicsim` counted 78,175 failed checks (`python3 scripts/trim_logic.py sim` on the patched copy, not the sign-off's fault rerun).
 
 ## Design benches
 

@@ -49,16 +49,16 @@ The channel macro and trim_ctrl are separate blocks. trim_ctrl drives TRIM[5:0] 
 
 ## trim_ctrl interface
 
-trim_ctrl (`rtl/trim_ctrl.sv`) is one clock domain on the rising edge of CLK, with an asynchronous reset.
+trim_ctrl (`rtl/trim_ctrl.sv`) is one clock domain on the rising edge of CLK. rst_n resets it at once and is released on CLK through a two-flop synchronizer inside the block, so you can drive rst_n from the power-on reset with no relation to CLK.
 
 | Port | Width | Direction | Description |
 |---|---|---|---|
 | clk | 1 | input | CLK of the channel |
-| rst_n | 1 | input | reset, active low; trim = 32, done = 0 |
-| trim_mode | 1 | input | a rising edge sampled on clk starts a search at code 32; low stops it and holds the code |
-| above | 1 | input | sampled on the decision edge; 1 clears the trial bit |
-| fuse_code | 6 | input | stored trim code, read once after reset |
-| fuse_valid | 1 | input | high when fuse_code holds a programmed code; must be driven before reset is released |
+| rst_n | 1 | input | reset, active low, asynchronous. Sets trim = 32 and done = 0 at once, and is released through the synchronizer |
+| trim_mode | 1 | input | a rising edge sampled on clk starts a search at code 32, unless a valid stored code has loaded. Low before done stops the search and returns the code to 32 |
+| above | 1 | input | sampled on the decision edge. 1 clears the trial bit |
+| fuse_code | 6 | input | stored trim code, read on the first edge out of reset |
+| fuse_valid | 1 | input | high when fuse_code holds a programmed code. Locks trim mode out, and must be driven before reset is released |
 | trim | 6 | output | code to the trim DAC, held outside a search |
 | done | 1 | output | asserted with the sixth decision and held until the next search starts |
 
@@ -67,21 +67,27 @@ trim_ctrl (`rtl/trim_ctrl.sv`) is one clock domain on the rising edge of CLK, wi
 | FIRST_WAIT | 240 | clock cycles from trim-mode entry to the first decision |
 | NEXT_WAIT | 125 | clock cycles from a code change to the next decision |
 
-On the clock edge that sees trim_mode rise, trim_ctrl sets the code to 32 with bit 5 as the first trial. At each decision the trial bit is cleared when above is 1, the next lower bit is set as the new trial, and the wait restarts. After the bit-0 decision the code is final and done is asserted. Outside trim mode the controller holds the code that was set.
+Reset sets the code to 32. Count the rising edges of CLK from the first one after rst_n rises, as edge 0. Edges 0 and 1 clock the synchronizer, and edge 2 is the first edge out of reset. If rst_n rises within the synchronizer's recovery window of edge 0, the release can be taken one edge later, and the first edge out of reset is edge 3. Until then the code is 32 and done is low.
 
-Reset sets the code to 32. On the first rising edge of CLK after reset is released, with trim_mode low, the code is loaded from fuse_code if fuse_valid is high and stays at 32 if it is low. If trim_mode is already high at that edge, the edge counts as a trim-mode entry, so the search starts at 32 and the fuses are not read. After that edge the fuse inputs are ignored until the next reset, and the code changes only when a search runs. Between reset release and the first edge the code is 32. An unknown fuse_valid gives an unknown code in simulation, so an undriven fuse input shows in your chip-level simulation.
+On the first edge out of reset trim_ctrl reads the fuses, whatever trim_mode is. If fuse_valid is high it loads fuse_code, and trim mode is locked out until the next reset. A trim_mode that floats high or glitches in your application then leaves the stored code on TRIM. If fuse_valid is low the code stays at 32. After that edge the fuse inputs are ignored until the next reset. An unknown fuse_valid gives an unknown code in simulation, so an undriven fuse input shows in your chip-level simulation.
+
+Tie trim_mode low in your application. The lockout holds only on a die whose fuses are programmed, so on an unprogrammed die a trim_mode held high would run a search on whatever VIN is and keep its code until the next reset.
+
+On a die with fuse_valid low, the clock edge that sees trim_mode rise, or the first edge out of reset if trim_mode is already high there, is the entry edge. trim_ctrl sets the code to 32 with bit 5 as the first trial. At each decision the trial bit is cleared when above is 1, the next lower bit is set as the new trial, and the wait restarts. After the bit-0 decision the code is final and done is asserted. If trim_mode falls before done, the search stops and the code returns to 32. If it falls after done, the found code stays until the next reset. A new rising edge of trim_mode starts a new search at 32.
+
+Note that in a two-state simulator that starts every flop at zero (Verilator), trim and done take their reset values on the first clock edge with rst_n low, not when rst_n falls, unless the clock has run before the first reset.
 
 ## Production trim
 
-The tester runs the trim at 27 °C and 1.8 V with VIN held at VCM. The steps are:
+The tester runs the trim at 27 °C and 1.8 V with VIN held at VCM, on a die whose fuses are not programmed (fuse_valid low). The steps are:
 
 1. Hold rst_n low for at least one CLK period, then release it. TRIM is 32.
-2. Raise trim_mode. The rising edge of CLK that sees it high is edge 0.
-3. Compare VOUT with VCM + 0.22 mV (half a nominal trim step) at the end of φ1 of every cycle, and present the result on above before the next rising edge of CLK.
-4. Wait for done, then lower trim_mode. The code stays as set. Read it from TRIM[5:0] while done is high.
+2. Raise trim_mode. The first rising edge of CLK that sees it high is edge 0 of the search. If trim_mode is already high when rst_n rises, edge 0 is the third rising edge of CLK after the release (the fourth if the release falls within the synchronizer's recovery window).
+3. Compare VOUT with VCM + 0.22 mV (half a nominal trim step) at the end of φ1 of every cycle, and present the result on above before the next rising edge of CLK. The comparison must be accurate to 70 µV, the share of the trimmed-offset budget that is left for it (see Production trim in the README).
+4. Wait for done, then lower trim_mode. The code stays as set. Read it from TRIM[5:0] while done is high. If you lower trim_mode before done, TRIM returns to 32 and you must start again from step 2.
 5. Program that code into the fuses with the valid bit set.
 
-At every power-up the chip presents the fuse contents on fuse_code with fuse_valid high at reset release, and trim_ctrl loads the code on the first clock. A die whose fuses are not programmed has fuse_valid low and runs at code 32, untrimmed.
+At every power-up the chip presents the fuse contents on fuse_code with fuse_valid high at reset release, and trim_ctrl loads the code on the first edge out of reset and locks trim mode out. A die whose fuses are not programmed has fuse_valid low and runs at code 32, untrimmed.
 
 | Decision | Clock edge after entry | Trial code set before it | Time after entry at 256 kHz |
 |---|---|---|---|
