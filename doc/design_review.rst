@@ -230,3 +230,61 @@ This review read the channel after its core was drawn and its model, logic and d
      - moderate
      - Fixed with the drawing of the whole macro, which cuts the mismatch that moves the step and the range.
      - Not covered yet.
+
+Review of the third landing
+---------------------------
+
+This review reran CI on a clean clone of the third landing, read the trim logic and its constraints, replayed the closed-loop check on the CI run's own readings and swept ngspice's tolerances on one die.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 5 29 8 29 25
+
+   * - No.
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - 26
+     - The closed-loop check let a disagreement between the latched ABOVE and VOUT pass within 0.1 mV of the threshold, so a comparator at VCM alone, or 0.1 mV off, passed on dies whose VOUT fell between the two thresholds.
+     - moderate
+     - A disagreement fails unless VOUT lies within its slope at the strobe times the latch delay (3 ns, about 0.2 uV). The threshold, the latching edge and the delays are read from the deck that ran.
+     - ``tests/test_closedloop.py`` (a comparator at VCM and one 20 uV off its threshold refused, a disagreement within the window reported), and the first ``trim`` sample of each corner. With ``signoff sim signoff/impscf.toml trim`` at tt and ff on the extracted core every ABOVE agreed, the closest 28.9 uV above the threshold (ff).
+   * - 30
+     - 27
+     - rst_n cleared every flop of trim_ctrl and was timed as a synchronous input, but it comes from the power-on reset. A release inside the recovery window of one edge let ``loaded`` leave reset on that edge and trim[5] on the next, so a die fused at code 27 would run at code 59 (about 14 mV) until the next reset.
+     - serious
+     - A two-flop reset synchronizer inside trim_ctrl. rst_n asserts it at once and reaches no other flop, and every other flop is reset by the synchronized reset and leaves reset on one edge. The constraints make rst_n a false path, and the flow reports the recovery and removal slack of the synchronized reset at the slow and fast corners as project rows. The block now sees trim_mode first on the third rising edge after the release, two edges later than before.
+     - ``tests/test_trim_reset.py`` (Yosys netlist with only the synchronizer's two flops on rst_n, which refuses the previous RTL with all 23 flops on it), ``logicsim`` with reset released at eight phases of CLK, and ``flow`` with the rows ``logic_recovery_slack`` and ``logic_removal_slack``. In ``signoff sim`` runs on commit a564d62 the bench gave 0 failures in 558,794 checks, and the routed block 18.785 ns of recovery slack and 0.151 ns of removal slack, with 4.548 ns of setup and 0.219 ns of hold slack.
+   * - 31
+     - 28
+     - ``make trimfit`` built the shortened chain from the full-wait records, so the chain that the bench runs was never simulated beside the full one.
+     - minor
+     - ``make trimfit`` simulates the shortened chain and the full-wait chain on the same die and compares each decision.
+     - ``make trimfit`` at tt, ss and ff on the extracted core, seed 1: largest difference 1.29, 1.79 and 0.83 uV, no decision turned.
+   * - 32
+     - 29
+     - Each trim-range code read 20 cycles and was extrapolated with the nominal pole 20/21, while the extracted array's pole is about 0.95247. A synthetic sweep with every step exactly 0.44 mV read the largest step 16 uV low to 8 uV high, depending on the die's offset.
+     - moderate
+     - COST29FIX
+     - COST29RUN
+   * - 33
+     - 30
+     - Once the stored code had loaded, one CLK edge with trim_mode high set TRIM to 32 and started a search, and the partial code stayed after trim_mode fell. A trim_mode left floating high in the field would run a whole search on the battery voltage and keep that code.
+     - minor
+     - A valid stored code locks trim mode out from the edge that loads it, and the fuses are read on the first edge out of reset whatever trim_mode is. On a die with fuse_valid low, trim mode left before done returns TRIM to 32, and trim mode left after done keeps the found code until the next reset.
+     - ``logicsim``: one-cycle trim_mode pulses after 16 valid and 16 not-valid loads, trim_mode held high through the whole search time on all 64 valid loads and with trim_mode high at reset release, exits before done at 13 points with valid and not-valid fuses, each checked against the reference model on every edge (the same run as finding 27).
+   * - 34
+     - 31
+     - The datasheet's offset-trim section named two sources for one plot, and this document numbered the second landing's findings 19 to 28 where the design review numbers them 16 to 25.
+     - minor
+     - Every table of this document has a column with the design review's own number beside its own. The offset-trim figure and its table name one run each.
+     - This document and the datasheet's Offset before and after trim section.
+   * - 35
+     - 32
+     - The search differed from the accurate readings by up to 131 uV in the CI rerun of commit 2673c86, above the stated 96 uV, and no figure or row followed it.
+     - moderate
+     - The bench corrects each search value by its difference from an accurate reading of code 32 and prints ``search_error_uv`` at the chosen code. The row ``trim_search_error`` holds it to 70 uV, the trimmed-offset limit less 0.28 mV of rounding and 0.65 mV of drift.
+     - The ``trim`` bench on every sample. With ``signoff sim signoff/impscf.toml trim --samples 2`` on the extracted core the figure was 2.08 and 1.05 uV at tt and 23.81 and 1.32 uV at ff.

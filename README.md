@@ -147,7 +147,7 @@ Before the long transient the bench runs the same deck over the first 60 cycles,
 
 At each decision the bench also reads VOUT where CLK falls, and VOUT 51 ns earlier for its slope. It reads the threshold, the clock edge that latches ABOVE and the delays of the clock bridge, the inverter and the comparator from the deck that ran (`trim_logic.sp` in the run folder), and fails if VOUT was not read at that edge. A latched ABOVE that disagrees with VOUT against the threshold fails, unless VOUT lies within what it moves at that slope over the latch delay. With XSPICE's default of 1 ns a gate the delay is 3 ns. VOUT moved 66 to 75 V/s at the strobes at tt and 103 to 109 V/s at ff, so the window was 0.20 to 0.33 µV and any larger disagreement fails.
 
-With `signoff sim signoff/impscf.toml trim --corner tt_27C_1v80 --samples 2` (branch trim with the synchronized trim_ctrl), trim_ctrl drove codes 32, 16, 24, 28, 26 and 27 and ended on 26 with DONE high, as the search did, and every latched ABOVE agreed with VOUT. The closest decision was the sixth, with VOUT 52.3 µV above the threshold. At ff the codes were the same, and the closest decision was again the sixth, 28.9 µV above the threshold.
+With `signoff sim signoff/impscf.toml trim --corner tt_27C_1v80 --samples 2` (commit 3adc832 with the trim_ctrl of commit e8f6e96), trim_ctrl drove codes 32, 16, 24, 28, 26 and 27 and ended on 26 with DONE high, as the search did, and every latched ABOVE agreed with VOUT. The closest decision was the sixth, with VOUT 52.3 µV above the threshold. At ff the codes were the same, and the closest decision was again the sixth, 28.9 µV above the threshold.
 
 On the other samples the bench does not simulate every cycle of the waits. Before the first decision it runs 60 cycles, fits the settling of cycles 30 to 59 with a free pole, and predicts the sample at cycle 240. Before each later decision it runs 16 cycles and predicts the sample at cycle 125 from cycles 2 to 15 with the pole from the first fit. A chain that changes code after 16 cycles has not settled, so each later prediction is corrected by what the chain had left at the code change against the tester's predicted VOUT there, decayed over the 125-cycle wait. `make trimfit` simulates this shortened chain and a chain with the tester's full waits on the same die, and compares each prediction with the full chain's sample. At seed 1 of the extracted core the largest difference was 1.29 µV at tt, 1.79 µV at ss and 0.83 µV at ff, and no decision changed.
 
@@ -160,7 +160,7 @@ The bench then reads the chosen code at 27 °C and 1.8 V, and at 1.62 and 1.98 V
 | chosen code | 26 | 35 | 26 | 35 |
 | `offset_after_mv` | 0.2136 | 0.1601 | 0.1956 | 0.1601 |
 
-These come from branch trim with the present trim_ctrl. With the synchronized trim_ctrl, seed 1 gave 1.77 µV at tt and 23.50 µV at ff (corrections of −77.76 and −71.83 µV), with the same codes and readings.
+These come from commit 28c084f with the trim_ctrl of commit 2673c86 and a synchronizer latency of 0. With the synchronized trim_ctrl, seed 1 gave 1.77 µV at tt and 23.50 µV at ff (corrections of −77.76 and −71.83 µV), with the same codes and readings.
 
 ## Trim logic
 

@@ -152,19 +152,11 @@ A first version walked the codes from 0 to 63, started VOUT at −14 mV, ran 14 
 
 ## Comparator check in the closed-loop trim
 
-The closed-loop trim sample replayed the search over the ABOVE readings that trim_ctrl latched, so a comparator of the wrong sense or threshold would have gone unnoticed as long as the logic followed it. The bench now reads VOUT at each strobe (where the clock source falls through half the supply in the cycle before the decision edge) and fails unless the latched ABOVE equals VOUT against VCM + 0.22 mV. A disagreement within the search tolerance of the threshold is printed and not failed. The first run of the check failed at the end of its transient, because the run saved only the nodes that it already read and not the clock source, and a test now compares the deck's saved nodes with its measures.
+The closed-loop sample compares each latched ABOVE with VOUT at the strobe. It first let a disagreement within 0.1 mV of the threshold pass, the difference between the search and an accurate reading, which is another quantity. A comparator at VCM alone, or 0.1 mV off its threshold, passed on every die whose VOUT fell between the two thresholds (finding 26 of the design review).
 
-The tolerance is the largest difference between the search at reltol 1e-3 and a reading of the same code at 1e-4, taken over every trim sample run for these entries (tt seeds 1 and 2, ff seeds 10001 and 10002, both trees).
+The latched ABOVE and VOUT come from the same falling CLK edge of one transient, so they can differ only by what VOUT moves between the measure and the latch. The bench now reads VOUT at the strobe and 51 ns before it, and takes the slope. It reads the threshold (VTESTREF), the edge on which the latch is clocked and the delays of the clock bridge, the inverter and the comparator bridge from the kept deck `trim_logic.sp`, with XSPICE's 1 ns default where the deck sets none, and checks that the strobe measure fell on that edge in the cycle before each decision. A disagreement passes, and is printed, only when VOUT lies within the slope times that delay of the threshold. A deck with a missing or garbled threshold, latch, bridge or clock line stops the bench.
 
-| Sample (extracted core) | Code 32 | Chosen code |
-|---|---|---|
-| tt, seed 1 (trim_ctrl, VOUT 50 ns before the strobe) | −78.0 µV | −84.3 µV (27) |
-| tt, seed 1 (trim_ctrl, VOUT at the strobe) | −73.9 µV | −80.6 µV (27) |
-| tt, seed 2 | −21.3 µV | −20.3 µV (35) |
-| ff, seed 10001 | −12.1 µV | −14.1 µV (37) |
-| ff, seed 10002 | −33.9 µV | −40.1 µV (28) |
-
-The largest is 84 µV, above the 62 µV given so far and the 71 µV seen with `make trim SEED=3 CORNER=tt` on the schematic, so the tolerance is 0.1 mV (`SEARCH_TOLERANCE_V` in `impscf/trim.py`). In the closed-loop run at tt, seed 1, every decision agreed with VOUT, the closest being 25.5 µV below the threshold (code 27). The CI run of commit b8415c0 gave 96.0 µV at ff, seed 1, code 27 (81 µV at tt and 52 µV at ss), inside the 0.1 mV tolerance but with little room, so a tighter tolerance would need a search at a finer reltol, which costs about three times as much per cycle.
+At the strobes of the closed-loop runs (commit 3adc832 with the trim_ctrl of commit e8f6e96) VOUT rose 66 to 75 V/s at tt and fell 103 to 109 V/s at ff, which gives windows of 0.20 to 0.33 µV. Every decision agreed, the closest with VOUT 52.3 µV above the threshold at tt and 28.9 µV above it at ff (the sixth decision). `tests/test_closedloop.py` refuses a comparator at VCM on dies 0.01, 0.12 and 0.21 mV above VCM, a comparator 20 µV above or below its threshold on dies between the two thresholds, a reversed comparator and a doubled threshold, passes a disagreement of 0.05 µV within a 0.3 µV window and fails it with a 0.03 µV window.
 
 ## Trim sample through trim_ctrl
 
@@ -188,3 +180,51 @@ Scaled bench by bench from the 25,600 CPU-seconds of the faster CI machine (15 s
 ## Quarter-length nulling resistor shorted X to VDD
 
 The planted design slip draws RZ 6.1 µm long instead of 24.4 µm in the schematic and in the layout script. The first layout patch moved the met1-to-met2 via and the met2 wire of X down to the shorter resistor's head, and LVS of impscf_ota found X joined to VDD, because that wire then crossed a VDD strap. The patch now keeps the via and the wire where they were and runs a met1 strip along the resistor from each new head to them. `signoff run signoff/core.toml --only lvs,drc` passed on the patched copy, and loop1 on its extraction gave 40.1, 47.1 and 35.3° at tt, ss and ff.
+
+## Bound on the search error
+
+The trimmed-offset row of 1.0 mV has to hold the rounding residual and the drift at the hold points. The search keeps the largest code whose VOUT is not above VCM + 0.22 mV, so with steps s of at most 0.5 mV and a search that is off by d, the residual at 27 °C and 1.8 V lies in (0.22 mV − s − d, 0.22 mV + d], at most 0.28 mV + d. The architecture's after-trim budget gives step drift times code 0.25 mV, the change of charge injection over supply 0.2 mV and temperature drift 0.2 mV, so d may be 1.0 − 0.28 − 0.65 = 0.07 mV. The project row `trim_search_error` holds the trim bench's `search_error_uv` to 70 µV. Before the change below the search missed that bound: the old bench differed by up to 80.6 µV at tt and 96.0 µV at ff on the samples run here, and finding 32 of the design review found 131 µV in its CI rerun of commit 2673c86.
+
+## Search corrected at code 32
+
+The search at reltol 1e-3 differs from the accurate reading at reltol 1e-4 by an amount that changes little between the codes of one die: 73.9 and 80.6 µV low at codes 32 and 27 on seed 1 at tt, 21.3 and 20.3 µV at codes 32 and 35 on seed 2, 77.1 and 96.0 µV at codes 32 and 27 on seed 1 at ff, 43.5 and 44.8 µV on seed 2 (old bench, numbers from the runs below). The bench now reads code 32 at reltol 1e-4 before the search, takes the search's difference there as the die's correction and decides every trial on the corrected value. The closed-loop sample gets its correction from a 60-cycle run of its own deck before the long run, and moves the bench comparator's threshold by it. The figure is taken at the chosen code, which the correction did not use.
+
+Each tree ran `signoff sim signoff/impscf.toml trim --corner CORNER --samples 2 -j 1` on a core of its own, the old bench (commit 2673c86) and the new one (commit 28c084f with the trim_ctrl of commit 2673c86 and a synchronizer latency of 0) started together. CPU seconds of the two samples:
+
+| Corner | Old | New | Seed 1, old → new | Seed 2 | `search_error_uv`, seeds 1 and 2 |
+|---|---|---|---|---|---|
+| tt | 1117 | 1179 | code 27 → 26, trimmed 0.3835 → 0.2136 mV | code 35, every reading unchanged | 2.08, 1.05 µV |
+| ff | 1184 | 1249 | code 27 → 26, trimmed 0.3832 → 0.1956 mV | code 35, every reading unchanged | 23.81, 1.32 µV |
+
+The 60-cycle run took 43 s (tt) and 47 s (ff), which is most of the 5 % added. The untrimmed readings did not move. On seed 1 the chosen code moved from 27 to 26 at both corners, and this is a correction. The old bench's own reading of code 27 at reltol 1e-4 was +0.2751 mV at tt and +0.2731 mV at ff, above the 0.22 mV threshold, so the tester's rule clears bit 0 there. The old search had read +0.1945 and +0.1771 mV at reltol 1e-3 and kept it. Code 26 reads −0.1428 mV (tt) and −0.1483 mV (ff).
+
+The ff figure of seed 1 is the largest seen. The 60-cycle run predicted the first decision 5.5 µV above what the long run sampled there, and the search's error moved by 18.2 µV between codes 32 and 26 (−77.1 and −95.3 µV), so the correction is close to a die constant but not exact. A search at reltol 1e-4 was not tried. It would cost about three times as much a cycle, which is about 200 s more for each shortened sample and 1,500 s more for each closed-loop sample, and the tolerances between 1e-4 and 1e-3 moved a reading by 0.12 to 1.0 mV, not monotonically (finding 32 of the design review).
+
+## Entry edge after the reset synchronizer
+
+trim_ctrl now releases its reset through two flops, so with reset released at 0.5 µs and trim_mode high at 0.6 µs it starts its search on the third rising CLK edge (edge 2) instead of the first. The closed-loop bench counts its decision and read edges from the constant `SYNCHRONIZER_EDGES`. To catch a constant that does not match the logic, it reads TRIM and DONE one edge before the first decision and one edge after it: the code must be 32 with DONE low before the decision and must have left 32 after it. Runs on copies whose trim_ctrl waits 20 and 10 cycles instead of 240 and 125 (schematic, tt, seed 1) showed all four pairings. The present trim_ctrl passed with the constant at 0 and the synchronized one with 2. The present trim_ctrl with 2 stopped with "trim_ctrl drives code 16 (DONE 0) before edge 21: its search started before edge 2", and the synchronized one with 0 with "trim_ctrl still drives code 32 after edge 20: its search started after edge 0".
+
+## Shortened chain beside the full waits
+
+`make trimfit` used to run the search with the full waits and build what the 60- and 16-cycle chain would have seen by adding a computed remainder to the full-wait records, so the chain that the bench runs was never simulated beside the full one (finding 28 of the design review). It now reads code 32 at reltol 1e-4, runs the chain with the tester's full waits in one ngspice session, and then runs the bench's shortened chain in another session, taking the full chain's answers so that both walk the same codes. Each decision's prediction is compared with the full chain's sample, and a decision counts as turned when the two fall on opposite sides of the corrected threshold.
+
+Differences in µV, prediction less sample, from `make trimfit CORNER=tt`, `CORNER=ss` and `CORNER=ff` at seed 1 on commit 5ee5910:
+
+| Decision | Code | tt | ss | ff |
+|---|---|---|---|---|
+| 1 | 32 | +0.05 | −0.16 | +0.08 |
+| 2 | 16 | −1.29 | −1.79 | −0.83 |
+| 3 | 24 | +0.25 | +0.31 | +0.16 |
+| 4 | 28 | +0.10 | +0.08 | +0.01 |
+| 5 | 26 | −0.02 | −0.04 | −0.01 |
+| 6 | 27 | +0.04 | +0.05 | +0.03 |
+
+No decision turned and no run failed. The closest decision to the threshold was the sixth, 22 µV above it at ss after correction. Each run took 727 to 749 s of CPU, 605 to 621 s of it in the full chain. The largest difference sits at the second decision, which follows the largest code change (32 to 16) after only 60 cycles of recovery from the railed start.
+
+## trim_ctrl outgrew its block
+
+After the reset synchronizer and the trim-mode lockout were added, the OpenROAD flow stopped in global placement with GPL-0301 (utilisation 106.8 %). Synthesis gave 1,316 µm² of cells with 26 flip-flops, against 1,172 µm² with 23 before, which filled 87 % of the 40 × 40 µm core at the floorplan. The 17 port buffers that the placer inserts took it past 100 %. The die is now 70 × 70 µm with a 50 × 50 µm core (`flow/trim_ctrl/config.mk`), and the routed block uses 1,574 µm², 65 % of the core (`signoff sim signoff/impscf.toml flow --corner tt_27C_1v80` on commit a564d62).
+
+## A synchronized reset in a two-state simulator
+
+With the synchronizer in place, the first check of the logic bench failed with trim = 0 while rst_n was low. Verilator starts every flop at zero, so the synchronizer's output was already low when the bench first pulled rst_n low, and the falling edge that resets the rest of the block never came before the first clock edge. The bench now clocks the block twice before its first reset. Icarus starts the flops unknown and sees the edge, and silicon is not affected, because the reset pins of the flops are level-sensitive.
