@@ -42,6 +42,27 @@ def span_seconds(folder):
     return max(times) - min(times)
 
 
+def fault_runs(faults, corners):
+    """Run seconds of every fault rerun below a faults folder, by fault, bench and corner.
+
+    A rerun is any folder that holds a command file, and its bench is the folder above it,
+    wherever signoff puts the fault's copy of the project.
+    """
+    times = defaultdict(lambda: [0.0, 0])
+    for fault in sorted(path for path in faults.iterdir() if path.is_dir()):
+        commands = sorted(fault.rglob("*.log.cmd"))
+        if not commands:
+            raise ValueError(f"{fault}: no *.log.cmd, so the fault's reruns are unknown")
+        for command in commands:
+            run = command.parent
+            if command != min(run.glob("*.log.cmd")):
+                continue
+            key = (fault.name, run.parent.name, corner_of(run.name, corners))
+            times[key][0] += run_seconds(run)
+            times[key][1] += 1
+    return times
+
+
 if __name__ == "__main__":
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "impscf" / "spec"
     corners = ("tt_27C_1v80", "ss_m40C_1v62", "ff_85C_1v98", "other")
@@ -50,7 +71,8 @@ if __name__ == "__main__":
     times = table(folder, corners)
     if not times:
         raise SystemExit(f"error: no bench runs under {folder}")
-    print(f"wall seconds of the bench runs under {folder} (runs sharing the machine's cores)")
+    print(f"seconds of each single-threaded bench run under {folder}, close to its CPU time when no more runs "
+          "than cores share the machine")
     print(f"{'bench':12s}" + "".join(f"{corner:>18s}" for corner in corners) + f"{'runs':>6s}")
     for bench in sorted({bench for bench, _ in times}):
         cells = [times.get((bench, corner)) for corner in corners]
@@ -59,6 +81,20 @@ if __name__ == "__main__":
     total = sum(value[0] for value in times.values())
     print(f"total {total:.0f} s in {sum(value[1] for value in times.values())} runs")
 
-    # report the fault reruns of every configuration, which run after its benches
+    # sum the fault reruns of every configuration, which run after its benches
     for faults in sorted(folder.parent.parent.glob("*/faults")):
-        print(f"fault reruns of {faults.parent.name}: {span_seconds(faults):.0f} s of wall time")
+        try:
+            reruns = fault_runs(faults, corners)
+        except ValueError as error:
+            raise SystemExit(f"error: {error}")
+        if not reruns:
+            raise SystemExit(f"error: no fault reruns under {faults}")
+        print(f"fault reruns of {faults.parent.name}:")
+        for (fault, bench, corner), (seconds, count) in sorted(reruns.items()):
+            print(f"  {fault} {bench} {corner}: {seconds:.0f} s in {count} runs")
+        rerun_total = sum(value[0] for value in reruns.values())
+        print(f"fault reruns of {faults.parent.name}: {rerun_total:.0f} s summed over "
+              f"{sum(value[1] for value in reruns.values())} runs, {span_seconds(faults):.0f} s of wall time")
+        if faults.parent == folder.parent:
+            total += rerun_total
+    print(f"bench runs and fault reruns: {total:.0f} s")

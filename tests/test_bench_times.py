@@ -57,3 +57,42 @@ def test_span_covers_every_file_below_and_empty_fails(tmp_path):
     (tmp_path / "empty").mkdir()
     with pytest.raises(ValueError):
         bench_times.span_seconds(tmp_path / "empty")
+
+
+def test_fault_reruns_add_up_by_fault_bench_and_corner(tmp_path):
+    faults = tmp_path / "faults"
+    make_run(faults / "s6" / "spec" / "model" / "tt_27C_1v80", 100, 400)
+    make_run(faults / "s6" / "spec" / "model" / "ss_m40C_1v62", 100, 350)
+    make_run(faults / "rz" / "copy" / "spec" / "loop1" / "tt_27C_1v80", 500, 530)
+    post = faults / "rz" / "copy" / "spec" / "loop1" / "tt_27C_1v80" / "post.log.cmd"
+    post.write_text("python3 post.py\n")
+    os.utime(post, (520, 520))
+    reruns = bench_times.fault_runs(faults, CORNERS)
+    assert reruns[("s6", "model", "tt_27C_1v80")] == [pytest.approx(300), 1]
+    assert reruns[("s6", "model", "ss_m40C_1v62")] == [pytest.approx(250), 1]
+    assert reruns[("rz", "loop1", "tt_27C_1v80")] == [pytest.approx(30), 1]
+    assert len(reruns) == 3
+
+
+def test_fault_without_a_run_fails(tmp_path):
+    faults = tmp_path / "faults"
+    make_run(faults / "s6" / "spec" / "model" / "tt_27C_1v80", 100, 400)
+    (faults / "late" / "spec").mkdir(parents=True)
+    (faults / "late" / "spec" / "report.json").write_text("{}\n")
+    with pytest.raises(ValueError):
+        bench_times.fault_runs(faults, CORNERS)
+
+
+def test_script_adds_the_fault_reruns_to_the_total(tmp_path):
+    import subprocess
+    config = tmp_path / "signoff" / "impscf"
+    make_run(config / "spec" / "trim" / "tt_27C_1v80_sample_1", 0, 1000)
+    make_run(config / "faults" / "s6" / "spec" / "model" / "ff_85C_1v98", 2000, 2300)
+    script = Path(bench_times.__file__)
+    result = subprocess.run([sys.executable, str(script), str(config / "spec")], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    assert "s6 model ff_85C_1v98: 300 s in 1 runs" in result.stdout
+    assert "bench runs and fault reruns: 1300 s" in result.stdout
+    (config / "faults" / "empty").mkdir()
+    result = subprocess.run([sys.executable, str(script), str(config / "spec")], capture_output=True, text=True)
+    assert result.returncode != 0 and "empty" in result.stderr
