@@ -1,5 +1,6 @@
 """Offset readings of the channel in ngspice: chained trim search and code sweeps."""
 
+import json
 import re
 import time as clock
 
@@ -11,8 +12,8 @@ from impscf.ngshared import Session
 STOP_FRACTION = 0.75
 TIME_STEP_S = 20e-9
 LARGEST_STEP_S = 50e-9
-READ_CYCLES = 12
-READ_SKIP_CYCLES = 3
+READ_CYCLES = 10
+READ_SKIP_CYCLES = 2
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 HOLD_POINTS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
@@ -178,14 +179,22 @@ wrdata {name}.txt v(vout)
 
 
 RANGE_CODES = (32, 33, 34, 36, 40, 48, 63, 31, 16, 8, 4, 2, 1, 0)
-RANGE_CYCLES = 20
+RANGE_CYCLES = 12
+RANGE_SKIP_CYCLES = 4
+RANGE_POLE_BOUNDS = (0.9, 0.99)
+
+# The sweep fits one pole to every code's record instead of taking 20/21, because the
+# drawn array's wiring puts the pole near 0.95247 and the nominal pole read a step of the
+# superposed table up to 16 uV off. A code change also starts a faster settling that
+# lasts about three cycles and pulled a shared pole fitted from cycle 2 down to 0.95214,
+# so each fit starts at cycle 4.
 
 
-def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print):
-    """Settled offset at each code, chained in one session, each extrapolated with the channel pole."""
+def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print, record="code_sweep.json"):
+    """Settled offset at each code, chained in one session, extrapolated with one pole fitted to all codes."""
     chain = ChannelSession(setup, code=codes[0], last_cycle=len(codes) * cycles, largest_step=LARGEST_STEP_S,
                            reltol=decks.ACCURATE_RELTOL, name="code_sweep")
-    offsets = {}
+    records = {}
     cycle = -1
     for code in codes:
         if code != chain.code:
@@ -193,10 +202,24 @@ def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print):
         first = cycle + 1
         cycle += cycles
         chain.run_to(cycle)
-        final, rms = measure.fit_known_pole(chain.output(range(first + 2, cycle + 1)), CHANNEL_POLE)
-        offsets[code] = final - decks.VCM_V
-        progress(f"code {code}: {1e3 * offsets[code]:+.4f} mV (fit {1e6 * rms:.2f} uV)")
-    return offsets
+        records[code] = chain.output(range(first + RANGE_SKIP_CYCLES, cycle + 1))
+        progress(f"code {code}: {1e3 * (records[code][-1] - decks.VCM_V):+.4f} mV at cycle {cycles - 1} of the code")
+    return sweep_offsets(records, setup.folder / record if record else None, progress)
+
+
+def sweep_offsets(records, path=None, progress=print):
+    """Each code's settled offset from its record, with the pole that the records share."""
+    finals, pole, rms = measure.fit_shared_pole(list(records.values()), RANGE_POLE_BOUNDS)
+    offsets = {code: final - decks.VCM_V for code, final in zip(records, finals)}
+    progress(f"shared pole {pole:.7f}, fit {1e6 * rms:.2f} uV rms over {len(records)} codes")
+    for code, value in offsets.items():
+        _, code_rms = measure.fit_known_pole(records[code], pole)
+        progress(f"code {code}: {1e3 * value:+.4f} mV (fit {1e6 * code_rms:.2f} uV)")
+    if path:
+        path.write_text(json.dumps({"generator": "impscf/offset.py", "skip_cycles": RANGE_SKIP_CYCLES, "pole": pole,
+                                    "records_v": {str(code): [float(value) for value in samples]
+                                                  for code, samples in records.items()}}, indent=1) + "\n")
+    return offsets, pole
 
 
 def superpose(offsets):

@@ -1,7 +1,9 @@
+import json
+
 import numpy as np
 import pytest
 
-from impscf import decks, offset
+from impscf import decks, measure, offset
 
 
 def sign_magnitude_offsets(step, middle=1.2e-3, unit_error=None):
@@ -76,3 +78,49 @@ def test_tester_sample_takes_out_the_chain_history():
     assert offset.tester_sample(1e-3, 2e-3, 2e-3, pole, 125) == pytest.approx(1e-3, abs=1e-15)
     assert offset.tester_sample(1e-3, 5e-3, 0.0, pole, 0) == pytest.approx(-4e-3, abs=1e-15)
 
+
+
+DRAWN_POLE = 0.95247
+UNIT_ERRORS = {("up", 0): 0.02, ("up", 4): -0.01, ("down", 1): 0.03, ("down", 3): -0.02}
+
+
+def chained_records(value, pole, cycles=offset.RANGE_CYCLES, skip=offset.RANGE_SKIP_CYCLES):
+    """The samples that the sweep records, for a first-order channel that starts from VCM."""
+    records = {}
+    level = 0.0
+    for code in offset.RANGE_CODES:
+        samples = []
+        for _ in range(cycles):
+            level = value(code) + (level - value(code)) * pole
+            samples.append(decks.VCM_V + level)
+        records[code] = np.array(samples[skip:])
+    return records
+
+
+@pytest.mark.parametrize("middle", [-3e-3, 0.0, 3e-3])
+def test_sweep_reads_each_step_with_the_drawn_pole(middle):
+    _, value = sign_magnitude_offsets(0.44e-3, middle=middle, unit_error=UNIT_ERRORS)
+    offsets, pole = offset.sweep_offsets(chained_records(value, DRAWN_POLE), progress=lambda line: None)
+    assert pole == pytest.approx(DRAWN_POLE, abs=1e-7)
+    known = np.diff([value(code) for code in range(64)])
+    assert np.abs(np.diff(offset.superpose(offsets)) - known).max() < 1e-6
+
+
+def test_nominal_pole_misreads_the_steps():
+    _, value = sign_magnitude_offsets(0.44e-3, middle=3e-3, unit_error=UNIT_ERRORS)
+    records = chained_records(value, DRAWN_POLE)
+    nominal = {code: measure.fit_known_pole(samples, 20 / 21)[0] - decks.VCM_V for code, samples in records.items()}
+    known = np.diff([value(code) for code in range(64)])
+    assert np.abs(np.diff(offset.superpose(nominal)) - known).max() > 5e-6
+
+
+def test_sweep_writes_its_records_and_refuses_a_short_one(tmp_path):
+    _, value = sign_magnitude_offsets(0.44e-3, unit_error=UNIT_ERRORS)
+    records = chained_records(value, DRAWN_POLE)
+    offset.sweep_offsets(records, tmp_path / "sweep.json", progress=lambda line: None)
+    written = json.loads((tmp_path / "sweep.json").read_text())
+    assert written["records_v"]["63"] == pytest.approx(list(records[63]), abs=1e-15)
+    assert written["pole"] == pytest.approx(DRAWN_POLE, abs=1e-7)
+    records[16] = records[16][:5]
+    with pytest.raises(measure.MeasurementError):
+        offset.sweep_offsets(records, progress=lambda line: None)
