@@ -2,7 +2,7 @@
 .include ../cells/impscf.spice
 
 .param period={1/256k} clock_delay=1u
-.param cycles_before=60 cycles_after=120
+.param cycles_before=30 cycles_after=60
 .param step_at={clock_delay + cycles_before*period + 0.75*period}
 .param stop_at={clock_delay + (cycles_before + cycles_after + 1)*period}
 
