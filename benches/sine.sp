@@ -2,7 +2,7 @@
 .include ../cells/impscf.spice
 
 .param period={1/256k} clock_delay=1u
-.param settle_cycles=32 measure_cycles=128
+.param settle_cycles=8 measure_cycles=128
 .param stop_at={clock_delay + (settle_cycles + measure_cycles + 1)*period}
 
 * supply, reference and clock
@@ -30,7 +30,7 @@ CLOAD vout 0 2p
 
 * Start VOUT where the ideal filter's steady state puts it before the first sample,
 * 0.2 V * |H| * sin(arg H - pi/128) = +100 mV, so little of the start-up settling is left
-* to fit out after the 32 settling cycles.
+* to fit out after the 8 settling cycles.
 .ic v(vout)=1.0 v(xdut.vx)=0.9 v(xdut.xsc.b)=0.9 v(xdut.xsc.a2)=0.9 v(xdut.xsc.a3)=0.9
 
 * KLU gives the same samples as the default solver, about a fifth faster. The
