@@ -28,8 +28,8 @@ def table(rows):
         print(f"{name:<24}{value:>16}  {bench}", flush=True)
 
 
-def fit(setup, folder):
-    """Run the block benches and build the model's parameters from them."""
+def fit(setup, folder, with_noise=True):
+    """Run the block benches and build the model's parameters from them; the noise bench only if asked."""
     rows = []
     started = time.monotonic()
 
@@ -78,12 +78,15 @@ def fit(setup, folder):
     print(f"OTA bench done after {time.monotonic() - started:.0f} s", flush=True)
 
     # OTA noise
-    print("noise bench: .noise of the OTA and bias in the phase 1 network", flush=True)
-    spectrum = blocks.ota_noise(setup, folder / "noise")
-    rows.append(("OTA noise", f"{1e9 * np.sqrt(np.interp(1e5, spectrum['frequency_hz'], spectrum['density'])):.2f} nV/rtHz",
-                 "noise: input-referred at 100 kHz, from .noise (an estimate)"))
+    spectrum = {"frequency_hz": [], "density": [], "flicker": []}
+    if with_noise:
+        print("noise bench: .noise of the OTA and bias in the phase 1 network", flush=True)
+        spectrum = blocks.ota_noise(setup, folder / "noise")
+        density = np.sqrt(np.interp(1e5, spectrum["frequency_hz"], spectrum["density"]))
+        rows.append(("OTA noise", f"{1e9 * density:.2f} nV/rtHz",
+                     "noise: input-referred at 100 kHz, from .noise (an estimate)"))
+        print(f"noise bench done after {time.monotonic() - started:.0f} s", flush=True)
     rows.append(("temperature", f"{blocks.temperature_of(setup):g} C", "header: for the kT/C terms"))
-    print(f"noise bench done after {time.monotonic() - started:.0f} s", flush=True)
 
     parameters = model.Parameters(
         c2=measured["C2"], c3=measured["C3"], ca=measured["CA"], cb=netlist["Cb"], cx=netlist["Cx"],
@@ -92,7 +95,7 @@ def fit(setup, folder):
         noise_frequency_hz=list(spectrum["frequency_hz"]), noise_density=list(spectrum["density"]),
         noise_flicker=list(spectrum["flicker"]),
         sources={"c2": "array", "c3": "array", "ca": "array", "cb": "netlist", "cx": "netlist",
-                 "gain": "ota", "offset_v": "ota", "charge": "array", "noise": "noise"})
+                 "gain": "ota", "offset_v": "ota", "charge": "array", "noise": "noise" if with_noise else "none"})
     table(rows)
 
     print("array against netlist: " + ", ".join(f"{part} {checks[f'{part.lower()}_array_vs_netlist_pct']:+.3f} %"
@@ -102,9 +105,42 @@ def fit(setup, folder):
     return parameters, checks, charges, time.monotonic() - started
 
 
+def ideal_step(parameters, before=blocks.STEP_BEFORE, after=blocks.STEP_AFTER, step_v=blocks.STEP_V):
+    """Gain and pole of the model's step on the input samples of an ideal transistor step."""
+    # the sample of cycle `before` still sees VCM, as the step edge follows it
+    signal_in = np.concatenate([np.zeros(before + 1), np.full(after, step_v)])
+    output = model.run(parameters, signal_in, start=model.settled(parameters))
+    return measure.step_response(output[:before], output[before:], model.VCM_V, model.VCM_V + step_v)
+
+
+def model_gain(setup, folder):
+    """The model's DC gain from the array and OTA benches alone, on an ideal input step."""
+    print(f"model gain on {setup.corner}, blocks from the {setup.source}", flush=True)
+    try:
+        parameters, _, _, fit_seconds = fit(setup, folder, with_noise=False)
+
+        predicted = ideal_step(parameters)
+    except (blocks.BenchError, measure.MeasurementError, model.ModelError) as error:
+        fail(str(error))
+    print(f"model step: pole {predicted['pole']:.6f}, {measure.pole_to_hz(predicted['pole']):.1f} Hz, "
+          f"gain {predicted['gain']:.5f}, closed form {model.dc_gain(parameters):.5f}, "
+          f"blocks in {fit_seconds:.0f} s")
+    print(f"gain_model = {predicted['gain']:.5f}")
+    print(f"pole_model = {predicted['pole']:.7f}")
+
+
 def main():
+    # The gain mode reruns for the S6 fault at every corner, so it leaves out the noise
+    # bench and the transistor step, which its figure does not use.
+    gain_only = sys.argv[1:2] == ["gain"]
+    if gain_only:
+        del sys.argv[1]
     setup, corner = cli.setup("Fit the channel's model from block benches and compare it with a transistor step.",
                               "model")
+    if gain_only:
+        setup.folder.mkdir(parents=True, exist_ok=True)
+        model_gain(setup, setup.folder)
+        return
     folder = setup.folder
     folder.mkdir(parents=True, exist_ok=True)
     print(f"model bench on {setup.corner}, blocks from the {setup.source}", flush=True)

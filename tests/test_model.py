@@ -374,3 +374,29 @@ def test_garbled_recorded_array_charges_fail():
     print("array_garbled.json: a charge of null and a point without its VOUT")
     with pytest.raises(blocks.BenchError):
         blocks.array_capacitors(record["points"], record["phase1_c"], record["phase2_c"])
+
+
+def load_model_bench():
+    import importlib.util
+    path = Path(__file__).resolve().parent.parent / "benches" / "model.py"
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def test_gain_bench_step_reads_the_capacitor_ratio():
+    print("gain mode: ideal step gives -C2/C3 and the pole CA/(CA + C3)")
+    bench = load_model_bench()
+    result = bench.ideal_step(ideal())
+    assert result["gain"] == pytest.approx(-1.0, abs=1e-9)
+    assert result["pole"] == pytest.approx(20 / 21, abs=1e-9)
+    result = bench.ideal_step(ideal(c3=UNIT))
+    assert result["gain"] == pytest.approx(-2.0, abs=1e-9)
+    assert result["pole"] == pytest.approx(40 / 41, abs=1e-9)
+
+
+def test_gain_bench_step_follows_a_finite_gain():
+    print("gain mode: 80 dB of OTA gain agrees with the closed form")
+    parameters = flat_gain(1e4)
+    assert load_model_bench().ideal_step(parameters)["gain"] == pytest.approx(model.dc_gain(parameters), abs=2e-6)
