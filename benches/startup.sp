@@ -21,13 +21,14 @@ Xota out vcm out ib_ota it_ota vdda 0 0 0 0 0 vdda 0 impscf_ota
 Cload out 0 2p
 
 * The largest step follows the ramp (20 ns for 1 us, 200 ns for 100 us). Below a few
-* tens of mV of supply the extracted OTA's trim DAC nodes float between off devices and
-* their wiring capacitance, and Newton's updates there wander by a few uV: with the
-* default 1 uV voltage tolerance the 100 us ramp took over 1,000 time points per us
-* (measured to 12 us of the ramp). A 10 uV tolerance ends that and is below reltol's
-* share (1e-3 of the node voltage) for every node above 10 mV; the 1 us ramp's start
-* time is compared with and without it in the design notes.
-.option vntol=10u
+* hundred mV of supply the extracted OTA's trim DAC nodes float between off devices and
+* their wiring capacitance, and Newton's updates there wander by a few uV. With a 10 uV
+* voltage tolerance the first 20 us of the 100 us ramp still took 3,400 time points at
+* about 30 iterations each. A 100 uV tolerance ends that and is below reltol's share
+* (1e-3 of the node voltage) for every node above 100 mV; the start times and final
+* currents of both ramps at tt, ss and ff are compared with and without it in the
+* design notes.
+.option vntol=100u
 .tran 10n {t_ramp_end + 40u} 0 {max(20n, ramp_us*2n)}
 .save v(mark) i(Vib) i(Vit) i(Vdd) i(Vdda) @m.xbias.xcore.xms1.msky130_fd_pr__nfet_01v8[id]
 
