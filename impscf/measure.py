@@ -99,43 +99,6 @@ def predict_known_pole(samples, pole, index):
     return float(final + (start - final) * pole ** index), rms
 
 
-def fit_shared_pole(records, pole_bounds=(0.9, 0.99), tolerance=1e-9):
-    """Fit y_k[n] = final_k + (start_k - final_k) * pole**n to several records with one pole.
-
-    Each record keeps its own final and start level. Returns (finals, pole, rms residual).
-    """
-    records = [settling_samples(samples) for samples in records]
-    if not records:
-        raise MeasurementError("a shared pole needs at least one record")
-    low, high = pole_bounds
-    if not 0 < low < high < 1:
-        raise MeasurementError(f"pole bounds {pole_bounds} do not lie inside (0, 1)")
-
-    def squares(pole):
-        return sum(_known_pole_coefficients(samples, pole)[1] ** 2 * samples.size for samples in records)
-
-    # golden-section search on the summed squares, each record solved exactly for its levels
-    ratio = (np.sqrt(5) - 1) / 2
-    left, right = low, high
-    inner_left, inner_right = right - ratio * (right - left), left + ratio * (right - left)
-    value_left, value_right = squares(inner_left), squares(inner_right)
-    while right - left > tolerance:
-        if value_left < value_right:
-            right, inner_right, value_right = inner_right, inner_left, value_left
-            inner_left = right - ratio * (right - left)
-            value_left = squares(inner_left)
-        else:
-            left, inner_left, value_left = inner_left, inner_right, value_right
-            inner_right = left + ratio * (right - left)
-            value_right = squares(inner_right)
-    pole = (left + right) / 2
-    if min(pole - low, high - pole) < 10 * tolerance:
-        raise MeasurementError(f"shared pole {pole:.6f} ran to its bound {low} or {high}")
-    finals = [fit_known_pole(samples, pole)[0] for samples in records]
-    count = sum(samples.size for samples in records)
-    return finals, float(pole), float(np.sqrt(squares(pole) / count))
-
-
 def pole_to_hz(pole, clock_hz=CLOCK_HZ):
     """Corner frequency of a sampled pole z = pole."""
     if not 0 < pole < 1:

@@ -181,17 +181,42 @@ wrdata {name}.txt v(vout)
 RANGE_CODES = (32, 33, 34, 36, 40, 48, 63, 31, 16, 8, 4, 2, 1, 0)
 RANGE_CYCLES = 12
 RANGE_SKIP_CYCLES = 4
-RANGE_POLE_BOUNDS = (0.9, 0.99)
 
-# The sweep fits one pole to every code's record instead of taking 20/21, because the
-# drawn array's wiring puts the pole near 0.95247 and the nominal pole read a step of the
-# superposed table up to 16 uV off. A code change also starts a faster settling that
-# lasts about three cycles and pulled a shared pole fitted from cycle 2 down to 0.95214,
-# so each fit starts at cycle 4.
+# Each code's record is extrapolated with the capacitor ratio of the array as the netlist
+# gives it, CA/(CA + C3) with the drawn units and their wiring, which puts the pole near
+# 0.95247 where 20/21 read a step of the superposed table up to 16 uV off. A pole fitted
+# to the records themselves scattered from 0.95235 to 0.95245 at ss over 12 to 20 cycles
+# a code, against 0.95247 from 60. A code change also starts a faster settling that lasts
+# about three cycles, so each fit starts at cycle 4.
+
+
+def array_pole(setup, name="array_pole"):
+    """CA/(CA + C3) of the netlist's array: the units' capacitance at an operating point, plus their wiring."""
+    from impscf import blocks
+    units, wiring = blocks.capacitor_plan(setup.netlist)
+    pins = "vin vcm vx vout p1 p1b p1d p1db p2 p2b p2d p2db"
+    lines = [f"* impscf {name}", setup.header, setup.netlist, "VDD vdd 0 {vdd}"]
+    lines += [f"V{pin} {pin} 0 {decks.VCM_V}" for pin in pins.split()]
+    lines.append(f"xsc_0 {pins} vdd 0 impscf_sc")
+    sums = blocks.unit_sums({part: units[part] for part in ("C3", "CA")}, "xsc_0")
+    control = ["op"] + [f"let {part.lower()}_units_f = {expression}\nprint {part.lower()}_units_f"
+                        for part, expression in sums.items()]
+    deck = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    figures, _ = blocks.simulate(deck, setup.folder, name, ["c3_units_f", "ca_units_f"])
+    return capacitor_pole(figures["c3_units_f"] + wiring["C3"], figures["ca_units_f"] + wiring["CA"])
+
+
+def capacitor_pole(c3, ca):
+    if not (c3 > 0 and ca > 0):
+        raise ValueError(f"C3 {c3!r} and CA {ca!r} must be positive")
+    return ca / (ca + c3)
 
 
 def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print, record="code_sweep.json"):
-    """Settled offset at each code, chained in one session, extrapolated with one pole fitted to all codes."""
+    """Settled offset at each code, chained in one session, extrapolated with the array's pole."""
+    pole = array_pole(setup)
+    progress(f"array pole {pole:.7f} (capacitor ratio of the netlist)")
     chain = ChannelSession(setup, code=codes[0], last_cycle=len(codes) * cycles, largest_step=LARGEST_STEP_S,
                            reltol=decks.ACCURATE_RELTOL, name="code_sweep")
     records = {}
@@ -204,22 +229,21 @@ def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print, re
         chain.run_to(cycle)
         records[code] = chain.output(range(first + RANGE_SKIP_CYCLES, cycle + 1))
         progress(f"code {code}: {1e3 * (records[code][-1] - decks.VCM_V):+.4f} mV at cycle {cycles - 1} of the code")
-    return sweep_offsets(records, setup.folder / record if record else None, progress)
+    return sweep_offsets(records, pole, setup.folder / record if record else None, progress), pole
 
 
-def sweep_offsets(records, path=None, progress=print):
-    """Each code's settled offset from its record, with the pole that the records share."""
-    finals, pole, rms = measure.fit_shared_pole(list(records.values()), RANGE_POLE_BOUNDS)
-    offsets = {code: final - decks.VCM_V for code, final in zip(records, finals)}
-    progress(f"shared pole {pole:.7f}, fit {1e6 * rms:.2f} uV rms over {len(records)} codes")
-    for code, value in offsets.items():
-        _, code_rms = measure.fit_known_pole(records[code], pole)
-        progress(f"code {code}: {1e3 * value:+.4f} mV (fit {1e6 * code_rms:.2f} uV)")
+def sweep_offsets(records, pole, path=None, progress=print):
+    """Each code's settled offset from its record, extrapolated with the given pole."""
+    offsets = {}
+    for code, samples in records.items():
+        final, rms = measure.fit_known_pole(samples, pole)
+        offsets[code] = final - decks.VCM_V
+        progress(f"code {code}: {1e3 * offsets[code]:+.4f} mV (fit {1e6 * rms:.2f} uV)")
     if path:
         path.write_text(json.dumps({"generator": "impscf/offset.py", "skip_cycles": RANGE_SKIP_CYCLES, "pole": pole,
                                     "records_v": {str(code): [float(value) for value in samples]
                                                   for code, samples in records.items()}}, indent=1) + "\n")
-    return offsets, pole
+    return offsets
 
 
 def superpose(offsets):

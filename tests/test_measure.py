@@ -227,29 +227,6 @@ def test_tone_beside_settling_takes_out_the_start_up():
         measure.tone_beside_settling(output, cycles, 1.2)
 
 
-def test_shared_pole_fits_every_record_in_either_order():
-    pole = 0.95247
-    records = [settling(0.9004, 0.9, 18, pole), settling(0.886, 0.9135, 18, pole), settling(0.8871, 0.886, 18, pole)]
-    finals, fitted, rms = measure.fit_shared_pole(records)
-    assert fitted == pytest.approx(pole, abs=1e-7)
-    assert finals == pytest.approx([0.9004, 0.886, 0.8871], abs=1e-9)
-    assert rms < 1e-9
-    finals, fitted, _ = measure.fit_shared_pole(records[::-1])
-    assert finals == pytest.approx([0.8871, 0.886, 0.9004], abs=1e-9)
-    assert fitted == pytest.approx(pole, abs=1e-7)
-
-
-def test_shared_pole_refuses_bad_input_and_a_pole_at_its_bound():
-    with pytest.raises(measure.MeasurementError):
-        measure.fit_shared_pole([])
-    with pytest.raises(measure.MeasurementError):
-        measure.fit_shared_pole([settling(0.9, 0.91, 18), [0.9, np.nan] * 6])
-    with pytest.raises(measure.MeasurementError):
-        measure.fit_shared_pole([settling(0.9, 0.91, 18)], (0.99, 0.9))
-    with pytest.raises(measure.MeasurementError):
-        measure.fit_shared_pole([settling(0.9, 0.91, 30, 0.8)], (0.9, 0.99))
-
-
 def test_step_response_reads_a_short_start_with_the_step_pole():
     rng = np.random.default_rng(20261225)
     before = settling(0.89994, 0.9, 30) + rng.normal(0, 0.3e-6, 30)

@@ -99,28 +99,40 @@ def chained_records(value, pole, cycles=offset.RANGE_CYCLES, skip=offset.RANGE_S
 
 @pytest.mark.parametrize("middle", [-3e-3, 0.0, 3e-3])
 def test_sweep_reads_each_step_with_the_drawn_pole(middle):
+    print(f"die at {1e3 * middle:+.0f} mV: every step of the table within 1 uV with the drawn pole")
     _, value = sign_magnitude_offsets(0.44e-3, middle=middle, unit_error=UNIT_ERRORS)
-    offsets, pole = offset.sweep_offsets(chained_records(value, DRAWN_POLE), progress=lambda line: None)
-    assert pole == pytest.approx(DRAWN_POLE, abs=1e-7)
+    offsets = offset.sweep_offsets(chained_records(value, DRAWN_POLE), DRAWN_POLE, progress=lambda line: None)
     known = np.diff([value(code) for code in range(64)])
     assert np.abs(np.diff(offset.superpose(offsets)) - known).max() < 1e-6
 
 
 def test_nominal_pole_misreads_the_steps():
+    print("the same sweep read with 20/21 misses a step by more than 5 uV")
     _, value = sign_magnitude_offsets(0.44e-3, middle=3e-3, unit_error=UNIT_ERRORS)
     records = chained_records(value, DRAWN_POLE)
-    nominal = {code: measure.fit_known_pole(samples, 20 / 21)[0] - decks.VCM_V for code, samples in records.items()}
+    nominal = offset.sweep_offsets(records, 20 / 21, progress=lambda line: None)
     known = np.diff([value(code) for code in range(64)])
     assert np.abs(np.diff(offset.superpose(nominal)) - known).max() > 5e-6
 
 
 def test_sweep_writes_its_records_and_refuses_a_short_one(tmp_path):
+    print("the sweep keeps its records and refuses one of 5 samples")
     _, value = sign_magnitude_offsets(0.44e-3, unit_error=UNIT_ERRORS)
     records = chained_records(value, DRAWN_POLE)
-    offset.sweep_offsets(records, tmp_path / "sweep.json", progress=lambda line: None)
+    offset.sweep_offsets(records, DRAWN_POLE, tmp_path / "sweep.json", progress=lambda line: None)
     written = json.loads((tmp_path / "sweep.json").read_text())
     assert written["records_v"]["63"] == pytest.approx(list(records[63]), abs=1e-15)
-    assert written["pole"] == pytest.approx(DRAWN_POLE, abs=1e-7)
+    assert written["pole"] == DRAWN_POLE
     records[16] = records[16][:5]
     with pytest.raises(measure.MeasurementError):
-        offset.sweep_offsets(records, progress=lambda line: None)
+        offset.sweep_offsets(records, DRAWN_POLE, progress=lambda line: None)
+
+
+def test_capacitor_pole_of_the_drawn_array():
+    print("C3 208.74 fF and CA 4183.78 fF give 0.952479; a missing part is refused")
+    assert offset.capacitor_pole(208.739e-15, 4183.784e-15) == pytest.approx(0.9524786, abs=1e-7)
+    assert offset.capacitor_pole(200e-15, 4000e-15) == pytest.approx(20 / 21, abs=1e-15)
+    with pytest.raises(ValueError):
+        offset.capacitor_pole(0.0, 4e-12)
+    with pytest.raises(ValueError):
+        offset.capacitor_pole(2e-13, float("nan"))
