@@ -110,10 +110,12 @@ def step_response(samples_before, samples_after, input_before, input_after):
     """DC gain, pole and start level from samples before and after an input step.
 
     The samples are one a clock period at the end of phase 1; samples_after starts with
-    the first cycle after the step.
+    the first cycle after the step. The level before the step is fitted with the pole of
+    the step, because the start-up ahead of it settles by only the offset, tens of uV,
+    which holds no pole of its own: a free fit of 30 such cycles read the level 5 uV off.
     """
-    level_before, _, _ = fit_settling(samples_before)
     level_after, pole, rms = fit_settling(samples_after[1:])
+    level_before, _ = fit_known_pole(samples_before, pole)
     swing = input_after - input_before
     if abs(swing) < 1e-3:
         raise MeasurementError(f"input step of {swing * 1e3:.3f} mV is too small to measure a gain")

@@ -1,5 +1,6 @@
 """Offset readings of the channel in ngspice: chained trim search and code sweeps."""
 
+import json
 import re
 import time as clock
 
@@ -11,8 +12,8 @@ from impscf.ngshared import Session
 STOP_FRACTION = 0.75
 TIME_STEP_S = 20e-9
 LARGEST_STEP_S = 50e-9
-READ_CYCLES = 12
-READ_SKIP_CYCLES = 3
+READ_CYCLES = 10
+READ_SKIP_CYCLES = 2
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 HOLD_POINTS = [(1.62, -40.0), (1.62, 85.0), (1.98, -40.0), (1.98, 85.0)]
@@ -204,14 +205,47 @@ wrdata {name}.txt v(vout)
 
 
 RANGE_CODES = (32, 33, 34, 36, 40, 48, 63, 31, 16, 8, 4, 2, 1, 0)
-RANGE_CYCLES = 20
+RANGE_CYCLES = 12
+RANGE_SKIP_CYCLES = 4
+
+# Each code's record is extrapolated with the capacitor ratio of the array as the netlist
+# gives it, CA/(CA + C3) with the drawn units and their wiring, which puts the pole near
+# 0.95247 where 20/21 read a step of the superposed table up to 16 uV off. A pole fitted
+# to the records themselves scattered from 0.95235 to 0.95245 at ss over 12 to 20 cycles
+# a code, against 0.95247 from 60. A code change also starts a faster settling that lasts
+# about three cycles, so each fit starts at cycle 4.
 
 
-def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print):
-    """Settled offset at each code, chained in one session, each extrapolated with the channel pole."""
+def array_pole(setup, name="array_pole"):
+    """CA/(CA + C3) of the netlist's array: the units' capacitance at an operating point, plus their wiring."""
+    from impscf import blocks
+    units, wiring = blocks.capacitor_plan(setup.netlist)
+    pins = "vin vcm vx vout p1 p1b p1d p1db p2 p2b p2d p2db"
+    lines = [f"* impscf {name}", setup.header, setup.netlist, "VDD vdd 0 {vdd}"]
+    lines += [f"V{pin} {pin} 0 {decks.VCM_V}" for pin in pins.split()]
+    lines.append(f"xsc_0 {pins} vdd 0 impscf_sc")
+    sums = blocks.unit_sums({part: units[part] for part in ("C3", "CA")}, "xsc_0")
+    control = ["op"] + [f"let {part.lower()}_units_f = {expression}\nprint {part.lower()}_units_f"
+                        for part, expression in sums.items()]
+    deck = "\n".join(lines) + "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    setup.folder.mkdir(parents=True, exist_ok=True)
+    figures, _ = blocks.simulate(deck, setup.folder, name, ["c3_units_f", "ca_units_f"])
+    return capacitor_pole(figures["c3_units_f"] + wiring["C3"], figures["ca_units_f"] + wiring["CA"])
+
+
+def capacitor_pole(c3, ca):
+    if not (c3 > 0 and ca > 0):
+        raise ValueError(f"C3 {c3!r} and CA {ca!r} must be positive")
+    return ca / (ca + c3)
+
+
+def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print, record="code_sweep.json"):
+    """Settled offset at each code, chained in one session, extrapolated with the array's pole."""
+    pole = array_pole(setup)
+    progress(f"array pole {pole:.7f} (capacitor ratio of the netlist)")
     chain = ChannelSession(setup, code=codes[0], last_cycle=len(codes) * cycles, largest_step=LARGEST_STEP_S,
                            reltol=decks.ACCURATE_RELTOL, name="code_sweep")
-    offsets = {}
+    records = {}
     cycle = -1
     for code in codes:
         if code != chain.code:
@@ -219,9 +253,22 @@ def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print):
         first = cycle + 1
         cycle += cycles
         chain.run_to(cycle)
-        final, rms = measure.fit_known_pole(chain.output(range(first + 2, cycle + 1)), CHANNEL_POLE)
+        records[code] = chain.output(range(first + RANGE_SKIP_CYCLES, cycle + 1))
+        progress(f"code {code}: {1e3 * (records[code][-1] - decks.VCM_V):+.4f} mV at cycle {cycles - 1} of the code")
+    return sweep_offsets(records, pole, setup.folder / record if record else None, progress), pole
+
+
+def sweep_offsets(records, pole, path=None, progress=print):
+    """Each code's settled offset from its record, extrapolated with the given pole."""
+    offsets = {}
+    for code, samples in records.items():
+        final, rms = measure.fit_known_pole(samples, pole)
         offsets[code] = final - decks.VCM_V
         progress(f"code {code}: {1e3 * offsets[code]:+.4f} mV (fit {1e6 * rms:.2f} uV)")
+    if path:
+        path.write_text(json.dumps({"generator": "impscf/offset.py", "skip_cycles": RANGE_SKIP_CYCLES, "pole": pole,
+                                    "records_v": {str(code): [float(value) for value in samples]
+                                                  for code, samples in records.items()}}, indent=1) + "\n")
     return offsets
 
 

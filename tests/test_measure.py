@@ -225,3 +225,12 @@ def test_tone_beside_settling_takes_out_the_start_up():
         measure.tone_beside_settling(output[:100], cycles, POLE)
     with pytest.raises(measure.MeasurementError):
         measure.tone_beside_settling(output, cycles, 1.2)
+
+
+def test_step_response_reads_a_short_start_with_the_step_pole():
+    rng = np.random.default_rng(20261225)
+    before = settling(0.89994, 0.9, 30) + rng.normal(0, 0.3e-6, 30)
+    after = settling(0.89994 - 0.3, 0.89994, 61)
+    result = measure.step_response(before, after, 0.9, 1.2)
+    assert result["level_before"] == pytest.approx(0.89994, abs=0.5e-6)
+    assert result["gain"] == pytest.approx(-1.0, abs=2e-6)
