@@ -7,13 +7,28 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 
+# signoff writes these when it queues a run, which may be long before the run starts
+QUEUED_FILES = ("cells.spice", "header.spice")
+
+
 def run_seconds(folder):
-    """Seconds from the run's first command file to the last file that it wrote."""
-    starts = [path.stat().st_mtime for path in folder.glob("*.log.cmd")]
-    if not starts:
+    """Seconds from the run's start to the last file that it wrote.
+
+    A deck run starts at its first command file. A command bench's samples are all
+    prepared when the first of them starts, so a waiting sample would count its wait;
+    its start is taken from the first file that the command itself wrote.
+    """
+    commands = list(folder.glob("*.log.cmd"))
+    if not commands:
         raise ValueError(f"{folder}: no *.log.cmd, so the run's start is unknown")
-    start = min(starts)
-    return max(path.stat().st_mtime for path in folder.iterdir() if path.is_file()) - start
+    files = [path for path in folder.iterdir() if path.is_file()]
+    start = min(path.stat().st_mtime for path in commands)
+    if (folder / "command.log.cmd").is_file():
+        own = [path.stat().st_mtime for path in files
+               if path.name not in QUEUED_FILES and path.name != "command.log" and not path.name.endswith(".log.cmd")]
+        if own:
+            start = max(start, min(own))
+    return max(path.stat().st_mtime for path in files) - start
 
 
 def corner_of(name, corners):
@@ -50,9 +65,10 @@ def fault_runs(faults, corners):
     """
     times = defaultdict(lambda: [0.0, 0])
     for fault in sorted(path for path in faults.iterdir() if path.is_dir()):
-        commands = sorted(fault.rglob("*.log.cmd"))
+        # skip the fault's own patch, build and run logs, whose span holds every rerun
+        commands = sorted(command for command in fault.rglob("*.log.cmd") if command.parent != fault)
         if not commands:
-            raise ValueError(f"{fault}: no *.log.cmd, so the fault's reruns are unknown")
+            raise ValueError(f"{fault}: no *.log.cmd below it, so the fault's reruns are unknown")
         for command in commands:
             run = command.parent
             if command != min(run.glob("*.log.cmd")):

@@ -96,3 +96,35 @@ def test_script_adds_the_fault_reruns_to_the_total(tmp_path):
     (config / "faults" / "empty").mkdir()
     result = subprocess.run([sys.executable, str(script), str(config / "spec")], capture_output=True, text=True)
     assert result.returncode != 0 and "empty" in result.stderr
+
+
+def test_waiting_sample_counts_from_its_own_first_file(tmp_path):
+    folder = tmp_path / "trim" / "tt_27C_1v80_sample_2"
+    folder.mkdir(parents=True)
+    for name, moment in (("command.log.cmd", 100), ("cells.spice", 100), ("header.spice", 100),
+                         ("untrimmed.sp", 400), ("untrimmed.log", 450), ("command.log", 700)):
+        (folder / name).write_text("x\n")
+        os.utime(folder / name, (moment, moment))
+    assert bench_times.run_seconds(folder) == pytest.approx(300)
+
+    # a command that wrote nothing of its own counts from its command file
+    for name in ("untrimmed.sp", "untrimmed.log"):
+        (folder / name).unlink()
+    assert bench_times.run_seconds(folder) == pytest.approx(600)
+
+
+def test_fault_logs_at_the_top_are_not_a_rerun(tmp_path):
+    faults = tmp_path / "faults"
+    make_run(faults / "s6" / "run" / "spec" / "modelgain" / "tt_27C_1v80", 200, 280)
+    for name, moment in (("patch.log.cmd", 100), ("build.log.cmd", 110), ("run.log.cmd", 120), ("run.log", 900)):
+        (faults / "s6" / name).write_text("x\n")
+        os.utime(faults / "s6" / name, (moment, moment))
+    reruns = bench_times.fault_runs(faults, CORNERS)
+    assert reruns == {("s6", "modelgain", "tt_27C_1v80"): [pytest.approx(80), 1]}
+
+    # a fault with only its own logs has no rerun to sum
+    top = faults / "bare"
+    top.mkdir()
+    (top / "run.log.cmd").write_text("x\n")
+    with pytest.raises(ValueError):
+        bench_times.fault_runs(faults, CORNERS)
