@@ -268,8 +268,8 @@ This review reran CI on a clean clone of the third landing, read the trim logic 
      - 29
      - Each trim-range code read 20 cycles and was extrapolated with the nominal pole 20/21, while the extracted array's pole is about 0.95247. A synthetic sweep with every step exactly 0.44 mV read the largest step 16 uV low to 8 uV high, depending on the die's offset.
      - moderate
-     - COST29FIX
-     - COST29RUN
+     - Each code runs 12 cycles instead of 20 and is fitted from cycle 4, because a faster settling follows each code change for about three cycles. The sweep takes the pole from the netlist it is given as CA/(CA + C3) of the drawn units and their wiring (0.9524758 at tt, 0.9524642 at ss, 0.9524897 at ff). A pole fitted to the short records themselves scattered by 1e-4 at ss and was dropped.
+     - ``tests/test_offset.py`` (a synthetic sweep with the pole 0.95247 at die offsets of -3, 0 and +3 mV reads every step within 1 uV and fails with 20/21), and ``signoff sim signoff/impscf.toml trimrange`` at tt and ss against a 60-cycle reference (pole 0.9524725 at tt, 0.9524697 at ss). The new bench read the largest step at 0.4437 mV at tt and 0.4736 mV at ss against 0.4439 and 0.4729 mV from the reference, every code within 2.9 and 3.4 uV of it, where the old bench missed codes by up to 5.4 uV and steps by up to 9.7 uV at tt.
    * - 33
      - 30
      - Once the stored code had loaded, one CLK edge with trim_mode high set TRIM to 32 and started a search, and the partial code stayed after trim_mode fell. A trim_mode left floating high in the field would run a whole search on the battery voltage and keep that code.

@@ -228,3 +228,81 @@ After the reset synchronizer and the trim-mode lockout were added, the OpenROAD 
 ## A synchronized reset in a two-state simulator
 
 With the synchronizer in place, the first check of the logic bench failed with trim = 0 while rst_n was low. Verilator starts every flop at zero, so the synchronizer's output was already low when the bench first pulled rst_n low, and the falling edge that resets the rest of the block never came before the first clock edge. The bench now clocks the block twice before its first reset. Icarus starts the flops unknown and sees the edge, and silicon is not affected, because the reset pins of the flops are level-sensitive.
+
+## Pole of the trim-range sweep
+
+The trim-range sweep extrapolated each code's 20-cycle record with the capacitor-ratio pole 20/21 = 0.952381, while the drawn array's wiring puts the channel pole at about 0.95247 (finding 29 of the design review). A synthetic sweep in the bench's code order with that pole and known steps read the steps of the superposed table up to 15.5 µV off through the old fit (`tests/test_offset.py`, die offsets of −3, 0 and +3 mV). The sweep now takes the pole from the netlist it is given, as CA/(CA + C3) with the capacitance of the drawn units at an operating point of one impscf_sc and the extracted wiring that parallels them (`offset.array_pole`, 2 s a run). It gives 0.9524758 at tt, 0.9524642 at ss and 0.9524897 at ff, where the transistor step of the step bench gives 0.9524749 at tt.
+
+A reference sweep of 60 cycles a code, whose records hold the pole themselves, gave 0.9524725 at tt and 0.9524697 at ss from one pole fitted to every code from cycle 4 (`signoff sim signoff/impscf.toml trimrange` at each corner on a copy of the tree with 60 cycles a code and a 60-minute time-out, 1,996 s and 1,983 s of CPU, extracted core). Read with the netlist's pole instead, no code of the reference moves by more than 0.2 µV. Against it, the old bench (20 cycles, pole 20/21) read single codes up to 5.4 µV off and the steps of the superposed table up to 9.7 µV off at tt, and put the largest step at 0.4469 mV between codes 7 and 8 where the reference has 0.4439 mV between codes 47 and 48.
+
+## Trim-range records of 12 cycles
+
+With the pole right, each code now runs 12 cycles instead of 20 and is fitted from cycle 4 to 11. A code change starts a second, faster settling that lasts about three cycles, so the fit leaves out cycles 2 and 3, which the old fit used. The sweep takes 168 cycles instead of 280.
+
+| Figure at tt | Old bench, 20 cycles, 20/21 | Reference, 60 cycles | New bench, 12 cycles, netlist pole |
+|---|---|---|---|
+| range down | 13.9960 mV | 13.9983 mV | 13.9992 mV |
+| range up | 13.7251 mV | 13.7285 mV | 13.7297 mV |
+| largest step | 0.4469 mV (codes 7 to 8) | 0.4439 mV (codes 47 to 48) | 0.4437 mV (codes 47 to 48) |
+| least step | 0.4336 mV | 0.4283 mV | 0.4297 mV |
+| largest code off the reference | 5.4 µV | | 2.9 µV |
+| largest step of the table off the reference | 9.7 µV | | 2.7 µV |
+| CPU | 643 s | 1,996 s | 403 s |
+
+| Figure at ss | CI run of commit b8415c0 | Reference, 60 cycles | New bench, 12 cycles, netlist pole |
+|---|---|---|---|
+| range down | 14.83 mV | 14.8255 mV | 14.8261 mV |
+| range up | 14.61 mV | 14.6162 mV | 14.6162 mV |
+| largest step | 0.473 mV | 0.4729 mV (codes 47 to 48) | 0.4736 mV (codes 33 to 34) |
+| largest code off the reference | | | 3.4 µV |
+| largest step of the table off the reference | | | 4.1 µV |
+| CPU | | 1,983 s | 406 s |
+
+At tt the new bench moved single codes by up to 5.4 µV against the old bench (code 8), each toward the reference, which the old bench missed by up to 5.4 µV. A few µV between any two sweeps of different lengths remain, as the 16- and 20-cycle sweeps below show even with the right pole. At ff, where no reference was run, the new bench read 13.6202 mV down, 13.3470 mV up and a largest step of 0.4325 mV (codes 33 to 34) with the pole 0.9524897, in 406 s.
+
+## Pole fitted to the sweep rejected
+
+A first version fitted one pole to the records of all 14 codes, each with its own start and final level. On 12-cycle records at tt (200 ns largest step, 382 s of CPU) the fit from cycle 2 found 0.952135 and moved the readings by up to 19.5 µV. From cycle 3 it found 0.952374 and from cycle 4 0.952463, which showed the faster settling after each code change. Fitted from cycle 4, the pole still scattered at ss: 0.952353 with 12 cycles a code (381 s), 0.952452 with 16 (567 s) and 0.952395 with 20 (686 s), against 0.9524697 from the 60-cycle reference, and the 12-cycle sweep at ss read single codes up to 11.1 µV and steps up to 9.0 µV off the reference. At tt, 16 cycles gave 0.952434 (585 s). The records of a short sweep do not hold the pole to better than about 1e-4 at ss, so the pole now comes from the netlist. With the netlist's pole, the same 12-, 16- and 20-cycle records at ss read within 3.4, 4.0 and 1.9 µV of the reference, and the 16-cycle records at tt within 3.2 µV.
+
+## Offset readings of 10 cycles
+
+Each offset reading of the trim bench now runs 10 cycles and fits cycles 2 to 9 with the capacitor-ratio pole, instead of 12 cycles fitted from cycle 3. Because a reading starts from the same state and its time step does not depend on the stop time, a 10-cycle run follows the first 10 cycles of a 12-cycle run. The 12 readings of seeds 10001 and 10002 at tt, refitted over cycles 2 to 9, moved by at most 1.16 µV (10001, trimmed at 1.8 V and 27 °C). The new bench then ran both samples: no reading moved by more than 1.1 µV, both searches ended on the same codes (37 and 28), and the readings of the two samples took 315 s against 365 s of wall time in the one-core runs, the whole bench 533 s against 579 s of CPU.
+
+| Reading, tt | Seed 10001, old → new | Seed 10002, old → new |
+|---|---|---|
+| untrimmed, code 32 | −1.9864 → −1.9856 mV | +1.6909 → +1.6910 mV |
+| trimmed, 1.8 V, 27 °C | +0.1334 → +0.1345 mV | +0.0173 → +0.0171 mV |
+| 1.62 V, −40 °C | +0.1509 → +0.1513 mV | −0.1339 → −0.1340 mV |
+| 1.62 V, 85 °C | +0.1624 → +0.1633 mV | +0.0678 → +0.0679 mV |
+| 1.98 V, −40 °C | +0.0849 → +0.0849 mV | −0.0193 → −0.0198 mV |
+| 1.98 V, 85 °C | +0.1512 → +0.1512 mV | +0.1246 → +0.1246 mV |
+
+## Larger time step rejected
+
+The largest time step was raised from 50 ns to 200 ns in the step and sine decks and in the trim-range sweep, where a reading had moved by at most 2.6 µV between them. It cut the time points per cycle by about 11 % but raised the CPU per cycle from 2.28 to 2.49 s in the step bench and from 2.30 to 2.56 s in the sine bench, and left the trim-range sweep at 2.27 s against 2.29 s, each at tt with three runs on the machine as for the 50 ns runs. The offset readings were not run at 200 ns. Every deck keeps the 50 ns step.
+
+## Step record
+
+The step bench ran 60 cycles before the step and 120 after it and averaged VIN over the last 10 cycles of each part. VIN at the sample instants scatters by about ±6 µV from cycle to cycle, as the time points fall on either side of the instant, and that scatter set the 1.2e-5 gain shift of the rejected shorter record. The bench now runs 30 and 60 cycles, averages VIN over every cycle from the 10th after the step, and fits the level before the step with the pole that the step gives. A free fit of the 30 cycles before the step had read that level 4.6 µV low, because the start-up from VCM settles by only the offset, about 60 µV, which holds no pole of its own. At tt (one run each) the gain went from −0.9999045 to −0.9998973 and the corner from 1983.902 to 1983.868 Hz, for 218 s of CPU against 412 s. The old 181-cycle record read by the new post script gives −0.9998981, so the 7.2e-6 is mostly the old input level. The supply current, now averaged over cycles 0 to 27, went from 43.544 to 43.542 µA, and the offset that the bench prints from −59.8 to −62.8 µV.
+
+## Sine settling
+
+The sine bench now settles 8 cycles instead of 32 before its 128 measured cycles. Refitting the old record (`signoff sim signoff/impscf.toml sine --corner tt_27C_1v80`, 2673c86) from cycles 4, 6, 8, 12, 16 and 24 gave 0.7042950 to 0.7042957 against 0.7042971 from cycle 32, and the new bench read 0.7042950 in 326 s against 372 s of CPU.
+
+## Model gain bench for the S6 fault
+
+The S6 fault reruns the row `model_dc_gain` at every corner, and that row's bench used to be the whole model bench (array, OTA and noise benches, then a 51-cycle transistor step), about 860 s over the three corners. The row now reads the bench `modelgain` (`python3 benches/model.py gain`), which runs the array and OTA benches alone and steps the model on the input samples of an ideal step. At tt it took 78 s against 218 s for the model bench and read the same gain, −0.99996. With the S6 patch applied to a copy of the tree it read −1.36996 at tt (C3 33 % low in the array bench) in 79 s, as the model bench had read −1.370. `model_pole` and `thd_model` stay on the model bench and its transistor step. The main run now runs the array and OTA benches twice at each corner, so the net saving is about 240 s of the 1,720 s that the model bench and its reruns took.
+
+## Start-up ramp
+
+With `rusage everything` on the 100 µs ramp at tt (old deck, vntol 10 µV), ngspice took 88 s for 5,381 time points (1,189 rejected) and 129,550 iterations, and 3,446 of the 4,192 accepted points fell in the first 20 µs, where the supply is below 0.36 V. At ff the same ramp took 134 s for 7,363 points and 181,451 iterations. The bench now sets vntol to 100 µV, which is below reltol's share of every node above 100 mV. Both ramps gave the same start times, final IB, IT, bias supply current and start-up device current to the printed digits at tt, ss and ff, and the whole bench took 34 s against 154 s at tt and 33 s against 168 s at ff.
+
+| Corner | Start after 1 µs ramp | Start after 100 µs ramp | CPU, old → new |
+|---|---|---|---|
+| tt | 0.5009 µs in both | 0 in both | 154 → 34 s |
+| ss | 1.2809 µs (new run) | 0 (new run) | 14 s, new |
+| ff | 0.3009 µs in both | 0 in both | 168 → 33 s |
+
+## Time-outs of the benches
+
+A bench's minutes in `signoff/impscf.toml` are now at least twice its longest recorded run: trim 75 (2,116 s in the CI run of commit 59624be), trimrange 55 (1,603 s there), sine 40 (1,199 s), step 30 (776 s), and modelgain 10 (78 s here). The first two reference sweeps of 60 cycles a code were lost to the 30-minute time-out of the copied configuration after 1,800 s each, and were run again with 60 minutes.
