@@ -151,7 +151,7 @@ With `signoff sim signoff/impscf.toml trim --corner tt_27C_1v80 --samples 2` (co
 
 On the other samples the bench does not simulate every cycle of the waits. Before the first decision it runs 60 cycles, fits the settling of cycles 30 to 59 with a free pole, and predicts the sample at cycle 240. Before each later decision it runs 16 cycles and predicts the sample at cycle 125 from cycles 2 to 15 with the pole from the first fit. A chain that changes code after 16 cycles has not settled, so each later prediction is corrected by what the chain had left at the code change against the tester's predicted VOUT there, decayed over the 125-cycle wait. `make trimfit` simulates this shortened chain and a chain with the tester's full waits on the same die, and compares each prediction with the full chain's sample. At seed 1 of the extracted core the largest difference was 1.29 µV at tt, 1.79 µV at ss and 0.83 µV at ff, and no decision changed.
 
-The bench then reads the chosen code at 27 °C and 1.8 V, and at 1.62 and 1.98 V and at −40 and 85 °C, each in a run of its own at reltol 1e-4 that starts from VCM on every plate, runs 12 cycles and fits cycles 3 to 11 with the capacitor-ratio pole, as it read code 32. Against a fit of cycles 5 to 35 the 12-cycle fit moves a reading by at most 4.9 µV (`scripts/reading_window_check.py` on 10 readings at tt and ff, seed 2), against the 0.1 mV that every reading carries from the time step. The untrimmed figure is the reading at code 32, and the trimmed figure is the largest of the five readings at the chosen code.
+The bench then reads the chosen code at 27 °C and 1.8 V, and at 1.62 and 1.98 V and at −40 and 85 °C. Each reading, like that of code 32, is a run of its own at reltol 1e-4 that starts from VCM on every plate, runs 10 cycles and fits cycles 2 to 9 with the capacitor-ratio pole. Against the 12-cycle fit of cycles 3 to 11 that it replaced, the 10-cycle fit moved the 12 readings of seeds 10001 and 10002 at tt by at most 1.2 µV (`signoff sim signoff/impscf.toml trim --corner tt_27C_1v80 --samples 2 --seed 1`, extracted core), against the 0.1 mV that every reading carries from the time step. The untrimmed figure is the reading at code 32, and the trimmed figure is the largest of the five readings at the chosen code.
 
 | Figure, `signoff sim signoff/impscf.toml trim --samples 2` | tt, seed 1 | tt, seed 2 | ff, seed 1 | ff, seed 2 |
 |---|---|---|---|---|
@@ -216,8 +216,9 @@ These make targets run the block benches that no row uses. Their last results ar
 | `make ota CORNER=ff` | the same at ff, 85 °C, 1.98 V | 186.8 fF, σ(Vos) 0.84 mV, A0 ≥ 85.7 dB, PM 73.0° and 73.5°, margin 134 mV, 46.0 µA | met |
 | `make injection` | channel offset at code 32 at 1.62, 1.8 and 1.98 V for tt, ss and ff at −40, 27 and 85 °C, on the extracted core | largest change from 1.8 V 0.114 mV (ff, −40 °C, to 1.98 V) | 0.2 mV, met |
 | `make dacunit` | current of 200 DAC units in one mismatch draw at tt, IT = 0.644 µA into the 18-unit diode | 36.3 nA a unit, σ 0.57 % | 0.8 % |
-| `make trimfit CORNER=tt` | the trim search on the extracted core with the tester's full waits, each decision also predicted from the 60- and 16-cycle records with the shortened chain's state at each code change (seed 1) | largest difference 1.53 µV, no decision changed | 0.1 mV |
-| `make trimfit CORNER=ff` | the same at ff | largest difference 1.28 µV, no decision changed | 0.1 mV |
+| `make trimfit CORNER=tt` | the bench's shortened trim chain and a chain with the tester's full waits on the same die (extracted core, seed 1), the shortened chain taking the full chain's answers; each prediction against the full chain's sample | largest difference 1.29 µV (second decision), no decision changed, 749 s CPU | 0.1 mV |
+| `make trimfit CORNER=ss` | the same at ss | largest difference 1.79 µV, no decision changed, 727 s CPU | 0.1 mV |
+| `make trimfit CORNER=ff` | the same at ff | largest difference 0.83 µV, no decision changed, 736 s CPU | 0.1 mV |
 | `make biascurrents` | IB and IT that the schematic of impscf_bias gives impscf_ota at tt, ss and ff, the values that `signoff/core.toml` feeds the OTA gain bench | 2.228 and 0.644 µA at tt, 1.611 and 0.602 µA at ss, 2.970 and 0.707 µA at ff | |
 
 The `make ota` and `make dacunit` results are from the schematic of impscf_ota, run after the capacitors were split, RZ was resized and the DAC got its 18th diode unit. `make switches` and `make injection` use the extracted impscf_sc and impscf_ota, as the table says. The clock bench was not rerun after the array was drawn: it loads the clock with the switch gates, which the drawing did not change, and with 20 fF of estimated wire on each phase.
