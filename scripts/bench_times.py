@@ -16,16 +16,17 @@ def run_seconds(folder):
 
     A deck run starts at its first command file. A command bench's samples are all
     prepared when the first of them starts, so a waiting sample would count its wait;
-    its start is taken from the first file that the command itself wrote.
+    its start is taken from the first file that the command itself wrote, in the run
+    folder or below it.
     """
     commands = list(folder.glob("*.log.cmd"))
     if not commands:
         raise ValueError(f"{folder}: no *.log.cmd, so the run's start is unknown")
-    files = [path for path in folder.iterdir() if path.is_file()]
+    files = [path for path in folder.rglob("*") if path.is_file()]
     start = min(path.stat().st_mtime for path in commands)
     if (folder / "command.log.cmd").is_file():
-        own = [path.stat().st_mtime for path in files
-               if path.name not in QUEUED_FILES and path.name != "command.log" and not path.name.endswith(".log.cmd")]
+        own = [path.stat().st_mtime for path in files if path.parent != folder or
+               (path.name not in QUEUED_FILES and path.name != "command.log" and not path.name.endswith(".log.cmd"))]
         if own:
             start = max(start, min(own))
     return max(path.stat().st_mtime for path in files) - start

@@ -128,3 +128,13 @@ def test_fault_logs_at_the_top_are_not_a_rerun(tmp_path):
     (top / "run.log.cmd").write_text("x\n")
     with pytest.raises(ValueError):
         bench_times.fault_runs(faults, CORNERS)
+
+
+def test_command_that_writes_below_its_folder_counts_from_there(tmp_path):
+    folder = tmp_path / "model" / "tt_27C_1v80"
+    (folder / "array").mkdir(parents=True)
+    for name, moment in (("command.log.cmd", 100), ("cells.spice", 100), ("array/array.sp", 110),
+                         ("array/array.log", 150), ("array_charges.json", 300), ("command.log", 301)):
+        (folder / name).write_text("x\n")
+        os.utime(folder / name, (moment, moment))
+    assert bench_times.run_seconds(folder) == pytest.approx(191)
