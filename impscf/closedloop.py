@@ -8,7 +8,7 @@ import numpy as np
 
 from impscf import decks, measure, spice, trim
 from impscf.offset import (LARGEST_STEP_S, RAILED_OUTPUT_V, SEARCH_CYCLES, SEARCH_SKIP_CYCLES, TIME_STEP_S,
-                           first_prediction, sample_time, stop_time, supply_of)
+                           clean_first_prediction, sample_time, stop_time, supply_of)
 
 RTL = spice.ROOT / "rtl" / "trim_ctrl.sv"
 WRAPPER = spice.ROOT / "rtl" / "tb" / "trim_ctrl_cosim.sv"
@@ -141,9 +141,9 @@ def deck(setup, library, edges, threshold_v):
     return logic_channel(setup, library, threshold_v) + control(saves, stop, measures)
 
 
-def first_decision_deck(setup, library, threshold_v, data_file):
+def first_decision_deck(setup, library, threshold_v, data_file, cycles=SEARCH_CYCLES[0]):
     """The closed-loop deck run only over the cycles that the first decision's fit takes."""
-    return logic_channel(setup, library, threshold_v) + control("v(vout)", stop_time(SEARCH_CYCLES[0] - 1),
+    return logic_channel(setup, library, threshold_v) + control("v(vout)", stop_time(cycles - 1),
                                                                 [f"wrdata {data_file} v(vout)"])
 
 
@@ -324,14 +324,20 @@ def load_output(path, cycles):
 def first_decision_correction(setup, library, reference_v, progress=print):
     """The search's difference from the accurate reading at code 32, from the first cycles of the closed-loop deck."""
     threshold = decks.VCM_V + trim.THRESHOLD_V
-    spice.run(first_decision_deck(setup, library, threshold, "trim_first.txt"), workdir=setup.folder,
-              keep="trim_first.sp")
-    fit_from = SEARCH_SKIP_CYCLES[0]
-    samples = load_output(setup.folder / "trim_first.txt", range(fit_from, SEARCH_CYCLES[0]))
+
+    # run the deck again over more cycles whenever the fit asks for them
+    def run_to(cycle):
+        spice.run(first_decision_deck(setup, library, threshold, "trim_first.txt", cycle + 1), workdir=setup.folder,
+                  keep="trim_first.sp")
+
+    def record(start, stop):
+        return load_output(setup.folder / "trim_first.txt", range(start, stop + 1))
+
     strobe_cycle = decision_edges()[0] - 1
-    value, pole, rms = first_prediction(samples, strobe_cycle - fit_from)
+    run_to(SEARCH_CYCLES[0] - 1)
+    value, pole, rms, last = clean_first_prediction(record, SEARCH_CYCLES[0] - 1, run_to, strobe_cycle, progress)
     correction = value - decks.VCM_V - reference_v
-    progress(f"first {SEARCH_CYCLES[0]} cycles of the closed-loop deck predict VOUT {1e3 * (value - decks.VCM_V):+.4f} "
+    progress(f"first {last + 1} cycles of the closed-loop deck predict VOUT {1e3 * (value - decks.VCM_V):+.4f} "
              f"mV from VCM at the strobe of edge {strobe_cycle + 1} (pole {pole:.6f}, fit {1e6 * rms:.2f} uV), "
              f"{1e6 * correction:+.1f} uV from the accurate reading of code 32")
     return correction

@@ -94,6 +94,15 @@ SEARCH_CYCLES = (60, 16)
 SEARCH_SKIP_CYCLES = (30, 2)
 SEARCH_POLE_BOUNDS = (0.9, 0.99)
 
+# At the search tolerance a few cycles of the railed recovery can take a kick of tens of
+# uV, which decays with the pole but pulls a free pole off and moved the first prediction
+# by up to 160 uV. A first fit whose residual is above FIRST_FIT_RMS_V is dropped, the
+# record is run on by FIRST_EXTENSION_CYCLES, and its last cycles are fitted again, at
+# most FIRST_EXTENSIONS times. Clean records fit within 3.4 uV rms.
+FIRST_FIT_RMS_V = 5e-6
+FIRST_EXTENSION_CYCLES = 30
+FIRST_EXTENSIONS = 2
+
 
 def tester_sample(chained, chain_before, tester_before, pole, wait):
     """The tester's VOUT a wait after a code change, from the chain's prediction for the same wait.
@@ -111,6 +120,23 @@ def first_prediction(samples, index):
     return value, pole, rms
 
 
+def clean_first_prediction(record, last_cycle, run_to, sample_cycle, progress=print):
+    """The first prediction from a record that is run on while its fit shows a kick.
+
+    record(first, last) gives VOUT at those cycles and run_to(cycle) runs on. Returns
+    (value, pole, rms, last cycle run).
+    """
+    for extension in range(FIRST_EXTENSIONS + 1):
+        fit_from = last_cycle - (SEARCH_CYCLES[0] - SEARCH_SKIP_CYCLES[0]) + 1
+        value, pole, rms = first_prediction(record(fit_from, last_cycle), sample_cycle - fit_from)
+        if rms <= FIRST_FIT_RMS_V or extension == FIRST_EXTENSIONS:
+            return value, pole, rms, last_cycle
+        progress(f"first fit over cycles {fit_from} to {last_cycle} leaves {1e6 * rms:.2f} uV rms, "
+                 f"so the record runs on {FIRST_EXTENSION_CYCLES} cycles")
+        last_cycle += FIRST_EXTENSION_CYCLES
+        run_to(last_cycle)
+
+
 def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES, reference_v=None, follow=None):
     """The production procedure, chained in one session from a railed output.
 
@@ -121,7 +147,7 @@ def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES, reference_v=Non
     decision is taken on the search's value less its difference from that reading at code
     32. follow gives ABOVE answers to take in place of the chain's own.
     """
-    last = simulated[0] + (trim.CODE_BITS - 1) * simulated[1]
+    last = simulated[0] + FIRST_EXTENSIONS * FIRST_EXTENSION_CYCLES + (trim.CODE_BITS - 1) * simulated[1]
     chain = ChannelSession(setup, code=32, last_cycle=last, largest_step=LARGEST_STEP_S, reltol=decks.SEARCH_RELTOL,
                            initial={"vout": RAILED_OUTPUT_V}, name="trim_chain")
     cycle = -1
@@ -151,7 +177,9 @@ def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES, reference_v=Non
             fit_from = first + SEARCH_SKIP_CYCLES[kind]
             samples = chain.output(range(fit_from, cycle + 1))
             if pole is None:
-                value, pole, rms = first_prediction(samples, first + wait - 1 - fit_from)
+                value, pole, rms, cycle = clean_first_prediction(
+                    lambda start, stop: chain.output(range(start, stop + 1)), cycle, chain.run_to,
+                    first + wait - 1, progress)
             else:
                 value, rms = measure.predict_known_pole(samples, pole, first + wait - 1 - fit_from)
             if kind == 1:

@@ -136,3 +136,55 @@ def test_capacitor_pole_of_the_drawn_array():
         offset.capacitor_pole(0.0, 4e-12)
     with pytest.raises(ValueError):
         offset.capacitor_pole(2e-13, float("nan"))
+
+
+# first prediction of the search
+
+def recovery(final, pole, cycles, kicks=()):
+    """VOUT of a railed recovery at each cycle, with kicks (cycle, volts) that decay with the pole."""
+    cycle = np.arange(cycles)
+    values = final + (1.3 - final) * pole ** cycle
+    for at, size in kicks:
+        values = values + np.where(cycle >= at, size * pole ** np.maximum(cycle - at, 0), 0.0)
+    return values
+
+
+def run_first(values, start=59):
+    runs = []
+    result = offset.clean_first_prediction(lambda first, last: values[first:last + 1], start, runs.append, 239,
+                                           progress=lambda line: None)
+    return result, runs
+
+
+def test_clean_recovery_is_fitted_once():
+    values = recovery(0.9023, 0.95247, 240)
+    (value, pole, rms, last), runs = run_first(values)
+    assert runs == [] and last == 59
+    assert value == pytest.approx(values[239], abs=0.1e-6)
+    assert pole == pytest.approx(0.95247, abs=1e-6)
+
+
+def test_kicked_recovery_runs_on_until_its_fit_is_clean():
+    values = recovery(0.9023, 0.95247, 240, kicks=((36, -40e-6), (42, -40e-6), (70, -30e-6)))
+
+    # the kicks pull a fit of cycles 30 to 59 far off
+    _, _, rms = offset.first_prediction(values[30:60], 209)
+    assert rms > offset.FIRST_FIT_RMS_V
+    (value, _, rms, last), runs = run_first(values)
+    assert runs == [89, 119] and last == 119
+    assert rms <= offset.FIRST_FIT_RMS_V
+    assert value == pytest.approx(values[239], abs=2e-6)
+
+
+def test_extensions_are_bounded_by_count():
+    values = 0.9 + 20e-6 * (-1.0) ** np.arange(240) + recovery(0.0, 0.95247, 240)
+    (_, _, rms, last), runs = run_first(values)
+    assert len(runs) == offset.FIRST_EXTENSIONS and last == 59 + offset.FIRST_EXTENSIONS * offset.FIRST_EXTENSION_CYCLES
+    assert rms > offset.FIRST_FIT_RMS_V
+
+
+def test_garbled_first_record_fails():
+    values = recovery(0.9023, 0.95247, 240)
+    values[45] = np.nan
+    with pytest.raises(ValueError):
+        run_first(values)

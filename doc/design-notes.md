@@ -306,3 +306,9 @@ With `rusage everything` on the 100 µs ramp at tt (old deck, vntol 10 µV), ngs
 ## Time-outs of the benches
 
 A bench's minutes in `signoff/impscf.toml` are now at least twice its longest recorded run: trim 75 (2,116 s in the CI run of commit 59624be), trimrange 55 (1,603 s there), sine 40 (1,199 s), step 30 (776 s), and modelgain 10 (78 s here). The first two reference sweeps of 60 cycles a code were lost to the 30-minute time-out of the copied configuration after 1,800 s each, and were run again with 60 minutes.
+
+## Kicked first record of the search
+
+The first CI run with the corrected search failed the row `trim_search_error` on two of its 15 shortened samples: 166.5 µV at tt, sample 3, and 107.5 µV at ff, sample 6, against 70 µV. On both, the free-pole fit of cycles 30 to 59 before the first decision left 14.8 and 11.4 µV rms, where every other sample left at most 2.2 µV, and its pole came out at 0.95223 and 0.95236 instead of about 0.95248. The first prediction then carried the fit's error, and the correction at code 32 carried it into every later decision. The chain of tt, sample 3, run to 240 cycles at code 32 on the same netlist, showed the cause: at the search tolerance a few cycles of the railed recovery take kicks of 30 to 40 µV (cycles 36, 42 and 70), which decay with the pole. A fit of cycles 90 to 119 predicted the 240th cycle within 0.1 µV on six dies, and a fit with the netlist's capacitor-ratio pole was rejected, because on clean records it missed the 240th cycle by 30 to 38 µV, the recovery's large-signal pole being a little faster than the ratio.
+
+The first fit is now dropped when it leaves more than 5 µV rms. The chain then runs on 30 cycles and the last 30 are fitted again, at most twice, and the closed-loop sample's first run does the same. Clean records are fitted once, as before. With the dies of that CI run (`python3 benches/trim.py` with the run's own header and netlist), tt, sample 3 ran on twice and gave 7.72 µV and code 26, which the accurate readings confirm (code 27 reads +0.2482 mV, above the 0.22 mV threshold), and ff, sample 6 ran on once and gave 9.02 µV, while tt, sample 5 and ff, sample 5 gave the same figures as in the CI run (0.22 and 9.77 µV).
