@@ -65,39 +65,43 @@ The extraction adds about 4.4 fF of edge capacitance to every MIM unit and a few
 
 ## Results
 
-Every figure below comes from the CI run of commit b8415c0 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 8 cores, green: SIGNOFF PASS core and SIGNOFF PASS impscf with all 20 locked rows and the project's own `model_dc_gain` row met, and the five planted faults caught), at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). "Extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics, which stay undrawn as the architecture's Layout section sets out. signoff's own table calls these runs "schematic", because it names a run after its least-drawn netlist.
+Every figure below comes from the CI run of commit 9d2afbe (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 8 cores, green in 1647 s: SIGNOFF PASS core and SIGNOFF PASS impscf with all 20 locked rows and the project's own rows met, and the five planted faults caught), at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). "Extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics, which stay undrawn as the architecture's Layout section sets out. signoff's own table calls these runs "schematic", because it names a run after its least-drawn netlist.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| DC gain (step) | −1.005 to −0.995 V/V | −0.99990 | −0.99988 | −0.99999 | extracted core, `step` |
-| Corner frequency (step pole) | 1900 to 2100 Hz | 1983.90 | 1984.43 | 1983.27 | extracted core, `step` |
-| 2 kHz gain, typical row and every corner | 0.685 to 0.728 V/V | 0.70430 | 0.70438 | 0.70416 | extracted core, `sine` |
+| DC gain (step) | −1.005 to −0.995 V/V | −0.99990 | −0.99989 | −0.99998 | extracted core, `step` |
+| Corner frequency (step pole) | 1900 to 2100 Hz | 1983.87 | 1984.44 | 1983.26 | extracted core, `step` |
+| 2 kHz gain, typical row and every corner | 0.685 to 0.728 V/V | 0.70430 | 0.70438 | 0.70417 | extracted core, `sine` |
 | Supply current, typical | ≤ 150 µA | 43.54 | | | extracted core, `step` |
-| Offset before trim, 6 samples | reported | −1.41 to +3.23 mV | −1.47 to +3.25 mV | −1.41 to +3.25 mV | extracted core, `trim` |
-| Offset after trim, largest over 1.62 to 1.98 V and −40 to 85 °C, 6 samples | ≤ 1.0 mV | 0.384 | 0.347 | 0.383 | extracted core, `trim` |
+| Offset before trim, 6 samples | reported | −1.415 to +3.230 mV | −1.466 to +3.246 mV | −1.407 to +3.248 mV | extracted core, `trim` |
+| Offset after trim, largest over 1.62 to 1.98 V and −40 to 85 °C, 6 samples | ≤ 1.0 mV | 0.220 | 0.277 | 0.251 | extracted core, `trim` |
+| Trim search against the accurate reading at the chosen code, 6 samples, the project's own row | ≤ 70 µV | 11.0 | 7.3 | 22.4 | extracted core, `trim` |
 | Trim range down (code 32 to 0) | ≥ 12 mV | 14.00 | 14.83 | 13.62 | extracted core, `trimrange` |
-| Trim range up (code 32 to 63) | ≥ 12 mV | 13.73 | 14.61 | 13.34 | extracted core, `trimrange` |
-| Largest trim step | ≤ 0.5 mV | 0.447 | 0.473 | 0.431 | extracted core, `trimrange` |
+| Trim range up (code 32 to 63) | ≥ 12 mV | 13.73 | 14.62 | 13.35 | extracted core, `trimrange` |
+| Largest trim step | ≤ 0.5 mV | 0.444 | 0.474 | 0.432 | extracted core, `trimrange` |
 | Output noise to 128 kHz, estimate | ≤ 150 µV rms | 109.9 | 93.5 | 125.3 | extracted core `.noise` with the model's kT/C, `noise` |
 | OTA phase margin, phase 1 | ≥ 60° | 74.4 | 80.1 | 69.2 | extracted OTA and array, schematic bias, `loop1` |
 | OTA phase margin, phase 2 | ≥ 60° | 74.5 | 80.0 | 69.1 | extracted OTA and array, schematic bias, `loop2` |
 | Trim reference loop phase margin | ≥ 60° | 90.4 | 94.9 | 85.4 | schematic, `refloop` |
 | Reference start-up after a 1 µs / 100 µs ramp | ≤ 20 µs | 0.50 / 0 | 1.28 / 0 | 0.30 / 0 | schematic bias loaded by the extracted OTA, `startup` |
 | Model pole against the transistors' step pole | ≤ 3 % | 0.0031 | 0.0029 | 0.036 | model fitted to extracted-core block benches, against an extracted-core step, `model` |
-| Model DC gain, the project's own row | −1.005 to −0.995 V/V | −0.99996 | −0.99992 | −1.00006 | model fitted to extracted-core block benches, `model` |
+| Model DC gain, the project's own row | −1.005 to −0.995 V/V | −0.99996 | −0.99992 | −0.99996 | model fitted to extracted-core block benches, `modelgain` |
 | THD at 0.8 Vpp and 200 Hz, stretch | ≤ −70 dB | −113.9 | −103.6 | −112.9 | model, `model` |
-| Trim logic bench failures | 0 | 0 | | | RTL in Verilator, `logicsim` |
+| Trim logic bench failures | 0 | 0 of 558,794 | | | RTL in Verilator, `logicsim` |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus, `logicreset` |
 | Router violations | 0 | 0 | | | routed trim_ctrl, `flow` |
-| Worst setup and hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 4.450 and 0.302 | | | routed trim_ctrl with its SPEF, `flow` |
+| Worst setup and hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 4.548 and 0.219 | | | routed trim_ctrl with its SPEF, `flow` |
+| Worst recovery and removal slack of the synchronized reset, slow and fast corners, 5 % derate, the project's own rows | ≥ 0 ns | 18.785 and 0.151 | | | routed trim_ctrl with its SPEF, `flow` |
 
-Supply current binds at tt only. A start-up of 0 µs means that the reference was settled when the 100 µs ramp ended. The noise figure is an estimate, because ngspice has no periodic noise analysis; the `noise` bench takes the OTA's density from `.noise` and the sampled kT/C terms from the model's closed form. In the same run the planted faults of the channel were caught: the nulling resistor drawn a quarter of its length in the schematic and the layout alike by `phase_margin_phase1` at 35.3 to 47.1°, S6 driven from the wrong phase by the model's own DC gain (`model_dc_gain`) at −1.325 to −1.391, because the array bench now sees C3 damp CA by less than its size, and the trim decision taken a cycle late by `logic_bench` with 86,988 failed checks.
+Supply current binds at tt only. A start-up of 0 µs means that the reference was settled when the 100 µs ramp ended. The noise figure is an estimate, because ngspice has no periodic noise analysis; the `noise` bench takes the OTA's density from `.noise` and the sampled kT/C terms from the model's closed form. In the same run the planted faults of the channel were caught: the nulling resistor drawn a quarter of its length in the schematic and the layout alike by `phase_margin_phase1` at 35.3 to 47.1°, S6 driven from the wrong phase by the model's own DC gain (`model_dc_gain`, now read from the `modelgain` bench) at −1.325 to −1.391, because the array bench sees C3 damp CA by less than its size, and the trim decision taken a cycle late by `logic_bench` with 78,175 failed checks.
 
-Against the last green CI run (commit ad89244, schematic alone, before the repairs that followed the review of the first landing), the drawn core and those repairs together moved the figures as follows: DC gain by at most 0.0001, the corner from about 1988.0 Hz to 1983.3 to 1984.4 Hz (the array's own wiring puts CA 0.17 to 0.22 % above 20 C3, which moves the pole closer to 1), the 2 kHz gain from 0.7050 to 0.7042 to 0.7044, the phase margins down by 3.2° (tt), 2.6° (ss) and 3.5° (ff), the noise from 116.4, 98.9 and 132.6 µV to 109.9, 93.5 and 125.3 µV, and the largest trim step from 0.456, 0.491 and 0.443 mV to 0.444, 0.472 and 0.433 mV: the 18th reference-diode unit took it to 0.431, 0.461 and 0.419 mV on the schematic, and the extraction added about 0.012 mV. The offsets before and after trim moved with the drawn devices' mismatch draws, which are not the schematic's.
+The search-to-reading difference (`trim_search_error`) was at most 22.4 µV over the 18 samples of that run, against the 70 µV that the trimmed-offset budget leaves for it (see Production trim). Every latched ABOVE of the three samples through trim_ctrl agreed with VOUT at its strobe, the closest 25.8 µV above the threshold (ss, the sixth decision).
 
-The logic rows sit at tt alone, because no process corner bears on the Verilator and Icarus benches and the flow times its own slow and fast sky130hd libraries. Against the CI run of commit 59624be, the shortened records moved the largest trim step from 0.444 to 0.447 mV at tt, 0.472 to 0.473 mV at ss and 0.433 to 0.431 mV at ff, because a step of the superposed code table combines up to six readings, each of which moved by up to 2.5 µV, and the largest step now falls between codes 7 and 8 at tt. The 2 kHz gain moved by 5e-6, the start-up that the old sine record still held. Every other channel figure is the same to the digits shown. The model's pole and THD moved because its capacitors now come from the array bench, whose charge is counted on a bench capacitor. The old trapezoidal sum of the source current had read C2 and C3 0.4 % low and added false nonlinear charge terms, which set the old THD of −76 to −84 dB.
+Against the CI run of commit b8415c0, the corrected search moved the trimmed offsets: the first sample of tt and ff and the third of tt now end one code lower (26 instead of 27), which the accurate readings confirm, and the largest trimmed offset fell from 0.384, 0.347 and 0.383 mV to 0.220, 0.277 and 0.251 mV. The untrimmed offsets moved only with the 10-cycle readings, which moved a reading by at most 1.2 µV side by side. The trim-range sweep with the array's own pole moved the ranges and the largest step by a few µV, toward a 60-cycle reference (`doc/design-notes.md`, Pole of the trim-range sweep), and the largest step is now again between codes 47 and 48 at tt. The step bench's shorter record moved the DC gain by about 1e-5 (−0.99999 to −0.99998 at ff, both rounded) and the corner by at most 0.03 Hz. Only tt was run beside the old bench, where the gain moved by 7.2e-6, most of it the old bench's reading of the input level. The sine bench's shorter settling moved the 2 kHz gain by 2.1e-6 at tt side by side, and ss and ff agree with b8415c0 to the digits shown. The logic figures follow the reset synchronizer: its flow has 26 flip-flops in a 70 × 70 µm block, and the hold slack no longer includes removal checks.
 
-Every row of the specification is built. `signoff/pending`, which `make test` prints, holds one row of the project's own: the CI run misses the specification's 30-minute aim, and its bench CPU fell by about 30 % against the half that was aimed at (see Simulation cost).
+The logic rows sit at tt alone, because no process corner bears on the Verilator and Icarus benches and the flow times its own slow and fast sky130hd libraries. The model's pole and THD come from the array bench's capacitors, whose charge is counted on a bench capacitor.
+
+Every row of the specification is built. `signoff/pending`, which `make test` prints, holds one row of the project's own: the bench CPU of the configuration, side by side with commit 2673c86, is about 0.83 of the old, against the 0.70 that was aimed at (see Simulation cost). The CI run itself took 27 minutes on 8 cores, inside the specification's 30-minute aim.
 
 ## Running it
 
@@ -239,44 +243,68 @@ The nine crossings, the 6 trimrange samples and the first seven of the ten step 
 
 ## Simulation cost
 
-`make times` (`scripts/bench_times.py`) reads each run's folder after `signoff run` and gives the time from its first command file to the last file that it wrote, and the span of each configuration's fault reruns. Every ngspice run is single-threaded and signoff ran eight at once on the 8 cores, so each run's wall time is close to its CPU time. Seconds in the CI run of commit b8415c0, summed over the runs of each bench at each corner, beside the CI run of commit 59624be:
+`make times` (`scripts/bench_times.py`) reads each run's folder after `signoff run` and gives the time from the run's start to the last file that it wrote. A deck run starts at its first command file. signoff prepares every sample of a command bench when the first of them starts, so a sample's start is taken from the first file that the bench itself wrote, and a sample that waited for a free core does not count its wait. `make times` sums each configuration's fault reruns the same way, by fault, bench and corner, prints their span beside the sum, and adds the sum to the bench total. Every ngspice run is single-threaded and signoff runs no more runs than cores, so each run's wall time is close to its CPU time.
 
-| Bench | tt | ss | ff | Runs | All corners, 59624be |
-|---|---|---|---|---|---|
-| trim (6 samples a corner, the first through trim_ctrl) | 2344 | 2387 | 2773 | 18 | 23,993 |
-| trimrange | 843 | 826 | 879 | 3 | 4,535 |
-| step | 456 | 446 | 480 | 3 | 2,229 |
-| sine | 414 | 400 | 404 | 3 | 3,380 |
-| model | 263 | 289 | 311 | 3 | 898 |
-| startup (1 µs and 100 µs ramps) | 186 | 7 | 195 | 6 | 416 |
-| flow (trim_ctrl through OpenROAD) | 142 | | | 1 | 106 |
-| logicsim | 26 | | | 1 | 11 |
-| noise, loop1, loop2, refloop, logicreset | 10 | 10 | 10 | 13 | 30 |
-| all | | | | 51 | 14,101 s (35,595 s) |
+Seconds in the CI run of commit 9d2afbe (`.ci/run` on a clean clone with an empty HOME, 8 cores), summed over the runs of each bench at each corner, beside the CI run of commit b8415c0. The b8415c0 figures were read by the earlier `make times`, which counted a waiting trim sample from the moment it was prepared, so its trim row is somewhat high.
 
-| Part of `.ci/run` | Wall time | Run |
+| Bench | tt | ss | ff | Runs | All corners | All corners, b8415c0 |
+|---|---|---|---|---|---|---|
+| trim (6 samples a corner, the first through trim_ctrl) | 2279 | 2269 | 2230 | 18 | 6,778 | 7,504 |
+| trimrange | 378 | 370 | 378 | 3 | 1,126 | 2,548 |
+| step | 213 | 239 | 235 | 3 | 687 | 1,382 |
+| sine | 325 | 324 | 335 | 3 | 984 | 1,218 |
+| model | 197 | 204 | 187 | 3 | 588 | 863 |
+| modelgain | 73 | 64 | 67 | 3 | 204 | |
+| startup (1 µs and 100 µs ramps) | 26 | 7 | 27 | 6 | 60 | 388 |
+| flow (trim_ctrl through OpenROAD) | 89 | | | 1 | 89 | 142 |
+| logicsim | 23 | | | 1 | 23 | 26 |
+| noise, loop1, loop2, refloop, logicreset | 9 | 8 | 10 | 13 | 27 | about 30 |
+| all bench runs | | | | 54 | 10,567 | 14,101 |
+| fault reruns (loop1, modelgain, logicsim and the extractions) | | | | 11 | 288 | 590 of wall time, most of it the model bench at three corners |
+| all | | | | 65 | 10,855 | |
+
+| Part of `.ci/run` | Wall time, 9d2afbe | Wall time, b8415c0 |
 |---|---|---|
-| install (packages already present) and `make gds` | about 10 s and 1 s | the CI run of commit b8415c0 |
-| pytest (204 tests) | 16 s | the same |
-| `signoff run signoff/core.toml`, faults included | 25 s (fault reruns 9 s) | the same |
-| `signoff run signoff/impscf.toml` | 2603 s: 2013 s for the rows, then 590 s for the three planted faults | the same |
-| whole `.ci/run` | 2645 s (44 min) | the same; 5908 s (98 min) in the CI run of commit 59624be, 4308 s (72 min) in a rerun of commit 74b4288 on a faster machine |
+| install (packages already present) and `make gds` | not timed (packages already present) and 2 s | about 10 s and 1 s |
+| pytest | 21 s (265 tests) | 16 s (204 tests) |
+| `signoff run signoff/core.toml`, faults included | 30 s | 25 s |
+| `signoff run signoff/impscf.toml` | 1594 s: 1427 s for the rows, then 167 s for the three planted faults | 2603 s: 2013 s for the rows, then 590 s for the three planted faults |
+| whole `.ci/run` | 1647 s (27 min) | 2645 s (44 min) |
 
-The two CI runs were made on machines that ran the same benches at different speeds, so the comparison that counts is the side-by-side one below. Each old bench (commit 74b4288) and its new version ran on one machine at the same corner and sample, single-threaded, through `signoff sim`. CPU seconds:
+The two CI runs were made on machines that may run the same benches at different speeds, so the comparison that counts is the side-by-side one below. Each old bench (commit 2673c86) and its new version ran on one machine at the same corner and sample, single-threaded through `signoff sim` on the extracted core, with at most three runs on the 8 cores. CPU seconds are the user and system time of the `signoff sim` process and its children, so each includes about 5 s of extraction. Two runs of the same model bench differed by 13 % (218 and 190 s), so take the ratios, not the seconds.
 
-| Bench, corner, sample | Old | New | How they ran |
+| Bench, corner, sample | Old | New | Figures, old → new |
 |---|---|---|---|
-| trim, tt, seed 1 (through trim_ctrl) | 826 | 781 | one core each, not at the same time |
-| trim, tt, seed 2 | 488 | 225 | one core each |
-| trim, ff, seeds 10001 and 10002 | 731 and 682 | 388 and 392 | together, 16 runs on 4 cores |
-| trimrange, tt | 857 | 565 | one core each, one after the other |
-| trimrange, ff | 829 | 594 | together, one core each |
-| sine, tt | 650 | 450 | together on one core |
-| step, tt | 429 | unchanged | |
+| trimrange, tt | 643 | 403 | see the trim-range table in `doc/design-notes.md` |
+| trimrange, ss and ff | | 406 and 406 | range 13.6202 and 13.3470 mV and largest step 0.4325 mV at ff (0.431 mV in the CI run of commit b8415c0) |
+| step, tt | 412 | 218 | gain −0.9999045 → −0.9998973, corner 1983.902 → 1983.868 Hz, supply current 43.544 → 43.542 µA |
+| sine, tt | 372 | 326 | 2 kHz gain 0.7042971 → 0.7042950 |
+| trim, tt, seeds 10001 and 10002, shorter readings | 579 | 533 | every offset reading within 1.1 µV, codes 37 and 28 in both |
+| trim, tt, seeds 1 (through trim_ctrl) and 2, search correction | 1117 | 1179 | seed 1 ends on code 26 instead of 27, a correction (see Production trim), seed 2 unchanged |
+| trim, ff, seeds 1 and 2, search correction | 1184 | 1249 | the same |
+| model, tt (unchanged) | 218 | 190 | the same figures, the difference is the machine's spread |
+| modelgain, tt (new) | | 78 | model DC gain −0.99996 in both benches |
+| startup, tt | 154 | 34 | start 0.5009 µs and 0 µs, IB 2.2279 µA and IT 0.64445 µA in both |
+| startup, ff | 168 | 33 | start 0.3009 µs and 0 µs, IB 2.9702 µA and IT 0.70718 µA in both |
 
-Scaled bench by bench, the new benches take about 0.70 of the old CPU time. No figure moved by more than 5 µV (the offset readings by at most 3.5 µV, the trim-range readings by 2.5 µV, the search predictions by 1.7 µV) or, for the 2 kHz gain, by 5e-6. `doc/design-notes.md` records each change with its runs, and the attempts that were rejected: a 14-cycle trim-range sweep in code order with one fitted pole, which moved the largest step by 8 µV, a shorter step record, which moved the gain by 1.2e-5 for about 350 s, and readings merged into fewer runs, which would save about 18 s a sample.
+Scaled bench by bench from the CI run of commit b8415c0 (14,965 s with its fault reruns), the configuration now takes about 12,400 CPU-seconds, a ratio of 0.83. The scaling takes the 15 shortened trim samples at 0.92 (533/579), the readings of the 3 samples through trim_ctrl at 0.86 and their search correction at +45 s each, the run-on of a kicked first record (two of the 15 shortened samples in the CI run) at about +35 s a sample, trim range at 0.63, step at 0.53, sine at 0.88, the start-up runs at tt and ff at 0.22 and 0.20, the model bench unchanged, and the S6 fault's three reruns and the new modelgain bench at 0.36 of the model bench each (78/218). This misses the 0.70 that was aimed at, and `signoff/pending` says so.
 
-The run misses the specification's 30-minute aim, and the bench CPU fell by about 30 % instead of the half that was aimed at. What is left is the three samples through trim_ctrl (2,832 s in this run, 866 clock periods each through the tester's full waits), the 108 offset readings of the trim bench at reltol 1e-4 (about two thirds of each shortened sample), and trimrange and step, which also run at 1e-4. Halving would need a reading method that is cheaper than reltol 1e-4 at the same accuracy, proven against the 2.5 ns references of the design notes. At the present cost, the bench runs add up to 29 minutes on 8 cores even if packed perfectly, so 30 minutes for the whole run would need about 12 cores. The fault reruns take 590 s, most of it the model bench rerun at three corners for the S6 fault.
+| Bench | Old, b8415c0 | New, scaled |
+|---|---|---|
+| trim | 7,504 | 7,240 |
+| trimrange | 2,548 | 1,598 |
+| step | 1,382 | 731 |
+| sine | 1,218 | 1,067 |
+| model | 863 | 863 |
+| modelgain (new) | | 309 |
+| startup | 388 | 86 |
+| flow and the rest | 202 | 202 |
+| fault reruns of the S6 fault | 860 | 308 |
+| all | 14,965 | about 12,400 |
+
+On 2 cores each run costs about 0.73 of what it costs among eight runs on 8 cores (one machine ran the whole CI of commit 2673c86 in 12,048 bench seconds on 8 cores and 8,836 pinned to 2). With the bench seconds and fault reruns of the CI run of commit 9d2afbe (10,855 s), `.ci/run` on a 2-core machine should take about 4,020 (10,855 × 0.73 / 2, plus about 60 s for `make gds`, pytest and `signoff/core.toml`), 67 minutes s, well inside the 120-minute landing limit.
+
+What is left is the trim bench, about 7,200 s. The three samples through trim_ctrl take about 2,700 s, because they run the tester's full waits (868 cycles). The 108 offset readings take about 3,000 s at reltol 1e-4. They were not cut below 10 cycles, where dropping two more cycles already moved a reading by up to 1.2 µV. The shortened search of the 15 other samples takes about 1,600 s at reltol 1e-3. A larger time step does not help (see `doc/design-notes.md`), so a further cut has to come from fewer closed-loop cycles or fewer readings.
 
 ## Documents
 

@@ -102,37 +102,40 @@ The first wait lets VOUT settle to 3.3 µV from a 400 mV start, and each later w
 
 ## Electrical characteristics
 
-Every figure names its run and its source. "Extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics. Every figure in the table is from the CI run of commit b8415c0 (`.ci/run` on a clean clone, 2026-12-25, all 20 locked rows and the project's own model DC gain row met, the five planted faults caught, SIGNOFF PASS). The corners are tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C).
+Every figure names its run and its source. "Extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics. Every figure in the table is from the CI run of commit 9d2afbe (`.ci/run` on a clean clone, 2026-12-25, all 20 locked rows and the project's own rows met, the five planted faults caught, SIGNOFF PASS). The corners are tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C).
 
 | Parameter | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
-| DC gain | `dc_gain` | −1.005 to −0.995 V/V | −0.99990 | −0.99988 | −0.99999 | extracted core, `step`, CI b8415c0 |
-| Corner frequency | `corner_frequency` | 1900 to 2100 Hz | 1983.90 | 1984.43 | 1983.27 | extracted core, `step`, CI b8415c0 |
-| Gain at 2 kHz, typical | `function_typical` | 0.685 to 0.728 V/V | 0.70430 | | | extracted core, `sine`, CI b8415c0 |
-| Gain at 2 kHz, every corner | `function` | 0.685 to 0.728 V/V | 0.70430 | 0.70438 | 0.70416 | extracted core, `sine`, CI b8415c0 |
-| Supply current | `supply_current` | ≤ 150 µA | 43.54 | | | extracted core, `step`, CI b8415c0 |
-| Offset before trim, 6 samples | `offset_untrimmed` | reported | −1.41 to +3.23 mV | −1.47 to +3.25 mV | −1.41 to +3.25 mV | extracted core, `trim`, CI b8415c0 |
-| Offset after trim, largest over 1.62 to 1.98 V and −40 to 85 °C, 6 samples | `offset_trimmed` | ≤ 1.0 mV | 0.384 | 0.347 | 0.383 | extracted core, `trim`, CI b8415c0 |
-| Trim range down (code 32 to 0) | `trim_range_down` | ≥ 12 mV | 14.00 | 14.83 | 13.62 | extracted core, `trimrange`, CI b8415c0 |
-| Trim range up (code 32 to 63) | `trim_range_up` | ≥ 12 mV | 13.73 | 14.61 | 13.34 | extracted core, `trimrange`, CI b8415c0 |
-| Largest trim step | `trim_step` | ≤ 0.5 mV | 0.447 | 0.473 | 0.431 | extracted core, `trimrange`, CI b8415c0 |
-| Output noise to 128 kHz, an estimate | `output_noise` | ≤ 150 µV rms | 109.9 | 93.5 | 125.3 | extracted core `.noise` with the model's kT/C, `noise`, CI b8415c0 |
-| OTA phase margin, phase 1 | `phase_margin_phase1` | ≥ 60° | 74.4 | 80.1 | 69.2 | extracted OTA and array, `loop1`, CI b8415c0 |
-| OTA phase margin, phase 2 | `phase_margin_phase2` | ≥ 60° | 74.5 | 80.0 | 69.1 | extracted OTA and array, `loop2`, CI b8415c0 |
-| Reference start-up after a 1 µs / 100 µs supply ramp | `reference_startup` | ≤ 20 µs | 0.50 / 0 | 1.28 / 0 | 0.30 / 0 | schematic bias loaded by the extracted OTA, `startup`, CI b8415c0 |
-| Trim reference loop phase margin | `trim_reference_phase_margin` | ≥ 60° | 90.4 | 94.9 | 85.4 | schematic, `refloop`, CI b8415c0 |
-| Model pole against the transistors' | `model_pole` | ≤ 3 % | 0.0031 | 0.0029 | 0.036 | model fitted to extracted-core block benches against an extracted-core step, `model`, CI b8415c0 |
-| Model DC gain (the project's own row) | `model_dc_gain` | −1.005 to −0.995 V/V | −0.99996 | −0.99992 | −1.00006 | model fitted to extracted-core block benches, `model`, CI b8415c0 |
-| THD at 0.8 Vpp and 200 Hz (stretch) | `thd_model` | ≤ −70 dB | −113.9 | −103.6 | −112.9 | model, `model`, CI b8415c0 |
-| Failed checks of the trim logic bench | `logic_bench` | 0 | 0 of 386,998 | | | RTL in Verilator, `logicsim`, CI b8415c0 |
-| Unknown outputs after reset | `logic_reset` | 0 | 0 | | | RTL in Icarus, `logicreset`, CI b8415c0 |
-| Router violations | `logic_routed` | 0 | 0 | | | routed trim_ctrl, `flow`, CI b8415c0 |
-| Worst setup slack, slow and fast corners, 5 % derate | `logic_setup_slack` | ≥ 0 ns | 4.450 | | | routed trim_ctrl with its SPEF, `flow`, CI b8415c0 |
-| Worst hold slack, slow and fast corners, 5 % derate | `logic_hold_slack` | ≥ 0 ns | 0.302 | | | routed trim_ctrl with its SPEF, `flow`, CI b8415c0 |
+| DC gain | `dc_gain` | −1.005 to −0.995 V/V | −0.99990 | −0.99989 | −0.99998 | extracted core, `step`, CI 9d2afbe |
+| Corner frequency | `corner_frequency` | 1900 to 2100 Hz | 1983.87 | 1984.44 | 1983.26 | extracted core, `step`, CI 9d2afbe |
+| Gain at 2 kHz, typical | `function_typical` | 0.685 to 0.728 V/V | 0.70430 | | | extracted core, `sine`, CI 9d2afbe |
+| Gain at 2 kHz, every corner | `function` | 0.685 to 0.728 V/V | 0.70430 | 0.70438 | 0.70417 | extracted core, `sine`, CI 9d2afbe |
+| Supply current | `supply_current` | ≤ 150 µA | 43.54 | | | extracted core, `step`, CI 9d2afbe |
+| Offset before trim, 6 samples | `offset_untrimmed` | reported | −1.415 to +3.230 mV | −1.466 to +3.246 mV | −1.407 to +3.248 mV | extracted core, `trim`, CI 9d2afbe |
+| Offset after trim, largest over 1.62 to 1.98 V and −40 to 85 °C, 6 samples | `offset_trimmed` | ≤ 1.0 mV | 0.220 | 0.277 | 0.251 | extracted core, `trim`, CI 9d2afbe |
+| Trim search against the accurate reading at the chosen code, 6 samples (the project's own row) | `trim_search_error` | ≤ 70 µV | 11.0 | 7.3 | 22.4 | extracted core, `trim`, CI 9d2afbe |
+| Trim range down (code 32 to 0) | `trim_range_down` | ≥ 12 mV | 14.00 | 14.83 | 13.62 | extracted core, `trimrange`, CI 9d2afbe |
+| Trim range up (code 32 to 63) | `trim_range_up` | ≥ 12 mV | 13.73 | 14.62 | 13.35 | extracted core, `trimrange`, CI 9d2afbe |
+| Largest trim step | `trim_step` | ≤ 0.5 mV | 0.444 | 0.474 | 0.432 | extracted core, `trimrange`, CI 9d2afbe |
+| Output noise to 128 kHz, an estimate | `output_noise` | ≤ 150 µV rms | 109.9 | 93.5 | 125.3 | extracted core `.noise` with the model's kT/C, `noise`, CI 9d2afbe |
+| OTA phase margin, phase 1 | `phase_margin_phase1` | ≥ 60° | 74.4 | 80.1 | 69.2 | extracted OTA and array, `loop1`, CI 9d2afbe |
+| OTA phase margin, phase 2 | `phase_margin_phase2` | ≥ 60° | 74.5 | 80.0 | 69.1 | extracted OTA and array, `loop2`, CI 9d2afbe |
+| Reference start-up after a 1 µs / 100 µs supply ramp | `reference_startup` | ≤ 20 µs | 0.50 / 0 | 1.28 / 0 | 0.30 / 0 | schematic bias loaded by the extracted OTA, `startup`, CI 9d2afbe |
+| Trim reference loop phase margin | `trim_reference_phase_margin` | ≥ 60° | 90.4 | 94.9 | 85.4 | schematic, `refloop`, CI 9d2afbe |
+| Model pole against the transistors' | `model_pole` | ≤ 3 % | 0.0031 | 0.0029 | 0.036 | model fitted to extracted-core block benches against an extracted-core step, `model`, CI 9d2afbe |
+| Model DC gain (the project's own row) | `model_dc_gain` | −1.005 to −0.995 V/V | −0.99996 | −0.99992 | −0.99996 | model fitted to extracted-core block benches, `modelgain`, CI 9d2afbe |
+| THD at 0.8 Vpp and 200 Hz (stretch) | `thd_model` | ≤ −70 dB | −113.9 | −103.6 | −112.9 | model, `model`, CI 9d2afbe |
+| Failed checks of the trim logic bench | `logic_bench` | 0 | 0 of 558,794 | | | RTL in Verilator, `logicsim`, CI 9d2afbe |
+| Unknown outputs after reset | `logic_reset` | 0 | 0 | | | RTL in Icarus, `logicreset`, CI 9d2afbe |
+| Router violations | `logic_routed` | 0 | 0 | | | routed trim_ctrl, `flow`, CI 9d2afbe |
+| Worst setup slack, slow and fast corners, 5 % derate | `logic_setup_slack` | ≥ 0 ns | 4.548 | | | routed trim_ctrl with its SPEF, `flow`, CI 9d2afbe |
+| Worst hold slack, slow and fast corners, 5 % derate | `logic_hold_slack` | ≥ 0 ns | 0.219 | | | routed trim_ctrl with its SPEF, `flow`, CI 9d2afbe |
+| Worst recovery slack of the synchronized reset (the project's own row) | `logic_recovery_slack` | ≥ 0 ns | 18.785 | | | routed trim_ctrl with its SPEF, `flow`, CI 9d2afbe |
+| Worst removal slack of the synchronized reset (the project's own row) | `logic_removal_slack` | ≥ 0 ns | 0.151 | | | routed trim_ctrl with its SPEF, `flow`, CI 9d2afbe |
 
 The logic rows are judged once, under the tt column, because the Verilator and Icarus benches see no process corner and the flow times its own slow (ss, −40 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) sky130hd libraries. The clock of trim_ctrl is constrained at 20 ns, so its slack measures the logic and not the channel's 3.9 µs clock. A start-up of 0 µs means that the reference was settled before the 100 µs ramp ended. Supply current binds at tt only. The noise figure is an estimate, because ngspice has no periodic noise analysis.
 
-trim_ctrl synthesises to 121 sky130hd cells (23 flip-flops, 1,172 µm² of cells) and is routed in a 60 × 60 µm block (the flow of the CI run of commit b8415c0).
+trim_ctrl synthesises to 119 sky130hd cells (26 flip-flops, 1,316 µm² of cells) and is routed in a 70 × 70 µm block at 65 % utilisation (the flow of the CI run of commit 9d2afbe).
 
 ## Curves
 
