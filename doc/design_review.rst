@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before circuit work, each time from the specification and the plan alone, by working concrete cases through it, and the first and second landings were reviewed once more each. Each table keeps a finding with its failing case, its severity, the fix taken and the test or run that covers it. Nothing in the two plan reviews was simulated, and their covering runs were made on the schematic. The covering runs of the third table name their source. The first column is this document's own number and the second the number that the design review gives the finding. The two differ from the second table on, and the three cases of the second table have no number in the design review.
+The plan was reviewed twice before circuit work, each time from the specification and the plan alone, by working concrete cases through it, and the first three landings were reviewed once more each. Each table keeps a finding with its failing case, its severity, the fix taken and the test or run that covers it. Nothing in the two plan reviews was simulated, and their covering runs were made on the schematic. The covering runs of the third table name their source. The first column is this document's own number and the second the number that the design review gives the finding. The two differ from the second table on, and the three cases of the second table have no number in the design review.
 
 First review
 ------------
@@ -251,13 +251,13 @@ This review reran CI on a clean clone of the third landing, read the trim logic 
      - The closed-loop check let a disagreement between the latched ABOVE and VOUT pass within 0.1 mV of the threshold, so a comparator at VCM alone, or 0.1 mV off, passed on dies whose VOUT fell between the two thresholds.
      - moderate
      - A disagreement fails unless VOUT lies within its slope at the strobe times the latch delay (3 ns, about 0.2 uV). The threshold, the latching edge and the delays are read from the deck that ran.
-     - ``tests/test_closedloop.py`` (a comparator at VCM and one 20 uV off its threshold refused, a disagreement within the window reported), and the first ``trim`` sample of each corner. With ``signoff sim signoff/impscf.toml trim`` at tt and ff on the extracted core every ABOVE agreed, the closest 28.9 uV above the threshold (ff).
+     - ``tests/test_closedloop.py`` (a comparator at VCM and one 20 uV off its threshold refused, a disagreement within the window reported), and the first ``trim`` sample of each corner. With ``signoff sim signoff/impscf.toml trim`` at tt and ff on the extracted core every ABOVE agreed, the closest 28.9 uV above the threshold (ff). In the CI run of commit 9d2afbe every ABOVE of the three samples through trim_ctrl agreed, the closest 25.8 uV above the threshold (ss).
    * - 30
      - 27
      - rst_n cleared every flop of trim_ctrl and was timed as a synchronous input, but it comes from the power-on reset. A release inside the recovery window of one edge let ``loaded`` leave reset on that edge and trim[5] on the next, so a die fused at code 27 would run at code 59 (about 14 mV) until the next reset.
      - serious
      - A two-flop reset synchronizer inside trim_ctrl. rst_n asserts it at once and reaches no other flop, and every other flop is reset by the synchronized reset and leaves reset on one edge. The constraints make rst_n a false path, and the flow reports the recovery and removal slack of the synchronized reset at the slow and fast corners as project rows. The block now sees trim_mode first on the third rising edge after the release, two edges later than before.
-     - ``tests/test_trim_reset.py`` (Yosys netlist with only the synchronizer's two flops on rst_n, which refuses the previous RTL with all 23 flops on it), ``logicsim`` with reset released at eight phases of CLK, and ``flow`` with the rows ``logic_recovery_slack`` and ``logic_removal_slack``. In ``signoff sim`` runs on commit a564d62 the bench gave 0 failures in 558,794 checks, and the routed block 18.785 ns of recovery slack and 0.151 ns of removal slack, with 4.548 ns of setup and 0.219 ns of hold slack.
+     - ``tests/test_trim_reset.py`` (Yosys netlist with only the synchronizer's two flops on rst_n, which refuses the previous RTL with all 23 flops on it), ``logicsim`` with reset released at eight phases of CLK, and ``flow`` with the rows ``logic_recovery_slack`` and ``logic_removal_slack``. In ``signoff sim`` runs on commit a564d62 the bench gave 0 failures in 558,794 checks, and the routed block 18.785 ns of recovery slack and 0.151 ns of removal slack, with 4.548 ns of setup and 0.219 ns of hold slack. The CI run of commit 9d2afbe gave the same figures.
    * - 31
      - 28
      - ``make trimfit`` built the shortened chain from the full-wait records, so the chain that the bench runs was never simulated beside the full one.
@@ -287,4 +287,4 @@ This review reran CI on a clean clone of the third landing, read the trim logic 
      - The search differed from the accurate readings by up to 131 uV in the CI rerun of commit 2673c86, above the stated 96 uV, and no figure or row followed it.
      - moderate
      - The bench corrects each search value by its difference from an accurate reading of code 32 and prints ``search_error_uv`` at the chosen code. The row ``trim_search_error`` holds it to 70 uV, the trimmed-offset limit less 0.28 mV of rounding and 0.65 mV of drift.
-     - The ``trim`` bench on every sample. With ``signoff sim signoff/impscf.toml trim --samples 2`` on the extracted core the figure was 2.08 and 1.05 uV at tt and 23.81 and 1.32 uV at ff.
+     - The ``trim`` bench on every sample. With ``signoff sim signoff/impscf.toml trim --samples 2`` on the extracted core the figure was 2.08 and 1.05 uV at tt and 23.81 and 1.32 uV at ff. In the CI run of commit 9d2afbe it was at most 11.0, 7.3 and 22.4 uV at tt, ss and ff over 6 samples each, after the first fit of the search was made to run on past numerical kicks (a first CI run had failed the row at 166.5 and 107.5 uV on two samples, see ``doc/design-notes.md``).
