@@ -181,16 +181,16 @@ The model's output noise to 128 kHz at tt, split by contributor. The kT/C terms 
 
 ### Offset before and after trim
 
-The production trim on 1000 model dies at tt (`make model CORNER=tt`, dies drawn with the fixed seed 2027). Each die's OTA offset and trim step follow the spread of 16 mismatch draws of the extracted OTA with its DAC (seeds 7 to 22): an offset σ of 1.105 mV, a 4.77 % spread of the DAC's common scale and 0.58 % left on the 16-unit weight. The model trims each die at 27 °C and 1.8 V, then reads it again at 1.62 and 1.98 V and at −40 and 85 °C. The markers are the six mismatch samples of the trim bench on the extracted core at tt (`signoff sim signoff/impscf.toml trim --corner tt_27C_1v80` on the tree of this release), whose first sample was trimmed by trim_ctrl itself.
+The production trim on 1000 model dies at tt, dies drawn with the fixed seed 2027. Each die's OTA offset and trim step follow the spread of 16 mismatch draws of the extracted OTA with its DAC (seeds 7 to 22): an offset σ of 1.105 mV, a 4.77 % spread of the DAC's common scale and 0.58 % left on the 16-unit weight. The model trims each die at 27 °C and 1.8 V, then reads it again at 1.62 and 1.98 V and at −40 and 85 °C. The markers are the six mismatch samples of the trim bench at tt on the extracted core, whose first sample was trimmed by trim_ctrl itself.
 
 | Figure | Model, 1000 dies | Transistors, 6 samples |
 |---|---|---|
 | Offset before trim, σ | 2.44 mV | 1.98 mV |
 | Offset before trim, largest | 7.09 mV | 3.23 mV |
-| Offset after trim, largest over supply and temperature | 0.709 mV | 0.384 mV |
+| Offset after trim, largest over supply and temperature | 0.709 mV | 0.220 mV |
 | Dies above 1 mV after trim | none | none |
 
-The model column is from `make model CORNER=tt` and `make modelplots` on commit b8415c0, with the model built on the array bench. The plot and the transistor column are from commit 59624be, whose model gave 7.07 and 0.718 mV for the two largest figures.
+The model column and the model's dies in the plot are from one run, `make model CORNER=tt` on commit 9d2afbe. The transistor column and the markers are from the trim bench at tt in the CI run of commit 9d2afbe. The plot was drawn by `scripts/model_plots.py figures` from those two runs.
 
 ![Offset before and after trim](img/offset_trim.png)
 
