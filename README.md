@@ -143,7 +143,7 @@ If VOUT is above the threshold (ABOVE = 1) the trial bit is cleared, otherwise i
 
 The search runs at ngspice's default tolerance (reltol 1e-3), and on each die its VOUT sits a nearly constant amount off the accurate reading at reltol 1e-4. For example, the search read 73.9 µV low at code 32 and 79.5 µV low at code 26 on the first sample at tt. The bench therefore reads code 32 accurately before the search starts, takes the search's difference from that reading at the first decision as the die's correction, and decides every trial on the search's value less that correction. The tester's comparator is thereby modelled on the accurate reading, and the search's own tolerance drops out of the decisions.
 
-The bench prints the figure `search_error_uv`, the magnitude of the difference between the corrected search and the accurate reading at the chosen code. Code 32 is left out, because the correction makes the difference zero there. When the search ends on code 32, the bench also reads its last trial code accurately and takes the figure there. No other code is read both ways. The project row `trim_search_error` holds this figure to 70 µV on every sample at each corner. The bound comes from the trimmed-offset limit. A search that is off by d leaves the residual at the tester's point within (0.22 mV − s − d, 0.22 mV + d], at most 0.28 mV + d for the largest allowed step s of 0.5 mV, and the architecture's after-trim budget gives 0.65 mV to step drift, supply and temperature at the hold points, so d may reach 1.0 − 0.28 − 0.65 = 0.07 mV.
+The bench prints the figure `search_error_uv`, the magnitude of the difference between the corrected search and the accurate reading at the chosen code. Code 32 is left out, because the correction makes the difference zero there. When the search ends on code 32, the bench also reads its last trial code accurately and takes the figure there. No other code is read both ways. The project row `trim_search_error` holds this figure to 70 µV on every sample at each corner. The bound comes from the trimmed-offset limit. A search that is off by d leaves the residual at the tester's point within (0.22 mV − s − d, 0.22 mV + d], at most 0.28 mV + d for the largest allowed step s of 0.5 mV, and the architecture's after-trim budget gives 0.65 mV to step drift, supply and temperature at the hold points, so d may reach 1.0 − 0.28 − 0.65 = 0.07 mV. In the CI run of commit 9d2afbe the figure was at most 11.0 µV at tt, 7.3 µV at ss and 22.4 µV at ff over the six samples of each corner.
 
 On the first mismatch sample of each corner (seed 1) the trim controller itself runs the search. The bench compiles `rtl/trim_ctrl.sv` with ngspice's `vlnggen` script into a d_cosim library in the run folder, and trim_ctrl drives the channel's TRIM pins through the full waits, 868 cycles in one transient. Reset is released at 0.5 µs and trim_mode rises at 0.6 µs, before the first rising edge of CLK at 1.0 µs (edge 0). trim_ctrl releases its reset through a two-flop synchronizer, so its search starts on edge 2 and the decisions fall on edges 242, 367, 492, 617, 742 and 867. The bench takes this latency from the constant `SYNCHRONIZER_EDGES` in `impscf/closedloop.py` and counts every read edge from it. It checks that TRIM is 32 with DONE low before edges 241 and 242 and that TRIM has left 32 before edge 243. A controller that starts its search on another edge therefore fails with a message that names the edge, instead of being read at the wrong edges.
 
