@@ -220,9 +220,9 @@ These make targets run the block benches that no row uses. Their last results ar
 | `make ota CORNER=ff` | the same at ff, 85 °C, 1.98 V | 186.8 fF, σ(Vos) 0.84 mV, A0 ≥ 85.7 dB, PM 73.0° and 73.5°, margin 134 mV, 46.0 µA | met |
 | `make injection` | channel offset at code 32 at 1.62, 1.8 and 1.98 V for tt, ss and ff at −40, 27 and 85 °C, on the extracted core | largest change from 1.8 V 0.114 mV (ff, −40 °C, to 1.98 V) | 0.2 mV, met |
 | `make dacunit` | current of 200 DAC units in one mismatch draw at tt, IT = 0.644 µA into the 18-unit diode | 36.3 nA a unit, σ 0.57 % | 0.8 % |
-| `make trimfit CORNER=tt` | the bench's shortened trim chain and a chain with the tester's full waits on the same die (extracted core, seed 1), the shortened chain taking the full chain's answers; each prediction against the full chain's sample | largest difference 1.29 µV (second decision), no decision changed, 749 s CPU | 0.1 mV |
-| `make trimfit CORNER=ss` | the same at ss | largest difference 1.79 µV, no decision changed, 727 s CPU | 0.1 mV |
-| `make trimfit CORNER=ff` | the same at ff | largest difference 0.83 µV, no decision changed, 736 s CPU | 0.1 mV |
+| `make trimfit CORNER=tt` | the bench's shortened trim chain and a chain with the tester's full waits on the same die (extracted core, seed 1), the shortened chain taking the full chain's answers; each prediction against the full chain's sample | largest difference 1.29 µV (second decision), no decision changed, 749 s CPU | 70 µV, the search error bound |
+| `make trimfit CORNER=ss` | the same at ss | largest difference 1.79 µV, no decision changed, 727 s CPU | 70 µV |
+| `make trimfit CORNER=ff` | the same at ff | largest difference 0.83 µV, no decision changed, 736 s CPU | 70 µV |
 | `make biascurrents` | IB and IT that the schematic of impscf_bias gives impscf_ota at tt, ss and ff, the values that `signoff/core.toml` feeds the OTA gain bench | 2.228 and 0.644 µA at tt, 1.611 and 0.602 µA at ss, 2.970 and 0.707 µA at ff | |
 
 The `make ota` and `make dacunit` results are from the schematic of impscf_ota, run after the capacitors were split, RZ was resized and the DAC got its 18th diode unit. `make switches` and `make injection` use the extracted impscf_sc and impscf_ota, as the table says. The clock bench was not rerun after the array was drawn: it loads the clock with the switch gates, which the drawing did not change, and with 20 fF of estimated wire on each phase.
