@@ -245,23 +245,23 @@ The nine crossings, the 6 trimrange samples and the first seven of the ten step 
 
 `make times` (`scripts/bench_times.py`) reads each run's folder after `signoff run` and gives the time from the run's start to the last file that it wrote. A deck run starts at its first command file. signoff prepares every sample of a command bench when the first of them starts, so a sample's start is taken from the first file that the bench itself wrote, and a sample that waited for a free core does not count its wait. `make times` sums each configuration's fault reruns the same way, by fault, bench and corner, prints their span beside the sum, and adds the sum to the bench total. Every ngspice run is single-threaded and signoff runs no more runs than cores, so each run's wall time is close to its CPU time.
 
-Seconds in the CI run of commit 9d2afbe (`.ci/run` on a clean clone with an empty HOME, 8 cores), summed over the runs of each bench at each corner, beside the CI run of commit b8415c0. The b8415c0 figures were read by the earlier `make times`, which counted a waiting trim sample from the moment it was prepared, so its trim row is somewhat high.
+Seconds in the CI run of commit 9d2afbe (`.ci/run` on a clean clone with an empty HOME, 8 cores), summed over the runs of each bench at each corner. Beside them are the same configuration of commit 2673c86, run whole on the same machine right after that CI run (`signoff run signoff/impscf.toml` in a checkout of 2673c86, read by this `make times`, with `make model CORNER=tt` running beside it for its first six minutes), and the CI run of commit b8415c0 on another machine, whose figures were read by the earlier `make times`, which counted a waiting trim sample from the moment it was prepared. On the same machine the bench runs and fault reruns take 10,855 s against 13,399 s, a ratio of 0.81, and the sign-off of `signoff/impscf.toml` took 1427 s for its rows and 167 s for its faults against 1785 s and 365 s.
 
-| Bench | tt | ss | ff | Runs | All corners | All corners, b8415c0 |
-|---|---|---|---|---|---|---|
-| trim (6 samples a corner, the first through trim_ctrl) | 2279 | 2269 | 2230 | 18 | 6,778 | 7,504 |
-| trimrange | 378 | 370 | 378 | 3 | 1,126 | 2,548 |
-| step | 213 | 239 | 235 | 3 | 687 | 1,382 |
-| sine | 325 | 324 | 335 | 3 | 984 | 1,218 |
-| model | 197 | 204 | 187 | 3 | 588 | 863 |
-| modelgain | 73 | 64 | 67 | 3 | 204 | |
-| startup (1 µs and 100 µs ramps) | 26 | 7 | 27 | 6 | 60 | 388 |
-| flow (trim_ctrl through OpenROAD) | 89 | | | 1 | 89 | 142 |
-| logicsim | 23 | | | 1 | 23 | 26 |
-| noise, loop1, loop2, refloop, logicreset | 9 | 8 | 10 | 13 | 27 | about 30 |
-| all bench runs | | | | 54 | 10,567 | 14,101 |
-| fault reruns (loop1, modelgain, logicsim and the extractions) | | | | 11 | 288 | 590 of wall time, most of it the model bench at three corners |
-| all | | | | 65 | 10,855 | |
+| Bench | tt | ss | ff | Runs | All corners | 2673c86, same machine | b8415c0 |
+|---|---|---|---|---|---|---|---|
+| trim (6 samples a corner, the first through trim_ctrl) | 2279 | 2269 | 2230 | 18 | 6,778 | 6,985 | 7,504 |
+| trimrange | 378 | 370 | 378 | 3 | 1,126 | 1,958 | 2,548 |
+| step | 213 | 239 | 235 | 3 | 687 | 1,482 | 1,382 |
+| sine | 325 | 324 | 335 | 3 | 984 | 1,294 | 1,218 |
+| model | 197 | 204 | 187 | 3 | 588 | 615 | 863 |
+| modelgain | 73 | 64 | 67 | 3 | 204 | | |
+| startup (1 µs and 100 µs ramps) | 26 | 7 | 27 | 6 | 60 | 321 | 388 |
+| flow (trim_ctrl through OpenROAD) | 89 | | | 1 | 89 | 112 | 142 |
+| logicsim | 23 | | | 1 | 23 | 19 | 26 |
+| noise, loop1, loop2, refloop, logicreset | 9 | 8 | 10 | 13 | 27 | 28 | about 30 |
+| all bench runs | | | | 54 | 10,567 | 12,812 | 14,101 |
+| fault reruns (loop1, modelgain or model, logicsim and the extractions) | | | | 11 | 288 | 587 | 590 of wall time |
+| all | | | | 65 | 10,855 | 13,399 | |
 
 | Part of `.ci/run` | Wall time, 9d2afbe | Wall time, b8415c0 |
 |---|---|---|
@@ -287,7 +287,7 @@ The two CI runs were made on machines that may run the same benches at different
 | startup, tt | 154 | 34 | start 0.5009 µs and 0 µs, IB 2.2279 µA and IT 0.64445 µA in both |
 | startup, ff | 168 | 33 | start 0.3009 µs and 0 µs, IB 2.9702 µA and IT 0.70718 µA in both |
 
-Scaled bench by bench from the CI run of commit b8415c0 (14,965 s with its fault reruns), the configuration now takes about 12,400 CPU-seconds, a ratio of 0.83. The scaling takes the 15 shortened trim samples at 0.92 (533/579), the readings of the 3 samples through trim_ctrl at 0.86 and their search correction at +45 s each, the run-on of a kicked first record (two of the 15 shortened samples in the CI run) at about +35 s a sample, trim range at 0.63, step at 0.53, sine at 0.88, the start-up runs at tt and ff at 0.22 and 0.20, the model bench unchanged, and the S6 fault's three reruns and the new modelgain bench at 0.36 of the model bench each (78/218). This misses the 0.70 that was aimed at, and `signoff/pending` says so.
+Scaled bench by bench from the CI run of commit b8415c0 (14,965 s with its fault reruns), the configuration now takes about 12,400 CPU-seconds, a ratio of 0.83, close to the 0.81 of the whole runs above. The scaling takes the 15 shortened trim samples at 0.92 (533/579), the readings of the 3 samples through trim_ctrl at 0.86 and their search correction at +45 s each, the run-on of a kicked first record (two of the 15 shortened samples in the CI run) at about +35 s a sample, trim range at 0.63, step at 0.53, sine at 0.88, the start-up runs at tt and ff at 0.22 and 0.20, the model bench unchanged, and the S6 fault's three reruns and the new modelgain bench at 0.36 of the model bench each (78/218). This misses the 0.70 that was aimed at, and `signoff/pending` says so.
 
 | Bench | Old, b8415c0 | New, scaled |
 |---|---|---|
