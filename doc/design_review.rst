@@ -222,7 +222,7 @@ This review read the channel after its core was drawn and its model, logic and d
      - 24
      - CI took 98 minutes against the 120-minute landing limit, with bench runs adding up to 35,595 CPU seconds, two thirds of them trim samples, and the three trimrange runs starting last.
      - serious
-     - The search simulates 60 and 16 cycles instead of 120 and 48 and corrects each later prediction for what the chain had not settled at the code change. Offset readings run 12 cycles instead of 24 and each trim-range code 20 instead of 28. The sine bench starts near its steady state, settles 32 cycles instead of 128 and fits out the rest of its start-up. Each change was run beside the old bench on one machine, and no figure moved by more than 5 uV (the sine gain by 5e-6). The bench CPU fell by about 30 %, short of the half that was aimed at, as the README's Simulation cost section records. A second cut followed: the step record is 30 and 60 cycles with the input level averaged after the step, the sine bench settles 8 cycles, offset readings run 10 cycles and trim-range codes 12, the start-up bench runs at a 100 uV voltage tolerance, and the S6 fault reruns a model gain bench without the noise bench and the transistor step. Side by side with commit 2673c86 the configuration with its fault reruns takes about 0.83 of the old CPU, short of the 0.70 aimed at, and ``signoff/pending`` lists it.
+     - The search simulates 60 and 16 cycles instead of 120 and 48 and corrects each later prediction for what the chain had not settled at the code change. Offset readings run 12 cycles instead of 24 and each trim-range code 20 instead of 28. The sine bench starts near its steady state, settles 32 cycles instead of 128 and fits out the rest of its start-up. Each change was run beside the old bench on one machine, and no figure moved by more than 5 uV (the sine gain by 5e-6). The bench CPU fell by about 30 %, short of the half that was aimed at, as the README's Simulation cost section records. A second cut followed: the step record is 30 and 60 cycles with the input level averaged after the step, the sine bench settles 8 cycles, offset readings run 10 cycles and trim-range codes 12, the start-up bench runs at a 100 uV voltage tolerance, and the S6 fault reruns a model gain bench without the noise bench and the transistor step. Side by side with commit 2673c86 the configuration with its fault reruns takes about 0.83 of the old CPU scaled bench by bench, and 0.81 with both run whole on one machine, short of the 0.70 aimed at, and ``signoff/pending`` lists it.
      - ``make trimfit`` at tt and ff (largest prediction error 1.53 uV, no decision changed), ``scripts/reading_window_check.py`` (largest change 4.9 uV), the side-by-side runs in ``doc/design-notes.md``, the README's cost table from the CI run, and ``make times``, which now sums the fault reruns (``tests/test_bench_times.py``).
    * - 28
      - 25
