@@ -97,7 +97,7 @@ Supply current binds at tt only. A start-up of 0 µs means that the reference wa
 
 The search-to-reading difference (`trim_search_error`) was at most 22.4 µV over the 18 samples of that run, against the 70 µV that the trimmed-offset budget leaves for it (see Production trim). Every latched ABOVE of the three samples through trim_ctrl agreed with VOUT at its strobe, the closest 25.8 µV above the threshold (ss, the sixth decision).
 
-Against the CI run of commit b8415c0, the corrected search moved the trimmed offsets: the first sample of tt and ff and the third of tt now end one code lower (26 instead of 27), which the accurate readings confirm, and the largest trimmed offset fell from 0.384, 0.347 and 0.383 mV to 0.220, 0.277 and 0.251 mV. The untrimmed offsets moved only with the 10-cycle readings, which moved a reading by at most 1.2 µV side by side. The trim-range sweep with the array's own pole moved the ranges and the largest step by a few µV, toward a 60-cycle reference (`doc/design-notes.md`, Pole of the trim-range sweep), and the largest step is now again between codes 47 and 48 at tt. The step bench's shorter record moved the DC gain by about 1e-5 (−0.99999 to −0.99998 at ff, both rounded) and the corner by at most 0.03 Hz. Only tt was run beside the old bench, where the gain moved by 7.2e-6, most of it the old bench's reading of the input level. The sine bench's shorter settling moved the 2 kHz gain by 2.1e-6 at tt side by side, and ss and ff agree with b8415c0 to the digits shown. The logic figures follow the reset synchronizer: its flow has 26 flip-flops in a 70 × 70 µm block, and the hold slack no longer includes removal checks.
+Against the CI run of commit b8415c0, the corrected search moved the trimmed offsets: the first sample of each corner (through trim_ctrl) and the third of tt now end on code 26 instead of 27. At tt and ff the accurate readings of code 27 on the first sample (+0.275 and +0.273 mV) and at tt on the third (+0.248 mV) lie above the 0.22 mV threshold, so the tester's rule clears bit 0 there. Code 27 was not read accurately at ss. With this, the largest trimmed offset fell from 0.384, 0.347 and 0.383 mV to 0.220, 0.277 and 0.251 mV. The untrimmed offsets moved only with the 10-cycle readings, which moved a reading by at most 1.2 µV side by side. The trim-range sweep with the array's own pole moved the ranges and the largest step by a few µV, toward a 60-cycle reference (`doc/design-notes.md`, Pole of the trim-range sweep), and the largest step is now again between codes 47 and 48 at tt. The step bench's shorter record moved the DC gain by about 1e-5 (−0.99999 to −0.99998 at ff, both rounded) and the corner by at most 0.03 Hz. Only tt was run beside the old bench, where the gain moved by 7.2e-6, most of it the old bench's reading of the input level. The sine bench's shorter settling moved the 2 kHz gain by 2.1e-6 at tt side by side, and ss and ff agree with b8415c0 to the digits shown. The logic figures follow the reset synchronizer: its flow has 26 flip-flops in a 70 × 70 µm block, and the hold slack no longer includes removal checks.
 
 The logic rows sit at tt alone, because no process corner bears on the Verilator and Icarus benches and the flow times its own slow and fast sky130hd libraries. The model's pole and THD come from the array bench's capacitors, whose charge is counted on a bench capacitor.
 
