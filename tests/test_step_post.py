@@ -1,15 +1,7 @@
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-from impscf import measure
-
-SCRIPT = Path(__file__).resolve().parent.parent / "benches" / "step_post.py"
-spec = importlib.util.spec_from_file_location("step_post", SCRIPT)
-step_post = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(step_post)
+from impscf import channel, measure
 
 DELAY = 1e-6
 POLE = 20 / 21
@@ -32,7 +24,7 @@ def write_step(folder, before=30, after=60, gain=-1.0, scatter=6e-6, settling=No
 
 def test_step_reads_gain_pole_and_current(tmp_path):
     print("a -1 step with 6 uV of input scatter reads within 1e-6")
-    figures = step_post.step_figures(tmp_path, write_step(tmp_path))
+    figures = channel.step_figures(tmp_path, write_step(tmp_path))
     assert figures["gain"] == pytest.approx(-1.0, abs=1e-6)
     assert figures["f_corner_hz"] == pytest.approx(measure.pole_to_hz(POLE), abs=0.01)
     assert figures["offset_mv"] == pytest.approx(0.2, abs=1e-4)
@@ -41,21 +33,21 @@ def test_step_reads_gain_pole_and_current(tmp_path):
 
 def test_step_sees_the_sign_and_size_of_the_gain(tmp_path):
     print("gains of +1 and -0.5 read as such")
-    assert step_post.step_figures(tmp_path, write_step(tmp_path, gain=1.0))["gain"] == pytest.approx(1.0, abs=1e-6)
-    assert step_post.step_figures(tmp_path, write_step(tmp_path, gain=-0.5))["gain"] == pytest.approx(-0.5, abs=1e-6)
+    assert channel.step_figures(tmp_path, write_step(tmp_path, gain=1.0))["gain"] == pytest.approx(1.0, abs=1e-6)
+    assert channel.step_figures(tmp_path, write_step(tmp_path, gain=-0.5))["gain"] == pytest.approx(-0.5, abs=1e-6)
 
 
 def test_input_level_waits_out_the_edge(tmp_path):
     print("a 1 mV input edge that halves each cycle is left out of the level")
-    figures = step_post.step_figures(tmp_path, write_step(tmp_path, settling=1e-3))
+    figures = channel.step_figures(tmp_path, write_step(tmp_path, settling=1e-3))
     assert figures["gain"] == pytest.approx(-1.0, abs=1e-6)
 
 
 def test_short_or_missing_record_fails(tmp_path):
     print("too few cycles and a missing record are refused")
     with pytest.raises(measure.MeasurementError):
-        step_post.step_figures(tmp_path, write_step(tmp_path, before=20))
+        channel.step_figures(tmp_path, write_step(tmp_path, before=20))
     with pytest.raises(measure.MeasurementError):
-        step_post.step_figures(tmp_path / "nothing", " clock_delay_s = 1e-6\n cycles_before = 30\n cycles_after = 60\n")
+        channel.step_figures(tmp_path / "nothing", " clock_delay_s = 1e-6\n cycles_before = 30\n cycles_after = 60\n")
     with pytest.raises(measure.MeasurementError):
-        step_post.step_figures(tmp_path, " clock_delay_s = 1e-6\n cycles_before = 30\n")
+        channel.step_figures(tmp_path, " clock_delay_s = 1e-6\n cycles_before = 30\n")
