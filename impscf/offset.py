@@ -174,13 +174,13 @@ def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES, reference_v=Non
             reading["record_v"] = [float(sample) - decks.VCM_V for sample in chain.output(range(first, cycle + 1))]
             rms = 0.0
         else:
-            fit_from = first + SEARCH_SKIP_CYCLES[kind]
-            samples = chain.output(range(fit_from, cycle + 1))
             if pole is None:
                 value, pole, rms, cycle = clean_first_prediction(
                     lambda start, stop: chain.output(range(start, stop + 1)), cycle, chain.run_to,
                     first + wait - 1, progress)
             else:
+                fit_from = first + SEARCH_SKIP_CYCLES[kind]
+                samples = chain.output(range(fit_from, cycle + 1))
                 value, rms = measure.predict_known_pole(samples, pole, first + wait - 1 - fit_from)
             if kind == 1:
                 chain_before = float(chain.output([first - 1])[0])
