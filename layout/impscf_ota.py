@@ -7,7 +7,7 @@ import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from primitives import ROOT, hwire, label, make_devices, rect, square, strip_via, tap_strip, via, vwire  # noqa: E402
+from primitives import ROOT, Placements, hwire, label, make_devices, rect, square, strip_via, tap_strip, via, vwire  # noqa: E402
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
@@ -31,6 +31,7 @@ EDGE = {"VSS": 253.0, "N0": 254.0, "N1": 255.0, "N2": 256.0, "N3": 257.0, "N4": 
 
 top = gdstk.Cell("impscf_ota")
 dev = make_devices(DEVICES, "impscf_ota_devices")
+placements = Placements("impscf_ota")
 
 
 def place(name, x, y, mirror=False):
@@ -81,6 +82,7 @@ PATTERN = [
     "RRRR",
     "dRRR",
 ]
+DAC_MEMBER = {"R": "reference", "0": "bit0", "1": "bit1", "2": "bit2", "3": "bit3", "4": "bit4", "E": "extra"}
 BIT_NET = {"0": "N0", "1": "N1", "2": "N2", "3": "N3", "4": "N4", "E": "NE"}
 TRACK = {"VSS": -1.65, "N0": -1.1, "N1": -0.55, "N2": 0.0, "N3": 0.55, "N4": 1.1, "NE": 1.65}
 
@@ -91,6 +93,7 @@ def slot_origin(row, column):
 
 def dac_array():
     print("placing the DAC array")
+    placements.group("dac", UX, UY)
     for row in range(-1, 14):
         kinds = ["d"] * 6 if row in (-1, 13) else ["d"] + list(PATTERN[row]) + ["d"]
         y = Y0 + (row + 1) * UY
@@ -109,6 +112,7 @@ def dac_array():
                 continue
 
             active.append(x)
+            placements.add("dac", DAC_MEMBER[kind], x, y)
             strip_via(top, source, y + TRACK["VSS"])
             if kind == "R":
                 rect(top, "met1", drain - 0.115, y + 1.9, drain + 0.115, y + 2.3)
@@ -301,28 +305,103 @@ def logic():
 
 
 # ---------------------------------------------------------------- OTA core
+# Every matched group is common-centroid by its coordinates. A side of seven
+# fingers cannot split evenly over two rows, so the row that holds the odd share
+# sits half a pitch over and has a dummy at its centre. The IB mirror's single
+# reference can only sit on the centroid of its 15 neighbours with two inner
+# dummies in the row.
 CX0, CY0 = 174.0, 95.0
 NMIR, NPAIR, PLOAD = "impscf_ota_nfet_w5_l2", "impscf_ota_nfet_w7p5_l1", "impscf_ota_pfet_w5_l2"
 RES, RZ = "impscf_ota_res_w0p35_l22p5", "impscf_ota_res_w1p41_l24p4"
-MIRROR = "d6T6T6T6BT6T6T6T6d"
-PAIR = "dABBAABBAABBAABd"
-LOAD_LOWER = "d545354535453545d"
-LOAD_UPPER = "d535453545354535d"
-Y_RES, Y_N2, Y_N1 = 15.0, 31.9, 40.3
-Y_P2, Y_P1 = 50.8, 58.2
-RAIL_P2, RAIL_P1 = 47.3, 61.6
-GATE_D, GATE_X = 54.2, 54.8
-INN_Y, INP_Y = 45.1, 45.7
+MIRROR = "d6T6T6T6TB6T6ddT6T6d"
+MIRROR_PITCH = 2.9
+PAIR_UPPER = "dABBAABBAd"
+PAIR_LOWER = "dABBdAABd"
+Y_RES, Y_N2 = 15.0, 31.9
+
+# pfet load and second stage in three rows: pattern, centre, mirrored, VDD rail, D and X gate tracks
+LOAD_X, LOAD_PITCH = CX0 + 28.0, 3.2
+LOAD_ROWS = [
+    ("d5354553545d", 41.2, True, 37.7, (44.6, 45.2)),
+    ("d53454d35345d", 48.6, False, 52.3, (44.6, 45.2)),
+    ("d5453554535d", 56.0, True, 52.3, (59.4, 60.0)),
+]
+RAILS = (37.7, 52.3, 60.8)
 X_RZ = CX0 - 3.5
+IB_X = CX0 + 1.6 + MIRROR.rindex("6") * MIRROR_PITCH
+
+# input pair left of the X and D spines: tap rail, lower row, gate channel, upper row, tap rail
+PX0, PY0 = 138.0, 117.0
+PAIR_PITCH, PAIR_ROWS = 2.6, 10.2
+PAIR_TAIL_X, PAIR_VSS_X = 165.0, 164.2
+PAIR_TRACKS = {"lower": {"TAIL": -2.5, "D": -1.5, "X": -0.5}, "upper": {"TAIL": 2.5, "X": 1.5, "D": 0.5}}
+PAIR_GATES = {"INN": 4.8, "INP": 5.4}
 
 
 def spine_via(net, y, layer="met2"):
     via(top, SPINE[net], y, layer, "met3")
 
 
+def pair():
+    print("placing the input pair")
+    placements.group("pair", PAIR_PITCH, PAIR_ROWS)
+    y_lower = PY0 + 4.8
+    y_upper = y_lower + PAIR_ROWS
+    tap_y = {"lower": PY0, "upper": y_upper + 4.8}
+    gates = {"INN": [], "INP": []}
+    rows = (("lower", PAIR_LOWER, y_lower, False, PAIR_PITCH / 2), ("upper", PAIR_UPPER, y_upper, True, 0.0))
+    for row, pattern, y_row, mirror, shift in rows:
+        tracks = {net: y_row + offset for net, offset in PAIR_TRACKS[row].items()}
+        xs = []
+        for index, kind in enumerate(pattern):
+            x = PX0 + PAIR_PITCH / 2 + shift + index * PAIR_PITCH
+            xs.append(x)
+            place(NPAIR, x, y_row, mirror)
+            bars, pads = strips(NPAIR, x, y_row, mirror)
+            (source, s0, s1), (drain, _, _) = bars
+
+            # tie dummies to the row's tap rail
+            if kind == "d":
+                short(NPAIR, x, y_row, mirror)
+                edge = s1 if mirror else s0
+                rect(top, "met1", x - 0.76, edge, x + 0.76, tap_y[row])
+                continue
+
+            placements.add("pair", "M1" if kind == "A" else "M2", x, y_row)
+            strip_via(top, source, tracks["TAIL"])
+            strip_via(top, drain, tracks["D" if kind == "A" else "X"])
+
+            # Run every gate stub across the whole channel, so that each finger
+            # carries the same stub and crosses both gate tracks.
+            net = "INN" if kind == "A" else "INP"
+            px, py = pads[0]
+            ys = [y_lower + offset for offset in PAIR_GATES.values()]
+            rect(top, "met1", px - 0.13, min(py, min(ys) - 0.16), px + 0.13, max(py, max(ys) + 0.16))
+            strip_via(top, px, y_lower + PAIR_GATES[net])
+            gates[net].append(px)
+
+        # run the row's drain tracks past both spines and its tail track to the riser
+        for net in ("D", "X"):
+            hwire(top, "met2", xs[0] - 0.8, SPINE["D"] + 0.2, tracks[net], 0.3)
+            spine_via(net, tracks[net])
+        hwire(top, "met2", xs[0] - 0.8, PAIR_TAIL_X + 0.2, tracks["TAIL"], 0.3)
+        via(top, PAIR_TAIL_X, tracks["TAIL"], "met2", "met3")
+        tap_strip(top, PX0, PAIR_VSS_X + 0.2, tap_y[row], "p")
+
+    # run the gate tracks out to the ports on the left
+    right = max(max(xs) for xs in gates.values()) + 0.16
+    for net, offset in PAIR_GATES.items():
+        hwire(top, "met2", PX0 - 1.2, right, y_lower + offset, 0.3)
+        label(top, net, "met2", PX0 - 1.0, y_lower + offset, 0.26)
+
+    # join the tail tracks on met3 and the tap rails on met1
+    vwire(top, "met3", PAIR_TAIL_X, tap_y["lower"] + 2.3, y_upper + 2.7, 0.4)
+    vwire(top, "met1", PAIR_VSS_X, tap_y["lower"], tap_y["upper"], 0.4)
+
+
 def core():
     print("placing the OTA core")
-    x_end = CX0 + len(MIRROR) * 3.2
+    x_end = CX0 + 18 * 3.2
     spans = {}
 
     def track(net, y, x):
@@ -330,17 +409,22 @@ def core():
 
     # place the IB mirror with its degeneration resistors
     y_n2 = CY0 + Y_N2
+    placements.group("mirror", MIRROR_PITCH, MIRROR_PITCH)
+    placements.group("load", LOAD_PITCH, LOAD_ROWS[1][1] - LOAD_ROWS[0][1])
     bar_xs = []
+    dummy_xs = []
     for index, kind in enumerate(MIRROR):
-        x = CX0 + 1.6 + index * 3.2
+        x = CX0 + 1.6 + index * MIRROR_PITCH
         place(NMIR, x, y_n2)
         (source, s0, _), (drain, _, d1) = strips(NMIR, x, y_n2)[0]
         if kind == "d":
             short(NMIR, x, y_n2)
             strip_via(top, drain, y_n2 + 0.5)
             track("VSS", y_n2 + 0.5, drain)
+            dummy_xs.append(x)
             continue
         bar_xs.append(x)
+        placements.add("mirror", {"B": "MB", "T": "MT", "6": "M6"}[kind], x, y_n2)
         place(RES, source, CY0 + Y_RES)
         rect(top, "met1", source - 0.125, CY0 + Y_RES + 12.0, source + 0.125, s0 + 0.1)
         rect(top, "met1", source - 0.125, CY0, source + 0.125, CY0 + Y_RES - 12.0)
@@ -351,10 +435,24 @@ def core():
             y = y_n2 + (-1.5 if kind == "T" else -0.5)
             strip_via(top, drain, y)
             track(net, y, drain)
-    rect(top, "nsdm", CX0 + 1.6 - 1.415, y_n2 - 2.78, CX0 + 1.6 + (len(MIRROR) - 1) * 3.2 + 1.415, y_n2 + 2.47)
+    rect(top, "nsdm", CX0 + 1.6 - 1.415, y_n2 - 2.78, CX0 + 1.6 + (len(MIRROR) - 1) * MIRROR_PITCH + 1.415, y_n2 + 2.47)
+
+    # Join the gate pads on met1, and bridge the inner dummies on met2, because
+    # their shorted pads sit on the bar's line.
     ib_y = y_n2 + 2.62
-    rect(top, "met1", min(bar_xs) - 0.98, ib_y - 0.115, max(bar_xs) + 0.98, ib_y + 0.115)
-    via(top, max(bar_xs), ib_y, "met1", "met4")
+    inner = [x for x in dummy_xs if min(bar_xs) < x < max(bar_xs)]
+    pieces = [[bar_xs[0]]]
+    for x in bar_xs[1:]:
+        if any(pieces[-1][-1] < d < x for d in inner):
+            pieces.append([])
+        pieces[-1].append(x)
+    for piece in pieces:
+        rect(top, "met1", piece[0] - 0.98, ib_y - 0.115, piece[-1] + 0.98, ib_y + 0.115)
+    for left, right in zip(pieces, pieces[1:]):
+        strip_via(top, left[-1], ib_y)
+        strip_via(top, right[0], ib_y)
+        hwire(top, "met2", left[-1] - 0.16, right[0] + 0.16, ib_y, 0.3)
+    via(top, IB_X, ib_y, "met1", "met4")
     label(top, "IB", "met1", min(bar_xs), ib_y, 0.2)
 
     # place the nulling resistor, X at the top and CZ at the bottom
@@ -365,38 +463,22 @@ def core():
     spine_via("X", rz_top)
     via(top, X_RZ, rz_bottom, "met1", "met4")
 
-    # interleave the input pair in one row
-    y_n1 = CY0 + Y_N1
-    for index, kind in enumerate(PAIR):
-        x = CX0 + 1.3 + index * 2.6
-        place(NPAIR, x, y_n1)
-        (source, _, _), (drain, _, _) = strips(NPAIR, x, y_n1)[0]
-        pad = strips(NPAIR, x, y_n1)[1][0]
-        if kind == "d":
-            short(NPAIR, x, y_n1)
-            strip_via(top, drain, y_n1 + 0.5)
-            track("VSS", y_n1 + 0.5, drain)
-            continue
-        strip_via(top, source, y_n1 - 2.5)
-        track("TAIL", y_n1 - 2.5, source)
-        net, y = ("D", y_n1 - 1.5) if kind == "A" else ("X", y_n1 - 0.5)
-        strip_via(top, drain, y)
-        track(net, y, drain)
-        gate_y = CY0 + (INN_Y if kind == "A" else INP_Y)
-        rect(top, "met1", pad[0] - 0.13, pad[1], pad[0] + 0.13, gate_y + 0.16)
-        strip_via(top, pad[0], gate_y)
-        spans.setdefault(("INN" if kind == "A" else "INP", gate_y), []).append(pad[0])
+    # place the input pair in common centroid
+    pair()
+    track("TAIL", y_n2 - 1.5, PAIR_TAIL_X)
+    via(top, PAIR_TAIL_X, y_n2 - 1.5, "met2", "met3")
+    rect(top, "met1", PAIR_VSS_X - 0.2, y_n2 + 3.36, CX0, y_n2 + 3.84)
 
-    # place the pfet load and second stage in two rows facing one gate channel
-    for pattern, y_row, mirror, rail, shift in (
-        (LOAD_LOWER, CY0 + Y_P2, True, CY0 + RAIL_P2, 0.0),
-        (LOAD_UPPER, CY0 + Y_P1, False, CY0 + RAIL_P1, 1.6),
-    ):
+    # Place the pfet load and second stage in three rows. The lower two face one
+    # gate channel and the top row has its own channel above it.
+    for pattern, y_row, mirror, rail, gate_ys in LOAD_ROWS:
+        y_row, rail = CY0 + y_row, CY0 + rail
+        gate_y = {"D": CY0 + gate_ys[0], "X": CY0 + gate_ys[1]}
+        xs = [LOAD_X + (index - (len(pattern) - 1) / 2) * LOAD_PITCH for index in range(len(pattern))]
         bottom_edge, top_edge = (-2.805, 2.445) if mirror else (-2.445, 2.805)
-        rect(top, "psdm", CX0 + 1.6 + shift - 1.415, y_row + bottom_edge,
-             CX0 + 1.6 + shift + (len(pattern) - 1) * 3.2 + 1.415, y_row + top_edge)
-        for index, kind in enumerate(pattern):
-            x = CX0 + 1.6 + shift + index * 3.2
+        rect(top, "psdm", xs[0] - 1.415, y_row + bottom_edge, xs[-1] + 1.415, y_row + top_edge)
+        drains, gates = [], []
+        for x, kind in zip(xs, pattern):
             place(PLOAD, x, y_row, mirror)
             bars, pads = strips(PLOAD, x, y_row, mirror)
             (source, s0, s1), (drain, _, _) = bars
@@ -405,24 +487,28 @@ def core():
             if kind == "d":
                 short(PLOAD, x, y_row, mirror)
                 continue
+            placements.add("load", "M" + kind, x, y_row)
             net = {"3": "D", "4": "X", "5": "OUT"}[kind]
             y = y_row + {"D": -1.5, "X": -0.5, "OUT": 0.5}[net]
             strip_via(top, drain, y)
             track(net, y, drain)
+            drains.append(drain)
             gate = "X" if kind == "5" else "D"
-            gate_y = CY0 + (GATE_X if gate == "X" else GATE_D)
             px, py = pads[0]
-            rect(top, "met1", px - 0.13, min(py, gate_y - 0.16), px + 0.13, max(py, gate_y + 0.16))
-            strip_via(top, px, gate_y)
-            track(gate, gate_y, px)
+            rect(top, "met1", px - 0.13, min(py, gate_y[gate] - 0.16), px + 0.13, max(py, gate_y[gate] + 0.16))
+            strip_via(top, px, gate_y[gate])
+            track(gate, gate_y[gate], px)
+            gates.append(px)
 
-    # run every track to its spine
+        # give the row's D and X drain tracks, and its D and X gate tracks, the same span
+        for net in ("D", "X"):
+            track(net, y_row + {"D": -1.5, "X": -0.5}[net], max(drains))
+            track(net, gate_y[net], max(gates))
+
+    # run every track to its spine, D and X from the same x
     for (net, y), xs in spans.items():
-        if net in ("INN", "INP"):
-            hwire(top, "met2", CX0 - 2.0, max(xs) + 0.16, y, 0.3)
-            label(top, net, "met2", CX0 - 1.8, y, 0.26)
-            continue
-        hwire(top, "met2", min(min(xs) - 0.16, SPINE[net] - 0.2), max(max(xs) + 0.16, SPINE[net] + 0.2), y, 0.3)
+        left = SPINE["X"] - 0.2 if net in ("D", "X") else min(min(xs) - 0.16, SPINE[net] - 0.2)
+        hwire(top, "met2", left, max(max(xs) + 0.16, SPINE[net] + 0.2), y, 0.3)
         spine_via(net, y)
 
     # draw the rails, taps and well
@@ -430,20 +516,20 @@ def core():
     for rail in (CY0, y_n2 + 3.6):
         tap_strip(top, CX0, SPINE["VSS"] + 0.3, rail, "p")
         spine_via("VSS", rail, "met1")
-    for rail in (CY0 + RAIL_P2, CY0 + RAIL_P1):
+    for rail in (CY0 + y for y in RAILS):
         tap_strip(top, CX0, x_tap, rail, "n")
         rect(top, "met1", x_tap, rail - 0.24, SPINE["VDD"] + 0.3, rail + 0.24)
         via(top, SPINE["VDD"], rail, "met1", "met3")
-    lower_rail = CY0 + RAIL_P2
+    lower_rail = CY0 + RAILS[0]
     rect(top, "met1", SPINE["LOGIC_VDD"] - 0.3, lower_rail - 0.24, CX0, lower_rail + 0.24)
     via(top, SPINE["LOGIC_VDD"], lower_rail, "met1", "met3")
-    rect(top, "nwell", CX0 - 0.6, CY0 + RAIL_P2 - 0.6, x_tap + 0.6, CY0 + RAIL_P1 + 0.6)
+    rect(top, "nwell", CX0 - 0.6, CY0 + RAILS[0] - 0.6, x_tap + 0.6, CY0 + RAILS[-1] + 0.6)
 
     # draw the spine columns
-    low = {"OUT": MIM_Y0 + MIM_PITCH_Y + 16.0, "VSS": Y0 + TRACK["VSS"] - 0.3, "TAIL": CY0 + 30.0, "VDD": CY0 + RAIL_P2 - 0.2,
+    low = {"OUT": MIM_Y0 + MIM_PITCH_Y + 16.0, "VSS": Y0 + TRACK["VSS"] - 0.3, "TAIL": CY0 + 30.0, "VDD": CY0 + RAILS[0] - 0.2,
            "D": LY0 + BOTTOM["DOWN"] - 0.2, "X": LY0 + BOTTOM["UP"] - 0.2, "LOGIC_VDD": LY0 + BOTTOM["VDD"] - 0.2}
-    high = {net: CY0 + RAIL_P1 + 0.2 for net in SPINE}
-    high["LOGIC_VDD"] = CY0 + RAIL_P2 + 0.2
+    high = {net: CY0 + RAILS[-1] + 0.2 for net in SPINE}
+    high["LOGIC_VDD"] = CY0 + RAILS[0] + 0.2
     for net, x in SPINE.items():
         vwire(top, "met3", x, low[net], high[net], 0.4)
     for net in ("OUT", "VDD", "VSS"):
@@ -493,7 +579,7 @@ def capacitors():
         x = MIM_X0 + column * MIM_PITCH_X
         rect(top, "met4", x - 5.0, MIM_Y0 + 13.5, x + 5.0, cb_bus + 0.3)
     lane = SPINE["VDD"] + 1.5
-    ib_x = CX0 + 1.6 + (len(MIRROR) - 2) * 3.2
+    ib_x = IB_X
     ib_y = CY0 + Y_N2 + 2.62
     rect(top, "met4", MIM_X0 - 5.0, cb_bus - 0.3, lane + 1.0, cb_bus + 0.3)
     rect(top, "met4", lane - 1.0, cb_bus - 0.3, lane + 1.0, ib_y + 1.0)
@@ -520,6 +606,7 @@ def main():
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(out))
     print(f"wrote {out.relative_to(ROOT)}")
+    placements.write(out.with_suffix(".placement.json"))
 
 
 if __name__ == "__main__":

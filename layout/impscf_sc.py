@@ -9,7 +9,7 @@ import gdstk
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import primitives  # noqa: E402
-from primitives import ROOT, hwire, label, make_devices, rect, square, vwire  # noqa: E402
+from primitives import ROOT, Placements, hwire, label, make_devices, rect, square, vwire  # noqa: E402
 
 # Keep the switch devices apart from the OTA's, because both scripts may run at once.
 primitives.DEVICE_DIR = ROOT / "build" / "gds" / "devices_sc"
@@ -120,6 +120,16 @@ def unit(row, column):
 
 for (row, column) in ROLES:
     unit(row, column)
+
+# Record the matched units, C2 against C3 for the gain and CA against C3 for the pole
+placements = Placements("impscf_sc")
+placements.group("quad", PITCH, PITCH)
+placements.group("integrator", PITCH, PITCH)
+for (row, column), role in sorted(ROLES.items()):
+    if role in ("C2", "C3"):
+        placements.add("quad", role, *centre(row, column))
+    if role in ("CA", "C3"):
+        placements.add("integrator", role, *centre(row, column))
 
 
 # Short dummies and spares below their plates
@@ -373,3 +383,4 @@ library = gdstk.Library("impscf_sc", unit=1e-6, precision=1e-9)
 library.add(top, *top.dependencies(True))
 library.write_gds(str(out))
 print(f"wrote {out.relative_to(ROOT)}")
+placements.write(out.with_suffix(".placement.json"))

@@ -1,5 +1,6 @@
 # Layout primitives for SKY130
 
+import json
 import os
 import subprocess
 from pathlib import Path
@@ -135,3 +136,24 @@ def label(cell, text, layer, x, y, size=0.4):
     """A port label with its pin shape."""
     cell.add(gdstk.Label(text, (x, y), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
     cell.add(gdstk.rectangle((x - size / 2, y - size / 2), (x + size / 2, y + size / 2), *PIN[layer]))
+
+
+class Placements:
+    """Slot positions of a cell's matched groups, written beside its GDS for the centroid test."""
+
+    def __init__(self, cell):
+        self.cell = cell
+        self.groups = {}
+
+    def group(self, name, pitch_x, pitch_y):
+        self.groups[name] = {"pitch": [pitch_x, pitch_y], "slots": {}}
+
+    def add(self, group, member, x, y):
+        self.groups[group]["slots"].setdefault(member, []).append([round(x, 4), round(y, 4)])
+
+    def write(self, path):
+        source = f"written by layout/{self.cell}.py"
+        text = json.dumps({"source": source, "cell": self.cell, "groups": self.groups}, indent=1)
+        Path(path).write_text(text + "\n")
+        count = sum(len(slots) for group in self.groups.values() for slots in group["slots"].values())
+        print(f"wrote {Path(path).name}, {count} slots in {len(self.groups)} matched groups")
