@@ -7,7 +7,7 @@ TEMP ?=
 SEED ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock ota injection trimfit dacunit crossings times response biascurrents
+.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock ota injection trimfit dacunit crossings times response biascurrents trimwindow
 
 all: test
 
@@ -50,6 +50,11 @@ injection: gds
 
 crossings:
 	$(PYTHON) scripts/crossings.py
+
+# trim window over mismatch: the short bench on 50 draws a corner, trimrange on 8 of them
+trimwindow: gds
+	signoff extract signoff/core.toml impscf_ota impscf_sc
+	$(PYTHON) scripts/trim_window.py
 
 dacunit:
 	$(PYTHON) scripts/dac_unit_bench.py
