@@ -154,7 +154,7 @@ def scale_spread(spans):
 
 # charge that the summing node loses to b each cycle, per volt of its own level
 
-SHARE_STEP_V = 0.01
+SHARE_STEP_V = 0.05
 SHARE_STEADY_C = 0.05e-15
 
 
@@ -169,8 +169,23 @@ def share_deck(setup, units, step_v=SHARE_STEP_V):
     return text.replace("* impscf model array charge bench", "* impscf dacscale summing-node charge", 1)
 
 
+def without_mismatch(setup):
+    """The same setup with the kit's mismatch switched off."""
+    header, count = re.subn(r"^\.param MC_MM_SWITCH=1\s*$", ".param MC_MM_SWITCH=0", setup.header, flags=re.M)
+    if count != 1:
+        raise DacScaleError("the header switches mismatch on other than by one .param MC_MM_SWITCH=1 line")
+    return decks.Setup(header, setup.netlist, setup.folder, setup.corner, setup.seed, setup.source)
+
+
 def summing_charge(setup, units, wiring, name="share", step_v=SHARE_STEP_V):
-    """Charge per cycle from VX per volt of VX, and what the switches at b add to C2 + C3 + Cb."""
+    """Charge per cycle from VX per volt of VX, and what the switches at b add to C2 + C3 + Cb.
+
+    The two arrays of the deck run with the kit's mismatch switched off. Each draws its own
+    switches and clock generator otherwise, and the difference of their offset charge read
+    the switches' share from 1.4 to 11 fF at ss, where the shared draws of the channel put it
+    at 5.3 fF on every draw.
+    """
+    setup = without_mismatch(setup)
     setup.folder.mkdir(parents=True, exist_ok=True)
     figures, _ = blocks.simulate(share_deck(setup, units, step_v), setup.folder, name,
                                  ["c2_units_f", "c3_units_f"])

@@ -128,21 +128,32 @@ def pick(rows, count):
 # trim-range bench and the same draw outside signoff
 
 
-def run_script(script, corner, sample, folder_name, rows):
-    """A command bench run here with signoff's header for the sample; returns its figures and CPU."""
+def run_script(script, corner, sample, folder_name, rows, keep=False):
+    """A command bench run here with signoff's header for the sample; returns its figures and follower offsets.
+
+    With keep, a finished run of the same header and cells in the folder is read instead of run again.
+    """
     header = signoff_header(corner, sample)
     digest = hashlib.sha256(header.encode()).hexdigest()
     if digest != rows[sample]["digest"]:
         raise WindowError(f"{corner} sample {sample}: the header built here is not the one that signoff gave")
     folder = OUT / folder_name / f"{corner}_sample_{sample}"
+    netlist = Path(rows[sample]["folder"]) / "cells.spice"
+    if keep and all((folder / name).is_file() for name in ("header.spice", "cells.spice", "command.log")) \
+            and (folder / "header.spice").read_text() == header \
+            and (folder / "cells.spice").read_text() == netlist.read_text():
+        figures, _, follower = read_log((folder / "command.log").read_text(errors="replace"))
+        say(f"{corner} sample {sample}: {script} read from its last run in {folder}")
+        return figures, follower, 0.0
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header)
-    netlist = Path(rows[sample]["folder"]) / "cells.spice"
-    environment = {**os.environ, "SIGNOFF_HEADER": str(folder / "header.spice"), "SIGNOFF_NETLIST": str(netlist),
+    (folder / "cells.spice").write_text(netlist.read_text())
+    (folder / "command.log").unlink(missing_ok=True)
+    environment = {**os.environ, "SIGNOFF_HEADER": str(folder / "header.spice"),
+                   "SIGNOFF_NETLIST": str(folder / "cells.spice"),
                    "SIGNOFF_DIR": str(folder), "SIGNOFF_CORNER": corner, "SIGNOFF_SEED": str(sample)}
     started = time.monotonic()
-    result = subprocess.run(["python3", script], cwd=ROOT, env=environment, capture_output=True, text=True,
-                            preexec_fn=None)
+    result = subprocess.run(["python3", script], cwd=ROOT, env=environment, capture_output=True, text=True)
     (folder / "command.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise WindowError(f"{corner} sample {sample}: {script} exit {result.returncode}, see {folder / 'command.log'}")
@@ -150,14 +161,14 @@ def run_script(script, corner, sample, folder_name, rows):
     return figures, follower, time.monotonic() - started
 
 
-def rerun(corner, sample, rows):
+def rerun(corner, sample, rows, keep=False):
     """trimrange on the draw, and the short bench again outside signoff to show that the draw is the same."""
-    same, follower, _ = run_script("benches/dacscale.py", corner, sample, "dacscale_again", rows)
+    _, follower, _ = run_script("benches/dacscale.py", corner, sample, "dacscale_again", rows)
     difference = abs(follower[32] - rows[sample]["follower"][32])
     if difference > SAME_DRAW_V:
         raise WindowError(f"{corner} sample {sample}: code 32 reads {1e6 * difference:.3f} uV off signoff's run")
     say(f"{corner} sample {sample}: same draw outside signoff, code 32 within {1e9 * difference:.2f} nV")
-    figures, _, seconds = run_script("benches/trimrange.py", corner, sample, "trimrange", rows)
+    figures, _, seconds = run_script("benches/trimrange.py", corner, sample, "trimrange", rows, keep)
     missing = [name for name in ("range_down_mv", "range_up_mv", "step_max_mv") if name not in figures]
     if missing:
         raise WindowError(f"{corner} sample {sample}: trimrange printed no {', '.join(missing)}")
@@ -233,6 +244,8 @@ def main():
     parser.add_argument("--picks", default=str(PICKS))
     parser.add_argument("--jobs", default=str(JOBS))
     parser.add_argument("--reuse", action="store_true", help="read the short bench's last runs instead of rerunning")
+    parser.add_argument("--keep", action="store_true",
+                        help="read trimrange runs of the same header and cells instead of running them again")
     arguments = parser.parse_args()
     corners = arguments.corners.split(",")
     unknown = [corner for corner in corners if corner not in CORNERS]
@@ -261,7 +274,7 @@ def main():
 
             # trimrange on the chosen draws
             with ThreadPoolExecutor(max_workers=jobs) as pool:
-                results = dict(zip(chosen, pool.map(lambda sample: rerun(corner, sample, rows), chosen)))
+                results = dict(zip(chosen, pool.map(lambda sample: rerun(corner, sample, rows, arguments.keep), chosen)))
             lines, failing, disagree, spread = corner_lines(corner, rows, results, cpu or 0.0)
             say("\n".join(lines))
             report += lines

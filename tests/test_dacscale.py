@@ -208,7 +208,7 @@ def test_summing_charge_of_known_counters(monkeypatch, tmp_path, taken_f):
     # the counters take minus the charge that the array draws from VX
     write_counters(tmp_path / "array.txt", [taken_f * step, -taken_f * step])
     monkeypatch.setattr(blocks, "simulate", lambda *a, **k: ({"c2_units_f": 200e-15, "c3_units_f": 200e-15}, ""))
-    setup = decks.Setup("", "", tmp_path, "tt")
+    setup = decks.Setup(".param MC_MM_SWITCH=1\n", "", tmp_path, "tt")
     per_volt, share = dacscale.summing_charge(setup, {}, {"C2": 5e-15, "C3": 5e-15, "Cb": 20e-15}, step_v=step)
     assert per_volt == pytest.approx(taken_f, rel=1e-3)
     assert share == pytest.approx(taken_f - 430e-15, abs=0.5e-15)
@@ -218,7 +218,16 @@ def test_summing_charge_without_its_record_fails(monkeypatch, tmp_path):
     from impscf import blocks, decks
     monkeypatch.setattr(blocks, "simulate", lambda *a, **k: ({"c2_units_f": 200e-15, "c3_units_f": 200e-15}, ""))
     with pytest.raises(dacscale.DacScaleError, match="missing"):
-        dacscale.summing_charge(decks.Setup("", "", tmp_path, "tt"), {}, {"C2": 0, "C3": 0, "Cb": 0})
+        dacscale.summing_charge(decks.Setup(".param MC_MM_SWITCH=1\n", "", tmp_path, "tt"), {},
+                                {"C2": 0, "C3": 0, "Cb": 0})
+
+
+def test_share_runs_without_mismatch(tmp_path):
+    from impscf import decks
+    setup = decks.Setup(".param MC_MM_SWITCH=1\n.option seed=3\n", "", tmp_path, "ss")
+    assert dacscale.without_mismatch(setup).header == ".param MC_MM_SWITCH=0\n.option seed=3\n"
+    with pytest.raises(dacscale.DacScaleError, match="MC_MM_SWITCH"):
+        dacscale.without_mismatch(decks.Setup(".option seed=3\n", "", tmp_path, "ss"))
 
 
 def test_share_deck_holds_vx_either_side_of_vcm():
