@@ -197,10 +197,10 @@ def corner_lines(corner, rows, long, cpu):
     figures = {sample: row["figures"] for sample, row in rows.items()}
     spread = dacscale.scale_spread([figures[sample]["span_mv"] for sample in sorted(figures)])
     per_draw = sum(figure["ngspice_cpu_s"] for figure in figures.values()) / len(figures)
+    run_cpu = f"{cpu:.0f} s CPU for the signoff run" if cpu is not None else "the signoff run read again"
     lines.append(f"Short bench over {len(rows)} draws (signoff samples 1 to {len(rows)}): scale sigma "
                  f"{100 * spread['sigma']:.2f} %, 1st to 99th percentile {100 * (spread['p01'] - 1):+.2f} % to "
-                 f"{100 * (spread['p99'] - 1):+.2f} %, ngspice {per_draw:.1f} s CPU a draw, "
-                 f"{cpu:.0f} s CPU for the signoff run.")
+                 f"{100 * (spread['p99'] - 1):+.2f} %, ngspice {per_draw:.1f} s CPU a draw, {run_cpu}.")
     lines += ["", "| Bench | Draws | Least range down | Least range up | Largest step | Least margin |",
               "|---|---|---|---|---|---|"]
     failing = []
@@ -275,8 +275,9 @@ def main():
             # trimrange on the chosen draws
             with ThreadPoolExecutor(max_workers=jobs) as pool:
                 results = dict(zip(chosen, pool.map(lambda sample: rerun(corner, sample, rows, arguments.keep), chosen)))
-            lines, failing, disagree, spread = corner_lines(corner, rows, results, cpu or 0.0)
+            lines, failing, disagree, spread = corner_lines(corner, rows, results, cpu)
             say("\n".join(lines))
+            (OUT / f"results_{corner}.md").write_text("\n".join(report[:4] + lines) + "\n")
             report += lines
             problems += [f"{corner}: {line}" for line in failing]
             problems += [f"{corner} sample {sample}: benches disagree" for sample in disagree]
