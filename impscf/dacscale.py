@@ -123,7 +123,7 @@ def figures_of(follower, gain):
 
 
 def measure(setup, name="dacscale"):
-    """The setup's draw in one ngspice run, and the switches' share of Cb from an array transient.
+    """Follower offsets of the setup's draw in one ngspice run, and the switches' share of Cb.
 
     Returns the figures, the capacitors behind the gain and the follower offsets by code.
     """
@@ -181,12 +181,13 @@ def summing_charge(setup, units, wiring, name="share", step_v=SHARE_STEP_V):
     """Charge per cycle from VX per volt of VX, and what the switches at b add to C2 + C3 + Cb.
 
     The two arrays of the deck run with the kit's mismatch switched off. Each draws its own
-    switches and clock generator otherwise, and the difference of their offset charge read
-    the switches' share from 1.4 to 11 fF at ss, where the shared draws of the channel put it
-    at 5.3 fF on every draw.
+    switches and clock generator otherwise, and the difference of their offset charges
+    scattered the share from 1.4 to 11 fF over 50 draws at ss (VX 10 mV either side), where
+    the trim-range bench on 8 of the channel's draws put it at 5.3 fF on every one.
     """
     setup = without_mismatch(setup)
     setup.folder.mkdir(parents=True, exist_ok=True)
+    (setup.folder / "array.txt").unlink(missing_ok=True)
     figures, _ = blocks.simulate(share_deck(setup, units, step_v), setup.folder, name,
                                  ["c2_units_f", "c3_units_f"])
     path = setup.folder / "array.txt"
