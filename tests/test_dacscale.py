@@ -205,9 +205,14 @@ def write_counters(path, per_cycle_c):
 def test_summing_charge_of_known_counters(monkeypatch, tmp_path, taken_f):
     from impscf import blocks, decks
     step = dacscale.SHARE_STEP_V
+
     # the counters take minus the charge that the array draws from VX
-    write_counters(tmp_path / "array.txt", [taken_f * step, -taken_f * step])
-    monkeypatch.setattr(blocks, "simulate", lambda *a, **k: ({"c2_units_f": 200e-15, "c3_units_f": 200e-15}, ""))
+    def simulate(*arguments, **keywords):
+        write_counters(tmp_path / "array.txt", [taken_f * step, -taken_f * step])
+        return {"c2_units_f": 200e-15, "c3_units_f": 200e-15}, ""
+
+    (tmp_path / "array.txt").write_text("left from another run\n")
+    monkeypatch.setattr(blocks, "simulate", simulate)
     setup = decks.Setup(".param MC_MM_SWITCH=1\n", "", tmp_path, "tt")
     per_volt, share = dacscale.summing_charge(setup, {}, {"C2": 5e-15, "C3": 5e-15, "Cb": 20e-15}, step_v=step)
     assert per_volt == pytest.approx(taken_f, rel=1e-3)
@@ -216,6 +221,7 @@ def test_summing_charge_of_known_counters(monkeypatch, tmp_path, taken_f):
 
 def test_summing_charge_without_its_record_fails(monkeypatch, tmp_path):
     from impscf import blocks, decks
+    write_counters(tmp_path / "array.txt", [1e-15, -1e-15])
     monkeypatch.setattr(blocks, "simulate", lambda *a, **k: ({"c2_units_f": 200e-15, "c3_units_f": 200e-15}, ""))
     with pytest.raises(dacscale.DacScaleError, match="missing"):
         dacscale.summing_charge(decks.Setup(".param MC_MM_SWITCH=1\n", "", tmp_path, "tt"), {},
