@@ -5,9 +5,10 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 SEED ?= 1
+DRAWS ?= 50
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock ota injection trimfit dacunit crossings times response biascurrents
+.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock ota injection trimfit dacunit crossings times response biascurrents dacscale
 
 all: test
 
@@ -56,6 +57,11 @@ dacunit:
 
 biascurrents:
 	$(PYTHON) scripts/bias_currents.py
+
+# spread of the trim DAC's scale: sensitivities on the schematic, draws on the extracted OTA
+dacscale: gds
+	signoff extract signoff/core.toml impscf_ota impscf_sc
+	$(PYTHON) scripts/dac_scale_sensitivity.py --corner "$(CORNER)" --draws "$(DRAWS)" --seed "$(SEED)" --extracted
 
 trimfit: gds
 	signoff extract signoff/core.toml impscf_ota impscf_sc
