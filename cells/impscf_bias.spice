@@ -1,23 +1,73 @@
 * impscf bias reference
 
+* Degenerated pfet finger of the core mirror and of IB
+* The 5/2 device stands on six units of the R_B segment, about 0.2 V at ss, -40 C,
+* which cuts the threshold mismatch of the copy by 1 + gm R, near 5 there. Its bulk
+* is its own source (an n-well of its own), because the body effect of the drop
+* would cost the ratioed nfets their drain margin at 1.62 V.
+.subckt impscf_bias_pfinger D G VDD VSS
+XM D G S S sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XR1 VDD R1 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XR4 R3 R4 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XR5 R4 R5 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XR6 R5 S VSS sky130_fd_pr__res_high_po w=0.35 l=43
+.ends impscf_bias_pfinger
+
 * Constant-gm core
 * VN and VP are the nfet and pfet gate lines. The 1x device density
 * equals the OTA input pair density, so gm1 * R_B stays constant.
 .subckt impscf_bias_core VN VP VDD VSS
 
-* nfet pair, 1x diode and 4x ratioed device (7.5/1 fingers, as the OTA pair)
-XMN1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMN2A VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMN2B VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMN2C VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMN2D VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* nfet pair, 3 x 1x diode and 28 x ratioed device (7.5/1 fingers, as the OTA pair)
+* The ratio of 28 : 3 puts n Ut ln 9.3 across R_B instead of n Ut ln 4, and the
+* three diode fingers average their thresholds, so the pair's mismatch moves the
+* current about a third as much as at 1 : 4. 28 rather than 30 centres the step.
+XMN1A VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN1B VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN1C VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_1 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_2 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_3 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_4 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_5 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_6 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_7 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_8 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_9 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_10 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_11 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_12 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_13 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_14 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_15 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_16 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_17 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_18 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_19 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_20 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_21 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_22 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_23 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_24 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_25 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_26 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_27 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_28 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
-* R_B, one unit of the poly segment shared with R_T
-XRB RS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43
+* R_B, two units of the poly segment shared with R_T, in parallel
+* Half a unit keeps each diode finger at the current density of the OTA pair.
+XRB1 RS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRB2 RS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43
 
-* pfet mirror, long for output resistance at the low supply
-XMP1 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMP2 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* pfet mirror, three degenerated fingers a side
+XMP1A VN VP VDD VSS impscf_bias_pfinger
+XMP1B VN VP VDD VSS impscf_bias_pfinger
+XMP1C VN VP VDD VSS impscf_bias_pfinger
+XMP2A VP VP VDD VSS impscf_bias_pfinger
+XMP2B VP VP VDD VSS impscf_bias_pfinger
+XMP2C VP VP VDD VSS impscf_bias_pfinger
 
 * start-up
 * KICK follows VDD through the capacitor during the ramp and pulls VP down.
@@ -37,16 +87,26 @@ XM3 MIR MIR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XM4 OUT MIR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends impscf_bias_amp
 
+* V-to-I finger
+* 16/2 on four R_B units (VCM/8, 0.11 V at every corner) with its bulk on its source.
+* W/L of 8 and the bulk give back the gate voltage that the drop takes, so the
+* amplifier's output device keeps its margin at ss, -40 C, 1.62 V.
+.subckt impscf_bias_vfinger D G VDD VSS
+XM D G S S sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR1 VDD R1 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XR4 R3 S VSS sky130_fd_pr__res_high_po w=0.35 l=43
+.ends impscf_bias_vfinger
+
 * V-to-I plant
-* I(FB) = VCM / R_T in four pfet fingers, and one more finger copies a quarter to IT.
-* W/L of 2 keeps VSG low enough at ss, -40 C, 1.62 V for the amplifier's
-* output device to stay saturated with GATE above 0.38 V.
+* I(FB) = VCM / R_T in four fingers, and one more finger copies a quarter to IT.
 .subckt impscf_bias_vtoi GATE FB IT VDD VSS
-XMD1 FB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMD2 FB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMD3 FB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMD4 FB GATE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMIT IT GATE VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMD1 FB GATE VDD VSS impscf_bias_vfinger
+XMD2 FB GATE VDD VSS impscf_bias_vfinger
+XMD3 FB GATE VDD VSS impscf_bias_vfinger
+XMD4 FB GATE VDD VSS impscf_bias_vfinger
+XMIT IT GATE VDD VSS impscf_bias_vfinger
 
 * R_T, eight units of the R_B segment in series
 XRT1 FB RT1 VSS sky130_fd_pr__res_high_po w=0.35 l=43
@@ -59,17 +119,20 @@ XRT7 RT6 RT7 VSS sky130_fd_pr__res_high_po w=0.35 l=43
 XRT8 RT7 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43
 
 * Miller compensation
-* One more R_B segment in series, above 1/gm of the device, moves the zero into the left half-plane.
-XRM GATE CM VSS sky130_fd_pr__res_high_po w=0.35 l=43
+* Three R_B segments in series, above 1/gm of the degenerated fingers (about 70 kohm),
+* keep the zero in the left half-plane.
+XRM1 GATE RM1 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRM2 RM1 RM2 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRM3 RM2 CM VSS sky130_fd_pr__res_high_po w=0.35 l=43
 XCM CM FB sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 .ends impscf_bias_vtoi
 
 .subckt impscf_bias VDD VSS VCM IB IT
 Xcore VN VP VDD VSS impscf_bias_core
 
-* IB, twice the core branch current
-XMB1 IB VP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMB2 IB VP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* IB, twice the current of one core finger
+XMB1 IB VP VDD VSS impscf_bias_pfinger
+XMB2 IB VP VDD VSS impscf_bias_pfinger
 
 * IT = VCM / R_T / 4
 Xamp FB VCM GATE VN VDD VSS impscf_bias_amp

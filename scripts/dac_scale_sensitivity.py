@@ -349,6 +349,8 @@ def main():
         cli.fail(f"unknown corner {arguments.corner!r}; allowed: {', '.join(CORNERS)}")
     corner = cli.corner_from(arguments.corner)
     draws = cli.whole_number(arguments.draws, "DRAWS")
+    if draws < 2:
+        cli.fail(f"DRAWS must be 2 or more for a spread, not {draws}")
     first_seed = cli.whole_number(arguments.seed, "SEED")
     folder = Path(arguments.folder or ROOT / "build" / "dac_scale" / arguments.corner)
     source = "extracted impscf_ota, schematic impscf_bias" if arguments.extracted else "schematic"
