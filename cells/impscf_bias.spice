@@ -87,26 +87,37 @@ XM3 MIR MIR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XM4 OUT MIR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends impscf_bias_amp
 
-* V-to-I finger
-* 16/2 on four R_B units (VCM/8, 0.11 V at every corner) with its bulk on its source.
-* W/L of 8 and the bulk give back the gate voltage that the drop takes, so the
-* amplifier's output device keeps its margin at ss, -40 C, 1.62 V.
-.subckt impscf_bias_vfinger D G VDD VSS
-XM D G S S sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XR1 VDD R1 VSS sky130_fd_pr__res_high_po w=0.35 l=43
-XR2 R1 R2 VSS sky130_fd_pr__res_high_po w=0.35 l=43
-XR3 R2 R3 VSS sky130_fd_pr__res_high_po w=0.35 l=43
-XR4 R3 S VSS sky130_fd_pr__res_high_po w=0.35 l=43
-.ends impscf_bias_vfinger
-
 * V-to-I plant
-* I(FB) = VCM / R_T in four fingers, and one more finger copies a quarter to IT.
+* I(FB) = VCM / R_T in four pfet fingers, and one more finger copies a quarter to IT.
+* Each 16/2 finger stands on four R_B units (VCM/8, 0.11 V at every corner) with its
+* bulk on its own source. W/L of 8 and the bulk give back the gate voltage that the
+* drop takes, so the amplifier's output device keeps its margin at ss, -40 C, 1.62 V.
 .subckt impscf_bias_vtoi GATE FB IT VDD VSS
-XMD1 FB GATE VDD VSS impscf_bias_vfinger
-XMD2 FB GATE VDD VSS impscf_bias_vfinger
-XMD3 FB GATE VDD VSS impscf_bias_vfinger
-XMD4 FB GATE VDD VSS impscf_bias_vfinger
-XMIT IT GATE VDD VSS impscf_bias_vfinger
+XMD1 FB GATE SD1 SD1 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRD1_1 VDD D1_1 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRD1_2 D1_1 D1_2 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRD1_3 D1_2 D1_3 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRD1_4 D1_3 SD1 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XMD2 FB GATE SD2 SD2 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRD2_1 VDD D2_1 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRD2_2 D2_1 D2_2 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRD2_3 D2_2 D2_3 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRD2_4 D2_3 SD2 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XMD3 FB GATE SD3 SD3 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRD3_1 VDD D3_1 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRD3_2 D3_1 D3_2 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRD3_3 D3_2 D3_3 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRD3_4 D3_3 SD3 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XMD4 FB GATE SD4 SD4 sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRD4_1 VDD D4_1 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRD4_2 D4_1 D4_2 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRD4_3 D4_2 D4_3 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRD4_4 D4_3 SD4 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XMIT IT GATE SIT SIT sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XRIT_1 VDD IT_1 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRIT_2 IT_1 IT_2 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRIT_3 IT_2 IT_3 VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRIT_4 IT_3 SIT VSS sky130_fd_pr__res_high_po w=0.35 l=43
 
 * R_T, eight units of the R_B segment in series
 XRT1 FB RT1 VSS sky130_fd_pr__res_high_po w=0.35 l=43
