@@ -1,8 +1,8 @@
 * impscf bias reference
 
 * Degenerated pfet finger of the core mirror and of IB
-* The 5/2 device stands on six units of the R_B segment, about 0.2 V at ss, -40 C,
-* which cuts the threshold mismatch of the copy by 1 + gm R, near 5 there. Its bulk
+* The 5/2 device stands on six units of the R_B segment (0.23 V at ss, -40 C), which
+* cuts the threshold mismatch of the copy by 1 + gm R, about 5 at every corner. Its bulk
 * is its own source (an n-well of its own), because the body effect of the drop
 * would cost the ratioed nfets their drain margin at 1.62 V.
 .subckt impscf_bias_pfinger D G VDD VSS
