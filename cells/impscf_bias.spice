@@ -20,13 +20,20 @@ XR6 R5 S VSS sky130_fd_pr__res_high_po w=0.35 l=43
 * equals the OTA input pair density, so gm1 * R_B stays constant.
 .subckt impscf_bias_core VN VP VDD VSS
 
-* nfet pair, 3 x 1x diode and 28 x ratioed device (7.5/1 fingers, as the OTA pair)
-* The ratio of 28 : 3 puts n Ut ln 9.3 across R_B instead of n Ut ln 4, and the
-* three diode fingers average their thresholds, so the pair's mismatch moves the
-* current about a third as much as at 1 : 4. 28 rather than 30 centres the step.
-XMN1A VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMN1B VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
-XMN1C VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* nfet pair, 6 x 1x diode and 59 x ratioed device (7.5/1 fingers, as the OTA pair)
+* Six diode fingers average their thresholds over twice the area of three.
+* 59 : 6 rather than 56 : 6 centres the step between the largest step at ss and
+* the least range at ff.
+* The ratioed fingers keep their bulk on VSS. With each bulk on its own source
+* (isolated p-well) the step spread from ss to ff grew from 6.6 to 7.7 %, because
+* the 1/n that the body effect puts into gm1 R_B partly cancels the drift of the
+* pair's inversion level with temperature.
+XMN1_1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN1_2 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN1_3 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN1_4 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN1_5 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN1_6 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMN2_1 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMN2_2 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMN2_3 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
@@ -55,19 +62,58 @@ XMN2_25 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.5
 XMN2_26 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMN2_27 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMN2_28 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_29 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_30 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_31 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_32 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_33 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_34 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_35 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_36 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_37 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_38 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_39 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_40 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_41 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_42 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_43 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_44 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_45 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_46 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_47 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_48 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_49 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_50 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_51 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_52 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_53 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_54 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_55 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_56 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_57 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_58 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
+XMN2_59 VP VN RS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 
-* R_B, two units of the poly segment shared with R_T, in parallel
-* Half a unit keeps each diode finger at the current density of the OTA pair.
+* R_B, four units of the poly segment shared with R_T, in parallel
+* A quarter unit keeps each diode finger at the current density of the OTA pair.
 XRB1 RS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43
 XRB2 RS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRB3 RS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43
+XRB4 RS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=43
 
-* pfet mirror, three degenerated fingers a side
+* pfet mirror, six degenerated fingers a side
 XMP1A VN VP VDD VSS impscf_bias_pfinger
 XMP1B VN VP VDD VSS impscf_bias_pfinger
 XMP1C VN VP VDD VSS impscf_bias_pfinger
+XMP1D VN VP VDD VSS impscf_bias_pfinger
+XMP1E VN VP VDD VSS impscf_bias_pfinger
+XMP1F VN VP VDD VSS impscf_bias_pfinger
 XMP2A VP VP VDD VSS impscf_bias_pfinger
 XMP2B VP VP VDD VSS impscf_bias_pfinger
 XMP2C VP VP VDD VSS impscf_bias_pfinger
+XMP2D VP VP VDD VSS impscf_bias_pfinger
+XMP2E VP VP VDD VSS impscf_bias_pfinger
+XMP2F VP VP VDD VSS impscf_bias_pfinger
 
 * start-up
 * KICK follows VDD through the capacitor during the ramp and pulls VP down.
