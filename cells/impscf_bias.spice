@@ -25,9 +25,9 @@ XR6 R5 S VSS sky130_fd_pr__res_high_po w=0.35 l=43
 * 59 : 6 rather than 56 : 6 centres the step between the largest step at ss and
 * the least range at ff.
 * The ratioed fingers keep their bulk on VSS. With each bulk on its own source
-* (isolated p-well) the step spread from ss to ff grew from 6.6 to 7.7 %, because
-* the 1/n that the body effect puts into gm1 R_B partly cancels the drift of the
-* pair's inversion level with temperature.
+* (isolated p-well, tried at 18 : 3) the step moved from ss to ff by 7.7 % instead
+* of 6.6 %, so the 1/n that the body effect puts into gm1 R_B offsets part of the
+* corner drift.
 XMN1_1 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMN1_2 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
 XMN1_3 VN VN VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.175 as=2.175 pd=15.58 ps=15.58
