@@ -5,9 +5,10 @@ CORNER ?= tt
 VDD ?=
 TEMP ?=
 SEED ?= 1
+DRAWS ?= 50
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock ota injection trimfit dacunit crossings times response biascurrents trimwindow
+.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock ota injection trimfit dacunit crossings times response biascurrents trimwindow scalesensitivity
 
 all: test
 
@@ -61,6 +62,11 @@ dacunit:
 
 biascurrents:
 	$(PYTHON) scripts/bias_currents.py
+
+# spread of the trim DAC's scale: sensitivities on the schematic, draws on the extracted OTA
+scalesensitivity: gds
+	signoff extract signoff/core.toml impscf_ota impscf_sc
+	$(PYTHON) scripts/dac_scale_sensitivity.py --corner "$(CORNER)" --draws "$(DRAWS)" --seed "$(SEED)" --extracted
 
 trimfit: gds
 	signoff extract signoff/core.toml impscf_ota impscf_sc
