@@ -254,8 +254,8 @@ def main():
     except ValueError:
         print("error: --draws, --picks and --jobs must be whole numbers", file=sys.stderr)
         return 2
-    if unknown or draws < picks or picks < 1 or not 1 <= jobs <= 3:
-        print(f"error: corners from {', '.join(CORNERS)}, picks 1 to draws, 1 to 3 jobs", file=sys.stderr)
+    if unknown or draws < picks or picks < 1 or not 1 <= jobs <= (os.cpu_count() or 1):
+        print(f"error: corners from {', '.join(CORNERS)}, picks 1 to draws, 1 to {os.cpu_count()} jobs", file=sys.stderr)
         return 2
     OUT.mkdir(parents=True, exist_ok=True)
     report = ["# impscf trim window over mismatch", "",
