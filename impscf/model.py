@@ -369,6 +369,94 @@ def code_shift(code, positive, negative):
     return -(negative[0] + sum(weight for bit, weight in enumerate(negative[1:]) if not (code >> bit) & 1))
 
 
+# trim population from the short bench's draws
+
+POSITIVE_CODES = (33, 34, 36, 40, 48)
+NEGATIVE_CODES = (1, 2, 4, 8, 16)
+DRAW_CODES = (0, *NEGATIVE_CODES, 31, 32, *POSITIVE_CODES)
+
+
+def draw_weights(follower):
+    """Offset at code 32 and the bit weights of one draw, from its follower offsets by code (V at the OTA input).
+
+    positive holds code 33, 34, 36, 40 and 48 against 32; negative holds 32 against 31 (the extra
+    unit), then code 1, 2, 4, 8 and 16 against 0.
+    """
+    missing = [code for code in DRAW_CODES if code not in follower]
+    if missing:
+        raise ModelError(f"no follower offset at codes {', '.join(map(str, missing))}")
+    values = [follower[code] for code in DRAW_CODES]
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise ModelError("a follower offset is not a finite number")
+    positive = [follower[code] - follower[32] for code in POSITIVE_CODES]
+    negative = [follower[32] - follower[31]] + [follower[code] - follower[0] for code in NEGATIVE_CODES]
+    return follower[32], positive, negative
+
+
+def fit_dies(draws):
+    """Offset spread, mean weights, common DAC scale spread and each weight's rest, from follower draws."""
+    if len(draws) < 3:
+        raise ModelError(f"{len(draws)} draws are too few to fit a spread")
+    offsets, positive, negative = zip(*(draw_weights(follower) for follower in draws))
+    offsets = np.array(offsets)
+    positive, negative = np.array(positive).T, np.array(negative).T
+    if np.any(positive <= 0) or np.any(negative <= 0):
+        raise ModelError("a trim weight of some draw is not positive: the code map is not the DAC's")
+
+    # split each draw's common scale from the spread of its single weights
+    total = positive.sum(axis=0) + negative.sum(axis=0)
+    scale = total / total.mean()
+    positive_rest = positive / scale / positive.mean(axis=1, keepdims=True)
+    negative_rest = negative / scale / negative.mean(axis=1, keepdims=True)
+    return TrimDies(offset_mean_v=float(offsets.mean()), offset_sigma_v=float(np.std(offsets, ddof=1)),
+                    positive_v=positive.mean(axis=1).tolist(), negative_v=negative.mean(axis=1).tolist(),
+                    scale_sigma=float(np.std(scale, ddof=1)),
+                    positive_sigma=np.std(positive_rest, axis=1, ddof=1).tolist(),
+                    negative_sigma=np.std(negative_rest, axis=1, ddof=1).tolist())
+
+
+def scaled_dies(population, factor):
+    """The same population with every mean weight times factor, spreads kept."""
+    if not (math.isfinite(factor) and factor > 0):
+        raise ModelError(f"weight factor {factor!r} is not a positive number")
+    return TrimDies(**{**asdict(population), "positive_v": [factor * value for value in population.positive_v],
+                       "negative_v": [factor * value for value in population.negative_v]})
+
+
+def code_table(positive, negative):
+    """Shift of every code 0 to 63 of each die (rows), from arrays of five and six weights a die."""
+    positive, negative = np.atleast_2d(positive), np.atleast_2d(negative)
+    if positive.shape[1] != 5 or negative.shape[1] != 6 or positive.shape[0] != negative.shape[0]:
+        raise ModelError(f"weights of shape {positive.shape} and {negative.shape}, not (n, 5) and (n, 6)")
+    up = np.zeros((64, 5))
+    down = np.zeros((64, 6))
+    for code in range(64):
+        if code >= 32:
+            up[code] = [(code >> bit) & 1 for bit in range(5)]
+        else:
+            down[code] = [1] + [1 - ((code >> bit) & 1) for bit in range(5)]
+    return positive @ up.T - negative @ down.T
+
+
+def die_figures(positive, negative, gain):
+    """Range down, range up and largest step (mV) at the channel output of each die, through gain."""
+    if not (math.isfinite(gain) and gain > 0):
+        raise ModelError(f"offset gain {gain!r} is not a positive number")
+    table = gain * code_table(positive, negative)
+    return {"range_down_mv": 1e3 * (table[:, 32] - table[:, 0]), "range_up_mv": 1e3 * (table[:, 63] - table[:, 32]),
+            "step_max_mv": 1e3 * np.diff(table, axis=1).max(axis=1)}
+
+
+def spread(values):
+    """Mean, sigma, 1st and 99th percentiles, least and largest of a set of figures."""
+    values = np.asarray(values, dtype=float)
+    if values.size < 2 or not np.all(np.isfinite(values)):
+        raise ModelError(f"{values.size} figures, some not finite")
+    return {"mean": float(values.mean()), "sigma": float(np.std(values, ddof=1)),
+            "p01": float(np.percentile(values, 1)), "p99": float(np.percentile(values, 99)),
+            "least": float(values.min()), "largest": float(values.max())}
+
+
 def draw_dies(population, count, generator):
     """Offset and weights of each model die, as (offset_v, positive, negative)."""
     offsets = population.offset_mean_v + population.offset_sigma_v * generator.standard_normal(count)

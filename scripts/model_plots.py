@@ -49,6 +49,7 @@ def load_dies(path):
         holds = [(hold["label"], float(hold["offset_shift_v"]), float(hold["step_scale"]), float(hold["charge_shift_c"]))
                  for hold in record["holds"]]
         tester = {key: float(record["tester"][key]) for key in ("offset_v", "charge_c")}
+        draws = {key: record["draws"][key] for key in ("corner", "vdd", "temp", "samples", "commit")}
     except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
         fail(f"{path} is garbled: {error!r}")
     values = [population.offset_mean_v, population.offset_sigma_v, *population.positive_v, *population.negative_v,
@@ -61,6 +62,14 @@ def load_dies(path):
 def run_label(record):
     blocks = "extracted core" if "extracted" in record["source"] else "schematic"
     return f"make model on the {blocks}, {record['corner']}"
+
+
+def population_label(record, joint=", "):
+    """The short bench's run that the trim population was fitted to."""
+    draws = record["draws"]
+    return (f"population fitted to {draws['samples']} draws of the short bench at {draws['corner']} "
+            f"({draws['vdd']:g} V, {draws['temp']:g} C){joint}signoff samples 1 to {draws['samples']}, "
+            f"commit {draws['commit']}")
 
 
 def save(figure, path):
@@ -163,7 +172,7 @@ def load_samples(folder):
 def trim_figure(parameters, dies_path, image, samples_path=None):
     record, population, holds, tester = load_dies(dies_path)
     tester_parameters = replace(parameters, offset_v=tester["offset_v"], charge_c=tester["charge_c"])
-    print(f"trimming {MODEL_DIES} model dies, seed {MODEL_DIES_SEED}", flush=True)
+    print(f"trimming {MODEL_DIES} model dies, seed {MODEL_DIES_SEED}; {population_label(record)}", flush=True)
     result = model.trim_dies(tester_parameters, population, MODEL_DIES, np.random.default_rng(MODEL_DIES_SEED), holds)
     readings = np.array([result["after"]] + [result[label] for label, *_ in holds])
     signed = readings[np.argmax(np.abs(readings), axis=0), np.arange(MODEL_DIES)]
@@ -187,10 +196,9 @@ def trim_figure(parameters, dies_path, image, samples_path=None):
               f"after {np.min(samples[:, 1]):+.3f} to {np.max(samples[:, 1]):+.3f} mV", flush=True)
     axes.set_xlabel("output offset (mV)")
     axes.set_ylabel("dies")
-    axes.set_title(f"Offset trim on {MODEL_DIES} model dies, seed {MODEL_DIES_SEED}, make model\n"
-                   f"{record['corner']}, spreads from {record['dies']} follower draws "
-                   f"(seeds {record['seed']} to {record['seed'] + record['dies'] - 1})",
-                   fontsize=8)
+    caption = population_label(record, joint="\n")
+    axes.set_title(f"Offset trim on {MODEL_DIES} model dies, seed {MODEL_DIES_SEED}, make model {record['corner']}\n"
+                   f"{caption}", fontsize=8)
     axes.legend(fontsize=7)
     save(figure, Path(image))
 

@@ -20,7 +20,7 @@ CONFIG = "crossings/impscf_trimwindow.toml"
 OUT = ROOT / "build" / "trimwindow"
 CORNERS = {"tt_27C_1v80": spice.Corner("tt", 1.8, 27.0), "ss_m40C_1v62": spice.Corner("ss", 1.62, -40.0),
            "ff_85C_1v98": spice.Corner("ff", 1.98, 85.0)}
-DRAWS = 50
+DRAWS = 100
 PICKS = 8
 JOBS = 3
 RANGE_MARGIN_MV = 12.5
@@ -83,6 +83,11 @@ def run_dacscale(corner, draws, jobs):
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     after = os.times()
     (OUT / f"dacscale_{corner}.log").write_text(result.stdout + result.stderr)
+
+    # name the commit beside the draws for the model's trim population
+    described = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True)
+    if described.returncode == 0:
+        (folder / "commit.txt").write_text(described.stdout)
     cpu = after.children_user + after.children_system - before.children_user - before.children_system
     say(f"{corner}: signoff exit {result.returncode}, {cpu:.0f} s CPU for {draws} draws")
     return cpu
