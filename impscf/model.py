@@ -348,8 +348,9 @@ class TrimDies:
     offset_mean_v and offset_sigma_v describe the follower offset at code 32. positive_v holds
     the mean shift of each bit above code 32 (1, 2, 4, 8, 16 units), negative_v that of the
     extra unit and of each bit below it. scale_sigma is the relative spread of a die's whole
-    DAC (reference current and gm1), and positive_sigma and negative_sigma the spread of each
-    weight that remains once that common scale is taken out.
+    DAC (reference current and gm1), balance_sigma that of the upper half's scale against the
+    lower half's, and positive_sigma and negative_sigma the spread of each weight that remains
+    once both are taken out.
     """
     offset_mean_v: float
     offset_sigma_v: float
@@ -358,6 +359,7 @@ class TrimDies:
     scale_sigma: float
     positive_sigma: list
     negative_sigma: list
+    balance_sigma: float = 0.0
 
 
 def code_shift(code, positive, negative):
@@ -403,16 +405,22 @@ def fit_dies(draws):
     if np.any(positive <= 0) or np.any(negative <= 0):
         raise ModelError("a trim weight of some draw is not positive: the code map is not the DAC's")
 
-    # split each draw's common scale from the spread of its single weights
+    # split each draw's common scale and its halves' balance from the spread of its single weights
+    # The halves' weights move together against each other, so weights drawn apart around the
+    # common scale alone would widen the largest step.
+    up = positive.sum(axis=0) / positive.sum(axis=0).mean()
+    down = negative.sum(axis=0) / negative.sum(axis=0).mean()
     total = positive.sum(axis=0) + negative.sum(axis=0)
     scale = total / total.mean()
-    positive_rest = positive / scale / positive.mean(axis=1, keepdims=True)
-    negative_rest = negative / scale / negative.mean(axis=1, keepdims=True)
+    balance = up / down - 1
+    positive_rest = positive / up / positive.mean(axis=1, keepdims=True)
+    negative_rest = negative / down / negative.mean(axis=1, keepdims=True)
     return TrimDies(offset_mean_v=float(offsets.mean()), offset_sigma_v=float(np.std(offsets, ddof=1)),
                     positive_v=positive.mean(axis=1).tolist(), negative_v=negative.mean(axis=1).tolist(),
                     scale_sigma=float(np.std(scale, ddof=1)),
                     positive_sigma=np.std(positive_rest, axis=1, ddof=1).tolist(),
-                    negative_sigma=np.std(negative_rest, axis=1, ddof=1).tolist())
+                    negative_sigma=np.std(negative_rest, axis=1, ddof=1).tolist(),
+                    balance_sigma=float(np.std(balance, ddof=1)))
 
 
 def scaled_dies(population, factor):
@@ -465,6 +473,12 @@ def draw_dies(population, count, generator):
         1 + np.asarray(population.positive_sigma) * generator.standard_normal((count, 5)))
     negative = scale * np.asarray(population.negative_v) * (
         1 + np.asarray(population.negative_sigma) * generator.standard_normal((count, 6)))
+
+    # tilt the halves last, so that a population without balance draws as before
+    if population.balance_sigma:
+        balance = population.balance_sigma * generator.standard_normal((count, 1))
+        positive = positive * (1 + balance / 2)
+        negative = negative * (1 - balance / 2)
     return offsets, positive, negative
 
 

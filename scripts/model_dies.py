@@ -117,7 +117,7 @@ def spread_lines(run, population, table, gain):
     lines = [f"Short bench: {run_label(run)} ({run['vdd']:g} V, {run['temp']:g} C), "
              f"{run['ngspice_cpu_s']:.0f} s ngspice CPU in all",
              f"Population: offset sigma {1e3 * population.offset_sigma_v:.3f} mV, DAC scale sigma "
-             f"{100 * population.scale_sigma:.2f} %, unit {1e6 * population.positive_v[0]:.1f} uV up, "
+             f"{100 * population.scale_sigma:.2f} %, halves' balance sigma {100 * population.balance_sigma:.2f} %, unit {1e6 * population.positive_v[0]:.1f} uV up, "
              f"extra unit {1e6 * population.negative_v[0]:.1f} uV",
              f"Model dies: {SPREAD_DIES}, seed {SPREAD_SEED}, through the short bench's mean offset gain {gain:.4f}",
              "", "| Figure | Source | Mean | Sigma | 1st percentile | 99th percentile | Least | Largest |",

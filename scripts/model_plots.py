@@ -53,7 +53,7 @@ def load_dies(path):
     except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError, ValueError) as error:
         fail(f"{path} is garbled: {error!r}")
     values = [population.offset_mean_v, population.offset_sigma_v, *population.positive_v, *population.negative_v,
-              *population.positive_sigma, *population.negative_sigma, *tester.values()]
+              *population.positive_sigma, *population.negative_sigma, population.balance_sigma, *tester.values()]
     if not np.all(np.isfinite(values)) or len(population.positive_v) != 5 or len(population.negative_v) != 6:
         fail(f"{path} is garbled: the population is not five and six finite weights")
     return record, population, holds, tester

@@ -120,6 +120,27 @@ def test_fit_recovers_a_known_spread():
             assert table[name][source]["sigma"] == pytest.approx(SCALE_SIGMA * expected, rel=0.15)
 
 
+def test_fit_keeps_the_halves_together():
+    print("400 synthetic draws with the halves tilted by 1.5 %: balance and the largest step's spread")
+    generator = np.random.default_rng(9)
+    draws = []
+    for offset_v, scale, tilt in zip(1e-3 * generator.standard_normal(400),
+                                     1 + SCALE_SIGMA * generator.standard_normal(400),
+                                     0.015 * generator.standard_normal(400)):
+        follower = follower_of(offset_v, scale, up=UP_UNIT_V * (1 + tilt / 2), down=DOWN_UNIT_V * (1 - tilt / 2),
+                               extra=EXTRA_V * (1 - tilt / 2))
+        draws.append(follower)
+    population = model.fit_dies(draws)
+    assert population.balance_sigma == pytest.approx(0.015, rel=0.1)
+    assert max(population.positive_sigma + population.negative_sigma) < 1e-3
+    table = model_dies.compare([{"figures": dacscale.figures_of(follower, GAIN)} for follower in draws],
+                               population, GAIN, count=4000)
+    step = table["step_max_mv"]
+    print(f"largest step sigma: model {step['model']['sigma']:.4f} mV, draws {step['transistors']['sigma']:.4f} mV")
+    assert step["model"]["sigma"] == pytest.approx(step["transistors"]["sigma"], rel=0.15)
+    assert step["model"]["mean"] == pytest.approx(step["transistors"]["mean"], rel=0.01)
+
+
 def test_fit_refuses_a_reversed_code_map():
     draws = [{code: -value for code, value in follower.items()} for follower in synthetic_draws(10)]
     with pytest.raises(model.ModelError):
