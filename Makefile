@@ -52,7 +52,7 @@ injection: gds
 crossings:
 	$(PYTHON) scripts/crossings.py
 
-# trim window over mismatch: the short bench on 50 draws a corner, trimrange on 8 of them
+# trim window over mismatch: the short bench on 100 draws a corner, trimrange on 8 of them
 trimwindow: gds
 	signoff extract signoff/core.toml impscf_ota impscf_sc
 	$(PYTHON) scripts/trim_window.py
