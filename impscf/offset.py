@@ -236,6 +236,14 @@ RANGE_CODES = (32, 33, 34, 36, 40, 48, 63, 31, 16, 8, 4, 2, 1, 0)
 RANGE_CYCLES = 12
 RANGE_SKIP_CYCLES = 4
 
+# The first record starts from VCM on every plate and can begin within tens of uV of its
+# level. Near its level the output takes irregular kicks of 1 to 3 uV from the time-step
+# control at reltol 1e-4, and an 8-cycle fit turns them into an error of 20 uV. A record
+# whose fit leaves more than RECORD_RMS_V is therefore read again at the end of the sweep,
+# after a code change, at most RANGE_REREADS times. Clean records left at most 0.36 uV.
+RECORD_RMS_V = 0.5e-6
+RANGE_REREADS = 2
+
 # Each code's record is extrapolated with the capacitor ratio of the array as the netlist
 # gives it, CA/(CA + C3) with the drawn units and their wiring, which puts the pole near
 # 0.95247 where 20/21 read a step of the superposed table up to 16 uV off. A pole fitted
@@ -271,19 +279,36 @@ def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print, re
     """Settled offset at each code, chained in one session, extrapolated with the array's pole."""
     pole = array_pole(setup)
     progress(f"array pole {pole:.7f} (capacitor ratio of the netlist)")
-    chain = ChannelSession(setup, code=codes[0], last_cycle=len(codes) * cycles, largest_step=LARGEST_STEP_S,
-                           reltol=decks.ACCURATE_RELTOL, name="code_sweep")
-    records = {}
+    chain = ChannelSession(setup, code=codes[0], last_cycle=(len(codes) + RANGE_REREADS) * cycles,
+                           largest_step=LARGEST_STEP_S, reltol=decks.ACCURATE_RELTOL, name="code_sweep")
     cycle = -1
-    for code in codes:
+
+    def read(code):
+        nonlocal cycle
         if code != chain.code:
             chain.set_code(code)
         first = cycle + 1
         cycle += cycles
         chain.run_to(cycle)
-        records[code] = chain.output(range(first + RANGE_SKIP_CYCLES, cycle + 1))
-        progress(f"code {code}: {1e3 * (records[code][-1] - decks.VCM_V):+.4f} mV at cycle {cycles - 1} of the code")
+        samples = chain.output(range(first + RANGE_SKIP_CYCLES, cycle + 1))
+        progress(f"code {code}: {1e3 * (samples[-1] - decks.VCM_V):+.4f} mV at cycle {cycles - 1} of the code")
+        return samples
+
+    records = sweep_records(codes, read, pole, progress)
     return sweep_offsets(records, pole, setup.folder / record if record else None, progress), pole
+
+
+def sweep_records(codes, read, pole, progress=print):
+    """Each code's record from read(code), in order, with kicked records read again at the end."""
+    records = {code: read(code) for code in codes}
+    kicked = [code for code in codes if measure.fit_known_pole(records[code], pole)[1] > RECORD_RMS_V]
+    for code in kicked[:RANGE_REREADS]:
+        rms = measure.fit_known_pole(records[code], pole)[1]
+        progress(f"code {code}: fit leaves {1e6 * rms:.2f} uV rms, so the code is read again")
+        records[code] = read(code)
+    if len(kicked) > RANGE_REREADS:
+        progress(f"codes {', '.join(map(str, kicked[RANGE_REREADS:]))}: kicked, but not read again")
+    return records
 
 
 def sweep_offsets(records, pole, path=None, progress=print):

@@ -138,6 +138,84 @@ def test_capacitor_pole_of_the_drawn_array():
         offset.capacitor_pole(2e-13, float("nan"))
 
 
+# kicked records of the sweep
+
+def chain_reader(value, pole, start, kicks=None):
+    """read(code) of a first-order channel from start, whose level takes kicks (cycle: volts) at given cycles."""
+    state = {"level": start, "cycle": -1}
+    kicks = kicks or {}
+    order = []
+
+    def read(code):
+        samples = []
+        for _ in range(offset.RANGE_CYCLES):
+            state["cycle"] += 1
+            state["level"] = value(code) + (state["level"] - value(code)) * pole + kicks.get(state["cycle"], 0.0)
+            samples.append(decks.VCM_V + state["level"])
+        order.append(code)
+        return np.array(samples[offset.RANGE_SKIP_CYCLES:])
+
+    return read, order
+
+
+def sweep(read):
+    records = offset.sweep_records(offset.RANGE_CODES, read, DRAWN_POLE, progress=lambda line: None)
+    return offset.sweep_offsets(records, DRAWN_POLE, progress=lambda line: None)
+
+
+def test_clean_sweep_reads_each_code_once():
+    print("a sweep that starts 40 uV off code 32 reads every code once and within 0.1 uV")
+    _, value = sign_magnitude_offsets(0.44e-3, middle=-0.23e-3, unit_error=UNIT_ERRORS)
+    read, order = chain_reader(value, DRAWN_POLE, value(32) + 40e-6)
+    offsets = sweep(read)
+    assert order == list(offset.RANGE_CODES)
+    assert max(abs(offsets[code] - value(code)) for code in offset.RANGE_CODES) < 0.1e-6
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_kicked_first_record_is_read_again_after_code_zero(sign):
+    print(f"kicks of {sign * 3:+d} uV in code 32's first record: read again at the end, step 47 to 48 within 0.5 uV")
+    _, value = sign_magnitude_offsets(0.44e-3, middle=-0.23e-3, unit_error=UNIT_ERRORS)
+    kicks = {7: sign * 3e-6, 8: sign * 2.5e-6}
+
+    # the first record alone reads code 32 more than 10 uV off
+    read, _ = chain_reader(value, DRAWN_POLE, value(32) + 40e-6, kicks)
+    first, rms = measure.fit_known_pole(read(32), DRAWN_POLE)
+    assert rms > offset.RECORD_RMS_V
+    assert abs(first - decks.VCM_V - value(32)) > 10e-6
+
+    read, order = chain_reader(value, DRAWN_POLE, value(32) + 40e-6, kicks)
+    offsets = sweep(read)
+    assert order == list(offset.RANGE_CODES) + [32]
+    assert offsets[32] == pytest.approx(value(32), abs=0.5e-6)
+    known = value(48) - value(47)
+    assert offset.superpose(offsets)[48] - offset.superpose(offsets)[47] == pytest.approx(known, abs=0.5e-6)
+
+
+def test_rereads_are_bounded_by_count():
+    print(f"kicks in every record: {offset.RANGE_REREADS} codes read again, no more")
+    _, value = sign_magnitude_offsets(0.44e-3, middle=-0.23e-3)
+    kicks = {cycle: 3e-6 * (-1) ** cycle for cycle in range(0, 400, 3)}
+    read, order = chain_reader(value, DRAWN_POLE, value(32) + 40e-6, kicks)
+    sweep(read)
+    assert order == list(offset.RANGE_CODES) + [32, 33]
+
+
+def test_garbled_record_fails_the_sweep():
+    print("a record with a missing sample fails the sweep")
+    _, value = sign_magnitude_offsets(0.44e-3)
+    read, _ = chain_reader(value, DRAWN_POLE, value(32))
+
+    def garbled(code):
+        samples = read(code)
+        if code == 36:
+            samples[3] = np.nan
+        return samples
+
+    with pytest.raises(measure.MeasurementError):
+        offset.sweep_records(offset.RANGE_CODES, garbled, DRAWN_POLE, progress=lambda line: None)
+
+
 # first prediction of the search
 
 def recovery(final, pole, cycles, kicks=()):
