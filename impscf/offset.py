@@ -237,12 +237,11 @@ RANGE_CYCLES = 12
 RANGE_SKIP_CYCLES = 4
 
 # The first record starts from VCM on every plate and can begin within tens of uV of its
-# level. Near its level the output takes irregular kicks of 1 to 3 uV from the time-step
-# control at reltol 1e-4, and an 8-cycle fit turns them into an error of 20 uV. A record
-# whose fit leaves more than RECORD_RMS_V is therefore read again at the end of the sweep,
-# after a code change, at most RANGE_REREADS times. Clean records left at most 0.36 uV.
-RECORD_RMS_V = 0.5e-6
-RANGE_REREADS = 2
+# level. Near its level the output takes kicks of 1 to 3 uV from the time-step control
+# at reltol 1e-4, and the 8-cycle fit turns them into an error of 20 uV. If its fit leaves
+# more than FIRST_RECORD_RMS_V, the first code is read again after the last, where it
+# settles from a code change as the other codes do. Clean first records left 0.29 uV.
+FIRST_RECORD_RMS_V = 0.5e-6
 
 # Each code's record is extrapolated with the capacitor ratio of the array as the netlist
 # gives it, CA/(CA + C3) with the drawn units and their wiring, which puts the pole near
@@ -279,7 +278,7 @@ def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print, re
     """Settled offset at each code, chained in one session, extrapolated with the array's pole."""
     pole = array_pole(setup)
     progress(f"array pole {pole:.7f} (capacitor ratio of the netlist)")
-    chain = ChannelSession(setup, code=codes[0], last_cycle=(len(codes) + RANGE_REREADS) * cycles,
+    chain = ChannelSession(setup, code=codes[0], last_cycle=(len(codes) + 1) * cycles,
                            largest_step=LARGEST_STEP_S, reltol=decks.ACCURATE_RELTOL, name="code_sweep")
     cycle = -1
 
@@ -299,15 +298,12 @@ def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print, re
 
 
 def sweep_records(codes, read, pole, progress=print):
-    """Each code's record from read(code), in order, with kicked records read again at the end."""
+    """Each code's record from read(code), in order, and a kicked first record read again at the end."""
     records = {code: read(code) for code in codes}
-    kicked = [code for code in codes if measure.fit_known_pole(records[code], pole)[1] > RECORD_RMS_V]
-    for code in kicked[:RANGE_REREADS]:
-        rms = measure.fit_known_pole(records[code], pole)[1]
-        progress(f"code {code}: fit leaves {1e6 * rms:.2f} uV rms, so the code is read again")
-        records[code] = read(code)
-    if len(kicked) > RANGE_REREADS:
-        progress(f"codes {', '.join(map(str, kicked[RANGE_REREADS:]))}: kicked, but not read again")
+    _, rms = measure.fit_known_pole(records[codes[0]], pole)
+    if rms > FIRST_RECORD_RMS_V:
+        progress(f"code {codes[0]}: first record's fit leaves {1e6 * rms:.2f} uV rms, so the code is read again")
+        records[codes[0]] = read(codes[0])
     return records
 
 

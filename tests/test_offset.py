@@ -181,7 +181,7 @@ def test_kicked_first_record_is_read_again_after_code_zero(sign):
     # the first record alone reads code 32 more than 10 uV off
     read, _ = chain_reader(value, DRAWN_POLE, value(32) + 40e-6, kicks)
     first, rms = measure.fit_known_pole(read(32), DRAWN_POLE)
-    assert rms > offset.RECORD_RMS_V
+    assert rms > offset.FIRST_RECORD_RMS_V
     assert abs(first - decks.VCM_V - value(32)) > 10e-6
 
     read, order = chain_reader(value, DRAWN_POLE, value(32) + 40e-6, kicks)
@@ -192,28 +192,29 @@ def test_kicked_first_record_is_read_again_after_code_zero(sign):
     assert offset.superpose(offsets)[48] - offset.superpose(offsets)[47] == pytest.approx(known, abs=0.5e-6)
 
 
-def test_rereads_are_bounded_by_count():
-    print(f"kicks in every record: {offset.RANGE_REREADS} codes read again, no more")
+def test_later_records_are_not_read_again():
+    print("kicks in every record after the first: each code read once")
     _, value = sign_magnitude_offsets(0.44e-3, middle=-0.23e-3)
-    kicks = {cycle: 3e-6 * (-1) ** cycle for cycle in range(0, 400, 3)}
+    kicks = {cycle: 3e-6 * (-1) ** cycle for cycle in range(12, 400, 3)}
     read, order = chain_reader(value, DRAWN_POLE, value(32) + 40e-6, kicks)
     sweep(read)
-    assert order == list(offset.RANGE_CODES) + [32, 33]
+    assert order == list(offset.RANGE_CODES)
 
 
-def test_garbled_record_fails_the_sweep():
-    print("a record with a missing sample fails the sweep")
+@pytest.mark.parametrize("garbled_code", [32, 36])
+def test_garbled_record_fails_the_sweep(garbled_code):
+    print(f"a record of code {garbled_code} with a missing sample fails the sweep")
     _, value = sign_magnitude_offsets(0.44e-3)
     read, _ = chain_reader(value, DRAWN_POLE, value(32))
 
     def garbled(code):
         samples = read(code)
-        if code == 36:
+        if code == garbled_code:
             samples[3] = np.nan
         return samples
 
     with pytest.raises(measure.MeasurementError):
-        offset.sweep_records(offset.RANGE_CODES, garbled, DRAWN_POLE, progress=lambda line: None)
+        sweep(garbled)
 
 
 # first prediction of the search
