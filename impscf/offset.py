@@ -303,7 +303,12 @@ def sweep_records(codes, read, pole, progress=print):
     _, rms = measure.fit_known_pole(records[codes[0]], pole)
     if rms > FIRST_RECORD_RMS_V:
         progress(f"code {codes[0]}: first record's fit leaves {1e6 * rms:.2f} uV rms, so the code is read again")
-        records[codes[0]] = read(codes[0])
+        again = read(codes[0])
+        _, rms_again = measure.fit_known_pole(again, pole)
+        if rms_again < rms:
+            records[codes[0]] = again
+        progress(f"code {codes[0]}: the second record leaves {1e6 * rms_again:.2f} uV rms, so the "
+                 f"{'second' if rms_again < rms else 'first'} is kept")
     return records
 
 

@@ -201,6 +201,18 @@ def test_later_records_are_not_read_again():
     assert order == list(offset.RANGE_CODES)
 
 
+def test_worse_second_record_leaves_the_first():
+    print("a second record of code 32 with larger kicks than the first leaves the first in the sweep")
+    _, value = sign_magnitude_offsets(0.44e-3, middle=-0.23e-3)
+    second = 14 * offset.RANGE_CYCLES
+    kicks = {7: 3e-6, 8: 2.5e-6, second + 6: -8e-6, second + 8: 8e-6}
+    read, order = chain_reader(value, DRAWN_POLE, value(32) + 40e-6, kicks)
+    records = offset.sweep_records(offset.RANGE_CODES, read, DRAWN_POLE, progress=lambda line: None)
+    assert order == list(offset.RANGE_CODES) + [32]
+    _, rms = measure.fit_known_pole(records[32], DRAWN_POLE)
+    assert offset.FIRST_RECORD_RMS_V < rms < 1.5e-6
+
+
 @pytest.mark.parametrize("garbled_code", [32, 36])
 def test_garbled_record_fails_the_sweep(garbled_code):
     print(f"a record of code {garbled_code} with a missing sample fails the sweep")
