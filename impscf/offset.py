@@ -236,11 +236,11 @@ RANGE_CODES = (32, 33, 34, 36, 40, 48, 63, 31, 16, 8, 4, 2, 1, 0)
 RANGE_CYCLES = 12
 RANGE_SKIP_CYCLES = 4
 
-# The first record starts from VCM on every plate and can begin within tens of uV of its
-# level. Near its level the output takes kicks of 1 to 3 uV from the time-step control
-# at reltol 1e-4, and the 8-cycle fit turns them into an error of 20 uV. If its fit leaves
-# more than FIRST_RECORD_RMS_V, the first code is read again after the last, where it
-# settles from a code change as the other codes do. Clean first records left 0.29 uV.
+# The first record starts from VCM on every plate, so it may settle by only a few uV a
+# cycle. Kicks of 1 to 3 uV from the time-step control at reltol 1e-4 then pull its
+# 8-cycle fit by 20 uV. If the fit leaves more than FIRST_RECORD_RMS_V, the first code is
+# read again after the last, where it settles from a code change as the other codes do,
+# and the cleaner record is kept. Clean first records left at most 0.29 uV.
 FIRST_RECORD_RMS_V = 0.5e-6
 
 # Each code's record is extrapolated with the capacitor ratio of the array as the netlist
