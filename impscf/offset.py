@@ -236,6 +236,13 @@ RANGE_CODES = (32, 33, 34, 36, 40, 48, 63, 31, 16, 8, 4, 2, 1, 0)
 RANGE_CYCLES = 12
 RANGE_SKIP_CYCLES = 4
 
+# The first record starts from VCM on every plate, so it may settle by only a few uV a
+# cycle. Kicks of 1 to 3 uV from the time-step control at reltol 1e-4 then pull its
+# 8-cycle fit by 20 uV. If the fit leaves more than FIRST_RECORD_RMS_V, the first code is
+# read again after the last, where it settles from a code change as the other codes do,
+# and the cleaner record is kept. Clean first records left at most 0.29 uV.
+FIRST_RECORD_RMS_V = 0.5e-6
+
 # Each code's record is extrapolated with the capacitor ratio of the array as the netlist
 # gives it, CA/(CA + C3) with the drawn units and their wiring, which puts the pole near
 # 0.95247 where 20/21 read a step of the superposed table up to 16 uV off. A pole fitted
@@ -271,19 +278,38 @@ def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print, re
     """Settled offset at each code, chained in one session, extrapolated with the array's pole."""
     pole = array_pole(setup)
     progress(f"array pole {pole:.7f} (capacitor ratio of the netlist)")
-    chain = ChannelSession(setup, code=codes[0], last_cycle=len(codes) * cycles, largest_step=LARGEST_STEP_S,
-                           reltol=decks.ACCURATE_RELTOL, name="code_sweep")
-    records = {}
+    chain = ChannelSession(setup, code=codes[0], last_cycle=(len(codes) + 1) * cycles,
+                           largest_step=LARGEST_STEP_S, reltol=decks.ACCURATE_RELTOL, name="code_sweep")
     cycle = -1
-    for code in codes:
+
+    def read(code):
+        nonlocal cycle
         if code != chain.code:
             chain.set_code(code)
         first = cycle + 1
         cycle += cycles
         chain.run_to(cycle)
-        records[code] = chain.output(range(first + RANGE_SKIP_CYCLES, cycle + 1))
-        progress(f"code {code}: {1e3 * (records[code][-1] - decks.VCM_V):+.4f} mV at cycle {cycles - 1} of the code")
+        samples = chain.output(range(first + RANGE_SKIP_CYCLES, cycle + 1))
+        progress(f"code {code}: {1e3 * (samples[-1] - decks.VCM_V):+.4f} mV at cycle {cycles - 1} of the code")
+        return samples
+
+    records = sweep_records(codes, read, pole, progress)
     return sweep_offsets(records, pole, setup.folder / record if record else None, progress), pole
+
+
+def sweep_records(codes, read, pole, progress=print):
+    """Each code's record from read(code), in order, and a kicked first record read again at the end."""
+    records = {code: read(code) for code in codes}
+    _, rms = measure.fit_known_pole(records[codes[0]], pole)
+    if rms > FIRST_RECORD_RMS_V:
+        progress(f"code {codes[0]}: first record's fit leaves {1e6 * rms:.2f} uV rms, so the code is read again")
+        again = read(codes[0])
+        _, rms_again = measure.fit_known_pole(again, pole)
+        if rms_again < rms:
+            records[codes[0]] = again
+        progress(f"code {codes[0]}: the second record leaves {1e6 * rms_again:.2f} uV rms, so the "
+                 f"{'second' if rms_again < rms else 'first'} is kept")
+    return records
 
 
 def sweep_offsets(records, pole, path=None, progress=print):
