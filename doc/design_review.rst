@@ -186,8 +186,8 @@ This review read the channel after its core was drawn and its model, logic and d
      - 18
      - The input pair's single row of 7 + 7 fingers puts the centroids of its two sides 0.14 of a pitch apart, and the load mirror's rows are 3 + 4 and 4 + 3, while the layout script called the pair common-centroid.
      - moderate
-     - Fixed with the drawing of the whole macro. Until then the layout script calls the pair's row interleaved, which is what it is.
-     - Not covered yet.
+     - The pair is drawn in two rows, 4 + 4 fingers over 3 + 3, with the row of 3 + 3 half a pitch over and a dummy at its centre, so both sides share one centroid in x and y. The load is drawn in three rows with M3, M4 and M5 on one centroid, and the IB mirror's tail and sink fingers are centred on its reference. Every device of the schematic is kept, and D and X, INN and INP run on tracks of equal length with equal crossings.
+     - ``tests/test_centroids.py``, which reads the placement list that each layout script writes beside its GDS and fails when two members of a matched group lie more than 0.01 of a pitch apart. It refuses the one-row layout of commit c39a0c5 (pair and load mirror 1/7 of a pitch apart). On commit e54c4d8 every group of impscf_ota and impscf_sc lies 0.0000 of a pitch apart, and ``signoff run signoff/core.toml`` passed DRC, LVS and extraction with both planted layout faults caught.
    * - 22
      - 19
      - The closed-loop trim run replayed the search over trim_ctrl's own latched ABOVE and never compared it with VOUT, so a bench comparator with the wrong sense, threshold or strobe would pass.

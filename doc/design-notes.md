@@ -68,7 +68,7 @@ The first drawing of impscf_ota joined neighbouring MIM top plates with met4 bri
 
 ## Metal near the MIM and other layout rule failures
 
-Met3 within 1.34 µm of a MIM that is not its own plate breaks capm.11, so met3 bridges between plates failed and the 31.2 µm pitch left one plate 1.04 µm from its neighbour. No met3 now joins two plates, and the pitch is 31.6 µm. The 40 µm DAC units put n-diffusion more than 15 µm from a substrate tap (LU.2), so a tap runs between every two DAC rows and a second one between the mirror row and the input pair. The generator's implants on 5 µm fingers at a 3.2 µm pitch left 0.37 µm gaps against the 0.38 µm rule, so one implant rectangle now covers each row. In impscf_sc the widened local-interconnect pads on the switches' 0.17 µm tie rings broke li.3, and the wide met3 shield needed 0.5 µm of clearance (m3.3c and m3.3d). Every one of these was found by the DRC of `signoff/core.toml`.
+Met3 within 1.34 µm of a MIM that is not its own plate breaks capm.11, so met3 bridges between plates failed and the 31.2 µm pitch left one plate 1.04 µm from its neighbour. No met3 now joins two plates, and the pitch is 31.6 µm. The 40 µm DAC units put n-diffusion more than 15 µm from a substrate tap (LU.2), so a tap runs between every two DAC rows and a second one above the mirror row. The generator's implants on 5 µm fingers at a 3.2 µm pitch left 0.37 µm gaps against the 0.38 µm rule, so one implant rectangle now covers each row. In impscf_sc the widened local-interconnect pads on the switches' 0.17 µm tie rings broke li.3, and the wide met3 shield needed 0.5 µm of clearance (m3.3c and m3.3d). Every one of these was found by the DRC of `signoff/core.toml`.
 
 ## IB shorted to VSS
 
@@ -312,3 +312,241 @@ A bench's minutes in `signoff/impscf.toml` are now at least twice its longest re
 The first CI run with the corrected search failed the row `trim_search_error` on two of its 15 shortened samples: 166.5 µV at tt, sample 3, and 107.5 µV at ff, sample 6, against 70 µV. On both, the free-pole fit of cycles 30 to 59 before the first decision left 14.8 and 11.4 µV rms, where every other sample left at most 2.2 µV, and its pole came out at 0.95223 and 0.95236 instead of about 0.95248. The first prediction then carried the fit's error, and the correction at code 32 carried it into every later decision. The chain of tt, sample 3, run to 240 cycles at code 32 on the same netlist, showed the cause: at the search tolerance a few cycles of the railed recovery take kicks of 30 to 40 µV (cycles 36, 42 and 70), which decay with the pole. A fit of cycles 90 to 119 predicted the 240th cycle within 0.1 µV on six dies, and a fit with the netlist's capacitor-ratio pole was rejected, because on clean records it missed the 240th cycle by 30 to 38 µV, the recovery's large-signal pole being a little faster than the ratio.
 
 The first fit is now dropped when it leaves more than 5 µV rms. The chain then runs on 30 cycles and the last 30 are fitted again, at most twice, and the closed-loop sample's first run does the same. Clean records are fitted once, as before. With the dies of that CI run (`python3 benches/trim.py` with the run's own header and netlist), tt, sample 3 ran on twice and gave 7.72 µV and code 26, which the accurate readings confirm (code 27 reads +0.2482 mV, above the 0.22 mV threshold), and ff, sample 6 ran on once and gave 9.02 µV, while tt, sample 5 and ff, sample 5 gave the same figures as in the CI run (0.22 and 9.77 µV).
+
+## Spread of the trim DAC's scale
+
+The step of the trim DAC at the channel output is 2·I_unit/gm1 to first order, with I_unit = I_T/18 and I_T = VCM/(4·R_T), while gm1 follows 1/R_B through the constant-gm core. The ratio holds on the nominal die, but over mismatch the whole scale moved. Finding 33 of the design review measured σ 7.7 % at ss, −40 °C, 1.62 V over 200 draws of the follower bench, against the ±11 % that the window of 0.40 to 0.50 mV per step leaves around its centre.
+
+`make scalesensitivity CORNER=...` (`scripts/dac_scale_sensitivity.py`) finds the cause. It runs the follower of impscf_bias and impscf_ota at codes 0 and 63, takes their difference as the scale, and shifts every transistor's threshold and every poly resistor's body and head by plus and minus its own sigma, one part at a time. The sigmas come from the kit's mismatch constants (3.356 mV·µm for nfet_01v8, 5.856 mV·µm for pfet_01v8 with the nfet's geometry terms, 2.06 % and 6.3 % for the body and the head of res_high_po). Each corner runs at its own supply and temperature. The sums are taken in quadrature by block and set beside the spread of 50 mismatch draws (seeds 1 to 50) of the same follower at all 64 codes on the extracted impscf_ota. The steering switches and gates of the DAC are left out, because they carry the unit currents without setting them. The units of one DAC bit, and the diode's 18 units, share nets and sizes, so one unit of each is shifted and its share is counted once per unit.
+
+The channel's offset per volt of follower offset is 1 + C2/C3 plus the stray charge of node b. Against the trimrange rows of the CI run of commit 9d2afbe it is 2.123 at tt, 2.107 at ss and 2.140 at ff, the same for both ranges and the largest step to 0.1 %. The script takes these factors for its predicted ranges and steps.
+
+### Before the change
+
+Sensitivities on the schematic of commit c39a0c5 (`python3 scripts/dac_scale_sensitivity.py --corner CORNER` on that cell, with the script of commit ac9d577). σ is the block's share of the scale's sigma and the last column its part of the variance.
+
+| Block | tt σ | ss σ | ff σ | ss share |
+|---|---|---|---|---|
+| core pfet mirror (MP1, MP2) | 4.53 % | 6.16 % | 3.63 % | 65 % |
+| core nfets (MN1 against MN2) | 2.28 % | 2.99 % | 1.87 % | 15 % |
+| IB mirror (MB1, MB2) | 1.68 % | 2.19 % | 1.38 % | 8 % |
+| V-to-I pfets (MIT against MD1 to MD4) | 1.72 % | 2.11 % | 1.48 % | 8 % |
+| OTA IB diode (XMB, XRB) | 0.95 % | 1.18 % | 0.82 % | 2 % |
+| R_B | 0.54 % | 0.55 % | 0.54 % | 0.5 % |
+| V-to-I amplifier | 0.39 % | 0.41 % | 0.38 % | 0.3 % |
+| OTA tail | 0.36 % | 0.45 % | 0.31 % | 0.3 % |
+| R_T, DAC diode, DAC units, rest of the OTA | 0.27 % | 0.28 % | 0.25 % | 0.2 % |
+| quadrature sum | 5.75 % | 7.63 % | 4.70 % | |
+| 50 draws on the extracted OTA | not run | 6.56 % (−12.6 to +14.4 %) | 4.12 % (−8.4 to +9.1 %) | |
+
+The draws at ss and ff are from the same script with `--extracted` on commit ac9d577. tt was not drawn here. Finding 33 of the design review gives σ 6.1 % over 100 draws at tt. Over the 50 draws the predicted least range was 12.56 mV at ss and 12.10 mV at ff, and the largest step 0.542 mV at ss.
+
+Three devices carried most of it. MP2, the diode of the core's pfet mirror, gave 5.6 % at ss on its own, because it sets both the core's mirror ratio (whose error ε moves the core current by ε/ln 4) and the copy into IB. MP1 gave 2.5 % and MN1 2.7 %. A single 5/2 pfet has a threshold sigma of 1.85 mV. At ss, −40 °C the pfets of the mirror run at a gm/ID of 17.8 V⁻¹ against 11.2 V⁻¹ at ff, so the same threshold error moves their current 1.6 times as much. MN1's threshold sigma (1.30 mV, 1.45 mV against the average of the four MN2 fingers) works against ΔVGS = n·Ut·ln 4, which is 51 mV at ss and 73 mV at ff (from the nfets' gm/ID of 27.0 and 19.0 V⁻¹). Both grow as the die gets slower and colder, so the spread is widest at ss, −40 °C.
+
+### Change
+
+impscf_bias was changed, and impscf_ota and impscf_trimdac were not.
+
+| Part | Before | After | Reason |
+|---|---|---|---|
+| core diode | 1 finger of 7.5/1 | 3 fingers | averages the diode's threshold |
+| core ratioed device | 4 fingers | 28 fingers (ratio 28 : 3) | n·Ut·ln 9.3 across R_B instead of n·Ut·ln 4 |
+| R_B | 1 unit | 2 units in parallel | keeps each diode finger at the OTA pair's density |
+| core pfet mirror | 1 finger of 5/2 a side | 3 fingers a side, each on 6 units of the R_B segment with its bulk on its source | 1 + gm·R near 5 at ss, −40 °C (0.23 V drop) |
+| IB mirror | 2 fingers of 5/2 | 2 of the same degenerated fingers | the same |
+| V-to-I pfets | 5 fingers of 8/4 | 5 fingers of 16/2, each on 4 units (VCM/8, 0.11 V) with its bulk on its source | W/L of 8 and the bulk return the gate voltage that the drop takes |
+| V-to-I compensation resistor | 1 unit | 3 units in series | stays above 1/gm of the degenerated fingers, about 70 kΩ |
+
+The bulk of each degenerated pfet sits on its own source, so each needs an n-well of its own once the bias is drawn. Without it the body effect of the drop cost the core's ratioed nfets their drain margin at ss, 1.62 V. 28 rather than 30 fingers centres the step: with 30 the nominal mean step at ss fell to 0.440 mV and the least nominal range at ff to 12.89 mV, with 27 they were 0.459 mV and 13.44 mV.
+
+Nominal figures of the follower on the schematic (`blocks.follower_codes` at codes 0, 32 and 63, times the channel factors above), with the headroom from the operating point of every transistor in impscf_bias and impscf_ota at code 32:
+
+| Corner | Range down | Range up | Mean step | Least saturation margin | Follower supply current |
+|---|---|---|---|---|---|
+| tt | 13.72 mV | 13.46 mV | 0.431 mV | 133 mV (OTA tail) | 48.5 µA (43.1 before) |
+| ss | 14.35 mV | 14.17 mV | 0.453 mV | 87 mV (core ratioed nfets) | 36.2 µA (32.0 before) |
+| ff | 13.51 mV | 13.24 mV | 0.425 mV | 133 mV (OTA tail) | 63.3 µA (56.9 before) |
+
+The spread of the nominal step over the corners also narrowed, from 1.092 (ss against ff) to 1.066, mostly because the degenerated pfet mirror no longer turns the unequal drain voltages of MP1 and MP2 into a ratio error.
+
+### After the change
+
+Sensitivities on the schematic and draws on the extracted impscf_ota (`make scalesensitivity CORNER=...`, `--draws 50 --seed 1`). The sensitivities ran on commit 5ab9d16 and the draws on commit caa24cc, which writes the V-to-I fingers out flat without changing the circuit. The ss sensitivities ran on a copy of the same cell file.
+
+| Block | tt σ | ss σ | ff σ | ss share |
+|---|---|---|---|---|
+| OTA IB diode (XMB, XRB) | 0.95 % | 1.16 % | 0.81 % | 34 % |
+| core nfets | 0.79 % | 0.98 % | 0.65 % | 24 % |
+| V-to-I pfets and their resistors | 0.71 % | 0.77 % | 0.68 % | 15 % |
+| core pfet mirror and its resistors | 0.44 % | 0.54 % | 0.37 % | 8 % |
+| IB mirror and its resistors | 0.35 % | 0.44 % | 0.30 % | 5 % |
+| OTA tail | 0.36 % | 0.44 % | 0.31 % | 5 % |
+| V-to-I amplifier | 0.39 % | 0.41 % | 0.38 % | 4 % |
+| R_B | 0.37 % | 0.36 % | 0.38 % | 3 % |
+| R_T, DAC diode, DAC units, rest of the OTA | 0.26 % | 0.27 % | 0.25 % | 2 % |
+| quadrature sum | 1.68 % | 1.99 % | 1.49 % | |
+| 50 draws on the extracted OTA | 1.66 % (−3.0 to +3.3 %) | 1.97 % (−3.8 to +3.9 %) | 1.47 % (−2.5 to +2.9 %) | |
+| predicted least range over the draws | 13.08 mV | 13.65 mV | 12.93 mV | |
+| predicted largest step over the draws | 0.459 mV | 0.488 mV | 0.448 mV | |
+
+The draws agree with the quadrature sums to within 0.03 points at every corner. The least range over the 150 draws is 12.93 mV (ff) and the largest step 0.488 mV (ss), against 12.10 mV and 0.542 mV before. Both trim-range rows hold on every draw, but the largest step at ss does not keep the 0.48 mV that a margin over 50 draws needs. A die's largest step lies 3.6 % above its mean step in the median of the ss draws (up to 6.8 %), because the unit currents mismatch at the carries, and the nominal mean step still spreads by 6.6 % from ss to ff. Moving the centre down trades the ss step against the ff range, which is only 0.43 mV above 12.5 mV.
+
+The OTA's own IB diode (XMB against the seven tail fingers, with its 24 kΩ degeneration) is now the largest part. It sits in the drawn OTA and was left alone.
+
+The rows that the change can move were run once each on the schematic bias with the extracted OTA (`signoff sim signoff/impscf.toml BENCH --corner NAME` on commit caa24cc):
+
+| Bench, corner | Before (CI run of commit 9d2afbe) | After |
+|---|---|---|
+| `refloop`, ss | 94.9° | 120.2°, FB 1.08 mV below VCM, IT 0.601 µA |
+| `startup`, ss, 1 µs and 100 µs ramps | 1.28 and 0 µs | 2.08 and 0 µs, bias supply 10.4 µA |
+| `loop1`, ff | 69.2° | 69.4° |
+| `noise`, ff | 125.3 µV rms | 124.6 µV rms |
+| `trimrange`, ss, nominal die | 14.83 mV down, 14.62 mV up, largest step 0.474 mV | 14.36 mV down, 14.16 mV up, largest step 0.459 mV (commit ae45ab7, the same circuit) |
+| `make biascurrents`, IB and IT | 2.228 and 0.644 µA at tt, 1.611 and 0.602 µA at ss, 2.970 and 0.707 µA at ff | 2.274 and 0.644 µA at tt, 1.664 and 0.601 µA at ss, 2.994 and 0.707 µA at ff |
+
+The trim-range bench agrees with the follower's prediction for the nominal die at ss (14.35 and 14.17 mV) to 0.02 mV. `signoff/core.toml` now feeds the OTA gain bench these currents. The OTA gain, the supply-current row and the other corners were not rerun.
+
+### Second change: a larger core
+
+After the first change the least range over the draws (12.93 mV at ff) kept 12.5 mV, but the largest step at ss (0.488 mV) did not keep 0.48 mV. Two things set the gap. The nominal mean step still moves by 6.6 % from ss to ff, and a die's largest step lies up to 7 % above its own mean step because the DAC's units mismatch at the carries. The second change doubles the constant-gm core so that its nfets carry less of the spread, and it moves the centre down by 2 %.
+
+| Part | First change | Second change | Reason |
+|---|---|---|---|
+| core diode | 3 fingers of 7.5/1 | 6 fingers | averages the diode's threshold over twice the area |
+| core ratioed device | 28 fingers (ratio 28 : 3) | 59 fingers (ratio 59 : 6) | centres the step between the ss step and the ff range |
+| R_B | 2 units in parallel | 4 units in parallel | keeps each diode finger at the OTA pair's density |
+| core pfet mirror | 3 degenerated fingers a side | 6 degenerated fingers a side | keeps each finger's current and drop |
+
+The ratioed fingers keep their bulk on VSS. A bulk on each finger's own source (an isolated p-well) was tried first and widened the corner spread, see the attempts below.
+
+Nominal figures of the follower on the schematic (`blocks.follower_codes` at codes 0, 32 and 63, times the channel factors), with the headroom from the operating point of every transistor in impscf_bias and impscf_ota at code 32 (the start-up devices and the trim DAC left out), on commit f257dce:
+
+| Corner | Range down | Range up | Mean step | Least saturation margin | Follower supply current |
+|---|---|---|---|---|---|
+| tt | 13.44 mV | 13.18 mV | 0.422 mV | 130 mV (OTA tail) | 56.4 µA (48.5 before) |
+| ss | 14.05 mV | 13.87 mV | 0.443 mV | 79 mV (core ratioed nfets) | 42.0 µA (36.2 before) |
+| ff | 13.24 mV | 12.97 mV | 0.416 mV | 129 mV (OTA tail) | 73.8 µA (63.3 before) |
+
+The nominal step at ss against ff is 1.065, the same as after the first change (1.066), so the doubled core does not move the corner spread. At ss the next margins are the V-to-I amplifier's output device (91 mV) and the OTA tail (123 mV).
+
+Draws on the extracted impscf_ota with the schematic bias (`python3 scripts/dac_scale_sensitivity.py --corner CORNER --draws 50 --seed 1 --extracted --skip-sensitivity`, run on a copy of the cells whose devices equal those of commit f257dce). Adding devices reorders the kit's mismatch draws, so a seed gives another die than before and only the statistics compare.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| σ of the scale over the draws | 1.45 % (−3.1 to +2.9 %) | 1.68 % (−3.4 to +3.1 %) | 1.30 % (−2.8 to +2.8 %) |
+| least range | 12.75 mV | 13.33 mV | 12.61 mV |
+| largest step | 0.456 mV | 0.486 mV | 0.445 mV |
+
+The spread of the scale fell from 1.66, 1.97 and 1.47 % to 1.45, 1.68 and 1.30 %. The least range over the 150 draws is 12.61 mV (ff), 0.11 mV or 0.9 % above 12.5 mV. The largest step is 0.486 mV (ss, seed 17, between codes 47 and 48), 0.006 mV or 1.3 % above 0.48 mV, so the step still misses the margin that 50 draws need. That die's scale is 2.7 % above the mean and its largest step 6.8 % above its own mean step. The median die's largest step lies 3.1 % above its mean step at ss.
+
+The rows that the change can move were run once each on the schematic bias with the extracted OTA (`signoff sim signoff/impscf.toml BENCH --corner NAME` on commit d696c3d):
+
+| Bench, corner | First change | Second change |
+|---|---|---|
+| `refloop`, ss | 120.2° | 120.8°, FB 1.06 mV below VCM, IT 0.601 µA |
+| `startup`, ss, 1 µs and 100 µs ramps | 2.08 and 0 µs, bias supply 10.4 µA | 2.10 and 0 µs, bias supply 15.7 µA |
+| `loop1`, ff | 69.4° | 69.9° |
+| `noise`, ff | 124.6 µV rms | 124.6 µV rms |
+| `trimrange`, ss, nominal die | 14.36 mV down, 14.16 mV up, largest step 0.459 mV | 14.06 mV down, 13.87 mV up, largest step 0.448 mV |
+| `make biascurrents`, IB and IT | 2.274 and 0.644 µA at tt, 1.664 and 0.601 µA at ss, 2.994 and 0.707 µA at ff | 2.325 and 0.644 µA at tt, 1.702 and 0.601 µA at ss, 3.061 and 0.707 µA at ff |
+
+`signoff/core.toml` feeds the OTA gain bench these currents. The OTA gain bench, the supply-current row (`step` at tt), the trim-range rows at tt and ff and the sensitivities at tt and ff were not rerun.
+
+### What is left
+
+The sensitivities of the doubled core (413 parts) were started at ss and stopped unfinished after 26 minutes, so the share of each block after the second change is not given. After the first change the OTA's own IB diode (XMB with XRB) carried 34 % of the variance at ss, and it sits in the drawn OTA.
+
+Centring alone cannot close the gap with the present corner spread. Over the draws the ss step's largest value sits 1.097 times the nominal mean step at ss, and the ff range's least value 0.972 times the nominal ff range up. Both hold only if the nominal step at ss is at most 1.061 times the one at ff, against 1.065 now.
+
+A cut of the corner spread that stays in impscf_bias is to put part of R_B in a resistor whose temperature coefficient is above that of res_high_po (1.42e-3/K for res_generic_nd against 0.51e-3/K for the res_high_po body). With R_B as five res_high_po units in parallel in series with a res_generic_nd of 1 by 17 µm, the nominal step is 0.4158 mV at tt, 0.4286 mV at ss and 0.4182 mV at ff (ranges up 12.97, 13.42 and 13.04 mV), so ss against ff falls from 1.065 to 1.025. It was not committed, for three reasons. An estimate from the kit's sheet corners (res_high_po moves by +14 and −15 %, res_generic_nd by ±10 %) and the share of res_generic_nd in R_B (about a fifth) puts two fifths of the gain in the pairing of the high resistor corner with ss and the low one with ff, which a die with fast fets and high resistors would not see. This split was not simulated. The kit gives res_generic_nd no mismatch term, so the draws would not show its own spread. Its sheet resistance varies apart from that of res_high_po, so the step would follow the ratio of the two sheets, which the constant-gm core cancels today. None of it was drawn over mismatch.
+
+### Attempts that did not work
+
+Each was screened on the schematic with the follower at codes 0, 32 and 63 at the three corners, and some with 30 or 40 draws (seeds 1 up) at ss, in copies of the cell that were not committed. The first six rows were tried before the first change, the last three before the second.
+
+| Attempt | Spread at ss | Nominal step, ss against ff | Why it was dropped |
+|---|---|---|---|
+| core and IB pfets on 4 units each, nothing else | not drawn | 1.086 | step 3 % above the old one at ss, and the core nfets untouched |
+| ratio 24 : 3, R_B two units in parallel, pfets on 4 units | σ 3.17 % (30 draws) | 1.067 | V-to-I pfets left at 2.1 % |
+| ratio 30 : 3, pfets on 6 units, V-to-I on 4 units, amplifier inputs 2/4, bulks on VDD | σ 1.55 % (30 draws) | 1.081 | core ratioed nfets at 64 mV drain-source voltage and the amplifier's output device at 84 mV, against saturation voltages of 34 and 75 mV at ss |
+| as above with pfets on 5 units, the bulks on the sources and amplifier inputs 4/4 | not drawn | 1.060 | amplifier's output device 23 mV from saturation at ss |
+| ratio 40 : 2, R_B one unit, two pfet fingers a side on 6 units | σ 1.94 % (40 draws) | 1.060 | the two-finger pfet mirror gave more spread than three fingers |
+| ratio 30 : 3 with V-to-I fingers of 16/2 | σ 1.56 % (40 draws), 1.21 % at ff | 1.065 | least nominal range at ff 12.89 mV, too close to 12.5 mV |
+| first change with the bulk of every ratioed finger on RS (28 : 3) | not drawn | 1.099 | nominal step 0.381 mV at ss, 16 % below the centre |
+| bulk on RS, ratio re-centred to 18 : 3 (12, 14 and 16 : 3 gave 1.093, 1.085 and 1.080) | not drawn | 1.077 | wider corner spread than with the bulk on VSS (1.066) |
+| first change re-centred with 29 : 3 or 30 : 3 | not drawn | 1.065 | centring alone leaves the corner spread as it is |
+
+## Gain from the follower's offset to the channel's
+
+The `dacscale` bench reads the trim DAC from operating points of the OTA as a follower, and the channel's output moves by more than the OTA's input offset. With VIN held at VCM, let the summing node VX sit x above VCM and VOUT sit y above it. In phase 1, b joins the summing node, a2 sits at VIN and a3 at VOUT, so the summing node gives C2·x to C2, C3·(x − y) to C3 and Cb·x to the capacitance from b to fixed nets. In phase 2, b returns to VCM, a2 and a3 return to VCM, and those plates empty. CA holds the same charge at the end of every cycle in the steady state, so the charge of phase 1 adds to zero: (C2 + C3 + Cb)·x = C3·y, and
+
+G = y/x = 1 + (C2 + Cb)/C3.
+
+Capacitance from b to VX drops out, because both its plates sit at x in phase 1. S3 opens before S1 and S5, so the charge that S5 leaves on a3 does not reach b, and C3 is the capacitor itself. With an OTA of gain A, the channel's summing node sits at the offset less y/A and the follower reads A/(1 + A) of the offset, which moves the ratio from G to G(1 + 1/A)/(1 + G/A), by about (G − 1)/A, or 1e-4 at the 80.8 dB of the OTA at ss. The bench leaves that term out.
+
+C2 and C3 are the drawn units' capacitance at the first operating point of the bench's own run (the same draw) plus the extracted wiring between their plates, 8.8 fF each. Cb from the extracted wiring is 20.0 fF, most of it (18.5 fF) to VSS. A first version of the bench took Cb from the wiring alone and read the range and the step 1.06 to 1.08 % low against `benches/trimrange.py` on every one of 8 shared draws at ss. The constant ratio points at charge that the netlist does not show: the junctions and overlaps of the four switch devices on b and the part of S3's channel charge that stays on b when S3 opens. The bench reads that share from the array bench's deck with VX held 50 mV below and above VCM and VIN and VOUT at VCM, as the charge per cycle per volt of VX less C2 + C3 + Cb of that deck. It gives 5.65 fF at tt, 5.30 fF at ss and 5.51 fF at ff, and the ratio of the trim-range bench to the wiring-only factor at ss asks for 5.3 fF. A transient of the whole channel's own draw (tt, seed 1, the follower copy with VX held and the clock running, 124 s of CPU) read 5.66 fF.
+
+The share is read with the kit's mismatch switched off. With mismatch the two arrays of that deck draw their own switches and clock generators, and their offset charges differ by more than the share. It scattered from 1.4 to 11.1 fF over 50 draws at ss (VX 10 mV either side of VCM) and from 4.8 to 6.4 fF over three draws (50 mV), while the channel's own ratio held to 1.0106 to 1.0108 on all 8 shared draws.
+
+With this gain the benches agree on the 8 shared draws at ss within 0.03 % of the range and 5.2 µV of the step (`make trimwindow` at commit 316603c, samples as signoff numbers them).
+
+| Sample | dacscale down / up / step (mV) | trimrange down / up / step (mV) | Range difference | Step difference |
+|---|---|---|---|---|
+| 11 | 11.488 / 11.294 / 0.3844 | 11.488 / 11.294 / 0.3834 | 0.01 % | 1.0 µV |
+| 30 | 15.214 / 15.491 / 0.5018 | 15.218 / 15.497 / 0.5014 | 0.03 % | 0.4 µV |
+| 31 | 16.305 / 15.595 / 0.5295 | 16.304 / 15.596 / 0.5286 | 0.01 % | 0.9 µV |
+| 37 | 19.042 / 18.276 / 0.6128 | 19.040 / 18.276 / 0.6120 | 0.01 % | 0.9 µV |
+| 44 | 14.675 / 14.440 / 0.4687 | 14.674 / 14.438 / 0.4688 | 0.01 % | 0.2 µV |
+| 46 | 14.368 / 14.168 / 0.4719 | 14.363 / 14.167 / 0.4695 | 0.03 % | 2.4 µV |
+| 47 | 13.592 / 13.774 / 0.4621 | 13.592 / 13.774 / 0.4569 | 0.01 % | 5.2 µV |
+| 49 | 13.260 / 13.252 / 0.4388 | 13.259 / 13.250 / 0.4392 | 0.01 % | 0.4 µV |
+
+At tt (commit c5bcb07) the benches agree on 8 shared draws within 0.03 % of the range and 5.6 µV of the step (sample 31). At ff they agree within 0.07 % and 3.7 µV on seven of 8 draws. On sample 36 at ff the largest steps differ by 47.7 µV (0.4141 mV against 0.4618 mV from the trim-range bench). There the trim-range bench read code 32, the first code of its sweep, about 21 µV above the line that every other code of that draw follows against the follower's offsets scaled by G (−9 to −15 µV below code 32 and −20 to −21 µV above it, where the other draws stay within a few µV). Its superposed step from code 47 to 48 takes code 32 three times, so the trim-range bench's own step is the one that is off on that draw, and the sweep's first code needs a closer look. `make trimwindow` lists that draw as a disagreement.
+
+## Spread of the DAC's scale over the channel's draws before the change
+
+Over signoff's samples 1 to 50 of `signoff sim crossings/impscf_trimwindow.toml dacscale` (extracted OTA and array, schematic bias and clock generator; commit 316603c at ss, c5bcb07 at tt and ff), the DAC's scale (each draw's span from code 0 to code 63 at the channel output, over the mean span) spreads as follows.
+
+| Corner | Sigma | 1st percentile | 99th percentile | Least range down / up | Largest step |
+|---|---|---|---|---|---|
+| tt, 27 °C, 1.8 V | 7.12 % | −14.3 % | +18.4 % | 11.555 / 11.296 mV | 0.5381 mV |
+| ss, −40 °C, 1.62 V | 9.62 % | −18.5 % | +26.3 % | 11.488 / 11.294 mV | 0.6128 mV |
+| ff, 85 °C, 1.98 V | 5.76 % | −11.8 % | +14.3 % | 11.660 / 11.397 mV | 0.5029 mV |
+
+The least range falls on sample 11 and the largest step on sample 37 at every corner, so the same draws set both edges of the window wherever they are read. The spread at ss and tt is wider than the 7.7 % and 6.1 % that the follower deck of the bias and OTA alone gave over 200 and 100 draws. That deck instantiates other instances than the channel, so its draws are not the channel's, and the 1st and 99th percentiles of 50 draws are themselves uncertain by a few percent.
+
+## Second stage off the load's centroid in two rows
+
+Seven fingers a side cannot split evenly over two rows, so a side's rows hold 4 + 3. Two rows give M3 and M4 one centroid when both split alike and the row with 3 sits half a pitch over with a dummy at its centre, and the input pair is drawn that way. The first redraw of the load put M3 and M4 4 + 3 in two such rows and the 16 fingers of M5 8 + 8. Its placement list put M5 0.53 µm above M3 and M4 (0.07 of the row pitch), because M5's rows weigh 1 : 1 and the load's 4 : 3. No split of 16 fingers over two rows matches 4 : 3. The load now has three rows 7.4 µm apart, M3 and M4 with 2, 3 and 2 fingers a row and M5 with 6, 4 and 6, and the middle row sits half a pitch over with a dummy at its centre. The IB mirror's single reference can only sit on the centroid of its 15 neighbours with two dummies inside the row, so the row has 20 slots at a 2.9 µm pitch instead of 18 at 3.2 µm. The inner dummies' shorted gate pads sit on the line of the IB gate bar, the same hazard as in IB shorted to VSS above, so the bar stops either side of them and a met2 bridge joins its two pieces. DRC and LVS of `signoff/core.toml` passed on the first run of this layout.
+
+## Kicked first record of the trim-range sweep
+
+The trim-range sweep starts its session at code 32 from VCM on every plate, so its first record settles only from that start to the die's own offset at code 32. Every later record settles from a code change of at least one step. On mismatch sample 36 at ff_85C_1v98 (extracted impscf_ota and impscf_sc, schematic bias and clock generator, header `.option seed=36` as `signoff sim crossings/impscf_trimwindow.toml dacscale --corner ff_85C_1v98 --samples 50` numbers it), the first record began about 55 µV from its level and fell by only 2 to 3 µV a cycle. At reltol 1e-4 it stood still in cycles 1 and 2 and rose by 0.3 to 0.9 µV at cycles 7, 8 and 12 instead of falling. The fit of cycles 4 to 11 read −0.2281 mV with 1.00 µV rms. Code 31 left 0.84 µV, and the other 12 codes of the sweep left at most 0.13 µV. The step from code 47 to 48 of the superposed table counts code 32 three times, so the bench gave a largest step of 0.4618 mV, against 0.4141 mV from the short bench (dacscale) on the same draw.
+
+The readings of code 32 below show that the first record was wrong and the short bench right. Each comes from the trim window run's own header and netlist, run outside signoff with `benches/trimrange.py` or with a scratch session of `offset.ChannelSession` (one thread, fitted with the netlist's pole 0.9524668). The scratch session reproduced every record of the window run to 0.1 µV.
+
+| Reading of code 32, ff_85C_1v98, sample 36 | Value | Fit rms |
+|---|---|---|
+| First record of the sweep, cycles 4 to 11, reltol 1e-4 (old bench) | −0.2281 mV | 1.00 µV |
+| Same session, read again after code 0, cycles 4 to 11, reltol 1e-4 | −0.2471 mV | 0.13 µV |
+| First record at reltol 1e-5, cycles 4 to 11, 12 to 23 and 24 to 35 | −0.2485, −0.2481 and −0.2480 mV | 0.05 µV or less |
+| First record run on to 60 cycles at reltol 1e-4, cycles 12 to 59 | −0.2289 mV | 2.07 µV |
+| Line of the 12 other codes against the short bench's follower offsets | −0.2464 mV | 2.0 µV |
+
+At reltol 1e-5 the same first record settles smoothly and its 12-cycle windows agree within 0.5 µV, so the kicks come from the time-step control at 1e-4 and not from the circuit. A longer record at 1e-4 does not help. Fitted in windows of 12 cycles, the 60-cycle record read from −0.2382 to −0.2182 mV, and code 32 read for 60 cycles after code 0 took kicks of ±3 µV from its 12th cycle on. Code 33, run for 60 cycles at 1e-4 after code 32, read within 0.08 µV of its 12-cycle reading in every window.
+
+In the 27 trimrange runs of the trim window (tt, ss and ff) and the nominal run at tt, no other first record left more than 0.29 µV rms, and no later record more than 0.36 µV except code 31 of sample 36. That code follows code 63, the largest change of the sweep, and was not looked into further. Read again after code 32 (commit 89edc6f), it left 0.66 µV and moved 4 µV further from the short bench's line, so later records are not read again.
+
+The sweep now fits its first record when the last code is done. If that fit leaves more than 0.5 µV rms, code 32 is read once more for 12 cycles after code 0, where it settles over the change of the sign bit as the other codes do, and the record with the smaller rms is kept. A clean first record costs nothing and the nominal figures do not move. A kicked one costs one record, 7 % of the sweep. `tests/test_offset.py` checks the rule on a first-order chain that starts 40 µV from the level of code 32 and takes kicks of 3 and 2.5 µV at cycles 7 and 8, of either sign. Its first record reads code 32 21 µV off and the step from 47 to 48 64 µV off, and the sweep reads both within 0.5 µV.
+
+| Figure, ff_85C_1v98, sample 36 | Old bench (d92fe21) | New bench (14adf81) | Short bench |
+|---|---|---|---|
+| Code 32 | −0.2281 mV | −0.2471 mV | |
+| Range down | 13.0978 mV | 13.0788 mV | 13.0843 mV |
+| Range up | 12.7129 mV | 12.7319 mV | 12.7338 mV |
+| Largest step | 0.4618 mV (codes 47 to 48) | 0.4141 mV (codes 33 to 34) | 0.4141 mV |
+| Superposition error at code 63 | −87.7 µV | −11.7 µV | |
+
+The old column is the trim window's run (`scripts/trim_window.py`, folder `build/trimwindow/trimrange/ff_85C_1v98_sample_36`). The new column is `python3 benches/trimrange.py` with that folder's header and netlist, 393 s of CPU for 180 cycles. The short bench column is sample 36 of `signoff sim crossings/impscf_trimwindow.toml dacscale --corner ff_85C_1v98 --samples 50`. All three are from the extracted core.
+
+At the nominal corner, `signoff sim signoff/impscf.toml trimrange --corner tt_27C_1v80` (extracted core) gave the same records and figures in a clean checkout of d92fe21 and with the new bench at commits 89edc6f and 14adf81: 14.0009 mV down, 13.7288 mV up and a largest step of 0.4440 mV (codes 0 to 1). Its first record left 0.00 µV rms and was not read again, so the sweep ran the same 168 cycles. The runs took 377 s of CPU with the old bench and 418 s and 393 s with the new one, while other runs shared the machine.
