@@ -20,7 +20,7 @@ With C2 = C3 = 200 fF and CA = 4 pF the transfer function is H(z) = −C2/(CA(1 
 
 | Cell | File | Contents |
 |---|---|---|
-| impscf_bias | `cells/impscf_bias.spice` | constant-gm β-multiplier, start-up that draws nothing once started, V-to-I converter for I_T |
+| impscf_bias | `cells/impscf_bias.spice` | constant-gm β-multiplier (ratio 59 : 6) with degenerated pfet mirrors, start-up that draws nothing once started, degenerated V-to-I converter for I_T |
 | impscf_ota | `cells/impscf_ota.spice` | two-stage Miller OTA with nulling resistor, nfet_01v8 input pair, degenerated IB mirror with 10 pF decoupling |
 | impscf_trimdac | `cells/impscf_trimdac.spice` | 6-bit sign-magnitude current DAC, code 32 is exactly zero, unselected units dumped |
 | impscf_sc | `cells/impscf_sc.spice` | six low-threshold transmission gates and the cap_mim_m3_1 array of 100 fF units |
@@ -35,14 +35,28 @@ impscf_ota (with its DAC) and impscf_sc are drawn, and every bench of the channe
 
 | Cell | Size | Arrangement |
 |---|---|---|
-| impscf_ota | 260 × 157 µm (40,893 µm²) | input pair in one ABBA row with end dummies, IB mirror fingers around their reference with the degeneration resistors below, pfet load and second stage interleaved in two rows, DAC array of 13 × 4 units (18 reference, 32 bit units, extra unit, dummies) with a dummy ring, the ten MIM units of CB and CC over the DAC |
+| impscf_ota | 260 × 157 µm (40,685 µm²) | input pair in two rows left of the X and D spines, 4 + 4 fingers over 3 + 3, the lower row half a pitch over with a dummy at its centre and both rows with end dummies; IB mirror in one row at a 2.9 µm pitch with its reference at the centroid of the tail and sink fingers, two inner dummies and the degeneration resistors below; pfet load and second stage in three rows (M3 and M4 2, 3 and 2 fingers a row, M5 6, 4 and 6), the middle row half a pitch over with a dummy at its centre; DAC array of 13 × 4 units (18 reference, 32 bit units, extra unit, dummies) with a dummy ring; the ten MIM units of CB and CC over the DAC |
 | impscf_sc | 103.4 × 92.0 µm (9,519 µm²) | 8 × 10 MIM grid, C2 and C3 as a mirrored quad at the centre inside a grounded ring, CA's 40 units around it, spares on VCM, dummy ring on VSS, one switch row under a grounded met3 shield with S3 and S4 drawn as mirror images |
+
+Each layout script also writes a placement list beside its GDS (`build/gds/impscf_ota.placement.json` and `build/gds/impscf_sc.placement.json`). It names every matched group of the cell and gives the position of each finger or unit of each member. `tests/test_centroids.py` reads both lists and fails if the centroids of two members of a group lie more than 0.01 of the group's pitch apart in x or in y, if a group or a member is missing or empty, if a list holds a group that the schematic does not match, or if a member's finger count differs from the schematic. It also checks that every listed slot is a device placed in the GDS. The bound is 0.01 of a pitch because rounding to the grid gives less than 0.002 and the one-row pair was 0.14 apart. On commit e54c4d8 every group lies 0.0000 of a pitch apart (`make gds`, then `make pytest`). The test keeps the slots of the one-row layout of commit c39a0c5 (`tests/cases/layout/impscf_ota_one_row.placement.json`) and must refuse them: its pair is 1/7 of a pitch apart, its load mirror 1/7 of the row pitch, and its tail 4/7 of a pitch off the IB reference. You can run the test alone with `python3 -m pytest -q tests/test_centroids.py` after `make gds`.
+
+| Cell | Group | Members | Checked |
+|---|---|---|---|
+| impscf_ota | pair | M1 (7 fingers), M2 (7 fingers) | yes |
+| impscf_ota | load | M3 (7 fingers), M4 (7 fingers), M5 (16 fingers) | yes |
+| impscf_ota | mirror | MB (1 finger), MT (7 fingers), M6 (8 fingers) | yes |
+| impscf_ota | dac | reference diode (18 units), bits 1 to 4 (2, 4, 8 and 16 units), bit 0 with the extra unit | yes |
+| impscf_sc | quad | C2 (2 units), C3 (2 units) | yes |
+| impscf_sc | integrator | CA (40 units), C3 (2 units) | yes |
+| impscf_sc | S3 and S4, S1 and S5, S2 and S6 | matched as copies for their charge, drawn side by side as mirror images | no |
+
+Bit 0 and the extra unit are one unit each, so neither can sit on the array's centre. They are placed half a column (21 µm) either side of it and checked as one member. Each degeneration resistor of the IB mirror lies under its own finger, so the resistors share the fingers' centroids and are not listed apart.
 
 ![impscf_ota layout](doc/img/impscf_ota_layout.png)
 
 ![impscf_sc layout](doc/img/impscf_sc_layout.png)
 
-`signoff/core.toml` judges the two cells on their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, C-only extraction, and one bench on each cell fed by bench sources. These rows are the project's own and are not locked. The figures are from `signoff run signoff/core.toml` in the CI run of commit b8415c0, which passed DRC, LVS and extraction with every row met (SIGNOFF PASS core). Both planted layout faults were caught there by LVS: the VX strap left off one CA unit by LVS of impscf_sc, and a met1 strap that shorts the nulling resistor by LVS of impscf_ota. The OTA gain bench feeds impscf_ota the IB and IT that impscf_bias gives it at each corner (`make biascurrents`) and reads the gain at OUT = 0.45, 0.9 and 1.35 V. The least of the three binds, and it fell at 1.35 V at tt and ss and at 0.45 V at ff.
+`signoff/core.toml` judges the two cells on their own: zero DRC errors in the kit's KLayout deck and in Magic's full rules, an LVS match, C-only extraction, and one bench on each cell fed by bench sources. These rows are the project's own and are not locked. The figures are from `signoff run signoff/core.toml` in the CI run of commit b8415c0, which passed DRC, LVS and extraction with every row met (SIGNOFF PASS core). The redrawn impscf_ota passed the same configuration on commit e54c4d8 (SIGNOFF PASS core, both planted layout faults caught by LVS), with the OTA gain at 86.63, 80.81 and 87.64 dB at tt, ss and ff, as before. Both planted layout faults were caught there by LVS: the VX strap left off one CA unit by LVS of impscf_sc, and a met1 strap that shorts the nulling resistor by LVS of impscf_ota. The OTA gain bench feeds impscf_ota the IB and IT that impscf_bias gives it at each corner (`make biascurrents`) and reads the gain at OUT = 0.45, 0.9 and 1.35 V. The least of the three binds, and it fell at 1.35 V at tt and ss and at 0.45 V at ff.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -115,6 +129,10 @@ make trim SEED=3 CORNER=tt               # production trim on one mismatch sampl
 make biascurrents                        # IB and IT of the bias into the OTA at tt, ss and ff
 make layout                              # draw the core, check it, rerun step, loop1 and loop2 on it
 make crossings                           # corners, ramps and mismatch outside CI (about two hours)
+make trimwindow                          # trim step and range on 100 mismatch draws a corner, trimrange on 8 (about an hour on 8 cores)
+make scalesensitivity CORNER=ss          # each device's share of the trim DAC's spread, and 50 follower draws
+make modeldraws DRAWS_CORNER=tt_27C_1v80 # the short bench on 100 draws of one corner, for the model's dies
+make modelspread DRAWS_CORNER=ss_m40C_1v62 # the model dies' range and step beside the same draws
 make model CORNER=tt                     # fit the model from block benches, compare its step, plot it
 make modelplots                          # the model's frequency response, trim and noise figures
 make response                            # transistor sine runs at 1 to 16 kHz for the response plot
@@ -124,7 +142,7 @@ make test                                # GDS, pytest, then signoff run on ever
 
 `make sim` prints the DC gain, the pole, the offset and the supply current from the step bench and the 2 kHz gain from the sine bench. `make trim` runs the tester's procedure at 27 °C and 1.8 V with VIN held at VCM, starting from VOUT at 1.3 V, and prints the offset before and after trim and the chosen code. Both simulate the schematics of every cell, which is quicker than the extraction. An unknown corner, a supply outside 1.62 to 1.98 V, a temperature outside −40 to 85 °C or a seed that is not a whole number stops a target at once with the allowed values and writes nothing.
 
-`make model` runs the model bench outside signoff on the extracted core. The model's C2 and C3 are the charge per cycle that the array bench moves onto the held summing node per volt of VIN and of VOUT, and CA is the charge of phase 2 per volt of VOUT, all through the switches as they are. The bench prints the netlist's capacitors beside them as a check (at tt they agree within 0.005 %), so a switch that loses sampled charge moves the model as it moves the transistors. It prints each parameter with the block bench that gave it, the pole of the model and of the transistors, and the THD, draws `doc/img/model_step_CORNER.png`, and runs the extra mismatch draws that set the spread of the model's dies (`scripts/model_dies.py`). `make modelplots` then draws the frequency response, the offset trim on 1000 model dies and the noise contributors from the tt run. Give it `RESPONSE_POINTS=build/response/tt/points.json` (from `make response`) and `TRIM_SAMPLES=` a signoff run folder of the trim bench to add the transistors' points. `make logicsim`, `make logicreset` and `make flow` run the three logic benches one at a time.
+`make model` runs the model bench outside signoff on the extracted core. The model's C2 and C3 are the charge per cycle that the array bench moves onto the held summing node per volt of VIN and of VOUT, and CA is the charge of phase 2 per volt of VOUT, all through the switches as they are. The bench prints the netlist's capacitors beside them as a check (at tt they agree within 0.005 %), so a switch that loses sampled charge moves the model as it moves the transistors. It prints each parameter with the block bench that gave it, the pole of the model and of the transistors, and the THD, draws `doc/img/model_step_CORNER.png`, and fits the trim population of the model's dies to the short bench's draws (`scripts/model_dies.py`, see Trim population of the model). `make modelplots` then draws the frequency response, the offset trim on 1000 model dies and the noise contributors from the tt run. Give it `RESPONSE_POINTS=build/response/tt/points.json` (from `make response`) and `TRIM_SAMPLES=` a signoff run folder of the trim bench to add the transistors' points. `make logicsim`, `make logicreset` and `make flow` run the three logic benches one at a time.
 
 `make gds` draws both cells, `make layout` then runs `signoff run signoff/core.toml` and `signoff sim signoff/impscf.toml step loop1 loop2` at tt on the extracted netlists, and `make plots` redraws the layout pictures.
 
@@ -223,7 +241,8 @@ These make targets run the block benches that no row uses. Their last results ar
 | `make trimfit CORNER=tt` | the bench's shortened trim chain and a chain with the tester's full waits on the same die (extracted core, seed 1), the shortened chain taking the full chain's answers; each prediction against the full chain's sample | largest difference 1.29 µV (second decision), no decision changed, 749 s CPU | 70 µV, the search error bound |
 | `make trimfit CORNER=ss` | the same at ss | largest difference 1.79 µV, no decision changed, 727 s CPU | 70 µV |
 | `make trimfit CORNER=ff` | the same at ff | largest difference 0.83 µV, no decision changed, 736 s CPU | 70 µV |
-| `make biascurrents` | IB and IT that the schematic of impscf_bias gives impscf_ota at tt, ss and ff, the values that `signoff/core.toml` feeds the OTA gain bench | 2.228 and 0.644 µA at tt, 1.611 and 0.602 µA at ss, 2.970 and 0.707 µA at ff | |
+| `make biascurrents` | IB and IT that the schematic of impscf_bias gives impscf_ota at tt, ss and ff, the values that `signoff/core.toml` feeds the OTA gain bench | 2.325 and 0.644 µA at tt, 1.702 and 0.601 µA at ss, 3.061 and 0.707 µA at ff (commit d696c3d) | |
+| `make scalesensitivity CORNER=ss` | sensitivities of the trim DAC's scale (follower at codes 0 and 63) to every bias and OTA device's own mismatch sigma on the schematic, and 50 mismatch draws of the follower at all 64 codes on the extracted impscf_ota | after the first change of the bias σ 1.99 % in quadrature and 1.97 % over the draws at ss; with the doubled core (commit f257dce) σ 1.45, 1.68 and 1.30 % over the draws at tt, ss and ff, sensitivities not rerun | the DAC's window, see Trim window over mismatch |
 
 The `make ota` and `make dacunit` results are from the schematic of impscf_ota, run after the capacitors were split, RZ was resized and the DAC got its 18th diode unit. `make switches` and `make injection` use the extracted impscf_sc and impscf_ota, as the table says. The clock bench was not rerun after the array was drawn: it loads the clock with the switch gates, which the drawing did not change, and with 20 fF of estimated wire on each phase.
 
