@@ -59,8 +59,11 @@ def follower_top(text=None):
     return title + follower
 
 
-def deck(setup, units, codes=CODES, top_path=FOLLOWER_FILE):
-    """Operating points of the follower at each code, with the array's unit capacitance of the same draw."""
+def deck(setup, units, codes=CODES, top_path=FOLLOWER_FILE, reference_v=None):
+    """Operating points of the follower at each code, with the array's unit capacitance of the same draw.
+
+    reference_v, when given, sets a nodeset on IT, the gate line of the DAC's units.
+    """
     vdd = offset.supply_of(setup)
     pins = "trim5 trim4 trim3 trim2 trim1 trim0"
     lines = ["* impscf dacscale follower", setup.header, setup.netlist, f".include {top_path}",
@@ -72,13 +75,28 @@ def deck(setup, units, codes=CODES, top_path=FOLLOWER_FILE):
                         for part, expression in sums.items()]
     for code in codes:
         control += [f"alter vt{bit} dc={vdd if (code >> bit) & 1 else 0}" for bit in range(6)]
-        control += ["op", f"let offset_{code}_v = v(vout) - v(vcm)", f"print offset_{code}_v"]
+        control += ["op", f"let offset_{code}_v = v(vout) - v(vcm)", f"print offset_{code}_v",
+                    f"let it_{code}_v = v(xdut.it)", f"print it_{code}_v"]
+    if reference_v is not None:
+        lines.append(f".nodeset v(xdut.it)={reference_v:.6f}")
     return "\n".join(lines) + "\n.options reltol=1e-6 vntol=1e-10\n.control\n" + "\n".join(control) \
         + "\n.endc\n.end\n"
 
 
 def wanted(codes=CODES):
-    return ["c2_units_f", "c3_units_f"] + [f"offset_{code}_v" for code in codes]
+    return ["c2_units_f", "c3_units_f"] + [f"offset_{code}_v" for code in codes] + [f"it_{code}_v" for code in codes]
+
+
+# Each operating point after an alter starts afresh. On one draw (tt, sample 38 of the
+# doubled bias core) the code-8 point settled with IT 0.17 V low and the DAC moved the
+# output by a tenth of its due; a nodeset on IT from code 32 gave the due value.
+REFERENCE_SPREAD_V = 0.02
+
+
+def reference_outliers(figures, codes=CODES):
+    """Codes whose IT sits more than REFERENCE_SPREAD_V from that of code 32."""
+    middle = figures[f"it_{codes[0]}_v"]
+    return [code for code in codes if abs(figures[f"it_{code}_v"] - middle) > REFERENCE_SPREAD_V]
 
 
 def read_figures(figures, codes=CODES):
@@ -132,6 +150,19 @@ def measure(setup, name="dacscale"):
     (setup.folder / FOLLOWER_FILE).write_text(follower_top())
     try:
         figures, _ = spice.run(deck(setup, units), workdir=setup.folder, keep=f"{name}.sp")
+        read_figures(figures)
+        outliers = reference_outliers(figures)
+        if outliers:
+            reference = figures[f"it_{CODES[0]}_v"]
+            print(f"IT left its level at codes {', '.join(map(str, outliers))}; "
+                  f"running again with a nodeset of {reference:.4f} V on IT", flush=True)
+            figures, _ = spice.run(deck(setup, units, reference_v=reference), workdir=setup.folder,
+                                   keep=f"{name}_nodeset.sp")
+            read_figures(figures)
+            outliers = reference_outliers(figures)
+            if outliers:
+                raise DacScaleError(f"IT is off its level at codes {', '.join(map(str, outliers))} "
+                                    "even with a nodeset")
     except spice.SimulationError as error:
         raise DacScaleError(str(error)) from error
     follower, c2_units, c3_units = read_figures(figures)

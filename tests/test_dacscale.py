@@ -87,7 +87,33 @@ def test_a_dac_that_lowers_the_output_fails():
 def good_figures():
     figures = {f"offset_{code}_v": value for code, value in dac_offsets(0.2e-3, 0.2e-3).items()}
     figures.update(c2_units_f=199e-15, c3_units_f=199e-15)
+    figures.update({f"it_{code}_v": 0.55 for code in offset.RANGE_CODES})
     return figures
+
+
+def test_reference_outliers_are_found_in_either_direction():
+    figures = good_figures()
+    assert dacscale.reference_outliers(figures) == []
+    figures["it_8_v"] = 0.38
+    figures["it_63_v"] = 0.58
+    assert dacscale.reference_outliers(figures) == [63, 8]
+    figures["it_63_v"] = 0.565
+    assert dacscale.reference_outliers(figures) == [8]
+
+
+def test_a_missing_reference_fails():
+    figures = good_figures()
+    del figures["it_16_v"]
+    with pytest.raises(dacscale.DacScaleError, match="it_16_v"):
+        dacscale.read_figures(figures)
+
+
+def test_nodeset_is_written_only_when_asked(tmp_path):
+    from impscf import decks
+    setup = decks.Setup(".param vdd=1.8\n.temp 27\n", "* impscf_sc\n", tmp_path, "tt")
+    units = {"C2": ["xc2_r3c4"], "C3": ["xc3_r3c5"]}
+    assert ".nodeset" not in dacscale.deck(setup, units)
+    assert ".nodeset v(xdut.it)=0.553600" in dacscale.deck(setup, units, reference_v=0.5536)
 
 
 def test_read_figures_takes_every_code():
