@@ -202,9 +202,9 @@ def share_deck(setup, units, step_v=SHARE_STEP_V):
 
 def without_mismatch(setup):
     """The same setup with the kit's mismatch switched off."""
-    header, count = re.subn(r"^\.param MC_MM_SWITCH=1\s*$", ".param MC_MM_SWITCH=0", setup.header, flags=re.M)
+    header, count = re.subn(r"^\.param MC_MM_SWITCH=[01]\s*$", ".param MC_MM_SWITCH=0", setup.header, flags=re.M)
     if count != 1:
-        raise DacScaleError("the header switches mismatch on other than by one .param MC_MM_SWITCH=1 line")
+        raise DacScaleError("the header sets mismatch other than by one .param MC_MM_SWITCH line")
     return decks.Setup(header, setup.netlist, setup.folder, setup.corner, setup.seed, setup.source)
 
 

@@ -258,6 +258,8 @@ def test_share_runs_without_mismatch(tmp_path):
     from impscf import decks
     setup = decks.Setup(".param MC_MM_SWITCH=1\n.option seed=3\n", "", tmp_path, "ss")
     assert dacscale.without_mismatch(setup).header == ".param MC_MM_SWITCH=0\n.option seed=3\n"
+    nominal = decks.Setup(".param MC_MM_SWITCH=0\n.option seed=1\n", "", tmp_path, "ss")
+    assert dacscale.without_mismatch(nominal).header == nominal.header
     with pytest.raises(dacscale.DacScaleError, match="MC_MM_SWITCH"):
         dacscale.without_mismatch(decks.Setup(".option seed=3\n", "", tmp_path, "ss"))
 
