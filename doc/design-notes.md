@@ -550,3 +550,11 @@ The sweep now fits its first record when the last code is done. If that fit leav
 The old column is the trim window's run (`scripts/trim_window.py`, folder `build/trimwindow/trimrange/ff_85C_1v98_sample_36`). The new column is `python3 benches/trimrange.py` with that folder's header and netlist, 393 s of CPU for 180 cycles. The short bench column is sample 36 of `signoff sim crossings/impscf_trimwindow.toml dacscale --corner ff_85C_1v98 --samples 50`. All three are from the extracted core.
 
 At the nominal corner, `signoff sim signoff/impscf.toml trimrange --corner tt_27C_1v80` (extracted core) gave the same records and figures in a clean checkout of d92fe21 and with the new bench at commits 89edc6f and 14adf81: 14.0009 mV down, 13.7288 mV up and a largest step of 0.4440 mV (codes 0 to 1). Its first record left 0.00 µV rms and was not read again, so the sweep ran the same 168 cycles. The runs took 377 s of CPU with the old bench and 418 s and 393 s with the new one, while other runs shared the machine.
+
+## Short bench on a false operating point
+
+With the 59 : 6 core written out finger by finger, sample 38 of `signoff sim crossings/impscf_trimwindow.toml dacscale --corner tt_27C_1v80 --samples 100` printed a largest step of 10.537 mV. Its follower offset at code 8 read −0.184 mV, about the offset at code 32, where codes 4 and 16 read −5.739 and −3.372 mV. Printing the bias nodes at each operating point of that draw's own deck showed the bias core, the V-to-I gate and FB at the same voltages at code 8 as at code 32, and only IT, the gate line of the DAC's units, at 0.381 V instead of 0.554 V, so the DAC moved the output by a tenth of its due. Every operating point after an alter starts afresh with gmin stepping, and this one settled there. A `.nodeset` of IT at the level of code 32 gave −4.950 mV at code 8 and left every other code within 1e-12 V. The bench now prints IT at every code, runs the draw again with that nodeset when a code's IT lies more than 20 mV from code 32's, and fails if the second run does not hold it either (`tests/test_dacscale.py`). Rerun through `benches/dacscale.py` with that sample's header and netlist, the draw read a largest step of 0.4306 mV.
+
+## Core written as multi-finger instances
+
+The first bias change wrote the constant-gm core as 65 separate 7.5/1 nfets, which added that many device models to every channel bench. `signoff sim signoff/impscf.toml step --corner tt_27C_1v80`, run three at once on one machine, took 212.5 CPU seconds with the bias of commit c39a0c5, 253.3 s with the 59 : 6 core finger by finger and 222.6 s with each side of the core as one instance with nf = 6 and nf = 59 of the same fingers (w = 45 and 442.5 µm, l = 1 µm). The kit's model takes its threshold mismatch over the whole width (σ ∝ 1/√(W·L)), so one draw of the wide instance has the spread of the fingers' average, and the per-finger width keeps both sides in the bin of the OTA pair's fingers. The nominal short bench (`signoff sim signoff/impscf.toml dacscale --samples 0`) read the same range and step at tt to 1e-5 and moved them by −0.12 % at ss and +0.08 % at ff, where the kit scales the corner's threshold shift with the width. The layout will still draw 6 and 59 fingers.
