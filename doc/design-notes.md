@@ -557,4 +557,4 @@ With the 59 : 6 core written out finger by finger, sample 38 of `signoff sim cro
 
 ## Core written as multi-finger instances
 
-The first bias change wrote the constant-gm core as 65 separate 7.5/1 nfets, which added that many device models to every channel bench. `signoff sim signoff/impscf.toml step --corner tt_27C_1v80`, run three at once on one machine, took 212.5 CPU seconds with the bias of commit c39a0c5, 253.3 s with the 59 : 6 core finger by finger and 222.6 s with each side of the core as one instance with nf = 6 and nf = 59 of the same fingers (w = 45 and 442.5 µm, l = 1 µm). The kit's model takes its threshold mismatch over the whole width (σ ∝ 1/√(W·L)), so one draw of the wide instance has the spread of the fingers' average, and the per-finger width keeps both sides in the bin of the OTA pair's fingers. The nominal short bench (`signoff sim signoff/impscf.toml dacscale --samples 0`) read the same range and step at tt to 1e-5 and moved them by −0.12 % at ss and +0.08 % at ff, where the kit scales the corner's threshold shift with the width. The layout will still draw 6 and 59 fingers.
+The first bias change wrote the constant-gm core as 65 separate 7.5/1 nfets, which added that many device models to every channel bench. `signoff sim signoff/impscf.toml step --corner tt_27C_1v80`, run three at once on one machine, took 212.5 CPU seconds on commit c39a0c5, 253.3 s with the 59 : 6 core finger by finger (commit 67120a7) and 222.6 s with each side of the core as one instance (commit 83acec1) with nf = 6 and nf = 59 of the same fingers (w = 45 and 442.5 µm, l = 1 µm). The kit's model takes its threshold mismatch over the whole width (σ ∝ 1/√(W·L)), so one draw of the wide instance has the spread of the fingers' average, and the per-finger width keeps both sides in the bin of the OTA pair's fingers. The nominal short bench (`signoff sim signoff/impscf.toml dacscale --samples 0`) read the same range and step at tt to 1e-5 and moved them by −0.12 % at ss and +0.08 % at ff, where the kit scales the corner's threshold shift with the width. The layout will still draw 6 and 59 fingers.
