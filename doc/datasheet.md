@@ -198,7 +198,7 @@ The model column and the model's dies in the plot are from one run, `make model 
 
 | Cell | Size | Contents |
 |---|---|---|
-| impscf_ota | 260 × 157 µm | input pair in one ABBA row with end dummies, IB mirror, second stage, DAC array of 13 × 4 units with a dummy ring, CB and CC over the DAC |
+| impscf_ota | 260 × 157 µm | input pair in two cross-coupled rows with dummies, IB mirror with its reference at the centroid of the tail and sink fingers, load and second stage in three rows on one centroid, DAC array of 13 × 4 units with a dummy ring, CB and CC over the DAC |
 | impscf_sc | 103.4 × 92.0 µm | 8 × 10 MIM grid with C2 and C3 as a mirrored quad at the centre, CA around it, switch row under a grounded met3 shield |
 
 impscf_bias, impscf_clkgen and trim_ctrl are not drawn yet. Their figures in this datasheet come from their schematics (and, for trim_ctrl, from the routed block of the OpenROAD flow).
