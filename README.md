@@ -146,7 +146,7 @@ make test                                # GDS, pytest, then signoff run on ever
 
 `make gds` draws both cells, `make layout` then runs `signoff run signoff/core.toml` and `signoff sim signoff/impscf.toml step loop1 loop2` at tt on the extracted netlists, and `make plots` redraws the layout pictures.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys and the OpenROAD flow scripts (FLOW_HOME). `make test` builds the GDS and runs `signoff run` on `signoff/core.toml` and `signoff/impscf.toml`. Only a last line of SIGNOFF PASS means the design is signed off. A row of `signoff/pending` under the name of a configuration turns that verdict into SIGNOFF OPEN. The one row there now, on the CI time, is the project's own and is printed by `make test` without changing a verdict. Each part of `make test` prints its own wall time, and `make test` ends with the wall time of every bench run and of the fault reruns (`make times`).
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys and the OpenROAD flow scripts (FLOW_HOME). `make test` builds the GDS and runs `signoff run` on `signoff/core.toml` and `signoff/impscf.toml`. Only a last line of SIGNOFF PASS means the design is signed off. A row of `signoff/pending` under the name of a configuration turns that verdict into SIGNOFF OPEN. The row `impscf:spec:trim_step_mismatch` does so for `signoff/impscf.toml`, because the largest trim step misses 0.5 mV on one mismatch sample at ss (see Trim window over mismatch). The other two rows, on the CI cost and on the trim window's step margin, are the project's own and are printed by `make test` without changing a verdict. Each part of `make test` prints its own wall time, and `make test` ends with the wall time of every bench run and of the fault reruns (`make times`).
 
 ## Production trim
 
@@ -255,10 +255,82 @@ The `make ota` and `make dacunit` results are from the schematic of impscf_ota, 
 | `step`, `loop1`, `loop2`, `refloop`, `startup` | ss 85 °C 1.62 V; ff −40 °C 1.98 V; ff 85 °C 1.62 V; sf and fs at −40 °C 1.62 V and at 85 °C 1.98 V; ss with low R and C at −40 °C 1.62 V; ff with high R and C at 85 °C 1.98 V | all met: gain −1.00023 to −0.999864, corner 1987.5 to 1988.0 Hz, phase margins 71.8 to 84.1° (phase 1 and 2) and 85.5 to 93.6° (trim reference loop), start-up at most 1.10 µs after a 1 µs ramp and settled before the end of a 100 µs ramp |
 | `startup_slow`, 1, 3 and 10 ms ramps | ff 85 °C 1.98 V, ss 85 °C 1.62 V | all six start: the reference is settled before the ramp ends, the kick node peaks at 420 to 604 mV (least at the 10 ms ramp, ff) and the reference turns on at 1.036 V of supply |
 | `brownout`, 1.8 V to 1.0 V for 20 µs with 1 µs edges | ff 85 °C 1.98 V, ss 85 °C 1.62 V | reference settled 0.40 µs (ff) and 0.66 µs (ss) after the supply came back; at 1.0 V it only sags and does not stop |
-| `trimrange`, 6 mismatch samples | ss −40 °C 1.62 V, where the nominal step is largest | least range 12.23 mV, largest step 0.461 mV (limits ≥ 12 mV and ≤ 0.5 mV) |
+| `trimrange`, 6 mismatch samples, before the bias change of the trim window | ss −40 °C 1.62 V, where the nominal step is largest | least range 12.23 mV, largest step 0.461 mV (limits ≥ 12 mV and ≤ 0.5 mV) |
 | `step`, 10 mismatch samples | tt | gain mean −1.00002, σ 0.00059, from −1.00118 to −0.99931; corner mean 1988.04 Hz, σ 0.52 Hz, from 1987.17 to 1988.58 Hz |
 
 The nine crossings, the 6 trimrange samples and the first seven of the ten step samples came from one run of `make crossings` (123 min of wall time and 241 CPU-minutes on 2 slots); its last three step samples were stopped, so the step samples, the slow ramps and the brown-out were run again, each alone through `signoff sim crossings/impscf_crossings.toml`, and those runs give the figures above. No crossing failed.
+
+## Trim window over mismatch
+
+The trim rows of the specification are judged on the nominal die, but the DAC's whole scale (I_T against the input pair's gm1) moves from one mismatch draw to the next, and the trim-range bench is too slow to run on many draws. The `dacscale` bench (`benches/dacscale.py`) reads the step and range of one draw from operating points in one ngspice run. It writes a follower copy of the top cell into its run folder (`impscf_follower`, made from `cells/impscf.spice`), in which the OTA's INN sits on VOUT and VX is brought out and held at VCM. Every other instance and their order stay as in `cells/impscf.spice` (clock generator, bias, OTA, array). ngspice draws the mismatch of each instance in the order that the deck instantiates them, so the draw is the one that the channel benches see. A deck with other instances, such as a follower of the bias and OTA alone, draws other values. The bench reads the follower's offset at the 14 codes of the trim-range sweep, altering the trim sources between operating points, and superposes them into the 64-code table as the trim-range bench does. If the DAC's gate line IT leaves its level at some code by more than 20 mV, the bench runs again with a nodeset on IT from code 32, and fails if that does not hold it (see `doc/design-notes.md`, Short bench on a false operating point).
+
+The follower gives the OTA's input offset, and the channel's output offset is G = 1 + (C2 + Cb)/C3 times larger. Each phase 1 takes C2·x, C3·(x − y) and Cb·x from the summing node onto b (x and y are the summing node and VOUT above VCM, with VIN at VCM), and CA ends every cycle with the same charge, so these add to zero. Cb is what b loses to fixed nets each cycle: the extracted wiring (20.0 fF) and the charge of the switches on b, which the netlist does not show (5.3 to 5.7 fF, read from the array bench's deck without mismatch). C2 and C3 are the drawn units at the run's first operating point plus their extracted wiring. G comes to 2.105 to 2.142 over the corners. `doc/design-notes.md` (Gain from the follower's offset to the channel's) gives the derivation and its check.
+
+The bench prints the channel-output figures under the trim-range bench's names (`range_down_mv`, `range_up_mv`, `step_max_mv`, with `step_min_mv`, `step_max_at_code` and `span_mv`, the sum of the two ranges), the follower's own figures, the gain (`offset_gain`), the switches' share of Cb (`cb_switches_ff`) and the CPU of its ngspice runs. Three rows of the project's own hold the channel output to the specification's trim limits on signoff's mismatch samples 1 to 8, each corner at its own supply and temperature.
+
+| Row | Figure | Limit | Samples | Corners |
+|---|---|---|---|---|
+| `trim_range_down_mismatch` | `dacscale.range_down_mv` | ≥ 12 mV | 8 | tt_27C_1v80, ss_m40C_1v62, ff_85C_1v98 |
+| `trim_range_up_mismatch` | `dacscale.range_up_mv` | ≥ 12 mV | 8 | the same |
+| `trim_step_mismatch` | `dacscale.step_max_mv` | ≤ 0.5 mV | 8 | the same |
+
+`make trimwindow` (`scripts/trim_window.py`, outside CI) holds the design to margins inside those limits: a least range of 12.5 mV and a largest step of 0.48 mV on every draw. For each locked corner it runs `signoff sim crossings/impscf_trimwindow.toml dacscale --samples 100`, picks 8 of the draws (the least range, the largest step, the least and largest span, the smallest step and the rest spread over the span) and runs `benches/trimrange.py` on them. `crossings/impscf_trimwindow.toml` gives the drawn cells their layout keys, so both benches run on the extracted OTA and array with the schematic bias and clock generator. signoff gives sample k the header line `.option seed=k`, so the rows' eight samples are the first eight of the hundred. signoff cannot run one chosen sample alone, so the script runs the trim-range bench itself with a header that it builds for the sample and with the sample's own `cells.spice`, and stops unless that header's SHA-256 is the one that the dacscale bench printed and the dacscale bench, run again with it, reads the same offset at code 32 within 1 nV. For each corner the script prints the spread of the DAC's scale (each draw's span over the mean span), the least range and the largest step of both benches with the least margin, every draw outside the margins, and both benches side by side on the shared draws with every draw whose ranges differ by more than 2 % or whose largest steps differ by more than 10 µV. It writes `build/trimwindow/results.md` and `results.json` and exits non-zero when a draw misses a margin or the benches disagree.
+
+The figures below come from `make trimwindow` on commit 5c978c6 (extracted impscf_ota and impscf_sc, schematic impscf_bias and impscf_clkgen, 8 runs at once on 8 cores). The baseline is the same short bench on 50 draws a corner before the bias was changed (commit 316603c at ss, c5bcb07 at tt and ff), whose draws are other dies, because the changed bias has other instances.
+
+| Figure | tt (27 °C, 1.8 V) | ss (−40 °C, 1.62 V) | ff (85 °C, 1.98 V) |
+|---|---|---|---|
+| DAC scale, σ over the draws, before the change (50 draws) | 7.12 % | 9.62 % | 5.76 % |
+| DAC scale, σ over 100 draws | 1.50 % | 1.75 % | 1.35 % |
+| DAC scale, 1st to 99th percentile | −2.80 % to +3.27 % | −3.39 % to +3.92 % | −2.61 % to +2.80 % |
+| Least range down / up, dacscale, 100 draws | 12.952 / 12.676 mV | 13.478 / 13.255 mV | 12.805 / 12.529 mV |
+| Largest step, dacscale, 100 draws | 0.4661 mV | 0.5028 mV (sample 10) | 0.4520 mV |
+| Least range margin over 12.5 mV | +0.176 mV | +0.755 mV | +0.029 mV |
+| Step margin under 0.48 mV | +13.9 µV | −22.8 µV, 9 draws above 0.48 mV, one above 0.5 mV | +28.0 µV |
+| Samples run by trimrange | 73, 10, 64, 46, 17, 51, 6, 60 | 73, 10, 64, 41, 4, 13, 6, 60 | 73, 10, 5, 75, 51, 68, 1, 86 |
+| Least range down / up, trimrange on those samples | 12.950 / 12.679 mV | 13.476 / 13.257 mV | 12.806 / 12.534 mV |
+| Largest step, trimrange on those samples | 0.4736 mV (sample 10) | 0.5061 mV (sample 10), 0.4924 and 0.4818 mV (samples 60, 41) | 0.4492 mV |
+| Largest difference between the benches, range / step | 0.08 % / 7.5 µV | 0.05 % / 7.0 µV | 0.06 % / 3.2 µV |
+
+The range holds its margin at every corner, though by only 29 µV at ff. The step holds it at tt and ff and misses it at ss, where sample 10, which is also one of the rows' twelve samples, steps by 0.5028 mV from code 47 to 48 (0.5061 mV in the trim-range bench). What is left is the mismatch of the DAC's units at the major carry, 3.4 % of a step σ over the ss draws, on top of a nominal step 6.5 % larger at ss than at ff (`doc/design-notes.md`, Trim window on the changed bias). `signoff/pending` lists the row `trim_step_mismatch` and the step margin. Two draws at tt and none at ss or ff needed the nodeset on IT.
+
+## Trim population of the model
+
+The model trims its dies with an OTA offset and eleven trim weights drawn for each die. The population that they are drawn from is fitted to the `dacscale` bench's own draws of the channel, at least 100 of them, and never to another deck. The draws are the samples of one `signoff sim crossings/impscf_trimwindow.toml dacscale --corner CORNER --samples 100` run, left in `build/trimwindow/dacscale_CORNER` with the commit they ran on in `commit.txt`. `make modeldraws DRAWS_CORNER=CORNER` makes such a run alone, and `make trimwindow` leaves the same folders. `make model CORNER=tt` reads the draws of tt_27C_1v80, which is the tester's point, and `CORNER=ss` and `CORNER=ff` read those of ss_m40C_1v62 and ff_85C_1v98. Give `MODEL_DRAWS=` another run folder to use it instead. `scripts/model_dies.py` stops when the folder is missing, when the samples do not run from 1 to 100 or more without a gap, when a sample lacks a code or a figure or prints one that is not finite, when a sample's header is not the one that signoff gives that sample at that corner, when the samples ran different netlists, or when `commit.txt` is missing.
+
+Each draw gives the weights that the model uses, as follower offsets at the OTA's input:
+
+| Weight | From the follower offsets |
+|---|---|
+| Upper bits 0 to 4 | codes 33, 34, 36, 40 and 48 against code 32 |
+| Extra unit | code 32 against code 31 |
+| Lower bits 0 to 4 | codes 1, 2, 4, 8 and 16 against code 0 |
+| Offset | code 32 |
+
+The model takes these offsets to the output once, through its own capacitors. The short bench takes its own figures to the output through its printed `offset_gain`, and `make model` prints both gains and stops if they differ by more than 5 % (2.0958 against 2.1230 at tt, because the model's charge of node b leaves out the switches' share).
+
+The population is a fit to the draws, not the draws resampled, because 100 draws resampled into 1000 dies would repeat every draw ten times and put no die beyond the draws' extremes. The fit has a Gaussian offset, a Gaussian common scale of the whole DAC, a Gaussian balance of the upper half's scale against the lower half's, and what is left on each weight. The balance is needed because the weights of each half move together. Draws away from the tester's point carry that point's systematic step scale, so the script divides the mean weights of a draw set at ss_m40C_1v62 or ff_85C_1v98 by the step scale of the matching hold point and keeps the spreads as drawn.
+
+`make model` prints the model dies' spread of range and step beside the draws', and `make modelspread DRAWS_CORNER=CORNER` prints it for any corner without the model bench. The model's 10,000 dies are drawn with seed 2027 and taken to the output through the short bench's mean `offset_gain`.
+
+The model against the transistors over the same 100 draws, from `make model CORNER=tt` and `make modelspread DRAWS_CORNER=ss_m40C_1v62` on the draws of `make trimwindow` (commit 5c978c6, extracted impscf_ota and impscf_sc, schematic impscf_bias and impscf_clkgen):
+
+| Figure (mV) | Source | Mean | σ | 1st percentile | 99th percentile | Least | Largest |
+|---|---|---|---|---|---|---|---|
+| tt, range down | transistors | 13.476 | 0.197 | 13.095 | 13.835 | 12.952 | 13.844 |
+| tt, range down | model | 13.504 | 0.213 | 13.010 | 13.997 | 12.674 | 14.342 |
+| tt, range up | transistors | 13.234 | 0.227 | 12.809 | 13.764 | 12.676 | 13.889 |
+| tt, range up | model | 13.223 | 0.211 | 12.745 | 13.718 | 12.437 | 14.070 |
+| tt, largest step | transistors | 0.4352 | 0.0093 | 0.4160 | 0.4585 | 0.4139 | 0.4661 |
+| tt, largest step | model | 0.4347 | 0.0082 | 0.4170 | 0.4553 | 0.4067 | 0.4772 |
+| ss, range down | transistors | 14.081 | 0.241 | 13.565 | 14.557 | 13.478 | 14.562 |
+| ss, range down | model | 14.127 | 0.263 | 13.522 | 14.736 | 13.098 | 15.177 |
+| ss, range up | transistors | 13.911 | 0.285 | 13.360 | 14.620 | 13.255 | 14.772 |
+| ss, range up | model | 13.888 | 0.262 | 13.291 | 14.502 | 12.924 | 14.974 |
+| ss, largest step | transistors | 0.4597 | 0.0122 | 0.4360 | 0.4900 | 0.4353 | 0.5028 |
+| ss, largest step | model | 0.4589 | 0.0105 | 0.4366 | 0.4864 | 0.4239 | 0.5150 |
+
+The fitted populations have an offset σ of 0.921 and 0.950 mV at the OTA's input, a common-scale σ of 1.50 and 1.74 % and a balance σ of 1.06 and 1.43 % at tt and ss. The model's σ of the largest step is 12 to 14 % under the draws', because the draws' largest step has a longer upward tail (the major carry of a few draws), and its 10,000 dies reach further than 100 draws do at both ends.
 
 ## Simulation cost
 
