@@ -102,7 +102,7 @@ The first wait lets VOUT settle to 3.3 µV from a 400 mV start, and each later w
 
 ## Electrical characteristics
 
-Every figure names its run and its source. "Extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics. Every figure in the table is from the CI run of commit 9d2afbe (`.ci/run` on a clean clone, 2026-12-25, all 20 locked rows and the project's own rows met, the five planted faults caught, SIGNOFF PASS). The corners are tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C).
+Every figure names its run and its source. "Extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics. The table predates the change of impscf_bias and the common-centroid OTA, whose CI run failed three rows (README, Results). Every figure in the table is from the CI run of commit 9d2afbe (`.ci/run` on a clean clone, 2026-12-25, all 20 locked rows and the project's own rows met, the five planted faults caught, SIGNOFF PASS). The corners are tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C).
 
 | Parameter | Row | Limit | tt | ss | ff | Source and run |
 |---|---|---|---|---|---|---|
@@ -181,16 +181,29 @@ The model's output noise to 128 kHz at tt, split by contributor. The kT/C terms 
 
 ### Offset before and after trim
 
-The production trim on 1000 model dies at tt, dies drawn with the fixed seed 2027. Each die's OTA offset and trim step follow the spread of 16 mismatch draws of the extracted OTA with its DAC (seeds 7 to 22): an offset σ of 1.105 mV, a 4.77 % spread of the DAC's common scale and 0.58 % left on the 16-unit weight. The model trims each die at 27 °C and 1.8 V, then reads it again at 1.62 and 1.98 V and at −40 and 85 °C. The markers are the six mismatch samples of the trim bench at tt on the extracted core, whose first sample was trimmed by trim_ctrl itself.
+The production trim on 1000 model dies at tt, dies drawn with the fixed seed 2027. Each die's OTA offset and trim weights are drawn from a population fitted to 100 mismatch draws of the channel's own short bench at tt, 27 °C and 1.8 V (signoff samples 1 to 100 of `signoff sim crossings/impscf_trimwindow.toml dacscale --corner tt_27C_1v80`, commit 5c978c6, extracted impscf_ota and impscf_sc): an offset σ of 0.921 mV at the OTA's input, a 1.50 % spread of the DAC's common scale and a 1.06 % spread of its upper half against its lower half. The model trims each die at 27 °C and 1.8 V, then reads it again at 1.62 and 1.98 V and at −40 and 85 °C. The markers are the mismatch samples of the trim bench at tt on the extracted core, whose first sample was trimmed by trim_ctrl itself.
 
 | Figure | Model, 1000 dies | Transistors, 6 samples |
 |---|---|---|
-| Offset before trim, σ | 2.44 mV | 1.98 mV |
-| Offset before trim, largest | 7.09 mV | 3.23 mV |
-| Offset after trim, largest over supply and temperature | 0.709 mV | 0.220 mV |
+| Offset before trim, σ | 2.03 mV | 0.46 mV |
+| Offset before trim, largest | 5.91 mV | 1.39 mV |
+| Offset after trim, largest over supply and temperature | 0.527 mV | 0.330 mV |
 | Dies above 1 mV after trim | none | none |
 
-The model column and the model's dies in the plot are from one run, `make model CORNER=tt` on commit 9d2afbe. The transistor column and the markers are from the trim bench at tt in the CI run of commit 9d2afbe. The plot was drawn by `scripts/model_plots.py figures` from those two runs.
+The model column and the model's dies in the plot are from `make model CORNER=tt` on commit 5c978c6 with the population above, drawn by `scripts/model_plots.py figures`. The transistor column and the markers are the six tt samples of the trim bench in the CI run of commit be24c30, on the changed bias. That run failed three rows (README, Results), and its third tt sample is the one whose search missed the search-error row, though its trimmed offset was read at 1e-4 as on every sample. Six samples set a σ only roughly, so the model's σ, fitted to 100 draws, is the one to use.
+
+The model's spread of the trim range and the largest step stands beside the transistors' over the same 100 draws in the table below, at the channel output (`make model CORNER=tt` and `make modelspread DRAWS_CORNER=ss_m40C_1v62`, model fitted to those draws).
+
+| Figure | Corner | Transistors, mean and σ | Model, mean and σ | Transistors, least or largest | Model, 1st or 99th percentile |
+|---|---|---|---|---|---|
+| Trim range down | tt | 13.476, 0.197 mV | 13.504, 0.213 mV | least 12.952 mV | 13.010 mV |
+| Trim range up | tt | 13.234, 0.227 mV | 13.223, 0.211 mV | least 12.676 mV | 12.745 mV |
+| Largest trim step | tt | 0.4352, 0.0093 mV | 0.4347, 0.0082 mV | largest 0.4661 mV | 0.4553 mV |
+| Trim range down | ss | 14.081, 0.241 mV | 14.127, 0.263 mV | least 13.478 mV | 13.522 mV |
+| Trim range up | ss | 13.911, 0.285 mV | 13.888, 0.262 mV | least 13.255 mV | 13.291 mV |
+| Largest trim step | ss | 0.4597, 0.0122 mV | 0.4589, 0.0105 mV | largest 0.5028 mV | 0.4864 mV |
+
+At ss one of the 100 draws steps by more than the 0.5 mV limit, between codes 47 and 48, where the units' mismatch at the DAC's major carry adds to the step (README, Trim window over mismatch).
 
 ![Offset before and after trim](img/offset_trim.png)
 
