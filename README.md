@@ -336,6 +336,8 @@ The fitted populations have an offset σ of 0.921 and 0.950 mV at the OTA's inpu
 
 ## Simulation cost
 
+In the CI run of commit be24c30, on the changed bias, the bench runs of `signoff/impscf.toml` took 11,216 s (`make times` on that run), against 10,567 s in the CI run of commit 9d2afbe, 6.1 % more. The 36 runs of the short bench (`dacscale`, 12 samples at each corner) took 720 s of it. The channel transients cost about the same, because each side of the constant-gm core is one multi-finger instance: side by side on one machine, `signoff sim signoff/impscf.toml step --corner tt_27C_1v80` took 212.5 CPU seconds on commit c39a0c5, 253.3 s with the 65 core fingers written out one by one and 222.6 s with the two instances. The fault reruns of that run cannot be summed, because the nulling-resistor fault did not apply. The tables below are from the earlier runs.
+
 `make times` (`scripts/bench_times.py`) reads each run's folder after `signoff run` and gives the time from the run's start to the last file that it wrote. A deck run starts at its first command file. signoff prepares every sample of a command bench when the first of them starts, so a sample's start is taken from the first file that the bench itself wrote, and a sample that waited for a free core does not count its wait. `make times` sums each configuration's fault reruns the same way, by fault, bench and corner, prints their span beside the sum, and adds the sum to the bench total. Every ngspice run is single-threaded and signoff runs no more runs than cores, so each run's wall time is close to its CPU time.
 
 Seconds in the CI run of commit 9d2afbe (`.ci/run` on a clean clone with an empty HOME, 8 cores), summed over the runs of each bench at each corner. Beside them are the same configuration of commit 2673c86, run whole on the same machine right after that CI run (`signoff run signoff/impscf.toml` in a checkout of 2673c86, read by this `make times`, with `make model CORNER=tt` running beside it for its first six minutes), and the CI run of commit b8415c0 on another machine, whose figures were read by the earlier `make times`, which counted a waiting trim sample from the moment it was prepared. On the same machine the bench runs and fault reruns take 10,855 s against 13,399 s, a ratio of 0.81, and the sign-off of `signoff/impscf.toml` took 1427 s for its rows and 167 s for its faults against 1785 s and 365 s.
