@@ -117,7 +117,7 @@ Against the CI run of commit b8415c0, the corrected search moved the trimmed off
 
 The logic rows sit at tt alone, because no process corner bears on the Verilator and Icarus benches and the flow times its own slow and fast sky130hd libraries. The model's pole and THD come from the array bench's capacitors, whose charge is counted on a bench capacitor.
 
-Every row of the specification is built. `signoff/pending`, which `make test` prints, holds one row of the project's own: the bench CPU of the configuration, side by side with commit 2673c86, is about 0.83 of the old, against the 0.70 that was aimed at (see Simulation cost). The CI run itself took 27 minutes on 8 cores, inside the specification's 30-minute aim.
+Every row of the specification is built. `signoff/pending`, which `make test` prints, holds three rows. `impscf:spec:trim_step_mismatch` is the largest trim step over mismatch at ss (0.5028 mV on one of twelve samples, see Trim window over mismatch), and `trimwindow:step_margin` the design's 0.48 mV margin on the step, missed on 9 of 100 draws at ss. The third, of the project's own, is the bench CPU of the configuration: side by side with commit 2673c86 it was about 0.83 of the old, against the 0.70 that was aimed at (see Simulation cost). The CI run of commit 9d2afbe took 27 minutes on 8 cores, inside the specification's 30-minute aim.
 
 ## Running it
 
