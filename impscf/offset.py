@@ -238,10 +238,13 @@ RANGE_SKIP_CYCLES = 4
 
 # The first record starts from VCM on every plate, so it may settle by only a few uV a
 # cycle. Kicks of 1 to 3 uV from the time-step control at reltol 1e-4 then pull its
-# 8-cycle fit by 20 uV. If the fit leaves more than FIRST_RECORD_RMS_V, the first code is
-# read again after the last, where it settles from a code change as the other codes do,
-# and the cleaner record is kept. Clean first records left at most 0.29 uV.
-FIRST_RECORD_RMS_V = 0.5e-6
+# 8-cycle fit by 20 uV. Any other record can take them too: code 0, the last, left 3.7 uV
+# rms at ff and read 50 uV off. A record whose fit leaves more than RECORD_RMS_V is read
+# again after the last code, from a code change (the last code after a step to its
+# neighbour), the worst RANGE_REREADS of them, and the cleaner record is kept. Clean
+# records left at most 0.36 uV.
+RECORD_RMS_V = 0.5e-6
+RANGE_REREADS = 2
 
 # Each code's record is extrapolated with the capacitor ratio of the array as the netlist
 # gives it, CA/(CA + C3) with the drawn units and their wiring, which puts the pole near
@@ -278,7 +281,7 @@ def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print, re
     """Settled offset at each code, chained in one session, extrapolated with the array's pole."""
     pole = array_pole(setup)
     progress(f"array pole {pole:.7f} (capacitor ratio of the netlist)")
-    chain = ChannelSession(setup, code=codes[0], last_cycle=(len(codes) + 1) * cycles,
+    chain = ChannelSession(setup, code=codes[0], last_cycle=(len(codes) + 2 * RANGE_REREADS) * cycles,
                            largest_step=LARGEST_STEP_S, reltol=decks.ACCURATE_RELTOL, name="code_sweep")
     cycle = -1
 
@@ -298,17 +301,26 @@ def code_sweep(setup, codes=RANGE_CODES, cycles=RANGE_CYCLES, progress=print, re
 
 
 def sweep_records(codes, read, pole, progress=print):
-    """Each code's record from read(code), in order, and a kicked first record read again at the end."""
+    """Each code's record from read(code), in order, and the worst kicked records read again at the end."""
     records = {code: read(code) for code in codes}
-    _, rms = measure.fit_known_pole(records[codes[0]], pole)
-    if rms > FIRST_RECORD_RMS_V:
-        progress(f"code {codes[0]}: first record's fit leaves {1e6 * rms:.2f} uV rms, so the code is read again")
-        again = read(codes[0])
+    spread = {code: measure.fit_known_pole(records[code], pole)[1] for code in codes}
+    kicked = sorted((code for code in codes if spread[code] > RECORD_RMS_V), key=lambda code: -spread[code])
+    current = codes[-1]
+    for code in kicked[:RANGE_REREADS]:
+        progress(f"code {code}: its record's fit leaves {1e6 * spread[code]:.2f} uV rms, so the code is read again")
+
+        # step away first, so the record settles from a code change
+        if code == current:
+            read(code ^ 1)
+        again = read(code)
+        current = code
         _, rms_again = measure.fit_known_pole(again, pole)
-        if rms_again < rms:
-            records[codes[0]] = again
-        progress(f"code {codes[0]}: the second record leaves {1e6 * rms_again:.2f} uV rms, so the "
-                 f"{'second' if rms_again < rms else 'first'} is kept")
+        if rms_again < spread[code]:
+            records[code] = again
+        progress(f"code {code}: the second record leaves {1e6 * rms_again:.2f} uV rms, so the "
+                 f"{'second' if rms_again < spread[code] else 'first'} is kept")
+    if len(kicked) > RANGE_REREADS:
+        progress(f"codes {', '.join(map(str, kicked[RANGE_REREADS:]))}: kicked too, and not read again")
     return records
 
 

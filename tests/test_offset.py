@@ -181,7 +181,7 @@ def test_kicked_first_record_is_read_again_after_code_zero(sign):
     # the first record alone reads code 32 more than 10 uV off
     read, _ = chain_reader(value, DRAWN_POLE, value(32) + 40e-6, kicks)
     first, rms = measure.fit_known_pole(read(32), DRAWN_POLE)
-    assert rms > offset.FIRST_RECORD_RMS_V
+    assert rms > offset.RECORD_RMS_V
     assert abs(first - decks.VCM_V - value(32)) > 10e-6
 
     read, order = chain_reader(value, DRAWN_POLE, value(32) + 40e-6, kicks)
@@ -192,13 +192,28 @@ def test_kicked_first_record_is_read_again_after_code_zero(sign):
     assert offset.superpose(offsets)[48] - offset.superpose(offsets)[47] == pytest.approx(known, abs=0.5e-6)
 
 
-def test_later_records_are_not_read_again():
-    print("kicks in every record after the first: each code read once")
+def test_kicked_last_record_is_read_again_after_its_neighbour():
+    print("kicks in code 0's record: code 1 is read, then code 0 again, and the step from 15 to 16 is right")
+    _, value = sign_magnitude_offsets(0.44e-3, middle=-0.23e-3, unit_error=UNIT_ERRORS)
+    last = 13 * offset.RANGE_CYCLES
+    kicks = {last + 6: 3e-6, last + 8: -3e-6, last + 10: 3e-6}
+    read, order = chain_reader(value, DRAWN_POLE, value(32), kicks)
+    offsets = sweep(read)
+    assert order == list(offset.RANGE_CODES) + [1, 0]
+    assert offsets[0] == pytest.approx(value(0), abs=0.5e-6)
+    known = value(16) - value(15)
+    assert offset.superpose(offsets)[16] - offset.superpose(offsets)[15] == pytest.approx(known, abs=0.5e-6)
+
+
+def test_at_most_two_records_are_read_again_worst_first():
+    print("kicks in every record after the first: the two worst are read again, worst first")
     _, value = sign_magnitude_offsets(0.44e-3, middle=-0.23e-3)
-    kicks = {cycle: 3e-6 * (-1) ** cycle for cycle in range(12, 400, 3)}
+    kicks = {cycle: 3e-6 * (-1) ** cycle for cycle in range(12, 14 * offset.RANGE_CYCLES, 3)}
+    kicks[5 * offset.RANGE_CYCLES + 7] = 9e-6
     read, order = chain_reader(value, DRAWN_POLE, value(32) + 40e-6, kicks)
     sweep(read)
-    assert order == list(offset.RANGE_CODES)
+    assert len(order) == len(offset.RANGE_CODES) + 2
+    assert order[len(offset.RANGE_CODES)] == offset.RANGE_CODES[5]
 
 
 def test_worse_second_record_leaves_the_first():
@@ -210,7 +225,7 @@ def test_worse_second_record_leaves_the_first():
     records = offset.sweep_records(offset.RANGE_CODES, read, DRAWN_POLE, progress=lambda line: None)
     assert order == list(offset.RANGE_CODES) + [32]
     _, rms = measure.fit_known_pole(records[32], DRAWN_POLE)
-    assert offset.FIRST_RECORD_RMS_V < rms < 1.5e-6
+    assert offset.RECORD_RMS_V < rms < 1.5e-6
 
 
 @pytest.mark.parametrize("garbled_code", [32, 36])

@@ -569,4 +569,4 @@ Three changes of the bias are recorded above (the first change, the bulk of the 
 
 ## CI run on the changed bias
 
-The CI run of commit be24c30 failed two rows that had passed on the old bias, both on numerical kicks of the transient at its tolerance. At ff the trim-range sweep's last record, code 0, left 3.70 µV rms where every other code left at most 0.32 µV, and its reading lay about 50 µV below the line of codes 1 and 2, so the superposed step from code 15 to 16 came out 0.558 mV against the short bench's nominal 0.419 mV. The re-read of the sweep covers the first record only (Kicked first record of the trim-range sweep), and a re-read of the last code straight after itself would run on without a code change, which did not help the first record either. At tt, sample 3, the search's first record left 14.9 µV rms over cycles 30 to 59 and 30.7 µV after a run-on, so the first decision's correction of +22.9 µV stood for a kicked fit and the search ended 126 µV from the accurate reading at its chosen code. Both benches need a reading that survives a kicked record after any code, for example a record read again after a code change or at a finer tolerance, and their cost measured side by side. Neither was done yet.
+The CI run of commit be24c30 failed two rows that had passed on the old bias, both on numerical kicks of the transient at its tolerance. At ff the trim-range sweep's last record, code 0, left 3.70 µV rms where every other code left at most 0.32 µV, and its reading lay about 50 µV below the line of codes 1 and 2, so the superposed step from code 15 to 16 came out 0.558 mV against the short bench's nominal 0.419 mV. The re-read of the sweep covers the first record only (Kicked first record of the trim-range sweep), and a re-read of the last code straight after itself would run on without a code change, which did not help the first record either. At tt, sample 3, the search's first record left 14.9 µV rms over cycles 30 to 59 and 30.7 µV after a run-on, so the first decision's correction of +22.9 µV stood for a kicked fit and the search ended 126 µV from the accurate reading at its chosen code. The trim-range sweep now reads again the two worst records whose fit leaves more than 0.5 µV rms, after the last code, and steps to the neighbouring code first when the kicked code is the last one, so that every re-read settles from a code change; the cleaner record is kept (`tests/test_offset.py`). With it, `signoff sim signoff/impscf.toml trimrange --corner ff_85C_1v98` read code 0 again after code 1 (0.01 µV rms) and gave 13.1996 and 12.9892 mV and a largest step of 0.4205 mV, against the nominal short bench's 0.4190 mV, and the run at tt read every code once and gave the CI run's figures to the last digit (13.4415, 13.1829 and 0.4340 mV). The search still needs a first decision that survives a kicked record, for example fits with the array's own pole in place of a free one, and that was not done. CI was not run again.
