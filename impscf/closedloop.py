@@ -8,7 +8,7 @@ import numpy as np
 
 from impscf import decks, measure, spice, trim
 from impscf.offset import (LARGEST_STEP_S, RAILED_OUTPUT_V, SEARCH_CYCLES, SEARCH_SKIP_CYCLES, TIME_STEP_S,
-                           clean_first_prediction, sample_time, stop_time, supply_of)
+                           array_pole, clean_first_prediction, sample_time, stop_time, supply_of)
 
 RTL = spice.ROOT / "rtl" / "trim_ctrl.sv"
 WRAPPER = spice.ROOT / "rtl" / "tb" / "trim_ctrl_cosim.sv"
@@ -335,7 +335,8 @@ def first_decision_correction(setup, library, reference_v, progress=print):
 
     strobe_cycle = decision_edges()[0] - 1
     run_to(SEARCH_CYCLES[0] - 1)
-    value, pole, rms, last = clean_first_prediction(record, SEARCH_CYCLES[0] - 1, run_to, strobe_cycle, progress)
+    value, pole, rms, last = clean_first_prediction(record, SEARCH_CYCLES[0] - 1, run_to, strobe_cycle,
+                                                    lambda: array_pole(setup), progress)
     correction = value - decks.VCM_V - reference_v
     progress(f"first {last + 1} cycles of the closed-loop deck predict VOUT {1e3 * (value - decks.VCM_V):+.4f} "
              f"mV from VCM at the strobe of edge {strobe_cycle + 1} (pole {pole:.6f}, fit {1e6 * rms:.2f} uV), "

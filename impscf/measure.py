@@ -99,6 +99,24 @@ def predict_known_pole(samples, pole, index):
     return float(final + (start - final) * pole ** index), rms
 
 
+def predict_pairwise_median(samples, pole, index):
+    """The value at sample index from each pair of neighbouring samples, and the median of those.
+
+    Each pair n, n + 1 gives final = (y[n + 1] - pole * y[n]) / (1 - pole) and so a value
+    at index. A kick that decays with the pole moves only the pair that spans it, which the
+    median drops. Returns (value, median absolute deviation of the pairs' values).
+    """
+    samples = settling_samples(samples)
+    if not 0 < pole < 1:
+        raise MeasurementError(f"pole {pole} is not inside (0, 1)")
+    if index < 0:
+        raise MeasurementError(f"prediction index {index} lies before the record")
+    final = (samples[1:] - pole * samples[:-1]) / (1 - pole)
+    values = final + (samples[:-1] - final) * pole ** (index - np.arange(samples.size - 1))
+    value = float(np.median(values))
+    return value, float(np.median(np.abs(values - value)))
+
+
 def pole_to_hz(pole, clock_hz=CLOCK_HZ):
     """Corner frequency of a sampled pole z = pole."""
     if not 0 < pole < 1:

@@ -99,6 +99,15 @@ SEARCH_POLE_BOUNDS = (0.9, 0.99)
 # by up to 160 uV. A first fit whose residual is above FIRST_FIT_RMS_V is dropped, the
 # record is run on by FIRST_EXTENSION_CYCLES, and its last cycles are fitted again, at
 # most FIRST_EXTENSIONS times. Clean records fit within 3.4 uV rms.
+#
+# A record can stay kicked through both run-ons: at tt, sample 3, kicks fell on cycles 34
+# to 104, the last fit left 14 uV rms, its free pole of 0.9489 moved every later
+# prediction, and the search erred by 126 uV. Such a record is read instead by the median
+# of the values that each pair of neighbouring cycles predicts with the array's own pole
+# (array_pole): a kick that decays with the pole moves only the pair that spans it. On a
+# recorded chain of that die, cycles 90 to 119 read this way gave the sample at cycle 240
+# within 0.5 uV, where a least-squares fit with the same pole was 40 uV off; the later
+# decisions then use the array's pole as well.
 FIRST_FIT_RMS_V = 5e-6
 FIRST_EXTENSION_CYCLES = 30
 FIRST_EXTENSIONS = 2
@@ -120,16 +129,25 @@ def first_prediction(samples, index):
     return value, pole, rms
 
 
-def clean_first_prediction(record, last_cycle, run_to, sample_cycle, progress=print):
+def clean_first_prediction(record, last_cycle, run_to, sample_cycle, kicked_pole, progress=print):
     """The first prediction from a record that is run on while its fit shows a kick.
 
-    record(first, last) gives VOUT at those cycles and run_to(cycle) runs on. Returns
-    (value, pole, rms, last cycle run).
+    record(first, last) gives VOUT at those cycles and run_to(cycle) runs on. A record
+    still kicked after the last run-on is read by the pairs' median with kicked_pole(), the
+    array's pole. Returns (value, pole, rms of the free-pole fit, last cycle run).
     """
     for extension in range(FIRST_EXTENSIONS + 1):
         fit_from = last_cycle - (SEARCH_CYCLES[0] - SEARCH_SKIP_CYCLES[0]) + 1
-        value, pole, rms = first_prediction(record(fit_from, last_cycle), sample_cycle - fit_from)
-        if rms <= FIRST_FIT_RMS_V or extension == FIRST_EXTENSIONS:
+        samples = record(fit_from, last_cycle)
+        value, pole, rms = first_prediction(samples, sample_cycle - fit_from)
+        if rms <= FIRST_FIT_RMS_V:
+            return value, pole, rms, last_cycle
+        if extension == FIRST_EXTENSIONS:
+            pole = kicked_pole()
+            value, spread = measure.predict_pairwise_median(samples, pole, sample_cycle - fit_from)
+            progress(f"first fit over cycles {fit_from} to {last_cycle} still leaves {1e6 * rms:.2f} uV rms, so "
+                     f"the pairs of cycles predict with the array pole {pole:.7f}, median "
+                     f"{1e3 * (value - decks.VCM_V):+.4f} mV from VCM, {1e6 * spread:.2f} uV median deviation")
             return value, pole, rms, last_cycle
         progress(f"first fit over cycles {fit_from} to {last_cycle} leaves {1e6 * rms:.2f} uV rms, "
                  f"so the record runs on {FIRST_EXTENSION_CYCLES} cycles")
@@ -177,7 +195,7 @@ def chained_trim(setup, progress=print, simulated=SEARCH_CYCLES, reference_v=Non
             if pole is None:
                 value, pole, rms, cycle = clean_first_prediction(
                     lambda start, stop: chain.output(range(start, stop + 1)), cycle, chain.run_to,
-                    first + wait - 1, progress)
+                    first + wait - 1, lambda: array_pole(setup), progress)
             else:
                 fit_from = first + SEARCH_SKIP_CYCLES[kind]
                 samples = chain.output(range(fit_from, cycle + 1))

@@ -258,7 +258,7 @@ def recovery(final, pole, cycles, kicks=()):
 def run_first(values, start=59):
     runs = []
     result = offset.clean_first_prediction(lambda first, last: values[first:last + 1], start, runs.append, 239,
-                                           progress=lambda line: None)
+                                           lambda: 0.95247, progress=lambda line: None)
     return result, runs
 
 
@@ -287,6 +287,20 @@ def test_extensions_are_bounded_by_count():
     (_, _, rms, last), runs = run_first(values)
     assert len(runs) == offset.FIRST_EXTENSIONS and last == 59 + offset.FIRST_EXTENSIONS * offset.FIRST_EXTENSION_CYCLES
     assert rms > offset.FIRST_FIT_RMS_V
+
+
+def test_record_kicked_to_the_end_is_read_by_the_pairs_median():
+    # kicks every few cycles up to cycle 110, as a recorded chain at tt showed
+    kicks = [(at, (-1) ** at * 40e-6) for at in range(34, 111, 7)]
+    values = recovery(0.9023, 0.95247, 240, kicks=kicks)
+    (value, pole, rms, last), runs = run_first(values)
+    assert runs == [89, 119] and last == 119
+    assert rms > offset.FIRST_FIT_RMS_V
+    assert pole == 0.95247
+    assert value == pytest.approx(values[239], abs=1e-6)
+    # a least-squares fit with the same pole over the same cycles lands further off
+    least_squares, _ = measure.predict_known_pole(values[90:120], 0.95247, 149)
+    assert abs(least_squares - values[239]) > 5 * abs(value - values[239])
 
 
 def test_garbled_first_record_fails():

@@ -173,7 +173,7 @@ At each decision the bench also reads VOUT where CLK falls, and VOUT 51 ns earli
 
 With `signoff sim signoff/impscf.toml trim --corner tt_27C_1v80 --samples 2` (commit 3adc832 with the trim_ctrl of commit e8f6e96), trim_ctrl drove codes 32, 16, 24, 28, 26 and 27 and ended on 26 with DONE high, as the search did, and every latched ABOVE agreed with VOUT. The closest decision was the sixth, with VOUT 52.3 µV above the threshold. At ff the codes were the same, and the closest decision was again the sixth, 28.9 µV above the threshold.
 
-On the other samples the bench does not simulate every cycle of the waits. Before the first decision it runs 60 cycles, fits the settling of cycles 30 to 59 with a free pole, and predicts the sample at cycle 240. At the search tolerance a few cycles of the railed recovery can take a kick of tens of µV, so a first fit that leaves more than 5 µV rms is dropped, and the chain runs on 30 cycles and fits its last 30 again, at most twice. Before each later decision it runs 16 cycles and predicts the sample at cycle 125 from cycles 2 to 15 with the pole from the first fit. A chain that changes code after 16 cycles has not settled, so each later prediction is corrected by what the chain had left at the code change against the tester's predicted VOUT there, decayed over the 125-cycle wait. `make trimfit` simulates this shortened chain and a chain with the tester's full waits on the same die, and compares each prediction with the full chain's sample. At seed 1 of the extracted core the largest difference was 1.29 µV at tt, 1.79 µV at ss and 0.83 µV at ff, and no decision changed.
+On the other samples the bench does not simulate every cycle of the waits. Before the first decision it runs 60 cycles, fits the settling of cycles 30 to 59 with a free pole, and predicts the sample at cycle 240. At the search tolerance a few cycles of the railed recovery can take a kick of tens of µV, so a first fit that leaves more than 5 µV rms is dropped, and the chain runs on 30 cycles and fits its last 30 again, at most twice. A record still kicked after the second run-on is read by the median of the values that each pair of neighbouring cycles predicts with the array's own pole, because a kick that decays with the pole moves only the pair that spans it, and the later decisions use that pole too. At tt, sample 3, kicks fell on cycles 34 to 104 of the search's first record; the free pole of the last fit, 0.9489, put the search 126 µV off the accurate reading at code 30 in the CI run of commit 6727d35, and the pairs' median put it 1.9 µV off at code 29 (`signoff sim`'s trim bench on that run's netlist and header, extracted core). Before each later decision it runs 16 cycles and predicts the sample at cycle 125 from cycles 2 to 15 with the pole from the first fit. A chain that changes code after 16 cycles has not settled, so each later prediction is corrected by what the chain had left at the code change against the tester's predicted VOUT there, decayed over the 125-cycle wait. `make trimfit` simulates this shortened chain and a chain with the tester's full waits on the same die, and compares each prediction with the full chain's sample. At seed 1 of the extracted core the largest difference was 1.29 µV at tt, 1.79 µV at ss and 0.83 µV at ff, and no decision changed.
 
 The bench then reads the chosen code at 27 °C and 1.8 V, and at 1.62 and 1.98 V and at −40 and 85 °C. Each reading, like that of code 32, is a run of its own at reltol 1e-4 that starts from VCM on every plate, runs 10 cycles and fits cycles 2 to 9 with the capacitor-ratio pole. Against the 12-cycle fit of cycles 3 to 11 that it replaced, the 10-cycle fit moved the 12 readings of seeds 10001 and 10002 at tt by at most 1.2 µV (`signoff sim signoff/impscf.toml trim --corner tt_27C_1v80 --samples 2 --seed 1`, extracted core), against the 0.1 mV that every reading carries from the time step. The untrimmed figure is the reading at code 32, and the trimmed figure is the largest of the five readings at the chosen code.
 

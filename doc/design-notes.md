@@ -569,4 +569,11 @@ Three changes of the bias are recorded above (the first change, the bulk of the 
 
 ## CI run on the changed bias
 
-The CI run of commit be24c30 failed two rows that had passed on the old bias, both on numerical kicks of the transient at its tolerance. At ff the trim-range sweep's last record, code 0, left 3.70 µV rms where every other code left at most 0.32 µV, and its reading lay about 50 µV below the line of codes 1 and 2, so the superposed step from code 15 to 16 came out 0.558 mV against the short bench's nominal 0.419 mV. The re-read of the sweep covers the first record only (Kicked first record of the trim-range sweep), and a re-read of the last code straight after itself would run on without a code change, which did not help the first record either. At tt, sample 3, the search's first record left 14.9 µV rms over cycles 30 to 59 and 30.7 µV after a run-on, so the first decision's correction of +22.9 µV stood for a kicked fit and the search ended 126 µV from the accurate reading at its chosen code. The trim-range sweep now reads again the two worst records whose fit leaves more than 0.5 µV rms, after the last code, and steps to the neighbouring code first when the kicked code is the last one, so that every re-read settles from a code change; the cleaner record is kept (`tests/test_offset.py`). With it, `signoff sim signoff/impscf.toml trimrange --corner ff_85C_1v98` read code 0 again after code 1 (0.01 µV rms) and gave 13.1996 and 12.9892 mV and a largest step of 0.4205 mV, against the nominal short bench's 0.4190 mV, and the run at tt read every code once and gave the CI run's figures to the last digit (13.4415, 13.1829 and 0.4340 mV). The search still needs a first decision that survives a kicked record, for example fits with the array's own pole in place of a free one, and that was not done. CI was not run again.
+The CI run of commit be24c30 failed two rows that had passed on the old bias, both on numerical kicks of the transient at its tolerance. At ff the trim-range sweep's last record, code 0, left 3.70 µV rms where every other code left at most 0.32 µV, and its reading lay about 50 µV below the line of codes 1 and 2, so the superposed step from code 15 to 16 came out 0.558 mV against the short bench's nominal 0.419 mV. The re-read of the sweep covers the first record only (Kicked first record of the trim-range sweep), and a re-read of the last code straight after itself would run on without a code change, which did not help the first record either. At tt, sample 3, the search's first record left 14.9 µV rms over cycles 30 to 59 and 30.7 µV after a run-on, so the first decision's correction of +22.9 µV stood for a kicked fit and the search ended 126 µV from the accurate reading at its chosen code. The trim-range sweep now reads again the two worst records whose fit leaves more than 0.5 µV rms, after the last code, and steps to the neighbouring code first when the kicked code is the last one, so that every re-read settles from a code change; the cleaner record is kept (`tests/test_offset.py`). With it, `signoff sim signoff/impscf.toml trimrange --corner ff_85C_1v98` read code 0 again after code 1 (0.01 µV rms) and gave 13.1996 and 12.9892 mV and a largest step of 0.4205 mV, against the nominal short bench's 0.4190 mV, and the run at tt read every code once and gave the CI run's figures to the last digit (13.4415, 13.1829 and 0.4340 mV). The search still needed a first decision that survives a kicked record (Search on a record kicked through its run-ons).
+
+## Search on a record kicked through its run-ons
+
+In the CI run of commit 6727d35, tt, sample 3 failed `trim_search_error` again with 126.4 µV. Its first record left 14.9, 30.7 and 14.5 µV rms over cycles 30 to 59, 60 to 89 and 90 to 119, so both run-ons ended on a kicked fit, whose free pole of 0.94894 also set every later decision's prediction. A chain of the same die at code 32, recorded for 250 cycles at the search tolerance, showed kicks on single cycles from 34 to 104 and a clean settling from cycle 108 with a ratio of 0.95248 from cycle to cycle. The value at cycle 240 was +1.0632 mV. Least-squares fits with the array's pole (0.9524623) over the three windows predicted +0.950, +0.816 and +1.024 mV, and free-pole fits +1.252, +0.447 and +1.012 mV. A kick that decays with the pole changes only the value that the pair of cycles spanning it predicts, so the median over the pairs of a window predicted +1.0753, +1.0681 and +1.0637 mV.
+
+A first record that is still kicked after the second run-on is now read by that median with the array's pole, and the later decisions use the array's pole as well. Clean records and records cleaned by a run-on are fitted as before, because on clean records the capacitor-ratio pole missed the 240th cycle by 30 to 38 µV (Kicked first record of the search). On the CI run's netlist and header, `python3 benches/trim.py` run as signoff runs it gave a first prediction of +1.0637 mV (0.19 µV median deviation over the pairs), a correction of −64.0 µV and code 29, whose accurate reading is −0.1416 mV, with a search error of 1.9 µV (at code 30 the search read 5.2 µV off). The test `test_record_kicked_to_the_end_is_read_by_the_pairs_median` in `tests/test_offset.py` plants kicks every seven cycles up to cycle 110.
+
