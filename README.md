@@ -79,7 +79,7 @@ The extraction adds about 4.4 fF of edge capacitance to every MIM unit and a few
 
 ## Results
 
-The circuit changed after the run below: impscf_bias got its larger constant-gm core and degenerated mirrors, and impscf_ota was redrawn common-centroid (see Trim window over mismatch). The CI run of that circuit, commit be24c30 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-25), passed `signoff/core.toml` and failed `signoff/impscf.toml` on three rows and one fault. `trim_step` read 0.558 mV at ff, because the trim-range sweep's last record (code 0) took a numerical kick and its fit left 3.70 µV rms, where the nominal short bench reads 0.419 mV. The sweep now reads such a record again after a code change and read 0.4205 mV there in a `signoff sim` run. `trim_search_error` read 126.4 µV on sample 3 at tt, whose first search record stayed kicked after two run-ons (30.7 µV rms). `trim_step_mismatch` read 0.5028 mV on sample 10 at ss, as `make trimwindow` found, and stands in `signoff/pending`. The planted fault of the quarter-length nulling resistor did not apply to the redrawn layout script and has since been written against it (caught at 39.97° by `signoff sim signoff/impscf.toml loop1 --corner tt_27C_1v80` with the patch applied). Every other row was met. The table below is therefore still that of the earlier circuit, and CI has not been run again.
+The circuit changed after the run below: impscf_bias got its larger constant-gm core and degenerated mirrors, and impscf_ota was redrawn common-centroid (see Trim window over mismatch). The CI run of that circuit, commit be24c30 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-25), passed `signoff/core.toml` and failed `signoff/impscf.toml` on three rows and one fault. `trim_step` read 0.558 mV at ff, because the trim-range sweep's last record (code 0) took a numerical kick and its fit left 3.70 µV rms, where the nominal short bench reads 0.419 mV. The sweep now reads such a record again after a code change and read 0.4205 mV there in a `signoff sim` run. `trim_search_error` read 126.4 µV on sample 3 at tt, whose first search record stayed kicked after two run-ons (30.7 µV rms). `trim_step_mismatch` read 0.5028 mV on sample 10 at ss, as `make trimwindow` found, and stands in `signoff/pending`. The planted fault of the quarter-length nulling resistor did not apply to the redrawn layout script and has since been written against it (caught at 39.97° by `signoff sim signoff/impscf.toml loop1 --corner tt_27C_1v80` with the patch applied). Every other row was met. The CI run of commit 6727d35 (the same way, 2026-12-25) then failed only `trim_search_error` at 126.38 µV on that sample, with every planted fault caught. The search now reads a first record that stays kicked through both run-ons by the median of its cycle pairs (see Production trim), and the CI run of commit 366316b (the same way, 2026-12-26) was green: SIGNOFF PASS core, and SIGNOFF OPEN impscf with 26 of 27 rows met, every planted fault caught and `trim_step_mismatch` open as `signoff/pending` lists it. That run shared the machine with three layout builds (load average 10 to 11 on 8 cores), so its wall time of 2476 s and its bench seconds (17,426 s, against 11,239 s in the run of commit 6727d35 on the same benches) are not cost figures. The table below is still that of the earlier circuit.
 
 Every figure below comes from the CI run of commit 9d2afbe (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 8 cores, green in 1647 s: SIGNOFF PASS core and SIGNOFF PASS impscf with all 20 locked rows and the project's own rows met, and the five planted faults caught), at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). "Extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics, which stay undrawn as the architecture's Layout section sets out. signoff's own table calls these runs "schematic", because it names a run after its least-drawn netlist.
 
