@@ -49,7 +49,8 @@ injection: gds
 	signoff extract signoff/core.toml impscf_ota impscf_sc
 	$(PYTHON) scripts/injection_bench.py
 
-crossings:
+crossings: gds
+	signoff extract signoff/core.toml impscf_ota impscf_sc
 	$(PYTHON) scripts/crossings.py
 
 # trim window over mismatch: the short bench on 100 draws a corner, trimrange on 8 of them

@@ -17,9 +17,12 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from impscf import decks  # noqa: E402
 CONFIG = "crossings/impscf_crossings.toml"
 OUT = ROOT / "build" / "crossings"
-SLOTS = 2
+SLOTS = max(1, min(int(os.environ.get("CROSSINGS_SLOTS", "2")), os.cpu_count() or 1))
 
 CROSSINGS = [
     "ss_85C_1v62", "ff_m40C_1v98", "ff_85C_1v62", "sf_m40C_1v62", "sf_85C_1v98",
@@ -74,6 +77,24 @@ def plan():
 def load_rows():
     with open(ROOT / CONFIG, "rb") as handle:
         return {row["name"]: row for row in tomllib.load(handle)["spec"]}
+
+
+def netlist_source():
+    """Which cells the configuration simulates from their extraction and which from the schematic."""
+    with open(ROOT / CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    cells = config["library"]["cells"]
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    unknown = [name for name in drawn if name not in cells]
+    if unknown:
+        raise SystemExit(f"error: {CONFIG} gives a layout to cells it does not list: {', '.join(unknown)}")
+    undrawn = [name for name in cells if name not in drawn]
+    parts = []
+    if drawn:
+        parts.append(f"the extracted layout of {', '.join(drawn)}")
+    if undrawn:
+        parts.append(f"the schematic of {', '.join(undrawn)}")
+    return " and ".join(parts)
 
 
 def limit_text(row):
@@ -203,8 +224,8 @@ def clock_of(stamp):
 
 
 def run_lines(jobs):
-    """When each job ran, and whether its impscf_sc netlist still had the estimated loads."""
-    lines = ["| Run | Started | Finished | Exit | impscf_sc netlist |", "|---|---|---|---|---|"]
+    """When each job ran, and which cells its netlist took from their extraction."""
+    lines = ["| Run | Started | Finished | Exit | Netlist |", "|---|---|---|---|---|"]
     for job in jobs:
         files = [path for path in (job.folder / "spec").rglob("*") if path.is_file()] if job.folder.exists() else []
         if not files:
@@ -213,10 +234,11 @@ def run_lines(jobs):
         stamps = [path.stat().st_mtime for path in files]
         states = set()
         for netlist in (job.folder / "spec").rglob("cells.spice"):
-            text = netlist.read_text(errors="replace")
-            if re.search(r"(?im)^\.subckt impscf_sc\b", text):
-                states.add("estimated loads" if re.search(r"(?m)^CBP_", text) else "no estimated loads")
-        state = ", ".join(sorted(states)) or "not included"
+            try:
+                states.add(decks.netlist_source(netlist.read_text(errors="replace")))
+            except ValueError as error:
+                states.add(f"unreadable: {error}")
+        state = "; ".join(sorted(states)) or "not included"
         exit_text = "stopped" if job.stopped else str(job.returncode)
         lines.append(f"| {job.name} | {clock_of(min(stamps))} | {clock_of(max(stamps))} | {exit_text} | {state} |")
     return lines
@@ -234,9 +256,9 @@ def write_report(jobs, rows, started_at, cells_before, cells_after, wall, cpu):
     lines, samples, failures = table_lines(jobs, rows)
     changed = [name for name in cells_before if cells_after.get(name) != cells_before[name]]
     text = ["# impscf crossings", "",
-            f"Every figure is from the schematic (cells/*.spice as it stood when each run started), simulated by "
-            f"`signoff sim {CONFIG}` one bench and one corner a run. The Runs table gives the time of each run and "
-            f"whether impscf_sc still carried its estimated wire and bottom-plate loads. The run started at "
+            f"Every figure is from {netlist_source()} (cells/*.spice and build/extracted as they stood when each "
+            f"run started), simulated by `signoff sim {CONFIG}` one bench and one corner a run. The Runs table "
+            f"gives the time of each run. The run started at "
             f"{started_at} UTC and took {wall / 60:.1f} min of wall time and {cpu / 60:.1f} min of CPU time.", ""]
     if changed:
         text += [f"Note that these cell files changed while the run went on, so some runs saw the old and some the "
@@ -278,7 +300,7 @@ def main():
         return 2
     started_at = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M")
     cells_before = cell_digests()
-    print(f"{len(jobs)} signoff runs of {CONFIG}, {SLOTS} at once, on the schematic", flush=True)
+    print(f"{len(jobs)} signoff runs of {CONFIG}, {SLOTS} at once, on {netlist_source()}", flush=True)
 
     # run every job, then tabulate even after an interrupt
     signal.signal(signal.SIGTERM, signal.default_int_handler)
