@@ -1,5 +1,6 @@
 * OTA and switch network held in one phase
 .include ../cells/impscf_trimdac.spice
+.include ../cells/impscf_wires.spice
 
 * supply and reference
 VDD vdd 0 {vdd}
@@ -31,8 +32,7 @@ xbias vdd vss vcm ib it impscf_bias
 xota vx vcm oa ib it trim5 trim4 trim3 trim2 trim1 trim0 vdd vss impscf_ota
 xsc vin vcm vx vout p1 p1b p1d p1db p2 p2b p2d p2db vdd vss impscf_sc
 CLOAD vout 0 2p
-cwire_vx vx 0 10f
-cwire_vout vout 0 25f
+xwires vx vout vin ib it p1 p1b p1d p1db p2 p2b p2d p2db vss impscf_wires
 
 * loop break at the OTA output, both sides loaded
 VPROBE oa vout dc 0 ac 1

@@ -27,6 +27,7 @@ DECK = """* impscf OTA noise in the phase 1 network
 .include {header}
 .include {netlist}
 {trimdac}
+.include {wires}
 * KLU breaks .noise, so the default sparse solver is kept.
 * ngspice puts gmin across every junction, and the ten or so on VX and b add up to
 * a 100 Gohm leak that lifts the noise gain below 10 Hz, so gmin is lowered.
@@ -64,8 +65,7 @@ xbias vdd vss vcm ib it impscf_bias
 xota vx inp vout ib it trim5 trim4 trim3 trim2 trim1 trim0 vdd vss impscf_ota
 xsc vin vcm vx vout p1 p1b p1d p1db p2 p2b p2d p2db vdd vss impscf_sc
 CLOAD vout 0 2p
-cwire_vx vx 0 10f
-cwire_vout vout 0 25f
+xwires vx vout vin ib it p1 p1b p1d p1db p2 p2b p2d p2db vss impscf_wires
 
 * noise input in series with the OTA's non-inverting input
 VNS inp vcm dc 0 ac 1
@@ -183,6 +183,7 @@ def main():
         header=header.resolve(),
         netlist=netlist.resolve(),
         trimdac=trimdac_include(netlist),
+        wires=ROOT / "cells" / "impscf_wires.spice",
         vcm=VCM_V,
         c2_sum=capacitance_sum(units["C2"]),
         c3_sum=capacitance_sum(units["C3"]),

@@ -1,5 +1,6 @@
 * impscf 2 kHz sine through 10 kohm
 .include ../cells/impscf.spice
+.include ../cells/impscf_wires.spice
 
 .param period={1/256k} clock_delay=1u
 .param settle_cycles=8 measure_cycles=128
@@ -27,6 +28,7 @@ VT0 trim0 0 0
 
 XDUT vdd vss vin vcm vout clk trim5 trim4 trim3 trim2 trim1 trim0 impscf
 CLOAD vout 0 2p
+XWIRES xdut.vx vout vin xdut.ib xdut.it xdut.p1 xdut.p1b xdut.p1d xdut.p1db xdut.p2 xdut.p2b xdut.p2d xdut.p2db vss impscf_wires
 
 * Start VOUT where the ideal filter's steady state puts it before the first sample,
 * 0.2 V * |H| * sin(arg H - pi/128) = +100 mV, so little of the start-up settling is left

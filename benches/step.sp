@@ -1,5 +1,6 @@
 * impscf step response through 10 kohm
 .include ../cells/impscf.spice
+.include ../cells/impscf_wires.spice
 
 .param period={1/256k} clock_delay=1u
 .param cycles_before=30 cycles_after=60
@@ -28,6 +29,7 @@ VT0 trim0 0 0
 
 XDUT vdd vss vin vcm vout clk trim5 trim4 trim3 trim2 trim1 trim0 impscf
 CLOAD vout 0 2p
+XWIRES xdut.vx vout vin xdut.ib xdut.it xdut.p1 xdut.p1b xdut.p1d xdut.p1db xdut.p2 xdut.p2b xdut.p2d xdut.p2db vss impscf_wires
 
 .ic v(vout)=0.9 v(xdut.vx)=0.9 v(xdut.xsc.b)=0.9 v(xdut.xsc.a2)=0.9 v(xdut.xsc.a3)=0.9
 

@@ -97,6 +97,10 @@ def trim_sources(code):
     return "\n".join(lines)
 
 
+# wire loads of the macro on the nets between the cells
+WIRES = ("XWIRES xdut.vx vout vin xdut.ib xdut.it xdut.p1 xdut.p1b xdut.p1d xdut.p1db xdut.p2 xdut.p2b xdut.p2d "
+         "xdut.p2db vss impscf_wires")
+
 ACCURATE_RELTOL = 1e-4
 SEARCH_RELTOL = 1e-3
 
@@ -112,6 +116,7 @@ def channel(setup, vin="VINSRC vin_src 0 0.9", code=32, initial=None, title="imp
 {setup.header}
 {setup.netlist}
 .include {ROOT / 'cells' / 'impscf.spice'}
+.include {ROOT / 'cells' / 'impscf_wires.spice'}
 VDD vdd 0 {{vdd}}
 VSS vss 0 0
 VCMSRC vcm_src 0 {VCM_V}
@@ -123,6 +128,7 @@ RIN vin_src vin 10k
 {trim or trim_sources(code)}
 XDUT vdd vss vin vcm vout clk trim5 trim4 trim3 trim2 trim1 trim0 impscf
 CLOAD vout 0 2p
+{WIRES}
 .ic {ic}
 .options klu reltol={reltol:g}
 """
