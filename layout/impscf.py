@@ -1,0 +1,271 @@
+# impscf macro
+
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from primitives import LABEL, LAYER, PIN, ROOT, hwire, rect, square, via, vwire  # noqa: E402
+
+GDS = ROOT / "build" / "gds"
+LEF = ROOT / "build" / "lef"
+
+# Cell origins in the macro. impscf_sc is turned a quarter left, so that VX, VOUT and its
+# supplies leave its lower edge and the phase buses run up its right side.
+OTA = (3.0, 3.0)
+SC_BOTTOM = 175.0
+SC_VX_X = OTA[0] + 133.0
+SC = (SC_VX_X + 39.58, SC_BOTTOM + 51.7)
+BIAS = (OTA[0] + 265.0, OTA[1])
+BIAS_SIZE = (120.0, 120.0)
+CLKGEN = (SC[0] + 22.0, SC[1] - 20.0)
+CLKGEN_SIZE = (60.0, 40.0)
+
+# channel between impscf_ota and impscf_sc
+RAIL_VDD = (OTA[1] + 154.0, OTA[1] + 157.0)
+RAIL_VSS = (OTA[1] + 158.6, OTA[1] + 161.6)
+VCM_Y = OTA[1] + 156.5
+VOUT_Y = OTA[1] + 164.5
+VIN_Y = SC[1] - 43.0
+
+WIDTH = BIAS[0] + BIAS_SIZE[0] + 4.0
+HEIGHT = SC_BOTTOM + 103.4 + 3.0
+
+# via4 and met5 sizes
+VIA4, MET4_PAD, MET5_PAD = 0.8, 1.2, 1.6
+
+top = gdstk.Cell("impscf")
+pins = []
+
+
+def ota(x, y):
+    return OTA[0] + x, OTA[1] + y
+
+
+def sc(x, y):
+    """A point of impscf_sc in the macro."""
+    return SC[0] - y, SC[1] + x
+
+
+def power_via(x, y, bottom="met3"):
+    """Via stack from met3 or met4 up to a met5 rail."""
+    if bottom == "met3":
+        square(top, "met3", x, y, 0.5)
+        square(top, "via3", x, y, 0.2)
+    rect(top, "met4", x - MET4_PAD / 2, y - MET4_PAD / 2, x + MET4_PAD / 2, y + MET4_PAD / 2)
+    square(top, "via4", x, y, VIA4)
+    rect(top, "met5", x - MET5_PAD / 2, y - MET5_PAD / 2, x + MET5_PAD / 2, y + MET5_PAD / 2)
+
+
+def pin(net, layer, x0, y0, x1, y1, use="SIGNAL", direction="INPUT"):
+    """A pin at the macro's edge: metal, pin shape and label, remembered for the LEF."""
+    rect(top, layer, x0, y0, x1, y1)
+    top.add(gdstk.rectangle((x0, y0), (x1, y1), *PIN[layer]))
+    top.add(gdstk.Label(net, ((x0 + x1) / 2, (y0 + y1) / 2), layer=LABEL[layer][0], texttype=LABEL[layer][1]))
+    pins.append({"net": net, "layer": layer, "box": (x0, y0, x1, y1), "use": use, "direction": direction})
+
+
+def read_cell(name):
+    path = GDS / f"{name}.gds"
+    if not path.exists():
+        return None
+    library = gdstk.read_gds(str(path))
+    cells = [cell for cell in library.top_level() if cell.name == name]
+    if len(cells) != 1:
+        raise SystemExit(f"{path.name} holds no top cell named {name}")
+    return cells[0]
+
+
+# ---------------------------------------------------------------- cells
+def place_cells():
+    for name, origin, rotation in (("impscf_ota", OTA, 0.0), ("impscf_sc", SC, math.pi / 2)):
+        cell = read_cell(name)
+        if cell is None:
+            raise SystemExit(f"build/gds/{name}.gds is missing; run make gds first")
+        top.add(gdstk.Reference(cell, origin, rotation=rotation))
+        print(f"placed {name} at ({origin[0]:.2f}, {origin[1]:.2f})")
+    for name, origin, size in (("impscf_bias", BIAS, BIAS_SIZE), ("impscf_clkgen", CLKGEN, CLKGEN_SIZE)):
+        cell = read_cell(name)
+        if cell is None:
+            print(f"build/gds/{name}.gds is missing; its {size[0]:.0f} x {size[1]:.0f} um frame stays empty")
+            continue
+        top.add(gdstk.Reference(cell, origin))
+        print(f"placed {name} at ({origin[0]:.2f}, {origin[1]:.2f})")
+
+
+# ---------------------------------------------------------------- supplies
+def supplies():
+    for rail in (RAIL_VDD, RAIL_VSS):
+        rect(top, "met5", 0.0, rail[0], WIDTH, rail[1])
+    vdd_y, vss_y = sum(RAIL_VDD) / 2, sum(RAIL_VSS) / 2
+    for net, rail in (("VDD", RAIL_VDD), ("VSS", RAIL_VSS)):
+        pin(net, "met5", 0.0, rail[0], 2.0, rail[1], use="POWER" if net == "VDD" else "GROUND", direction="INOUT")
+        pin(net, "met5", WIDTH - 2.0, rail[0], WIDTH, rail[1], use="POWER" if net == "VDD" else "GROUND",
+            direction="INOUT")
+
+    # OTA spines up to the rails
+    for net, x, y in (("VDD", 243.5, vdd_y), ("VSS", 237.5, vss_y)):
+        xs, _ = ota(x, 0.0)
+        vwire(top, "met3", xs, ota(0.0, 155.0)[1], y, 0.4)
+        power_via(xs, y)
+
+    # impscf_sc strips: via3 at the cell's edge, met4 down to the rails
+    for net, strip, y in (("VDD", (-6.25, -5.7), vdd_y), ("VSS", (-8.5, -6.75), vss_y)):
+        x, _ = sc(0.0, sum(strip) / 2)
+        edge = SC_BOTTOM + 0.4
+        square(top, "via3", x, edge, 0.2)
+        square(top, "met4", x, edge, 0.4)
+        vwire(top, "met4", x, y, edge + 0.2, 0.6)
+        power_via(x, y, "met4")
+
+
+# ---------------------------------------------------------------- summing node
+def summing_node():
+    # VX on met4 straight down from the array's port to the OTA's INN track
+    inn_y = ota(0.0, 126.6)[1]
+    vwire(top, "met4", SC_VX_X, inn_y - 0.2, SC_BOTTOM + 0.5, 0.6)
+    via(top, SC_VX_X, inn_y, "met2", "met4")
+    hwire(top, "met2", SC_VX_X, ota(137.1, 0.0)[0], inn_y, 0.3)
+
+    # VSS guards either side of VX, joined to the VSS rail
+    for side in (-1, 1):
+        x = SC_VX_X + side * 1.8
+        vwire(top, "met4", x, inn_y + 1.0, SC_BOTTOM - 0.5, 0.6)
+        y = sum(RAIL_VSS) / 2
+        power_via(x, y, "met4")
+    print("VX routed between VSS guards")
+
+
+# ---------------------------------------------------------------- signals
+def signals():
+    # VCM: from the array's bus down to the channel, to INP, and out to the right edge
+    vcm_x, vcm_top = sc(-37.37, -3.0)
+    rect(top, "met1", vcm_x - 0.15, VCM_Y - 0.2, vcm_x + 0.15, vcm_top + 0.3)
+    via(top, vcm_x, VCM_Y, "met1", "met2")
+    inp_x, inp_y = ota(136.8, 127.2)
+    riser = SC_VX_X + 2.6
+    hwire(top, "met2", riser - 0.2, WIDTH, VCM_Y, 0.3)
+    via(top, riser, VCM_Y, "met2", "met3")
+    vwire(top, "met3", riser, inp_y, VCM_Y, 0.4)
+    via(top, riser, inp_y, "met2", "met3")
+    hwire(top, "met2", riser, inp_x + 0.3, inp_y, 0.3)
+    pin("VCM", "met2", WIDTH - 2.0, VCM_Y - 0.15, WIDTH, VCM_Y + 0.15)
+
+    # VOUT: OUT spine up to the channel, to the array's port and out to the right edge
+    out_x, _ = ota(236.0, 0.0)
+    vwire(top, "met3", out_x, ota(0.0, 155.0)[1], VOUT_Y + 0.3, 0.4)
+    port_x, _ = sc(0.0, 18.94)
+    vwire(top, "met3", port_x, VOUT_Y - 0.3, SC_BOTTOM + 0.4, 0.6)
+    hwire(top, "met3", port_x - 0.3, WIDTH, VOUT_Y, 0.6)
+    pin("VOUT", "met3", WIDTH - 2.0, VOUT_Y - 0.3, WIDTH, VOUT_Y + 0.3, direction="OUTPUT")
+
+    # VIN: off the array's bus through the switch row on met2 and out to the right edge
+    vin_x, vin_y = sc(-43.0, -2.2)
+    via(top, vin_x, vin_y, "met1", "met2")
+    hwire(top, "met2", vin_x, WIDTH, vin_y, 0.3)
+    pin("VIN", "met2", WIDTH - 2.0, vin_y - 0.15, WIDTH, vin_y + 0.15)
+
+
+# ---------------------------------------------------------------- trim code
+# Each bit's B track (TRIM5's S track) is picked up by a met3 riser between the
+# steering cell's own risers, and runs out to the left edge on met4.
+TRIM_TRACKS = {"TRIM0": (54.0, 104.6), "TRIM1": (75.0, 104.6), "TRIM2": (96.0, 104.6), "TRIM3": (117.0, 104.6),
+               "TRIM4": (138.0, 104.6), "TRIM5": (62.0, 105.15)}
+TRIM_ORDER = ["TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM5", "TRIM0"]
+
+
+def trim():
+    for index, net in enumerate(TRIM_ORDER):
+        x, y = ota(*TRIM_TRACKS[net])
+        jog = ota(0.0, 117.5 + 1.5 * index)[1]
+        via(top, x, y, "met2", "met3")
+        vwire(top, "met3", x, y, jog, 0.4)
+        via(top, x, jog, "met3", "met4")
+        hwire(top, "met4", 0.0, x, jog, 0.4)
+        pin(net, "met4", 0.0, jog - 0.2, 2.0, jog + 0.2)
+
+
+# ---------------------------------------------------------------- abstract
+LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3", "met4": "met4", "met5": "met5"}
+KEEPOUT = 0.5
+
+
+def rectangles(box, holes):
+    """Splits a box less some rectangles into rectangles, slab by slab in y."""
+    x0, y0, x1, y1 = box
+    cuts = sorted({y0, y1, *(y for hole in holes for y in (hole[1], hole[3]) if y0 < y < y1)})
+    slabs = []
+    for low, high in zip(cuts, cuts[1:]):
+        blocked = sorted((hole[0], hole[2]) for hole in holes if hole[1] < high and hole[3] > low)
+        spans, start = [], x0
+        for left, right in blocked:
+            if left > start:
+                spans.append((start, left))
+            start = max(start, right)
+        if start < x1:
+            spans.append((start, x1))
+        slabs.append((low, high, spans))
+
+    # join slabs with the same spans
+    merged = []
+    for low, high, spans in slabs:
+        if merged and merged[-1][2] == spans and merged[-1][1] == low:
+            merged[-1] = (merged[-1][0], high, spans)
+        else:
+            merged.append((low, high, spans))
+    return [(left, low, right, high) for low, high, spans in merged for left, right in spans]
+
+
+def keepout(box):
+    """The strip of a pin that the obstruction leaves open: the pin itself and its sides along the edge."""
+    x0, y0, x1, y1 = box
+    if x0 <= 0.0 or x1 >= WIDTH:
+        return (x0, y0 - KEEPOUT, x1, y1 + KEEPOUT)
+    return (x0 - KEEPOUT, y0, x1 + KEEPOUT, y1)
+
+
+def write_lef(path):
+    used = {layer for layer in LEF_LAYERS if top.get_polygons(layer=LAYER[layer][0], datatype=LAYER[layer][1])}
+    lines = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', "", "MACRO impscf",
+             "  CLASS BLOCK ;", "  FOREIGN impscf 0 0 ;", "  ORIGIN 0 0 ;", f"  SIZE {WIDTH:.3f} BY {HEIGHT:.3f} ;"]
+    for net in dict.fromkeys(entry["net"] for entry in pins):
+        entries = [entry for entry in pins if entry["net"] == net]
+        lines += [f"  PIN {net}", f"    DIRECTION {entries[0]['direction']} ;", f"    USE {entries[0]['use']} ;"]
+        for entry in entries:
+            x0, y0, x1, y1 = entry["box"]
+            lines += ["    PORT", f"      LAYER {LEF_LAYERS[entry['layer']]} ;",
+                      f"        RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;", "    END"]
+        lines.append(f"  END {net}")
+    lines.append("  OBS")
+    for layer in LEF_LAYERS:
+        if layer not in used:
+            continue
+        holes = [keepout(entry["box"]) for entry in pins if entry["layer"] == layer]
+        lines.append(f"    LAYER {LEF_LAYERS[layer]} ;")
+        for x0, y0, x1, y1 in rectangles((0.0, 0.0, WIDTH, HEIGHT), holes):
+            lines.append(f"      RECT {x0:.3f} {y0:.3f} {x1:.3f} {y1:.3f} ;")
+    lines += ["  END", "END impscf", "", "END LIBRARY"]
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    print(f"wrote {path.relative_to(ROOT)}, {len(pins)} pin shapes of {len(set(e['net'] for e in pins))} pins")
+
+
+def main():
+    place_cells()
+    supplies()
+    summing_node()
+    signals()
+    trim()
+    library = gdstk.Library("impscf", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    out = GDS / "impscf.gds"
+    library.write_gds(str(out))
+    print(f"wrote {out.relative_to(ROOT)}, {WIDTH:.1f} x {HEIGHT:.1f} um")
+    write_lef(LEF / "impscf.lef")
+
+
+if __name__ == "__main__":
+    main()
