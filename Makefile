@@ -8,7 +8,7 @@ SEED ?= 1
 DRAWS ?= 50
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock ota injection trimfit dacunit crossings times response biascurrents trimwindow scalesensitivity
+.PHONY: all tables sim trim gds macro layout plots test pytest signoff pending switches clock ota injection trimfit dacunit crossings times response biascurrents trimwindow scalesensitivity
 
 all: test
 
@@ -26,13 +26,19 @@ gds:
 	$(PYTHON) layout/impscf_ota.py
 	$(PYTHON) layout/impscf_sc.py
 
-layout: gds
+# hard macro, assembled from the cells' GDS
+macro: gds
+	$(PYTHON) layout/impscf.py
+
+layout: macro
 	signoff run signoff/core.toml
+	signoff run signoff/impscf_macro.toml
 	signoff sim signoff/impscf.toml step loop1 loop2 --corner tt_27C_1v80
 
-plots: gds
+plots: macro
 	$(PYTHON) layout/plot.py build/gds/impscf_ota.gds doc/img/impscf_ota_layout.png
 	$(PYTHON) layout/plot.py build/gds/impscf_sc.gds doc/img/impscf_sc_layout.png
+	$(PYTHON) layout/plot.py build/gds/impscf.gds doc/img/impscf_layout.png
 
 # design benches outside CI
 switches: gds
@@ -84,7 +90,7 @@ response: gds
 # tests and sign-off
 # Each part prints its own wall time, so the CI log gives the cost of every part.
 test:
-	@for part in gds pytest signoff pending times; do \
+	@for part in gds macro pytest signoff pending times; do \
 		started=$$(date +%s); \
 		$(MAKE) --no-print-directory $$part || exit 1; \
 		echo "make $$part took $$(( $$(date +%s) - started )) s"; \
