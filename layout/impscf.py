@@ -19,10 +19,8 @@ OTA = (3.0, 3.0)
 SC_BOTTOM = 175.0
 SC_VX_X = OTA[0] + 133.0
 SC = (SC_VX_X + 39.58, SC_BOTTOM + 51.7)
-BIAS = (OTA[0] + 265.0, OTA[1])
-BIAS_SIZE = (120.0, 120.0)
-CLKGEN = (SC[0] + 22.0, SC[1] - 20.0)
-CLKGEN_SIZE = (60.0, 40.0)
+BIAS_LEFT = OTA[0] + 265.0
+CLKGEN_LEFT = SC[0] + 14.7
 
 # channel between impscf_ota and impscf_sc
 RAIL_VDD = (OTA[1] + 154.0, OTA[1] + 157.0)
@@ -31,7 +29,11 @@ VCM_Y = OTA[1] + 156.5
 VOUT_Y = OTA[1] + 164.5
 VIN_Y = SC[1] - 43.0
 
-WIDTH = BIAS[0] + BIAS_SIZE[0] + 4.0
+# IT, VCM and IB run down the lane between impscf_ota and impscf_bias
+IT_Y = OTA[1] + 99.0
+LANE = {"IT": BIAS_LEFT - 4.4, "VCM": BIAS_LEFT - 3.4, "IB": BIAS_LEFT - 2.4}
+
+WIDTH = BIAS_LEFT + 126.0
 HEIGHT = SC_BOTTOM + 103.4 + 3.0
 
 # via4 and met5 sizes
@@ -80,20 +82,45 @@ def read_cell(name):
 
 
 # ---------------------------------------------------------------- cells
-def place_cells():
-    for name, origin, rotation in (("impscf_ota", OTA, 0.0), ("impscf_sc", SC, math.pi / 2)):
-        cell = read_cell(name)
-        if cell is None:
+class Placed:
+    """A cell placed in the macro by a quarter turn and an optional flip of y, as in GDS."""
+
+    def __init__(self, name, origin, turns=0, flip=False):
+        self.cell = read_cell(name)
+        if self.cell is None:
             raise SystemExit(f"build/gds/{name}.gds is missing; run make gds first")
-        top.add(gdstk.Reference(cell, origin, rotation=rotation))
+        self.name, self.origin, self.turns, self.flip = name, origin, turns, flip
+        top.add(gdstk.Reference(self.cell, origin, rotation=turns * math.pi / 2, x_reflection=flip))
         print(f"placed {name} at ({origin[0]:.2f}, {origin[1]:.2f})")
-    for name, origin, size in (("impscf_bias", BIAS, BIAS_SIZE), ("impscf_clkgen", CLKGEN, CLKGEN_SIZE)):
-        cell = read_cell(name)
-        if cell is None:
-            print(f"build/gds/{name}.gds is missing; its {size[0]:.0f} x {size[1]:.0f} um frame stays empty")
-            continue
-        top.add(gdstk.Reference(cell, origin))
-        print(f"placed {name} at ({origin[0]:.2f}, {origin[1]:.2f})")
+
+    def point(self, x, y):
+        if self.flip:
+            y = -y
+        for _ in range(self.turns % 4):
+            x, y = -y, x
+        return self.origin[0] + x, self.origin[1] + y
+
+    def port(self, net):
+        found = [label for label in self.cell.labels if label.text == net]
+        if len(found) != 1:
+            raise SystemExit(f"{self.name} has {len(found)} labels {net}, not one")
+        return self.point(*found[0].origin)
+
+
+def place_cells():
+    Placed("impscf_ota", OTA)
+    Placed("impscf_sc", SC, turns=1)
+
+    # impscf_bias flipped, so that its pins face impscf_ota
+    bias = read_cell("impscf_bias")
+    (_, _), (right, _) = bias.bounding_box()
+    placed = {"bias": Placed("impscf_bias", (BIAS_LEFT + right, OTA[1]), turns=2, flip=True)}
+
+    # impscf_clkgen a quarter left, so that its phase pins face the array's buses
+    clkgen = read_cell("impscf_clkgen")
+    (_, _), (_, height) = clkgen.bounding_box()
+    placed["clkgen"] = Placed("impscf_clkgen", (CLKGEN_LEFT + height, SC[1]), turns=1)
+    return placed
 
 
 # ---------------------------------------------------------------- supplies
@@ -167,6 +194,80 @@ def signals():
     via(top, vin_x, vin_y, "met1", "met2")
     hwire(top, "met2", vin_x, WIDTH, vin_y, 0.3)
     pin("VIN", "met2", WIDTH - 2.0, vin_y - 0.15, WIDTH, vin_y + 0.15)
+
+
+# ---------------------------------------------------------------- bias
+def bias(cell):
+    vdd_y, vss_y = sum(RAIL_VDD) / 2, sum(RAIL_VSS) / 2
+
+    # VCM down the lane from the channel
+    x, y = cell.port("VCM")
+    lane = LANE["VCM"]
+    hwire(top, "met2", lane, x + 0.2, y, 0.3)
+    via(top, lane, y, "met2", "met3")
+    vwire(top, "met3", lane, y, VCM_Y, 0.4)
+    via(top, lane, VCM_Y, "met2", "met3")
+
+    # IT over impscf_ota on met4 from the DAC's gate line, under the IB lane on met3
+    x, y = cell.port("IT")
+    lane = LANE["IT"]
+    hwire(top, "met2", lane, x + 0.2, y, 0.3)
+    via(top, lane, y, "met2", "met3")
+    vwire(top, "met3", lane, y, IT_Y + 0.2, 0.4)
+    under = ota(241.0, 0.0)[0]
+    hwire(top, "met3", under, lane + 0.2, IT_Y, 0.4)
+    via(top, under, IT_Y, "met3", "met4")
+    dac_x, dac_y = ota(125.645, 91.6)
+    via(top, dac_x, dac_y, "met1", "met4")
+    vwire(top, "met4", dac_x, dac_y, IT_Y + 0.2, 0.4)
+    hwire(top, "met4", dac_x - 0.2, under, IT_Y, 0.4)
+
+    # IB from the end of the decoupling lane of impscf_ota
+    x, y = cell.port("IB")
+    lane = LANE["IB"]
+    hwire(top, "met2", lane, x + 0.2, y, 0.3)
+    via(top, lane, y, "met2", "met4")
+    top_y = ota(0.0, 129.52)[1]
+    vwire(top, "met4", lane, y, top_y + 0.3, 0.6)
+    hwire(top, "met4", ota(245.0, 0.0)[0], lane + 0.3, top_y, 0.6)
+
+    # supplies: the VSS column at the pin side and the VDD column at the far side, up to the rails
+    for net, (x0, x1), rail in (("VSS", (121.7, 122.3), vss_y), ("VDD", (0.2, 1.4), vdd_y)):
+        left, low = cell.point(x1, 124.0)
+        right, _ = cell.point(x0, 124.0)
+        rect(top, "met3", left, low, right, rail + 0.3)
+        power_via((left + right) / 2, rail)
+
+
+# ---------------------------------------------------------------- clock generator
+PHASE_ROW = {"P1": -9.0, "P1B": -9.7, "P1D": -10.4, "P1DB": -11.1, "P2D": -11.8, "P2DB": -12.5, "P2": -9.0,
+             "P2B": -9.7}
+
+
+def clkgen(cell):
+    vdd_y, vss_y = sum(RAIL_VDD) / 2, sum(RAIL_VSS) / 2
+
+    # each phase on met3 straight across to its bus, dropped by a via2 with a narrow met3 pad
+    for net, row in PHASE_ROW.items():
+        x, y = cell.port(net)
+        bus, _ = sc(0.0, row)
+        hwire(top, "met3", bus - 0.165, x + 0.2, y, 0.33)
+        square(top, "via2", bus, y, 0.2)
+        rect(top, "met2", bus - 0.15, y - 0.25, bus + 0.15, y + 0.25)
+
+    # CLK out to the right edge
+    x, y = cell.port("CLK")
+    hwire(top, "met3", x - 0.2, WIDTH, y, 0.4)
+    pin("CLK", "met3", WIDTH - 2.0, y - 0.2, WIDTH, y + 0.2)
+
+    # supplies: each rail of the cell extended past its end, then met4 down to the macro's rails
+    for net, rail_y, rail in (("VDD", 9.34, vdd_y), ("VSS", 17.74, vss_y)):
+        x, y0 = cell.point(-20.9, rail_y)
+        end = y0 - 2.4
+        rect(top, "met1", x - 0.24, end - 0.3, x + 0.24, y0 + 0.5)
+        via(top, x, end, "met1", "met4")
+        vwire(top, "met4", x, rail, end + 0.2, 0.6)
+        power_via(x, rail, "met4")
 
 
 # ---------------------------------------------------------------- trim code
@@ -254,8 +355,10 @@ def write_lef(path):
 
 
 def main():
-    place_cells()
+    placed = place_cells()
     supplies()
+    bias(placed["bias"])
+    clkgen(placed["clkgen"])
     summing_node()
     signals()
     trim()
