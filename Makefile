@@ -23,6 +23,7 @@ trim:
 
 # drawn core
 gds:
+	$(PYTHON) layout/impscf_bias.py
 	$(PYTHON) layout/impscf_ota.py
 	$(PYTHON) layout/impscf_sc.py
 
@@ -31,6 +32,7 @@ layout: gds
 	signoff sim signoff/impscf.toml step loop1 loop2 --corner tt_27C_1v80
 
 plots: gds
+	$(PYTHON) layout/plot.py build/gds/impscf_bias.gds doc/img/impscf_bias_layout.png
 	$(PYTHON) layout/plot.py build/gds/impscf_ota.gds doc/img/impscf_ota_layout.png
 	$(PYTHON) layout/plot.py build/gds/impscf_sc.gds doc/img/impscf_sc_layout.png
 

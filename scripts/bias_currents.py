@@ -35,9 +35,13 @@ Rdc out inn 1
 op
 let ib_ua = i(vib) * 1e6
 let it_ua = i(vit) * 1e6
+let ib_v = v(ib)
+let it_v = v(it)
 let out_v = v(out)
 echo "ib_ua = $&ib_ua"
 echo "it_ua = $&it_ua"
+echo "ib_v = $&ib_v"
+echo "it_v = $&it_v"
 echo "out_v = $&out_v"
 .endc
 .end
@@ -46,17 +50,18 @@ echo "out_v = $&out_v"
 
 
 def main():
-    print(f"{'corner':<8}{'IB (uA)':>10}{'IT (uA)':>10}{'OUT (V)':>10}", flush=True)
+    print(f"{'corner':<8}{'IB (uA)':>10}{'IT (uA)':>10}{'IB (V)':>10}{'IT (V)':>10}{'OUT (V)':>10}", flush=True)
     for name, corner in CORNERS.items():
         figures, _ = spice.run(deck(corner), workdir=WORK / name)
-        missing = [key for key in ("ib_ua", "it_ua", "out_v") if key not in figures]
+        missing = [key for key in ("ib_ua", "it_ua", "ib_v", "it_v", "out_v") if key not in figures]
         if missing:
             raise SystemExit(f"error: {name}: no figure for {', '.join(missing)} (see {WORK / name})")
         if abs(figures["out_v"] - 0.9) > 0.02:
             raise SystemExit(f"error: {name}: OUT sits at {figures['out_v']:.4f} V, not at 0.9 V")
         if figures["ib_ua"] <= 0 or figures["it_ua"] <= 0:
             raise SystemExit(f"error: {name}: a bias current flows the wrong way")
-        print(f"{name:<8}{figures['ib_ua']:>10.4f}{figures['it_ua']:>10.4f}{figures['out_v']:>10.4f}", flush=True)
+        print(f"{name:<8}{figures['ib_ua']:>10.4f}{figures['it_ua']:>10.4f}{figures['ib_v']:>10.4f}{figures['it_v']:>10.4f}"
+              f"{figures['out_v']:>10.4f}", flush=True)
 
 
 if __name__ == "__main__":

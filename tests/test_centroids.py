@@ -22,6 +22,12 @@ BOUND = 0.01
 # The DAC's bit 0 and extra unit are one unit each, so neither can sit on the
 # array's centre. They are placed either side of it and checked as one member.
 GROUPS = {
+    "impscf_bias": {
+        "core": {"MN1": ["MN1"], "MN2": ["MN2"]},
+        "mirror": {"MP1": ["MP1"], "MP2": ["MP2"], "MB": ["MB"]},
+        "vtoi": {"MD": ["MD"], "MIT": ["MIT"]},
+        "resistors": {"RB": ["RB"], "RT": ["RT"], "RM": ["RM"]},
+    },
     "impscf_ota": {
         "pair": {"M1": ["M1"], "M2": ["M2"]},
         "load": {"M3": ["M3"], "M4": ["M4"], "M5": ["M5"]},
@@ -36,10 +42,17 @@ GROUPS = {
 }
 
 # Schematic instances of each slot name, with the width of one drawn finger (None for a unit)
+BIAS = ROOT / "cells" / "impscf_bias.spice"
 OTA = ROOT / "cells" / "impscf_ota.spice"
 DAC = ROOT / "cells" / "impscf_trimdac.spice"
 SC = ROOT / "cells" / "impscf_sc.spice"
 INSTANCES = {
+    "impscf_bias": {
+        "MN1": (BIAS, r"XMN1", 7.5), "MN2": (BIAS, r"XMN2", 7.5),
+        "MP1": (BIAS, r"XMP1[A-Z]", None), "MP2": (BIAS, r"XMP2[A-Z]", None), "MB": (BIAS, r"XMB\d+", None),
+        "MD": (BIAS, r"XMD\d+", None), "MIT": (BIAS, r"XMIT", None),
+        "RB": (BIAS, r"XRB\d+", None), "RT": (BIAS, r"XRT\d+", None), "RM": (BIAS, r"XRM\d+", None),
+    },
     "impscf_ota": {
         "M1": (OTA, r"XM1[A-Z]", 7.5), "M2": (OTA, r"XM2[A-Z]", 7.5),
         "M3": (OTA, r"XM3", 5), "M4": (OTA, r"XM4", 5), "M5": (OTA, r"XM5[A-Z]", 5),
@@ -131,14 +144,17 @@ def test_slots_follow_the_schematic(cell):
     assert drawn == expected
 
 
-def test_slots_are_the_drawn_devices():
-    ota = gdstk.read_gds(str(BUILT / "impscf_ota.gds")).top_level()[0]
-    origins = {(round(ref.origin[0], 3), round(ref.origin[1], 3)) for ref in ota.references}
-    placement = read(BUILT / "impscf_ota.placement.json")
+@pytest.mark.parametrize("cell", ["impscf_bias", "impscf_ota"])
+def test_slots_are_the_drawn_devices(cell):
+    layout = gdstk.read_gds(str(BUILT / f"{cell}.gds")).top_level()[0]
+    origins = {(round(ref.origin[0], 3), round(ref.origin[1], 3)) for ref in layout.references}
+    placement = read(BUILT / f"{cell}.placement.json")
     slots = [(round(x, 3), round(y, 3)) for entry in placement["groups"].values()
              for member in entry["slots"].values() for x, y in member]
     assert slots and all(slot in origins for slot in slots)
 
+
+def test_slots_are_the_drawn_capacitors():
     sc = gdstk.read_gds(str(BUILT / "impscf_sc.gds")).top_level()[0]
     boxes = [polygon.bounding_box() for polygon in sc.get_polygons(layer=89, datatype=44)]
     centres = {(round((a[0] + b[0]) / 2, 3), round((a[1] + b[1]) / 2, 3)) for a, b in boxes}
