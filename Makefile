@@ -8,7 +8,7 @@ SEED ?= 1
 DRAWS ?= 50
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock ota injection trimfit dacunit crossings times response biascurrents trimwindow scalesensitivity
+.PHONY: all tables sim trim gds layout plots test pytest signoff pending switches clock phaseloads ota injection trimfit dacunit crossings times response biascurrents trimwindow scalesensitivity
 
 all: test
 
@@ -25,6 +25,7 @@ trim:
 gds:
 	$(PYTHON) layout/impscf_ota.py
 	$(PYTHON) layout/impscf_sc.py
+	$(PYTHON) layout/impscf_clkgen.py
 
 layout: gds
 	signoff run signoff/core.toml
@@ -33,6 +34,7 @@ layout: gds
 plots: gds
 	$(PYTHON) layout/plot.py build/gds/impscf_ota.gds doc/img/impscf_ota_layout.png
 	$(PYTHON) layout/plot.py build/gds/impscf_sc.gds doc/img/impscf_sc_layout.png
+	$(PYTHON) layout/plot.py build/gds/impscf_clkgen.gds doc/img/impscf_clkgen_layout.png
 
 # design benches outside CI
 switches: gds
@@ -41,6 +43,11 @@ switches: gds
 
 clock:
 	$(PYTHON) scripts/clock_bench.py
+
+# phase loads that the clock generator's bench puts on each output
+phaseloads: gds
+	signoff extract signoff/core.toml impscf_sc
+	$(PYTHON) scripts/phase_loads.py
 
 ota:
 	$(PYTHON) scripts/ota_bench.py --corner "$(CORNER)"
