@@ -1,6 +1,11 @@
 """Phase timing of the clock generator."""
 
+import os
+from pathlib import Path
+
 import numpy as np
+
+PHASES = ["p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db"]
 
 
 def crossings(time, wave, level, rising):
@@ -73,3 +78,78 @@ def fall_lead(time, early, late, vdd):
     if not leads:
         raise ValueError("no falling edge pair found")
     return min(leads)
+
+
+def nearest(times, instant, window):
+    """The crossing nearest to an instant, or None when none lies within the window."""
+    near = times[np.abs(times - instant) < window]
+    if near.size == 0:
+        return None
+    return near[np.argmin(np.abs(near - instant))]
+
+
+def off_lead(time, early, late, vdd, period):
+    """Shortest time from the last early phase turning off to the first delayed phase turning off.
+
+    Phases are given at their on level, so a complement must be turned over first.
+    Each turn-off of the first early phase is paired with the nearest turn-off of
+    every other phase within a quarter period.
+    """
+    half = vdd / 2
+    early_offs = [crossings(time, wave, half, False) for wave in early]
+    late_offs = [crossings(time, wave, half, False) for wave in late]
+    result = []
+    for instant in early_offs[0]:
+        early_near = [nearest(times, instant, period / 4) for times in early_offs]
+        late_near = [nearest(times, instant, period / 4) for times in late_offs]
+        if None in early_near or None in late_near:
+            continue
+        result.append(min(late_near) - max(early_near))
+    if not result:
+        raise ValueError("no turn-off of the early and delayed phases found together")
+    return min(result)
+
+
+def on_levels(waves, vdd):
+    """Phases at their on level: complements turned over."""
+    return {name: (vdd - wave if name.endswith("b") else wave) for name, wave in waves.items()}
+
+
+def timing_figures(time, waves, vdd, period, start):
+    """Gaps between the sides and leads of each side's early phases, from start on."""
+    missing = [name for name in PHASES if name not in waves]
+    if missing:
+        raise ValueError(f"phases missing from the record: {', '.join(missing)}")
+    time = np.asarray(time, float)
+    if time.size < 100 or time[-1] - start < 2 * period:
+        raise ValueError(f"the record holds less than two periods after {start:.4g} s")
+    keep = time >= start
+    on = {name: np.asarray(wave, float)[keep] for name, wave in on_levels(waves, vdd).items()}
+    time = time[keep]
+    side1 = [on[name] for name in ("p1", "p1b", "p1d", "p1db")]
+    side2 = [on[name] for name in ("p2", "p2b", "p2d", "p2db")]
+    gap_12 = gaps(time, side1, side2, vdd, period)
+    gap_21 = gaps(time, side2, side1, vdd, period)
+    lead_1 = off_lead(time, [on["p1"], on["p1b"]], [on["p1d"], on["p1db"]], vdd, period)
+    lead_2 = off_lead(time, [on["p2"], on["p2b"]], [on["p2d"], on["p2db"]], vdd, period)
+    return {"gap_p1_p2_ns": gap_12 * 1e9, "gap_p2_p1_ns": gap_21 * 1e9, "gap_ns": min(gap_12, gap_21) * 1e9,
+            "lead_p1_ns": lead_1 * 1e9, "lead_p2_ns": lead_2 * 1e9, "lead_ns": min(lead_1, lead_2) * 1e9}
+
+
+def post():
+    """Entry for the clkgen_timing bench's post script: reads $SIGNOFF_DIR and prints figures."""
+    from impscf import channel
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    if not log.is_file():
+        raise ValueError(f"missing run log {log}")
+    settings = channel.read_settings(log.read_text(), ["supply_v", "period_s", "clock_delay_s"])
+    time, columns = channel.read_wrdata(folder / "phases.txt", len(PHASES))
+    # Start in the quiet time before the second rising edge, because the first period
+    # starts the core from its operating point.
+    start = settings["clock_delay_s"] + 0.75 * settings["period_s"]
+    figures = timing_figures(time, dict(zip(PHASES, columns)), settings["supply_v"], settings["period_s"], start)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return figures
