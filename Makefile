@@ -8,7 +8,7 @@ SEED ?= 1
 DRAWS ?= 50
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables sim trim gds macro layout plots test pytest signoff pending switches clock ota injection trimfit dacunit crossings times response biascurrents trimwindow scalesensitivity
+.PHONY: all tables sim trim gds macro layout plots test pytest signoff pending switches clock phaseloads ota injection trimfit dacunit crossings times response biascurrents trimwindow scalesensitivity
 
 all: test
 
@@ -26,6 +26,7 @@ gds:
 	$(PYTHON) layout/impscf_bias.py
 	$(PYTHON) layout/impscf_ota.py
 	$(PYTHON) layout/impscf_sc.py
+	$(PYTHON) layout/impscf_clkgen.py
 
 # hard macro, assembled from the cells' GDS
 macro: gds
@@ -40,6 +41,7 @@ plots: macro
 	$(PYTHON) layout/plot.py build/gds/impscf_bias.gds doc/img/impscf_bias_layout.png
 	$(PYTHON) layout/plot.py build/gds/impscf_ota.gds doc/img/impscf_ota_layout.png
 	$(PYTHON) layout/plot.py build/gds/impscf_sc.gds doc/img/impscf_sc_layout.png
+	$(PYTHON) layout/plot.py build/gds/impscf_clkgen.gds doc/img/impscf_clkgen_layout.png
 	$(PYTHON) layout/plot.py build/gds/impscf.gds doc/img/impscf_layout.png
 
 # design benches outside CI
@@ -49,6 +51,11 @@ switches: gds
 
 clock:
 	$(PYTHON) scripts/clock_bench.py
+
+# phase loads that the clock generator's bench puts on each output
+phaseloads: gds
+	signoff extract signoff/core.toml impscf_sc
+	$(PYTHON) scripts/phase_loads.py
 
 ota:
 	$(PYTHON) scripts/ota_bench.py --corner "$(CORNER)"
