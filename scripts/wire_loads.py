@@ -112,7 +112,8 @@ def main():
     for net, value in loads.items():
         print(f"{net:5s} {1e15 * value:8.2f} fF")
     if args.write:
-        source = f"the signoff extract runs of commit {commit()}"
+        source = (f"signoff extract signoff/impscf_macro.toml impscf\n* and signoff extract signoff/core.toml of the four cells, "
+                  f"on commit {commit()}")
         OUT.write_text(deck(loads, source))
         print(f"wrote {OUT.relative_to(ROOT)}")
 
