@@ -27,7 +27,6 @@ RAIL_VDD = (OTA[1] + 154.0, OTA[1] + 157.0)
 RAIL_VSS = (OTA[1] + 158.6, OTA[1] + 161.6)
 VCM_Y = OTA[1] + 156.5
 VOUT_Y = OTA[1] + 164.5
-VIN_Y = SC[1] - 43.0
 
 # IT, VCM and IB run down the lane between impscf_ota and impscf_bias
 IT_Y = OTA[1] + 99.0
@@ -73,7 +72,7 @@ def pin(net, layer, x0, y0, x1, y1, use="SIGNAL", direction="INPUT"):
 def read_cell(name):
     path = GDS / f"{name}.gds"
     if not path.exists():
-        return None
+        raise SystemExit(f"build/gds/{name}.gds is missing; run make gds first")
     library = gdstk.read_gds(str(path))
     cells = [cell for cell in library.top_level() if cell.name == name]
     if len(cells) != 1:
@@ -87,8 +86,6 @@ class Placed:
 
     def __init__(self, name, origin, turns=0, flip=False):
         self.cell = read_cell(name)
-        if self.cell is None:
-            raise SystemExit(f"build/gds/{name}.gds is missing; run make gds first")
         self.name, self.origin, self.turns, self.flip = name, origin, turns, flip
         top.add(gdstk.Reference(self.cell, origin, rotation=turns * math.pi / 2, x_reflection=flip))
         print(f"placed {name} at ({origin[0]:.2f}, {origin[1]:.2f})")
@@ -114,6 +111,8 @@ def place_cells():
     # impscf_bias flipped, so that its pins face impscf_ota
     bias = read_cell("impscf_bias")
     (_, _), (right, _) = bias.bounding_box()
+    if BIAS_LEFT + right > WIDTH - 2.5:
+        raise SystemExit(f"impscf_bias is {right:.1f} um wide and no longer fits left of the pins")
     placed = {"bias": Placed("impscf_bias", (BIAS_LEFT + right, OTA[1]), turns=2, flip=True)}
 
     # impscf_clkgen a quarter left, so that its phase pins face the array's buses
@@ -275,7 +274,7 @@ def clkgen(cell):
 # steering cell's own risers, and runs out to the left edge on met4.
 TRIM_TRACKS = {"TRIM0": (54.0, 104.6), "TRIM1": (75.0, 104.6), "TRIM2": (96.0, 104.6), "TRIM3": (117.0, 104.6),
                "TRIM4": (138.0, 104.6), "TRIM5": (62.0, 105.15)}
-TRIM_ORDER = ["TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM5", "TRIM0"]
+TRIM_ORDER = ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "TRIM4", "TRIM5"]
 
 
 def trim():
