@@ -22,6 +22,7 @@ HIGHEST_HZ = 1e9
 REFERENCE_HZ = 1e3
 AMPLIFIER = ("xota", "xbias")
 SWITCHES = "xsc"
+WIRES = ROOT / "cells" / "impscf_wires.spice"
 
 DECK = """* impscf OTA noise in the phase 1 network
 .include {header}
@@ -183,7 +184,7 @@ def main():
         header=header.resolve(),
         netlist=netlist.resolve(),
         trimdac=trimdac_include(netlist),
-        wires=ROOT / "cells" / "impscf_wires.spice",
+        wires=WIRES,
         vcm=VCM_V,
         c2_sum=capacitance_sum(units["C2"]),
         c3_sum=capacitance_sum(units["C3"]),

@@ -212,7 +212,7 @@ def array_deck(setup, points, units):
     rise = delay + VOUT_EDGE_PHASE * period
     width = period / 2 - VOUT_EDGE_S
     lines = ["* impscf model array charge bench", setup.header, setup.netlist,
-             "VDD vdd 0 {vdd}", f"VCMSRC vcm_src 0 {VCM_V}",
+             f".include {spice.CELLS / 'impscf_wires.spice'}", "VDD vdd 0 {vdd}", f"VCMSRC vcm_src 0 {VCM_V}",
              f"VCLK clk_src 0 PULSE(0 {{vdd}} {delay} 2n 2n {period / 2 - 2e-9} {period})"]
     phases = ("p1", "p1b", "p1d", "p1db", "p2", "p2b", "p2d", "p2db")
     for index, (vin, vout) in enumerate(points):
@@ -229,9 +229,8 @@ def array_deck(setup, points, units):
                   f"FQ_{index} 0 q_{index} VX_{index} 1",
                   f"CQ_{index} q_{index} 0 {CHARGE_SCALE_F:g}",
                   f"RQ_{index} q_{index} 0 1e12"]
-        # estimated wire loads of the top level on the phases and VIN
-        lines += [f"cwire_{phase}_{index} {phase}_{index} 0 20f" for phase in phases]
-        lines.append(f"cwire_vin_{index} vin_{index} 0 15f")
+        # the macro's wire loads, IB and IT on VDD since the bench has neither
+        lines.append(f"xwires_{index} vx_{index} vout_{index} vin_{index} vdd vdd {nets} 0 impscf_wires")
     # count the charge through each held VX on a capacitor of its own
     # The trapezoidal sum of the held source's current under Gear integration read C2 and C3
     # 0.4 % low. A capacitor fed that current is integrated by the same formula as the array,
@@ -398,7 +397,7 @@ def ota_noise(setup, folder, name="noise"):
     except noise.SpectrumError as error:
         raise BenchError(str(error)) from error
     deck = script.DECK.format(header=header.resolve(), netlist=netlist.resolve(),
-                              trimdac=trimdac_include(setup.netlist), vcm=VCM_V,
+                              trimdac=trimdac_include(setup.netlist), wires=script.WIRES, vcm=VCM_V,
                               c2_sum=script.capacitance_sum(units["C2"]), c3_sum=script.capacitance_sum(units["C3"]),
                               ca_sum=script.capacitance_sum(units["CA"]), lowest=script.LOWEST_HZ,
                               highest=script.HIGHEST_HZ)
