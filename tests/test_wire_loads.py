@@ -85,3 +85,22 @@ def test_deck_writes_femtofarads_to_vss():
     assert ".subckt impscf_wires VX VOUT VIN IB IT P1 P1B P1D P1DB P2 P2B P2D P2DB VSS" in text
     assert "cvx VX VSS 1.00f" in text
     assert "cp2db P2DB VSS 13.00f" in text
+
+
+
+def test_committed_loads_fit_every_deck():
+    root = SCRIPT.parent.parent
+    text = (root / "cells" / "impscf_wires.spice").read_text()
+    header = [line for line in text.splitlines() if line.lower().startswith(".subckt")]
+    assert header == [".subckt impscf_wires " + " ".join(wire_loads.NETS) + " VSS"]
+    assert "written by scripts/wire_loads.py" in text.lower()
+
+    # every instance in the decks has one node for each port
+    from impscf import decks
+    lines = [decks.WIRES]
+    for name in ("benches/step.sp", "benches/sine.sp", "benches/loop_network.sp", "benches/noise.py"):
+        lines += [line for line in (root / name).read_text().splitlines() if line.lower().startswith("xwires ")]
+    assert len(lines) == 5
+    for line in lines:
+        nodes = line.split()
+        assert nodes[-1] == "impscf_wires" and len(nodes) == len(wire_loads.NETS) + 3, line
