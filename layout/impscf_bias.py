@@ -32,26 +32,33 @@ UNIT = "impscf_bias_res_w0p35_l43"
 
 # cell outline and rails
 WIDTH, HEIGHT = 123.0, 124.4
-VDD_RAIL_X = 0.8
+VDD_RAIL_X = 0.6
 VSS_RAIL_Y = 0.75
 VSS_STRAP_X = 122.0
 
-# resistor unit: heads are met1 from 21.445 to 23.55 um off its centre
-HEAD_IN, HEAD_OUT = 21.445, 23.55
+# resistor unit, whose met1 heads end 23.55 um off its centre
+HEAD_OUT = 23.55
 RES_PITCH = 0.9
 RES_IMPLANT = (0.285, 23.69)
+
+# degeneration array: VDD and VSS tracks under it, VSS line over it
+RES_Y = 100.0
+VDD_B, VSS_B = RES_Y - 24.1, RES_Y - 24.7
+TOP_VSS = RES_Y + 24.0
 
 # horizontal met2 tracks in the channel between the nfet region and the pfet row
 CHANNEL = {"RS": 51.5, "VN": 52.1, "VP": 52.7, "FB": 53.3, "GATE": 53.9, "IB": 54.5, "IT": 55.1, "VDD": 55.7}
 
+# risers from the lower region to the channel
+CORE_RISER = {"RS": 32.5, "VN": 33.5, "VP": 34.5}
+VP_RISER_X = 40.2
+KICK_RISER_X = 43.7
+GATE_RISER_X = 55.7
+VDD_RISER_X = 59.9
+FB_RISER_X = 62.9
+KICK_Y = 41.0
+
 top = gdstk.Cell("impscf_bias")
-
-
-def implant(x0, x1, y):
-    """Merges the p+ implant of a row of resistor units, whose own shapes sit closer than psdm.1 allows."""
-    half_x, half_y = RES_IMPLANT
-    rect(top, "psdm", x0 - half_x, y - half_y, x1 + half_x, y + half_y)
-
 dev = make_devices(DEVICES, "impscf_bias_devices")
 placements = Placements("impscf_bias")
 spans = {}
@@ -79,6 +86,19 @@ def channel(net, x):
     spans.setdefault(net, []).append(x)
 
 
+def implant(x0, x1, y):
+    """Merges the p+ implant of a row of resistor units, whose own shapes sit closer than psdm.1 allows."""
+    half_x, half_y = RES_IMPLANT
+    rect(top, "psdm", x0 - half_x, y - half_y, x1 + half_x, y + half_y)
+
+
+def dummy_unit(x, bottom_head, top_head):
+    """Ties both heads of a spare resistor unit to the VSS track below and the VSS line above."""
+    rect(top, "met1", x - 0.125, VSS_B - 0.16, x + 0.125, bottom_head + 0.1)
+    strip_via(top, x, VSS_B)
+    rect(top, "met1", x - 0.125, top_head - 0.1, x + 0.125, TOP_VSS)
+
+
 def tie_source_to_ring(name, x, y, strip_x):
     """Joins a ringed pfet's source strip to its guard ring on li, so that the bulk is the source."""
     device = dev[name]
@@ -100,7 +120,6 @@ CORE_PATTERN = [
 ]
 CORE_X0, CORE_PITCH = 3.5, 2.0
 CORE_Y0, CORE_ROW = 5.5, 9.5
-CORE_RISER = {"RS": 32.5, "VN": 33.5, "VP": 34.5}
 
 
 def nfet_core():
@@ -166,9 +185,7 @@ SMALL = {
     "impscf_bias_nfet_w7p5_l1": 3.905,
 }
 AMP_P_Y = 20.0
-GATE_RISER_X = 55.7
-VDD_RISER_X = 59.9
-KICK_RISER_X = 43.7
+GATE_TRACK_Y = 2.5
 
 
 def small_nfet(name, x):
@@ -196,14 +213,14 @@ def amplifier():
     print("placing the V-to-I amplifier and the start-up")
     lines = {net: [] for net in LINE}
 
-    # start-up: MS1 pulls VP down while KICK is high, MS2 empties KICK
+    # place the start-up, MS1 pulling VP down while KICK is high and MS2 emptying KICK
     ms1, ms2 = 38.5, 42.0
     left, right, pad_y = small_nfet("impscf_bias_nfet_w1_l1", ms1)
     drop(left)
-    stub(right, DIFF_BOTTOM + 0.5, 40.2)
-    vwire(top, "met3", 40.2, DIFF_BOTTOM + 0.3, CHANNEL["VP"] + 0.25, 0.4)
-    via(top, 40.2, CHANNEL["VP"], "met2", "met3")
-    channel("VP", 40.2)
+    stub(right, DIFF_BOTTOM + 0.5, VP_RISER_X)
+    vwire(top, "met3", VP_RISER_X, DIFF_BOTTOM + 0.3, CHANNEL["VP"] + 0.25, 0.4)
+    via(top, VP_RISER_X, CHANNEL["VP"], "met2", "met3")
+    channel("VP", VP_RISER_X)
     gate_up(ms1, pad_y, "KICK")
     lines["KICK"].append(ms1)
 
@@ -217,7 +234,7 @@ def amplifier():
     via(top, KICK_RISER_X, LINE["KICK"], "met2", "met3")
     via(top, KICK_RISER_X, KICK_Y, "met3", "met4")
 
-    # input pair and tail
+    # place the input pair and its tail
     m1, mt, m2 = 47.0, 50.5, 54.0
     left, right, pad_y = small_nfet("impscf_bias_nfet_w4_l1", m1)
     stub(left, DIFF_BOTTOM + 3.0, 45.3)
@@ -244,7 +261,7 @@ def amplifier():
     lines["VCM"].append(m2)
     hwire(top, "met2", min(tail) - 0.16, max(tail) + 0.16, DIFF_BOTTOM + 1.0, 0.3)
 
-    # pfet mirror, each in its own ring tied to VDD through its source
+    # place the pfet mirror, each device in its own ring tied to VDD through its source
     m3, m4 = 49.0, 55.0
     for x, drain_to in ((m3, 46.2), (m4, GATE_RISER_X)):
         bars, pads = place("impscf_bias_pfet_w2_l2", x, AMP_P_Y)
@@ -261,8 +278,8 @@ def amplifier():
     vwire(top, "met3", 46.2, LINE["MIR"] - 0.25, AMP_P_Y + 0.45, 0.4)
     via(top, 46.2, LINE["MIR"], "met2", "met3")
 
-    # GATE and VDD risers to the channel
-    vwire(top, "met3", GATE_RISER_X, BOTTOM_TRACK["gate"] - 0.25, CHANNEL["GATE"] + 0.25, 0.4)
+    # run GATE and VDD to the channel
+    vwire(top, "met3", GATE_RISER_X, GATE_TRACK_Y - 0.25, CHANNEL["GATE"] + 0.25, 0.4)
     via(top, GATE_RISER_X, CHANNEL["GATE"], "met2", "met3")
     channel("GATE", GATE_RISER_X)
     lines["VDD"].append(VDD_RISER_X)
@@ -271,7 +288,7 @@ def amplifier():
     via(top, VDD_RISER_X, CHANNEL["VDD"], "met2", "met3")
     channel("VDD", VDD_RISER_X)
 
-    # VN joins the core's riser, FB the resistor array, VCM runs to its port
+    # join VN to the core's riser and FB to the array's, and run VCM to its port
     lines["VN"].append(CORE_RISER["VN"])
     via(top, CORE_RISER["VN"], LINE["VN"], "met2", "met3")
     lines["FB"].append(FB_RISER_X)
@@ -288,11 +305,9 @@ def amplifier():
 # the row's centre. Series links jump the units between them on met2 tracks
 # over the heads.
 MAIN_PATTERN = "dTBTMTBTMTBTMTBTd"
-MAIN_X0, MAIN_Y = 62.0, 26.5
-FB_RISER_X = MAIN_X0 + RES_PITCH
-BOTTOM_TRACK = {"link": 3.4, "rm": 4.0, "fb": 4.6, "gate": 2.5}
+MAIN_X0, MAIN_Y = FB_RISER_X - RES_PITCH, 26.5
+BOTTOM_TRACK = {"link": 3.4, "rm": 4.0, "fb": 4.6}
 TOP_TRACK = {"link": 48.4, "rm": 49.0, "rs": 49.6}
-KICK_Y = 41.0
 
 
 def main_array():
@@ -318,7 +333,7 @@ def main_array():
         strip_via(top, x1, y)
         hwire(top, "met2", x0 - 0.16, x1 + 0.16, y, 0.3)
 
-    # R_B: VSS below, RS above on its own track
+    # tie R_B to VSS below and to RS on its own track above
     for x in xs["B"]:
         down_to_rail(x)
         strip_via(top, x, TOP_TRACK["rs"])
@@ -326,7 +341,7 @@ def main_array():
     vwire(top, "met2", xs["B"][0], TOP_TRACK["rs"], CHANNEL["RS"] + 0.15, 0.3)
     channel("RS", xs["B"][0])
 
-    # R_T: FB at the first unit's foot, links alternating top and bottom, VSS at the last foot
+    # chain R_T from FB at the first foot to VSS at the last, links alternating top and bottom
     t = xs["T"]
     via(top, t[0], BOTTOM_TRACK["fb"], "met1", "met3")
     for index in range(7):
@@ -334,12 +349,12 @@ def main_array():
         link(t[index], t[index + 1], y)
     down_to_rail(t[-1])
 
-    # RM: GATE at the first foot, CM at the last head
+    # chain RM from GATE at the first foot to CM at the last head
     m = xs["M"]
-    rect(top, "met1", m[0] - 0.125, BOTTOM_TRACK["gate"] - 0.16, m[0] + 0.125, bottom_head + 0.1)
-    strip_via(top, m[0], BOTTOM_TRACK["gate"])
-    hwire(top, "met2", GATE_RISER_X - 0.2, m[0] + 0.16, BOTTOM_TRACK["gate"], 0.3)
-    via(top, GATE_RISER_X, BOTTOM_TRACK["gate"], "met2", "met3")
+    rect(top, "met1", m[0] - 0.125, GATE_TRACK_Y - 0.16, m[0] + 0.125, bottom_head + 0.1)
+    strip_via(top, m[0], GATE_TRACK_Y)
+    hwire(top, "met2", GATE_RISER_X - 0.2, m[0] + 0.16, GATE_TRACK_Y, 0.3)
+    via(top, GATE_RISER_X, GATE_TRACK_Y, "met2", "met3")
     link(m[0], m[1], TOP_TRACK["rm"])
     link(m[1], m[2], BOTTOM_TRACK["rm"])
     via(top, m[2], TOP_TRACK["link"], "met1", "met4")
@@ -351,7 +366,7 @@ def main_array():
         rect(top, "met1", min(x, outside) - 0.2, top_head - 0.3, max(x, outside) + 0.2, top_head)
         vwire(top, "met1", outside, VSS_RAIL_Y, top_head, 0.4)
 
-    # FB rises over the row to the channel
+    # run FB over the row to the channel
     vwire(top, "met3", FB_RISER_X, BOTTOM_TRACK["fb"] - 0.25, CHANNEL["FB"] + 0.25, 0.4)
     via(top, FB_RISER_X, CHANNEL["FB"], "met2", "met3")
     channel("FB", FB_RISER_X)
@@ -379,15 +394,15 @@ def mim(x0, y0, size):
 def capacitors(cm_head):
     print("placing the MIM capacitors")
 
-    # CS: VDD plate on the left rail, KICK plate out on met4 to the start-up riser
+    # join CS's bottom plate to the VDD rail, and take its KICK plate on met4 to the start-up riser
     mim(CS_X0, CS_Y0, CS_SIZE)
     rect(top, "met3", VDD_RAIL_X, CS_Y0 - RIM, CS_X0, CS_Y0 + CS_SIZE + RIM)
     hwire(top, "met4", CS_X0 + CS_SIZE - 1.0, KICK_RISER_X + 0.3, KICK_Y, 0.6)
 
-    # CM: FB plate to the FB riser on met3, CM plate to the last RM head on met4
+    # take CM's bottom plate to the FB riser on met3, and its top plate to the last RM head on met4
     mim(CM_X0, CM_Y0, CM_SIZE)
     hwire(top, "met3", FB_RISER_X - 0.2, CM_X0, CM_Y0 + CM_SIZE / 2, 0.6)
-    cm_x, cm_y = cm_head
+    cm_x, _ = cm_head
     hwire(top, "met4", cm_x - 0.3, CM_X0 + 3.0, TOP_TRACK["link"], 0.6)
     vwire(top, "met4", CM_X0 + 2.7, CM_Y0 + CM_SIZE - 1.0, TOP_TRACK["link"] + 0.3, 0.6)
 
@@ -397,13 +412,10 @@ def capacitors(cm_head):
 # (VDD at slot 0, source at slot 5), a V-to-I finger the last four; unused slots
 # are dummies on VSS. The pfets sit under slot 5 with their sources up, so the
 # chain's last foot drops straight onto the source strip.
+# A, B and C are MP1, MP2 and MB, D and I are MD and MIT, d and e dummies of each size.
 PFET_PATTERN = "dABACBABBABCABAdDDIDDe"
 PFET_X0, PFET_PITCH = 2.0, 6 * RES_PITCH
-WELL_BOTTOM = 56.6
 SOURCE_TOP = 73.7
-RES_Y = 100.0
-VDD_B, VSS_B = RES_Y - 24.1, RES_Y - 24.7
-TOP_VSS = RES_Y + 24.0
 PFET_MEMBER = {"A": "MP1", "B": "MP2", "C": "MB", "D": "MD", "I": "MIT"}
 PFET_DRAIN = {"A": "VN", "B": "VP", "C": "IB", "D": "FB", "I": "IT"}
 
@@ -420,7 +432,7 @@ def pfet_row():
         for x in slots:
             place(UNIT, x, RES_Y)
 
-        # the pfet, under slot 5
+        # place the pfet with its source strip under slot 5
         tall = kind in "DIe"
         name = PVTOI if tall else PCORE
         x = slots[5] - 1.145
@@ -429,28 +441,25 @@ def pfet_row():
         (drain, _, _), (source, _, _) = bars
         tie_source_to_ring(name, x, y, source)
 
-        # dummies: pfet on VDD through its drain strip, all six units on VSS
+        # tie a dummy pfet to VDD through its drain strip, and its six units to VSS
         if kind in "de":
             short(name, x, y)
             rect(top, "met1", drain - 0.115, SOURCE_TOP - 0.1, drain + 0.115, VDD_B + 0.16)
             strip_via(top, drain, VDD_B)
             for unit in slots:
-                rect(top, "met1", unit - 0.125, VSS_B - 0.16, unit + 0.125, bottom_head + 0.1)
-                strip_via(top, unit, VSS_B)
-                rect(top, "met1", unit - 0.125, top_head - 0.1, unit + 0.125, TOP_VSS)
+                dummy_unit(unit, bottom_head, top_head)
             continue
-
-        rect(top, "met1", source - 0.115, SOURCE_TOP - 0.1, source + 0.115, bottom_head + 0.1)
 
         group = "vtoi" if tall else "mirror"
         placements.add(group, PFET_MEMBER[kind], x, y)
 
-        # resistor chain from VDD to the source
+        # drop the chain's last foot onto the source strip
+        rect(top, "met1", source - 0.115, SOURCE_TOP - 0.1, source + 0.115, bottom_head + 0.1)
+
+        # chain the units from VDD to the source, links alternating top and bottom
         chain = slots[2:] if tall else slots
         for unit in slots[:2] if tall else []:
-            rect(top, "met1", unit - 0.125, VSS_B - 0.16, unit + 0.125, bottom_head + 0.1)
-            strip_via(top, unit, VSS_B)
-            rect(top, "met1", unit - 0.125, top_head - 0.1, unit + 0.125, TOP_VSS)
+            dummy_unit(unit, bottom_head, top_head)
         rect(top, "met1", chain[0] - 0.125, VDD_B - 0.16, chain[0] + 0.125, bottom_head + 0.1)
         strip_via(top, chain[0], VDD_B)
         for index in range(len(chain) - 1):
@@ -459,7 +468,7 @@ def pfet_row():
             else:
                 rect(top, "met1", chain[index] - 0.125, bottom_head, chain[index + 1] + 0.125, bottom_head + 0.35)
 
-        # drain to its channel track on a met3 riser left of the well, gate straight down on met1
+        # take the drain to its track on a met3 riser left of the well, and the gate straight down on met1
         net = PFET_DRAIN[kind]
         riser = base + 1.2
         stub(drain, y, riser)
@@ -495,13 +504,17 @@ def rails_and_ports():
     label(top, "IB", "met2", WIDTH - 0.3, CHANNEL["IB"], 0.26)
     label(top, "IT", "met2", WIDTH - 0.3, CHANNEL["IT"], 0.26)
 
-    # VDD down the left edge, VSS along the bottom and up the right edge
+    # run VDD down the left edge, and VSS along the bottom edge and up beside the right one
     vwire(top, "met3", VDD_RAIL_X, 0.0, HEIGHT, 1.2)
     label(top, "VDD", "met3", VDD_RAIL_X, HEIGHT - 1.0, 0.6)
     tap_strip(top, 1.9, VSS_STRAP_X + 0.5, VSS_RAIL_Y, "p")
+    rect(top, "met1", 0.0, 0.0, WIDTH, VSS_RAIL_Y + 0.24)
     via(top, VSS_STRAP_X, VSS_RAIL_Y, "met1", "met3")
     vwire(top, "met3", VSS_STRAP_X, VSS_RAIL_Y - 0.25, TOP_VSS + 0.25, 0.6)
-    label(top, "VSS", "met1", 10.0, VSS_RAIL_Y, 0.4)
+    label(top, "VSS", "met1", 10.0, VSS_RAIL_Y - 0.2, 0.4)
+
+    # mark the outline that the macro places the cell by
+    top.add(gdstk.rectangle((0.0, 0.0), (WIDTH, HEIGHT), layer=235, datatype=4))
 
 
 def main():
