@@ -178,6 +178,8 @@ def nfet_core():
 # and both meet the net's met2 line above the row.
 DIFF_BOTTOM = 1.6
 LINE = {"MIR": 11.0, "FB": 12.2, "VCM": 12.8, "VN": 13.4, "KICK": 14.0, "VDD": 23.0}
+
+# origin of each small nfet above the bottom of its diffusion
 SMALL = {
     "impscf_bias_nfet_w1_l1": 0.655,
     "impscf_bias_nfet_w2_l1": 1.155,
