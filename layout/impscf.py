@@ -97,11 +97,24 @@ class Placed:
             x, y = -y, x
         return self.origin[0] + x, self.origin[1] + y
 
-    def port(self, net):
+    def column(self, layer, x):
+        """The tallest shape of a layer in the cell's own top level that covers x, as (x0, x1, top)."""
+        shapes = [shape.bounding_box() for shape in self.cell.get_polygons(depth=0, layer=LAYER[layer][0],
+                                                                            datatype=LAYER[layer][1])]
+        shapes = [box for box in shapes if box[0][0] <= x <= box[1][0]]
+        if not shapes:
+            raise SystemExit(f"{self.name} has no {layer} at x = {x}")
+        (x0, _), (x1, y1) = max(shapes, key=lambda box: box[1][1] - box[0][1])
+        return x0, x1, y1
+
+    def label(self, net):
         found = [label for label in self.cell.labels if label.text == net]
         if len(found) != 1:
             raise SystemExit(f"{self.name} has {len(found)} labels {net}, not one")
-        return self.point(*found[0].origin)
+        return found[0].origin
+
+    def port(self, net):
+        return self.point(*self.label(net))
 
 
 def place_cells():
@@ -231,9 +244,10 @@ def bias(cell):
     hwire(top, "met4", ota(245.0, 0.0)[0], lane + 0.3, top_y, 0.6)
 
     # supplies: the VSS column at the pin side and the VDD column at the far side, up to the rails
-    for net, (x0, x1), rail in (("VSS", (121.7, 122.3), vss_y), ("VDD", (0.2, 1.4), vdd_y)):
-        left, low = cell.point(x1, 124.0)
-        right, _ = cell.point(x0, 124.0)
+    for x, rail in ((122.0, vss_y), (cell.label("VDD")[0], vdd_y)):
+        x0, x1, column_top = cell.column("met3", x)
+        left, low = cell.point(x1, column_top - 0.5)
+        right, _ = cell.point(x0, column_top - 0.5)
         rect(top, "met3", left, low, right, rail + 0.3)
         power_via((left + right) / 2, rail)
 
