@@ -1,6 +1,6 @@
 * impscf wire loads between the cells
 * Written by scripts/wire_loads.py from signoff extract signoff/impscf_macro.toml impscf
-* and signoff extract signoff/core.toml of the four cells, on commit f7b80cb.
+* and signoff extract signoff/core.toml of the four cells, on commit bd908a0.
 * Each value is the net's capacitance in the macro's extraction less its share in the
 * cells' own extractions, put to VSS. The channel's testbenches include this file; it
 * stays out of cells/impscf.spice, because LVS of the macro refuses ideal elements.
