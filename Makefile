@@ -27,6 +27,8 @@ gds:
 	$(PYTHON) layout/impscf_ota.py
 	$(PYTHON) layout/impscf_sc.py
 	$(PYTHON) layout/impscf_clkgen.py
+	signoff extract signoff/core.toml impscf_bias
+	$(PYTHON) scripts/merge_fingers.py build/extracted/impscf_bias.spice build/extracted/impscf_bias_merged.spice
 
 # hard macro, assembled from the cells' GDS
 macro: gds
@@ -61,16 +63,16 @@ ota:
 	$(PYTHON) scripts/ota_bench.py --corner "$(CORNER)"
 
 injection: gds
-	signoff extract signoff/core.toml impscf_ota impscf_sc
+	signoff extract signoff/core.toml impscf_clkgen impscf_ota impscf_sc
 	$(PYTHON) scripts/injection_bench.py
 
 crossings: gds
-	signoff extract signoff/core.toml impscf_ota impscf_sc
+	signoff extract signoff/core.toml impscf_clkgen impscf_ota impscf_sc
 	$(PYTHON) scripts/crossings.py
 
 # trim window over mismatch: the short bench on 100 draws a corner, trimrange on 8 of them
 trimwindow: gds
-	signoff extract signoff/core.toml impscf_ota impscf_sc
+	signoff extract signoff/core.toml impscf_clkgen impscf_ota impscf_sc
 	$(PYTHON) scripts/trim_window.py
 
 dacunit:
@@ -81,11 +83,11 @@ biascurrents:
 
 # spread of the trim DAC's scale: sensitivities on the schematic, draws on the extracted OTA
 scalesensitivity: gds
-	signoff extract signoff/core.toml impscf_ota impscf_sc
+	signoff extract signoff/core.toml impscf_clkgen impscf_ota impscf_sc
 	$(PYTHON) scripts/dac_scale_sensitivity.py --corner "$(CORNER)" --draws "$(DRAWS)" --seed "$(SEED)" --extracted
 
 trimfit: gds
-	signoff extract signoff/core.toml impscf_ota impscf_sc
+	signoff extract signoff/core.toml impscf_clkgen impscf_ota impscf_sc
 	$(PYTHON) scripts/trim_fit_check.py --corner "$(CORNER)" --seed "$(SEED)" --extracted
 
 # channel model and trim logic
@@ -94,7 +96,7 @@ include mk/logic.mk
 
 # transistor points of the frequency response, outside CI
 response: gds
-	signoff extract signoff/core.toml impscf_ota impscf_sc
+	signoff extract signoff/core.toml impscf_clkgen impscf_ota impscf_sc
 	$(PYTHON) scripts/response_points.py --corner "$(CORNER)"
 
 # tests and sign-off

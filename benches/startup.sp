@@ -30,7 +30,7 @@ Cload out 0 2p
 * design notes.
 .option vntol=100u
 .tran 10n {t_ramp_end + 40u} 0 {max(20n, ramp_us*2n)}
-.save v(mark) i(Vib) i(Vit) i(Vdd) i(Vdda) @m.xbias.xcore.xms1.msky130_fd_pr__nfet_01v8[id]
+.save v(mark) i(Vib) i(Vit) i(Vdd) i(Vdda) v(xbias.xcore.kick)
 
 .control
 run
@@ -42,7 +42,7 @@ meas tran ib_final avg i(Vib) from=$&t_from to=$&t_last
 meas tran it_final avg i(Vit) from=$&t_from to=$&t_last
 meas tran idd_total avg i(Vdd) from=$&t_from to=$&t_last
 meas tran idd_ota avg i(Vdda) from=$&t_from to=$&t_last
-meas tran istart_final avg @m.xbias.xcore.xms1.msky130_fd_pr__nfet_01v8[id] from=$&t_from to=$&t_last
+meas tran kick_final avg v(xbias.xcore.kick) from=$&t_from to=$&t_last
 meas tran t_ramp_end when v(mark)=0.5 cross=1
 
 * last time outside the 1 % band
@@ -68,8 +68,8 @@ end
 let ib_final_ua = ib_final*1e6
 let it_final_ua = it_final*1e6
 let bias_supply_ua = (idd_ota - idd_total)*1e6
-let startup_final_na = abs(istart_final)*1e9
-print ib_final_ua it_final_ua bias_supply_ua startup_final_na
+let kick_final_mv = kick_final*1e3
+print ib_final_ua it_final_ua bias_supply_ua kick_final_mv
 print t_start_us
 .endc
 .end

@@ -66,8 +66,11 @@ def from_environment():
                  os.environ.get("SIGNOFF_CORNER", "?"), int(seed) if seed else None, netlist_source(netlist))
 
 
-DRAWN_CELLS = ("impscf_ota", "impscf_sc")
+DRAWN_CELLS = ("impscf_bias", "impscf_clkgen", "impscf_ota", "impscf_sc")
 EXTRACTED = ROOT / "build" / "extracted"
+
+# the bias with its core fingers merged back into the schematic's instances (make gds)
+EXTRACTED_FILES = {"impscf_bias": "impscf_bias_merged.spice"}
 
 
 def from_corner(corner, folder, seed=None, extracted=False):
@@ -76,9 +79,9 @@ def from_corner(corner, folder, seed=None, extracted=False):
     parts = []
     for name in LEAF_CELLS:
         if extracted and name in DRAWN_CELLS:
-            path = EXTRACTED / f"{name}.spice"
+            path = EXTRACTED / EXTRACTED_FILES.get(name, f"{name}.spice")
             if not path.is_file():
-                raise FileNotFoundError(f"{path} is missing; run signoff extract signoff/core.toml {name}")
+                raise FileNotFoundError(f"{path} is missing; run make gds")
             text = path.read_text()
             if not re.match(rf"\* {name}, extracted by \w+\n", text):
                 raise ValueError(f"{path} does not begin as an extraction of {name}")

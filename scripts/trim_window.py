@@ -264,7 +264,7 @@ def main():
         return 2
     OUT.mkdir(parents=True, exist_ok=True)
     report = ["# impscf trim window over mismatch", "",
-              f"Extracted impscf_ota and impscf_sc with the schematic bias and clock generator, `signoff sim {CONFIG} "
+              f"Every cell from its extraction (impscf_bias with its core fingers merged), `signoff sim {CONFIG} "
               f"dacscale` and benches/trimrange.py on the same draws. Margins: least range {RANGE_MARGIN_MV} mV, "
               f"largest step {STEP_MARGIN_MV} mV on every draw.", ""]
     record = {}
