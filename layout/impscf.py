@@ -121,14 +121,14 @@ def place_cells():
     Placed("impscf_ota", OTA)
     Placed("impscf_sc", SC, turns=1)
 
-    # impscf_bias flipped, so that its pins face impscf_ota
+    # flip impscf_bias, so that its pins face impscf_ota
     bias = read_cell("impscf_bias")
     (_, _), (right, _) = bias.bounding_box()
     if BIAS_LEFT + right > WIDTH - 2.5:
         raise SystemExit(f"impscf_bias is {right:.1f} um wide and no longer fits left of the pins")
     placed = {"bias": Placed("impscf_bias", (BIAS_LEFT + right, OTA[1]), turns=2, flip=True)}
 
-    # impscf_clkgen a quarter left, so that its phase pins face the array's buses
+    # turn impscf_clkgen a quarter left, so that its phase pins face the array's buses
     clkgen = read_cell("impscf_clkgen")
     (_, _), (_, height) = clkgen.bounding_box()
     placed["clkgen"] = Placed("impscf_clkgen", (CLKGEN_LEFT + height, SC[1]), turns=1)
@@ -145,13 +145,13 @@ def supplies():
         pin(net, "met5", WIDTH - 2.0, rail[0], WIDTH, rail[1], use="POWER" if net == "VDD" else "GROUND",
             direction="INOUT")
 
-    # OTA spines up to the rails
+    # run the OTA's spines up to the rails
     for net, x, y in (("VDD", 243.5, vdd_y), ("VSS", 237.5, vss_y)):
         xs, _ = ota(x, 0.0)
         vwire(top, "met3", xs, ota(0.0, 155.0)[1], y, 0.4)
         power_via(xs, y)
 
-    # impscf_sc strips: via3 at the cell's edge, met4 down to the rails
+    # drop the array's supply strips to the rails on met4
     for net, strip, y in (("VDD", (-6.25, -5.7), vdd_y), ("VSS", (-8.5, -6.75), vss_y)):
         x, _ = sc(0.0, sum(strip) / 2)
         edge = SC_BOTTOM + 0.4
@@ -163,13 +163,13 @@ def supplies():
 
 # ---------------------------------------------------------------- summing node
 def summing_node():
-    # VX on met4 straight down from the array's port to the OTA's INN track
+    # run VX straight down on met4 to INN
     inn_y = ota(0.0, 126.6)[1]
     vwire(top, "met4", SC_VX_X, inn_y - 0.2, SC_BOTTOM + 0.5, 0.6)
     via(top, SC_VX_X, inn_y, "met2", "met4")
     hwire(top, "met2", SC_VX_X, ota(137.1, 0.0)[0], inn_y, 0.3)
 
-    # VSS guards either side of VX, joined to the VSS rail
+    # guard VX with VSS on both sides
     for side in (-1, 1):
         x = SC_VX_X + side * 1.8
         vwire(top, "met4", x, inn_y + 1.0, SC_BOTTOM - 0.5, 0.6)
@@ -180,7 +180,7 @@ def summing_node():
 
 # ---------------------------------------------------------------- signals
 def signals():
-    # VCM: from the array's bus down to the channel, to INP, and out to the right edge
+    # take VCM from the array's bus to INP and the right edge
     vcm_x, vcm_top = sc(-37.37, -3.0)
     rect(top, "met1", vcm_x - 0.15, VCM_Y - 0.2, vcm_x + 0.15, vcm_top + 0.3)
     via(top, vcm_x, VCM_Y, "met1", "met2")
@@ -193,7 +193,7 @@ def signals():
     hwire(top, "met2", riser, inp_x + 0.3, inp_y, 0.3)
     pin("VCM", "met2", WIDTH - 2.0, VCM_Y - 0.15, WIDTH, VCM_Y + 0.15)
 
-    # VOUT: OUT spine up to the channel, to the array's port and out to the right edge
+    # take VOUT from the OUT spine to the array and the right edge
     out_x, _ = ota(236.0, 0.0)
     vwire(top, "met3", out_x, ota(0.0, 155.0)[1], VOUT_Y + 0.3, 0.4)
     port_x, _ = sc(0.0, 18.94)
@@ -201,7 +201,7 @@ def signals():
     hwire(top, "met3", port_x - 0.3, WIDTH, VOUT_Y, 0.6)
     pin("VOUT", "met3", WIDTH - 2.0, VOUT_Y - 0.3, WIDTH, VOUT_Y + 0.3, direction="OUTPUT")
 
-    # VIN: off the array's bus through the switch row on met2 and out to the right edge
+    # take VIN off the array's bus through the switch row
     vin_x, vin_y = sc(-43.0, -2.2)
     via(top, vin_x, vin_y, "met1", "met2")
     hwire(top, "met2", vin_x, WIDTH, vin_y, 0.3)
@@ -212,7 +212,7 @@ def signals():
 def bias(cell):
     vdd_y, vss_y = sum(RAIL_VDD) / 2, sum(RAIL_VSS) / 2
 
-    # VCM down the lane from the channel
+    # run VCM down the lane
     x, y = cell.port("VCM")
     lane = LANE["VCM"]
     hwire(top, "met2", lane, x + 0.2, y, 0.3)
@@ -220,7 +220,7 @@ def bias(cell):
     vwire(top, "met3", lane, y, VCM_Y, 0.4)
     via(top, lane, VCM_Y, "met2", "met3")
 
-    # IT over impscf_ota on met4 from the DAC's gate line, under the IB lane on met3
+    # run IT over the OTA on met4 and under its IB lane on met3
     x, y = cell.port("IT")
     lane = LANE["IT"]
     hwire(top, "met2", lane, x + 0.2, y, 0.3)
@@ -234,7 +234,7 @@ def bias(cell):
     vwire(top, "met4", dac_x, dac_y, IT_Y + 0.2, 0.4)
     hwire(top, "met4", dac_x - 0.2, under, IT_Y, 0.4)
 
-    # IB from the end of the decoupling lane of impscf_ota
+    # extend the OTA's IB lane to the bias
     x, y = cell.port("IB")
     lane = LANE["IB"]
     hwire(top, "met2", lane, x + 0.2, y, 0.3)
@@ -243,7 +243,7 @@ def bias(cell):
     vwire(top, "met4", lane, y, top_y + 0.3, 0.6)
     hwire(top, "met4", ota(245.0, 0.0)[0], lane + 0.3, top_y, 0.6)
 
-    # supplies: the VSS column at the pin side and the VDD column at the far side, up to the rails
+    # run the bias's VSS and VDD columns up to the rails
     for x, rail in ((122.0, vss_y), (cell.label("VDD")[0], vdd_y)):
         x0, x1, column_top = cell.column("met3", x)
         left, low = cell.point(x1, column_top - 0.5)
@@ -260,7 +260,8 @@ PHASE_ROW = {"P1": -9.0, "P1B": -9.7, "P1D": -10.4, "P1DB": -11.1, "P2D": -11.8,
 def clkgen(cell):
     vdd_y, vss_y = sum(RAIL_VDD) / 2, sum(RAIL_VSS) / 2
 
-    # each phase on met3 straight across to its bus, dropped by a via2 with a narrow met3 pad
+    # Drop each phase onto its bus with a narrow met3 pad, which keeps 0.3 um from the array's
+    # VSS strip beside the P1 and P2 buses.
     for net, row in PHASE_ROW.items():
         x, y = cell.port(net)
         bus, _ = sc(0.0, row)
@@ -268,12 +269,12 @@ def clkgen(cell):
         square(top, "via2", bus, y, 0.2)
         rect(top, "met2", bus - 0.15, y - 0.25, bus + 0.15, y + 0.25)
 
-    # CLK out to the right edge
+    # take CLK to the right edge
     x, y = cell.port("CLK")
     hwire(top, "met3", x - 0.2, WIDTH, y, 0.4)
     pin("CLK", "met3", WIDTH - 2.0, y - 0.2, WIDTH, y + 0.2)
 
-    # supplies: each rail of the cell extended past its end, then met4 down to the macro's rails
+    # extend the cell's rails past its end, then drop them to the macro's rails
     for net, rail_y, rail in (("VDD", 9.34, vdd_y), ("VSS", 17.74, vss_y)):
         x, y0 = cell.point(-20.9, rail_y)
         end = y0 - 2.4
