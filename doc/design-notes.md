@@ -577,3 +577,66 @@ In the CI run of commit 6727d35, tt, sample 3 failed `trim_search_error` again w
 
 A first record that is still kicked after the second run-on is now read by that median with the array's pole, and the later decisions use the array's pole as well. Clean records and records cleaned by a run-on are fitted as before, because on clean records the capacitor-ratio pole missed the 240th cycle by 30 to 38 µV (Kicked first record of the search). On the CI run's netlist and header, `python3 benches/trim.py` run as signoff runs it gave a first prediction of +1.0637 mV (0.19 µV median deviation over the pairs), a correction of −64.0 µV and code 29, whose accurate reading is −0.1416 mV, with a search error of 1.9 µV (at code 30 the search read 5.2 µV off). The test `test_record_kicked_to_the_end_is_read_by_the_pairs_median` in `tests/test_offset.py` plants kicks every seven cycles up to cycle 110.
 
+## Riser spacing in the drawn bias
+
+The first drawing of impscf_bias put the RS riser of the nfet core at x = 35.5 µm, 0.1 µm from the met3 riser that takes a pfet drain down to the channel, and Magic's DRC flagged met3.2. The core's risers now sit at x = 32.5, 33.5 and 34.5 µm, between the pfet columns' risers, which fall at 3.2 µm plus multiples of the 5.4 µm pitch.
+
+## Via3 grid of the 10 µm start-up capacitor
+
+The via3 grid was sized by rounding the number of vias that fit, as for the 6.92 µm units of impscf_sc. On the 10 µm plate that rounded up and left the last via 0.045 µm inside the met4 top plate, and Magic's DRC reported met4.3 at the corners. The count is now rounded down.
+
+## GATE left in two pieces
+
+LVS of impscf_bias first found GATE split in two. RM's first unit reaches GATE on a met2 line under the row at y = 2.5 µm, and the amplifier's GATE riser started above that line. The riser now starts at the line.
+
+## Implant gaps in the resistor arrays
+
+Each res_high_po unit from Magic's procedure carries its own p+ implant, 0.57 µm wide, so units at a 0.9 µm pitch leave 0.33 µm gaps against the 0.38 µm of psdm.1. KLayout's deck reported 147 of them and Magic's full rules none. One implant rectangle now covers each array.
+
+## Start-up bench on the extracted bias
+
+The start-up bench read the drain current of MS1 through `@m.xbias.xcore.xms1...`, which exists only in the schematic. With impscf_bias extracted, `signoff sim CONFIG startup --corner tt_27C_1v80` read that measure as exactly 0 and left `reference_startup` unmeasured. The bench now reads KICK (`v(xbias.xcore.kick)`, which signoff maps onto the extracted net) and prints it at the end of the run as `kick_final_mv`, near zero once the start-up devices are off. With every cell extracted it gave a start of 0.961 µs after the 1 µs ramp and 0 µs after the 100 µs ramp at tt, with IB 2.3252 µA and IT 0.64404 µA (`signoff sim signoff/impscf.toml startup --corner tt_27C_1v80`, commit 8f193a3).
+
+## Met2 notch at the clock input
+
+The first drawing of impscf_clkgen failed DRC on met2 spacing (m2.2 in KLayout, met2.2 in Magic) at two points beside the axis. CLK rises on met3 at x = 0 and lands on its track through a 0.4 µm via pad, and the first inverter's gate contact, 0.4 µm away on the same track, has a 0.32 µm pad. The two pads and the 0.3 µm track left a 0.04 µm notch of the same net between them. One 0.4 µm met2 rectangle now covers both pads.
+
+## Wire loads in the top netlist
+
+The first LVS of the macro refused the schematic, because `cells/impscf.spice` held the 13 estimated wire capacitors of the top level and ideal elements can't be drawn. The capacitors moved to `cells/impscf_wires.spice`, a subcircuit that only the channel's testbenches include, and their values now come from the macro's extraction (README, Wire loads).
+
+## Corner of IT under the IB lane
+
+IT crosses the OTA on met4 and dips to met3 to pass under the OTA's IB decoupling lane. Both met3 pieces first ended on their centre lines, so the corner where they met was narrower than 0.3 µm. KLayout (m3.1) and Magic (met3.1) each flagged it. Both pieces now run half a width past the corner.
+
+## Model bench stopped on the wire loads
+
+After the wire loads moved, the model bench stopped with `KeyError: 'wires'`. The noise bench's deck template gained an include of the wire loads, but the model fills the same template from `impscf/blocks.py` with its own arguments, and those lacked the new one. The noise bench now keeps the file's path as a constant, and both callers pass it.
+
+## Peaking limit of the phase-1 loop
+
+In phase 1 the OTA closes its loop through CA and C3, with C2 on VX. With the OTA's dominant pole and one more pole p2, the loop gain is L(s) = ωt / (s (1 + s/p2)), where ωt is the loop's unity-gain frequency without p2. The closed loop from VCM to VOUT is then
+
+    H(s) = (1/β) / (1 + s/ωt + s²/(ωt p2)),   ωn² = ωt p2,   ζ = ½ √(p2/ωt)
+
+At the crossover ωc, where |L| = 1, the phase margin φm gives ωc/p2 = tan(90° − φm) = cot φm. Putting that into |L(jωc)| = 1 gives ωt/p2 = cos φm / sin² φm, so
+
+    ζ² = sin² φm / (4 cos φm)
+
+A second-order low-pass peaks over its DC gain by Mp = 1 / (2ζ √(1 − ζ²)) while ζ < 1/√2, and not at all above.
+
+| Phase margin | ζ | Peaking |
+|---|---|---|
+| 40° | 0.367 | 3.31 dB |
+| 45° | 0.420 | 2.35 dB |
+| 50° | 0.478 | 1.52 dB |
+| 55° | 0.541 | 0.82 dB |
+| 60° | 0.612 | 0.28 dB |
+| 65.5° and more | 0.707 and more | none |
+
+The specification's 60° therefore sets the row `phase1_peaking` at 0.28 dB. The peaking is read against the gain at 1 kHz, where the closed loop is flat and the bench's 1 GH DC path from VOUT to VX is an open circuit. The row cannot tell 70° from 80°, because neither peaks. It catches a loop that has lost its margin: with the nulling resistor at a quarter of its length (`loop1` 39.97° at tt) the extracted macro peaks by 4.07 dB at tt, against 3.31 dB for a two-pole loop of 40°, because the zero that the short resistor leaves adds its own phase lag.
+
+## Cost of the extracted bias
+
+Magic extracts every finger of the bias's constant-gm core as a device of its own, 65 of them and 11 shorted dummies, where the schematic writes each side as one multi-finger instance (Core written as multi-finger instances). Side by side on one machine, three runs at once on commit 8a2bc8f with the clock generator from its schematic, `signoff sim CONFIG step --corner tt_27C_1v80` took 230.2 s of user CPU with the schematic bias, 268.8 s with Magic's extraction of it (+16.8 %) and 242.0 s with the same extraction after `scripts/merge_fingers.py` (+5.1 %). The script joins MOS fingers that share their gate, bulk and pair of source and drain nets into one instance with nf and the summed width and junction areas, drops every device whose terminals are all one net, and keeps every parasitic capacitor. On the bias it merged 63 fingers and dropped 43 shorted devices, and the merged core reads the schematic's widths and junction areas to the digit (w = 442.5 and 45 µm, ad = 128.325 and 13.05 µm²). signoff takes the merged netlist through `extracted` in `signoff/impscf.toml`; `signoff help drawn` states that such a netlist must match the schematic and hold at least half of Magic's capacitance. The three runs gave the same figures within the bench's scatter: gain −0.9999, −0.99991 and −0.9999, offset −60.7, −62.6 and −63.1 µV, supply current 56.86, 56.86 and 56.855 µA. `make gds` extracts the bias and writes the merged netlist, so a fault that rebuilds the layout rebuilds it too.
+
