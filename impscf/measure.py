@@ -228,5 +228,8 @@ def average_over_cycles(time, values, start_s, cycles, period_s=PERIOD_S):
     stop_s = start_s + cycles * period_s
     if start_s < time[0] or stop_s > time[-1]:
         raise MeasurementError("averaging window falls outside the record")
-    grid = np.linspace(start_s, stop_s, int(cycles * 400) + 1)
-    return float(np.trapezoid(np.interp(grid, time, values), grid) / (stop_s - start_s))
+
+    # integrate over the simulator's own points, so that sub-ns spikes at the clock edges count in full
+    inside = (time > start_s) & (time < stop_s)
+    points = np.concatenate(([start_s], time[inside], [stop_s]))
+    return float(np.trapezoid(np.interp(points, time, values), points) / (stop_s - start_s))

@@ -234,3 +234,18 @@ def test_step_response_reads_a_short_start_with_the_step_pole():
     result = measure.step_response(before, after, 0.9, 1.2)
     assert result["level_before"] == pytest.approx(0.89994, abs=0.5e-6)
     assert result["gain"] == pytest.approx(-1.0, abs=2e-6)
+
+
+def test_average_counts_a_spike_between_grid_points():
+    # a 1 ns spike of 1 mA each cycle adds 1e-3 * 1e-9 / PERIOD_S to a 10 uA floor
+    period = measure.PERIOD_S
+    time, values = [], []
+    for cycle in range(12):
+        edge = cycle * period + 0.3e-6 + 1.3e-9
+        time += [cycle * period, edge, edge + 0.1e-12, edge + 1e-9, edge + 1e-9 + 0.1e-12]
+        values += [1e-5, 1e-5, 1e-3, 1e-3, 1e-5]
+    time.append(12 * period)
+    values.append(1e-5)
+    expected = 1e-5 + (1e-3 - 1e-5) * 1e-9 / period
+    assert measure.average_over_cycles(np.array(time), np.array(values), 1 * period, 10) == pytest.approx(
+        expected, rel=1e-4)

@@ -640,3 +640,7 @@ The specification's 60° therefore sets the row `phase1_peaking` at 0.28 dB. The
 
 Magic extracts every finger of the bias's constant-gm core as a device of its own, 65 of them and 11 shorted dummies, where the schematic writes each side as one multi-finger instance (Core written as multi-finger instances). Side by side on one machine, three runs at once on commit 8a2bc8f with the clock generator from its schematic, `signoff sim CONFIG step --corner tt_27C_1v80` took 230.2 s of user CPU with the schematic bias, 268.8 s with Magic's extraction of it (+16.8 %) and 242.0 s with the same extraction after `scripts/merge_fingers.py` (+5.1 %). The script joins MOS fingers that share their gate, bulk and pair of source and drain nets into one instance with nf and the summed width and junction areas, drops every device whose terminals are all one net, and keeps every parasitic capacitor. On the bias it merged 63 fingers and dropped 43 shorted devices, and the merged core reads the schematic's widths and junction areas to the digit (w = 442.5 and 45 µm, ad = 128.325 and 13.05 µm²). signoff takes the merged netlist through `extracted` in `signoff/impscf.toml`; `signoff help drawn` states that such a netlist must match the schematic and hold at least half of Magic's capacitance. The three runs gave the same figures within the bench's scatter: gain −0.9999, −0.99991 and −0.9999, offset −60.7, −62.6 and −63.1 µV, supply current 56.86, 56.86 and 56.855 µA. `make gds` extracts the bias and writes the merged netlist, so a fault that rebuilds the layout rebuilds it too.
 
+## Supply current averaged on a grid
+
+The step bench's supply current was the mean of the supply current interpolated onto 400 points a clock cycle. The current's spikes at the clock edges last under a nanosecond, against a grid step of 9.8 ns, so the grid caught them unevenly. When the phase loads moved from the 20 fF estimate to the macro's extraction, the printed `idd_ua` rose by 0.26 µA while the exact mean over the same 28 cycles fell by 0.075 µA. The mean is now integrated over the simulator's own time points within the window. `test_average_counts_a_spike_between_grid_points` in `tests/test_measure.py` puts a 1 ns spike of 1 mA in each cycle, which the grid missed (10.000 µA against 10.253 µA).
+
