@@ -143,7 +143,9 @@ make sim                                 # tt, 1.8 V, 27 C
 make sim CORNER=ss VDD=1.62 TEMP=-40
 make trim SEED=3 CORNER=tt               # production trim on one mismatch sample
 make biascurrents                        # IB and IT of the bias into the OTA at tt, ss and ff
-make layout                              # draw the core, check it, rerun step, loop1 and loop2 on it
+make macro                               # draw the four cells and assemble the hard macro with its LEF
+make layout                              # draw the macro, check the cells and the macro, rerun step, loop1 and loop2 on it
+make phaseloads                          # each phase's load in impscf_sc, for the clock generator's bench
 make crossings                           # corners, ramps and mismatch outside CI (about two hours)
 make trimwindow                          # trim step and range on 100 mismatch draws a corner, trimrange on 8 (about an hour on 8 cores)
 make scalesensitivity CORNER=ss          # each device's share of the trim DAC's spread, and 50 follower draws
@@ -153,16 +155,16 @@ make model CORNER=tt                     # fit the model from block benches, com
 make modelplots                          # the model's frequency response, trim and noise figures
 make response                            # transistor sine runs at 1 to 16 kHz for the response plot
 make logic                               # trim_ctrl: Verilator bench, Icarus reset test, OpenROAD flow
-make test                                # GDS, pytest, then signoff run on every configuration
+make test                                # GDS and macro, pytest, then signoff run on every configuration
 ```
 
 `make sim` prints the DC gain, the pole, the offset and the supply current from the step bench and the 2 kHz gain from the sine bench. `make trim` runs the tester's procedure at 27 °C and 1.8 V with VIN held at VCM, starting from VOUT at 1.3 V, and prints the offset before and after trim and the chosen code. Both simulate the schematics of every cell, which is quicker than the extraction. An unknown corner, a supply outside 1.62 to 1.98 V, a temperature outside −40 to 85 °C or a seed that is not a whole number stops a target at once with the allowed values and writes nothing.
 
 `make model` runs the model bench outside signoff on the extracted core. The model's C2 and C3 are the charge per cycle that the array bench moves onto the held summing node per volt of VIN and of VOUT, and CA is the charge of phase 2 per volt of VOUT, all through the switches as they are. The bench prints the netlist's capacitors beside them as a check (at tt they agree within 0.005 %), so a switch that loses sampled charge moves the model as it moves the transistors. It prints each parameter with the block bench that gave it, the pole of the model and of the transistors, and the THD, draws `doc/img/model_step_CORNER.png`, and fits the trim population of the model's dies to the short bench's draws (`scripts/model_dies.py`, see Trim population of the model). `make modelplots` then draws the frequency response, the offset trim on 1000 model dies and the noise contributors from the tt run. Give it `RESPONSE_POINTS=build/response/tt/points.json` (from `make response`) and `TRIM_SAMPLES=` a signoff run folder of the trim bench to add the transistors' points. `make logicsim`, `make logicreset` and `make flow` run the three logic benches one at a time.
 
-`make gds` draws both cells, `make layout` then runs `signoff run signoff/core.toml` and `signoff sim signoff/impscf.toml step loop1 loop2` at tt on the extracted netlists, and `make plots` redraws the layout pictures.
+`make gds` draws the four cells, extracts impscf_bias and writes its merged netlist, `make macro` assembles the macro, `make layout` then runs `signoff run signoff/core.toml` and `signoff run signoff/impscf_macro.toml` and `signoff sim signoff/impscf.toml step loop1 loop2` at tt on the extracted netlists, and `make plots` redraws the layout pictures.
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys and the OpenROAD flow scripts (FLOW_HOME). `make test` builds the GDS and runs `signoff run` on `signoff/core.toml` and `signoff/impscf.toml`. Only a last line of SIGNOFF PASS means the design is signed off. A row of `signoff/pending` under the name of a configuration turns that verdict into SIGNOFF OPEN. The row `impscf:spec:trim_step_mismatch` does so for `signoff/impscf.toml`, because the largest trim step misses 0.5 mV on one mismatch sample at ss (see Trim window over mismatch). The other two rows, on the CI cost and on the trim window's step margin, are the project's own and are printed by `make test` without changing a verdict. Each part of `make test` prints its own wall time, and `make test` ends with the wall time of every bench run and of the fault reruns (`make times`).
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 and its shared library, Magic, netgen, KLayout, Verilator, Icarus Verilog, Yosys and the OpenROAD flow scripts (FLOW_HOME). `make test` builds the GDS of the four cells and the macro and runs `signoff run` on every configuration in `signoff/`: `signoff/core.toml`, `signoff/impscf.toml` and `signoff/impscf_macro.toml`. Only a last line of SIGNOFF PASS means the design is signed off. A row of `signoff/pending` under the name of a configuration turns that verdict into SIGNOFF OPEN. The row `impscf:spec:trim_step_mismatch` does so for `signoff/impscf.toml`, because the largest trim step misses 0.5 mV on one mismatch sample at ss (see Trim window over mismatch). The other two rows, on the CI cost and on the trim window's step margin, are the project's own and are printed by `make test` without changing a verdict. Each part of `make test` prints its own wall time, and `make test` ends with the wall time of every bench run and of the fault reruns (`make times`).
 
 ## Production trim
 
