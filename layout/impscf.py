@@ -13,27 +13,32 @@ from primitives import LABEL, LAYER, PIN, ROOT, hwire, rect, square, via, vwire 
 GDS = ROOT / "build" / "gds"
 LEF = ROOT / "build" / "lef"
 
-# Cell origins in the macro. impscf_sc is turned a quarter left, so that VX, VOUT and its
+# Cell origins in the macro. impscf_bias sits over the left of impscf_ota and
+# impscf_sc over its middle, turned a quarter left, so that VX, VOUT and its
 # supplies leave its lower edge and the phase buses run up its right side.
 OTA = (3.0, 3.0)
+BIAS = (OTA[0], OTA[1] + 163.0)
 SC_BOTTOM = 175.0
-SC_VX_X = OTA[0] + 133.0
+SC_VX_X = OTA[0] + 170.0
 SC = (SC_VX_X + 39.58, SC_BOTTOM + 51.7)
-BIAS_LEFT = OTA[0] + 265.0
 CLKGEN_LEFT = SC[0] + 14.7
 
-# channel between impscf_ota and impscf_sc
+# channel between impscf_ota and the cells above it
 RAIL_VDD = (OTA[1] + 154.0, OTA[1] + 157.0)
 RAIL_VSS = (OTA[1] + 158.6, OTA[1] + 161.6)
 VCM_Y = OTA[1] + 156.5
 VOUT_Y = OTA[1] + 164.5
 
-# IT, VCM and IB run down the lane between impscf_ota and impscf_bias
-IT_Y = OTA[1] + 99.0
-LANE = {"IT": BIAS_LEFT - 4.4, "VCM": BIAS_LEFT - 3.4, "IB": BIAS_LEFT - 2.4}
+# VX crosses the channel above the rails, then drops onto INN
+VX_CROSS_Y = OTA[1] + 167.5
+VX_DROP_X = OTA[0] + 133.0
 
-WIDTH = BIAS_LEFT + 126.0
-HEIGHT = SC_BOTTOM + 103.4 + 3.0
+# IT, VCM and IB run down the lane between impscf_bias and impscf_sc
+LANE = {"IT": OTA[0] + 125.645, "VCM": OTA[0] + 126.9, "IB": OTA[0] + 128.2}
+IB_Y = OTA[1] + 120.0
+
+WIDTH = OTA[0] + 262.2
+HEIGHT = BIAS[1] + 124.4 + 3.0
 
 # via4 and met5 sizes
 VIA4, MET4_PAD, MET5_PAD = 0.8, 1.2, 1.6
@@ -121,12 +126,11 @@ def place_cells():
     Placed("impscf_ota", OTA)
     Placed("impscf_sc", SC, turns=1)
 
-    # flip impscf_bias, so that its pins face impscf_ota
     bias = read_cell("impscf_bias")
     (_, _), (right, _) = bias.bounding_box()
-    if BIAS_LEFT + right > WIDTH - 2.5:
-        raise SystemExit(f"impscf_bias is {right:.1f} um wide and no longer fits left of the pins")
-    placed = {"bias": Placed("impscf_bias", (BIAS_LEFT + right, OTA[1]), turns=2, flip=True)}
+    if BIAS[0] + right > LANE["IT"] - 1.0:
+        raise SystemExit(f"impscf_bias is {right:.1f} um wide and no longer fits left of its lane")
+    placed = {"bias": Placed("impscf_bias", BIAS)}
 
     # turn impscf_clkgen a quarter left, so that its phase pins face the array's buses
     clkgen = read_cell("impscf_clkgen")
@@ -162,19 +166,32 @@ def supplies():
 
 
 # ---------------------------------------------------------------- summing node
+def met4_path(points, width=0.6):
+    """A met4 wire through a list of corners, each leg horizontal or vertical."""
+    for (x0, y0), (x1, y1) in zip(points, points[1:]):
+        if x0 == x1:
+            vwire(top, "met4", x0, min(y0, y1) - width / 2, max(y0, y1) + width / 2, width)
+        else:
+            hwire(top, "met4", min(x0, x1) - width / 2, max(x0, x1) + width / 2, y0, width)
+
+
 def summing_node():
-    # run VX straight down on met4 to INN
     inn_y = ota(0.0, 126.6)[1]
-    vwire(top, "met4", SC_VX_X, inn_y - 0.2, SC_BOTTOM + 0.5, 0.6)
-    via(top, SC_VX_X, inn_y, "met2", "met4")
-    hwire(top, "met2", SC_VX_X, ota(137.1, 0.0)[0], inn_y, 0.3)
+    route = [(SC_VX_X, SC_BOTTOM + 0.5), (SC_VX_X, VX_CROSS_Y), (VX_DROP_X, VX_CROSS_Y), (VX_DROP_X, inn_y - 0.2)]
+
+    # run VX down, across the channel and down again to INN on met4
+    met4_path(route)
+    via(top, VX_DROP_X, inn_y, "met2", "met4")
+    hwire(top, "met2", VX_DROP_X, ota(137.1, 0.0)[0], inn_y, 0.3)
 
     # guard VX with VSS on both sides
+    top_y, end_y = SC_BOTTOM - 0.5, inn_y + 1.0
     for side in (-1, 1):
-        x = SC_VX_X + side * 1.8
-        vwire(top, "met4", x, inn_y + 1.0, SC_BOTTOM - 0.5, 0.6)
-        y = sum(RAIL_VSS) / 2
-        power_via(x, y, "met4")
+        offset = side * 1.8
+        guard = [(SC_VX_X + offset, top_y), (SC_VX_X + offset, VX_CROSS_Y - offset),
+                 (VX_DROP_X + offset, VX_CROSS_Y - offset), (VX_DROP_X + offset, end_y)]
+        met4_path(guard)
+        power_via(VX_DROP_X + offset, sum(RAIL_VSS) / 2, "met4")
     print("VX routed between VSS guards")
 
 
@@ -185,8 +202,8 @@ def signals():
     rect(top, "met1", vcm_x - 0.15, VCM_Y - 0.2, vcm_x + 0.15, vcm_top + 0.3)
     via(top, vcm_x, VCM_Y, "met1", "met2")
     inp_x, inp_y = ota(136.8, 127.2)
-    riser = SC_VX_X + 2.6
-    hwire(top, "met2", riser - 0.2, WIDTH, VCM_Y, 0.3)
+    riser = VX_DROP_X + 2.6
+    hwire(top, "met2", LANE["VCM"] - 0.2, WIDTH, VCM_Y, 0.3)
     via(top, riser, VCM_Y, "met2", "met3")
     vwire(top, "met3", riser, inp_y, VCM_Y, 0.4)
     via(top, riser, inp_y, "met2", "met3")
@@ -212,43 +229,47 @@ def signals():
 def bias(cell):
     vdd_y, vss_y = sum(RAIL_VDD) / 2, sum(RAIL_VSS) / 2
 
-    # run VCM down the lane
+    # run VCM down the lane onto the channel's VCM wire
     x, y = cell.port("VCM")
     lane = LANE["VCM"]
-    hwire(top, "met2", lane, x + 0.2, y, 0.3)
+    hwire(top, "met2", x - 0.2, lane, y, 0.3)
     via(top, lane, y, "met2", "met3")
-    vwire(top, "met3", lane, y, VCM_Y, 0.4)
+    vwire(top, "met3", lane, VCM_Y, y, 0.4)
     via(top, lane, VCM_Y, "met2", "met3")
 
-    # run IT over the OTA on met4 and under its IB lane on met3
+    # Take IT and IB under the TRIM4 wire on met3, because it crosses the lane on met4.
+    trim_low, trim_high = ota(0.0, 121.8)[1], ota(0.0, 125.2)[1]
+
+    # run IT down the lane onto the DAC
     x, y = cell.port("IT")
     lane = LANE["IT"]
-    hwire(top, "met2", lane, x + 0.2, y, 0.3)
-    via(top, lane, y, "met2", "met3")
-    vwire(top, "met3", lane, y, IT_Y + 0.2, 0.4)
-    under = ota(241.0, 0.0)[0]
-    hwire(top, "met3", under, lane + 0.2, IT_Y, 0.4)
-    via(top, under, IT_Y, "met3", "met4")
+    hwire(top, "met2", x - 0.2, lane, y, 0.3)
+    via(top, lane, y, "met2", "met4")
+    vwire(top, "met4", lane, trim_high, y, 0.4)
+    via(top, lane, trim_high, "met3", "met4")
+    vwire(top, "met3", lane, trim_low, trim_high, 0.4)
+    via(top, lane, trim_low, "met3", "met4")
     dac_x, dac_y = ota(125.645, 91.6)
     via(top, dac_x, dac_y, "met1", "met4")
-    vwire(top, "met4", dac_x, dac_y, IT_Y + 0.2, 0.4)
-    hwire(top, "met4", dac_x - 0.2, under, IT_Y, 0.4)
+    vwire(top, "met4", dac_x, dac_y, trim_low, 0.4)
 
-    # extend the OTA's IB lane to the bias
+    # run IB down the lane and over the OTA to its IB column
     x, y = cell.port("IB")
     lane = LANE["IB"]
-    hwire(top, "met2", lane, x + 0.2, y, 0.3)
+    hwire(top, "met2", x - 0.2, lane, y, 0.3)
     via(top, lane, y, "met2", "met4")
-    top_y = ota(0.0, 129.52)[1]
-    vwire(top, "met4", lane, y, top_y + 0.3, 0.6)
-    hwire(top, "met4", ota(245.0, 0.0)[0], lane + 0.3, top_y, 0.6)
+    vwire(top, "met4", lane, trim_high, y, 0.6)
+    via(top, lane, trim_high, "met3", "met4")
+    vwire(top, "met3", lane, IB_Y, trim_high, 0.4)
+    via(top, lane, IB_Y, "met3", "met4")
+    hwire(top, "met4", lane - 0.3, ota(246.0, 0.0)[0], IB_Y, 0.6)
 
-    # run the bias's VSS and VDD columns up to the rails
-    for x, rail in ((122.0, vss_y), (cell.label("VDD")[0], vdd_y)):
-        x0, x1, column_top = cell.column("met3", x)
-        left, low = cell.point(x1, column_top - 0.5)
-        right, _ = cell.point(x0, column_top - 0.5)
-        rect(top, "met3", left, low, right, rail + 0.3)
+    # run the bias's VDD and VSS columns down to the rails
+    for x, rail in ((cell.label("VDD")[0], vdd_y), (122.0, vss_y)):
+        x0, x1, _ = cell.column("met3", x)
+        left, _ = cell.point(x0, 0.0)
+        right, bottom = cell.point(x1, 0.0)
+        rect(top, "met3", left, rail - 0.3, right, bottom + 1.0)
         power_via((left + right) / 2, rail)
 
 
