@@ -27,8 +27,10 @@ gds:
 	$(PYTHON) layout/impscf_ota.py
 	$(PYTHON) layout/impscf_sc.py
 	$(PYTHON) layout/impscf_clkgen.py
-	signoff extract signoff/core.toml impscf_bias
-	$(PYTHON) scripts/merge_fingers.py build/extracted/impscf_bias.spice build/extracted/impscf_bias_merged.spice
+	@# A bias layout that fails LVS writes no merged netlist, so the benches that need it stop.
+	rm -f build/extracted/impscf_bias_merged.spice
+	-signoff extract signoff/core.toml impscf_bias && \
+		$(PYTHON) scripts/merge_fingers.py build/extracted/impscf_bias.spice build/extracted/impscf_bias_merged.spice
 
 # hard macro, assembled from the cells' GDS
 macro: gds
