@@ -66,8 +66,11 @@ def from_environment():
                  os.environ.get("SIGNOFF_CORNER", "?"), int(seed) if seed else None, netlist_source(netlist))
 
 
-DRAWN_CELLS = ("impscf_ota", "impscf_sc")
+DRAWN_CELLS = ("impscf_bias", "impscf_clkgen", "impscf_ota", "impscf_sc")
 EXTRACTED = ROOT / "build" / "extracted"
+
+# the bias with its core fingers merged back into the schematic's instances (make gds)
+EXTRACTED_FILES = {"impscf_bias": "impscf_bias_merged.spice"}
 
 
 def from_corner(corner, folder, seed=None, extracted=False):
@@ -76,9 +79,9 @@ def from_corner(corner, folder, seed=None, extracted=False):
     parts = []
     for name in LEAF_CELLS:
         if extracted and name in DRAWN_CELLS:
-            path = EXTRACTED / f"{name}.spice"
+            path = EXTRACTED / EXTRACTED_FILES.get(name, f"{name}.spice")
             if not path.is_file():
-                raise FileNotFoundError(f"{path} is missing; run signoff extract signoff/core.toml {name}")
+                raise FileNotFoundError(f"{path} is missing; run make gds")
             text = path.read_text()
             if not re.match(rf"\* {name}, extracted by \w+\n", text):
                 raise ValueError(f"{path} does not begin as an extraction of {name}")
@@ -97,6 +100,10 @@ def trim_sources(code):
     return "\n".join(lines)
 
 
+# wire loads of the macro on the nets between the cells
+WIRES = ("XWIRES xdut.vx vout vin xdut.ib xdut.it xdut.p1 xdut.p1b xdut.p1d xdut.p1db xdut.p2 xdut.p2b xdut.p2d "
+         "xdut.p2db vss impscf_wires")
+
 ACCURATE_RELTOL = 1e-4
 SEARCH_RELTOL = 1e-3
 
@@ -112,6 +119,7 @@ def channel(setup, vin="VINSRC vin_src 0 0.9", code=32, initial=None, title="imp
 {setup.header}
 {setup.netlist}
 .include {ROOT / 'cells' / 'impscf.spice'}
+.include {ROOT / 'cells' / 'impscf_wires.spice'}
 VDD vdd 0 {{vdd}}
 VSS vss 0 0
 VCMSRC vcm_src 0 {VCM_V}
@@ -123,6 +131,7 @@ RIN vin_src vin 10k
 {trim or trim_sources(code)}
 XDUT vdd vss vin vcm vout clk trim5 trim4 trim3 trim2 trim1 trim0 impscf
 CLOAD vout 0 2p
+{WIRES}
 .ic {ic}
 .options klu reltol={reltol:g}
 """
