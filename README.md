@@ -80,6 +80,75 @@ Bit 0 and the extra unit are one unit each, so neither can sit on the array's ce
 
 The extraction adds about 4.4 fF of edge capacitance to every MIM unit and a few tens of fF of wiring to each node. Ratios hold, because C2, C3 and CA all grow alike. The coupling onto node b is 8.8094 fF from a2 and 8.8101 fF from a3, and 29.84 aF from P1B against 29.76 aF from P2B.
 
+## Hard macro
+
+impscf ships as one hard macro. `layout/impscf.py` places the GDS of the four cells by coordinates, draws every wire between them, and writes `build/gds/impscf.gds` and the abstract `build/lef/impscf.lef` from the same coordinates. `make macro` builds it after `make gds`.
+
+impscf_ota spans the whole width of the macro at the bottom. Two met5 rails, VDD and VSS, cross the macro just above it, and every cell is strapped to them. Above the rails impscf_bias sits at the upper left, with IB, IT and VCM facing a lane on its right. impscf_sc is turned a quarter left and stands over the middle of the OTA, and impscf_clkgen is turned the same way beside the array's switch row, with each phase pin facing its bus.
+
+| Net | Route |
+|---|---|
+| VX | from the array's port 5 µm down on met4, 37 µm left across the channel above the rails, then 41 µm down to INN and 4 µm of met2, with a grounded met4 guard on each side along the whole met4 run, 11.43 fF of wire in all |
+| VOUT | met3 from the OTA's OUT spine up into the channel under the array, to the array's port and out to the right edge |
+| VIN | met2 off the array's input bus through the side of the switch row and out to the right edge, 16 µm from VOUT |
+| Phases | under 8 µm of met3 each, from the clock generator straight across to the array's buses, away from b, a2 and a3 |
+| IT | met4 down the lane between the bias and the array, then straight down onto the DAC's gate line |
+| IB | met4 down the same lane, then across the OTA on met4 to the OTA's own IB column |
+| VCM | met3 down the same lane onto the channel's met2 VCM wire, which feeds INP, the array's VCM bus and the right edge |
+| TRIM[5:0] | met3 risers from each bit's steering cell, then met4 to the left edge |
+
+IT and IB drop to met3 for 3.4 and 5.2 µm where they cross the TRIM4 wire. The macro measures 265.2 × 293.4 µm (77,810 µm²), of which the four cells fill 66,406 µm².
+
+| Pin | Edge | Layer | Position (µm) | Direction |
+|---|---|---|---|---|
+| VDD | left and right | met5 | y = 157.0 to 160.0 | supply |
+| VSS | left and right | met5 | y = 161.6 to 164.6 | ground |
+| VCM | right | met2 | y = 159.5 | input |
+| VOUT | right | met3 | y = 167.5 | output |
+| VIN | right | met2 | y = 183.7 | input |
+| CLK | right | met3 | y = 226.7 | input |
+| TRIM0 to TRIM5 | left | met4 | y = 120.5 to 128.0, 1.5 apart, TRIM0 lowest | input |
+
+Every pin is 2 µm long, from x = 0 to 2.0 at the left edge and from x = 263.2 to 265.2 at the right edge.
+
+`signoff/impscf_macro.toml` judges the macro as one cell of kind analog, against `cells/impscf.spice` and the four cells' own files, at the three locked corners. The top netlist holds no ideal element, because LVS refuses them, and the wire loads are in `cells/impscf_wires.spice` (see Wire loads).
+
+| Check | Result |
+|---|---|
+| DRC, the kit's KLayout deck and Magic's full rules | no violation |
+| LVS | 559 devices and 12 ports match, layout area 76,380 µm² |
+| LEF | size 265.2 × 293.4 µm, 12 pins on their own nets' metal, no metal outside a PIN or OBS |
+| Extraction | 5,321 fF of wiring |
+| Planted fault: TRIM3 and TRIM4 crossed at the pins | caught by LVS |
+| Planted fault: nulling resistor a quarter of its length | caught by the peaking row, 4.049, 2.225 and 5.394 dB at tt, ss and ff |
+
+The macro's one row is a closed-loop run of the whole extracted macro. The `peaking` bench holds CLK high, so that phase 1 is on and the OTA, C3 and the array close the loop, drives VCM with an AC source and reads VOUT. A two-pole loop with the specification's 60° of phase margin peaks by 0.28 dB, so that is the limit (`doc/design-notes.md`, Peaking limit of the phase-1 loop). A loop with more than 65.5° of margin does not peak at all, so the row reads 0 dB where `loop1` gives 75°; it is there to catch a loop that has lost its margin, as the planted nulling-resistor fault shows.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Closed-loop peaking from VCM to VOUT, phase 1 held, over the gain at 1 kHz (`phase1_peaking`) | ≤ 0.28 dB | 0 | 0 | 0 | extracted macro, `peaking` |
+| Closed-loop gain from VCM to VOUT at 1 kHz, for reference | | 1.0888 | 1.0847 | 1.0944 | extracted macro, `peaking` |
+
+The figures are from `signoff run signoff/impscf_macro.toml` on commit 1df5e30 (SIGNOFF PASS impscf_macro, both planted faults caught). You can run the macro's checks alone with `make macro`, then `signoff run signoff/impscf_macro.toml`.
+
+![impscf macro layout](doc/img/impscf_layout.png)
+
+### Wire loads
+
+`cells/impscf_wires.spice` holds the load of the macro's own wiring on each net between the cells, as a subcircuit from each net to VSS. `scripts/wire_loads.py --write` writes it from the extractions that `signoff extract signoff/impscf_macro.toml impscf` and `signoff extract signoff/core.toml` (the four cells) leave in `build/extracted/`. Each value is the net's capacitance in the macro less its share inside the cells. The step and sine decks, the channel decks of `impscf/decks.py` (trim, trim range, closed-loop trim), the loop decks and the noise bench include it, and so does the model's array bench, with IB and IT on VDD because it has neither. The dacscale follower does not, because it runs operating points alone. The clock generator's timing bench in `signoff/core.toml` and `make clock` keep their own 20 fF on each phase, which is more than the macro gives.
+
+| Net | Estimate before the macro (fF) | Extracted macro, commit fa90056 (fF) |
+|---|---|---|
+| VX | 10 | 11.43 |
+| VOUT | 25 | 9.83 |
+| VIN | 15 | 5.02 |
+| IB | 10 | 21.11 |
+| IT | 10 | 12.70 |
+| P1, P1B, P1D, P1DB | 20 each | 0.82, 0.78, 0.78, 0.78 |
+| P2, P2B, P2D, P2DB | 20 each | 0.82, 0.77, 0.66, 0.60 |
+
+The phases carry almost no wire of the macro's own, because the clock generator sits beside the buses, and the array's buses are in its own extraction. With the estimates, `signoff sim signoff/impscf.toml step --corner tt_27C_1v80` read a gain of −0.99990 and an offset of −0.0607 mV on commit 366316b (extracted OTA and array, schematic bias and clock generator). The faster phase edges of the extracted loads change the charge that the switches leave on the array: with the loads of an earlier floorplan (commit bd908a0) the same bench read −0.999823 and −0.0261 mV on commit 86841f7, and with the loads above −0.999824 and +0.0051 mV on commit 1df5e30 (extracted clock generator as well). The bench reads its offset to about 10 µV and its gain to about 3e-5 from run to run of nearly the same deck.
+
 ## Ports
 
 | Port | Direction | Level |
