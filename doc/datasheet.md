@@ -209,13 +209,35 @@ At ss one of the 100 draws steps by more than the 0.5 mV limit, between codes 47
 
 ## Layout
 
+The channel is delivered as one hard macro of 265.2 × 293.4 µm, with its pins on metal at the left and right edges and a LEF abstract (`build/lef/impscf.lef`) that you can place in a block. Two met5 rails carry VDD and VSS across the macro, and you can join them at either end. The abstract obstructs every metal layer over the whole macro, so route around it. trim_ctrl is not part of the macro; it is routed as a block of its own by the OpenROAD flow and drives the TRIM pins.
+
+| Pin | Edge | Layer | Position (µm, from the lower left corner) |
+|---|---|---|---|
+| VDD | left and right | met5 | y = 157.0 to 160.0 |
+| VSS | left and right | met5 | y = 161.6 to 164.6 |
+| VCM | right | met2 | y = 159.5 |
+| VOUT | right | met3 | y = 167.5 |
+| VIN | right | met2 | y = 183.7 |
+| CLK | right | met3 | y = 226.7 |
+| TRIM0 to TRIM5 | left | met4 | y = 120.5 (TRIM0) to 128.0 (TRIM5), 1.5 apart |
+
 | Cell | Size | Contents |
 |---|---|---|
 | impscf_ota | 260 × 157 µm | input pair in two cross-coupled rows with dummies, IB mirror with its reference at the centroid of the tail and sink fingers, load and second stage in three rows on one centroid, DAC array of 13 × 4 units with a dummy ring, CB and CC over the DAC |
 | impscf_sc | 103.4 × 92.0 µm | 8 × 10 MIM grid with C2 and C3 as a mirrored quad at the centre, CA around it, switch row under a grounded met3 shield |
+| impscf_bias | 123.0 × 124.4 µm | constant-gm nfets in 5 rows of 13 fingers on one centroid, 22 pfets in their own guard rings in one row over their degeneration array of 132 res_high_po units, R_B, R_T and RM in one mirrored 17-unit row, amplifier and start-up on the VSS rail, CS and CM as MIM plates |
+| impscf_clkgen | 42.4 × 18.2 µm | the two phase paths as mirror images about the input buffer, gates in one row and the long-channel delay inverters in a second, the four 4 × 4 µm MIM delay loads along the bottom edge, the eight phases leaving the top edge on met3 |
 
-impscf_bias, impscf_clkgen and trim_ctrl are not drawn yet. Their figures in this datasheet come from their schematics (and, for trim_ctrl, from the routed block of the OpenROAD flow).
+The macro passes DRC, LVS against `cells/impscf.spice`, extraction and the LEF check in `signoff run signoff/impscf_macro.toml` (commit 1df5e30). In phase 1 the closed loop from VCM to VOUT of the extracted macro does not peak at any corner (limit 0.28 dB, from the 60° margin), with a gain of 1.089 at 1 kHz and tt.
+
+![impscf macro layout](img/impscf_layout.png)
 
 ![impscf_ota layout](img/impscf_ota_layout.png)
 
 ![impscf_sc layout](img/impscf_sc_layout.png)
+
+![impscf_bias layout](img/impscf_bias_layout.png)
+
+![impscf_clkgen layout](img/impscf_clkgen_layout.png)
+
+The pictures are drawn by `make plots` from the GDS that the layout scripts write.
