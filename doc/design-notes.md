@@ -605,9 +605,9 @@ The first drawing of impscf_clkgen failed DRC on met2 spacing (m2.2 in KLayout, 
 
 The first LVS of the macro refused the schematic, because `cells/impscf.spice` held the 13 estimated wire capacitors of the top level and ideal elements can't be drawn. The capacitors moved to `cells/impscf_wires.spice`, a subcircuit that only the channel's testbenches include, and their values now come from the macro's extraction (README, Wire loads).
 
-## Corner of IT under the IB lane
+## Floorplan of the macro
 
-IT crosses the OTA on met4 and dips to met3 to pass under the OTA's IB decoupling lane. Both met3 pieces first ended on their centre lines, so the corner where they met was narrower than 0.3 µm. KLayout (m3.1) and Magic (met3.1) each flagged it. Both pieces now run half a width past the corner.
+The first floorplan put the bias beside the OTA and left about 40 % of the macro's 394.0 × 281.4 µm empty, because it was set before the bias and the clock generator were drawn. The bias now sits over the left of the OTA, above the supply rails, and the macro measures 265.2 × 293.4 µm. The array moved right to make room, so its VX port stands 37 µm right of INN. VX runs across the channel on met4 above the rails, where no other wire runs on met4, and then drops onto INN. The two VSS guards follow it on both sides at 1.8 µm along the whole met4 run and are tied to the VSS rail, and VX carries 11.43 fF of wire instead of 6.85 fF. IT and IB come down a lane between the bias and the array, which crosses the met4 wire that takes TRIM4 to the left edge, so both drop to met3 at that crossing (3.4 and 5.2 µm). In the first floorplan IT crossed the OTA on met4 and dipped to met3 under the OTA's IB decoupling lane, and both met3 pieces ended on their centre lines, so the corner where they met was narrower than 0.3 µm. KLayout (m3.1) and Magic (met3.1) each flagged it, and the pieces were run half a width past the corner.
 
 ## Model bench stopped on the wire loads
 
@@ -643,4 +643,10 @@ Magic extracts every finger of the bias's constant-gm core as a device of its ow
 ## Supply current averaged on a grid
 
 The step bench's supply current was the mean of the supply current interpolated onto 400 points a clock cycle. The current's spikes at the clock edges last under a nanosecond, against a grid step of 9.8 ns, so the grid caught them unevenly. When the phase loads moved from the 20 fF estimate to the macro's extraction, the printed `idd_ua` rose by 0.26 µA while the exact mean over the same 28 cycles fell by 0.075 µA. The mean is now integrated over the simulator's own time points within the window. `test_average_counts_a_spike_between_grid_points` in `tests/test_measure.py` puts a 1 ns spike of 1 mA in each cycle, which the grid missed (10.000 µA against 10.253 µA).
+
+## Numerical kicks with the extracted bias
+
+With every cell extracted, the trim-range sweep at reltol 1e-4 reads again two or three kicked records a run at tt and ss, where the sweep with the schematic bias left every record within 0.15 µV rms (CI run of commit 366316b). On mismatch draw 48 at tt its largest step came out 0.5177 mV against the short bench's 0.4467 mV, and six of eight draws differed by more than 10 µV of step (`scripts/trim_window.py` on commit 8f193a3, stopped after tt). A chain of that die held at code 16 for 80 cycles showed why. The value that each pair of neighbouring cycles predicts fell on one of two levels, −9.185 and −9.236 mV, in no fixed order, which is about 2.4 µV of VOUT from cycle to cycle. At code 0 the same chain held within 0.1 µV. Every estimator of the final value (least squares with the array's pole, the pairs' median and the pairs' mean) gave the same largest step for that draw (0.518 to 0.523 mV), so the readings themselves carry the bias, and a longer or more robust fit would not remove it.
+
+The cause lies in the bias's netlist and not in its devices. Chains of 60 cycles at code 0 and code 16 were run on variants of the same channel (`offset.ChannelSession` at reltol 1e-4, 27 °C, 1.8 V). The spread of the pairs' predictions at code 16 was 0.01 µV with the schematic bias, and 62 to 100 µV at nominal with Magic's extraction, with its fingers merged, with its 454 wiring capacitors taken out, with every MOS written source to bulk as the schematic writes it, and with its poly resistors on the kit's generic model instead of the fixed-width one that Magic names. The extracted devices match the schematic's one for one, so the remaining difference is the flat order of nodes and devices, which changes ngspice's time-step pattern. The dacscale bench runs operating points and is not affected. At nominal the trim-range sweep's largest step was 9.7 µV over the short bench's at tt and 7.6 µV at ss, and 0.5 µV at ff, where the records stayed clean (`signoff sim signoff/impscf.toml trimrange` on commit 8f193a3 with the bias's resistors renamed, and `signoff sim crossings/impscf_trimwindow.toml dacscale --samples 0`). The channel benches keep the extracted bias, as signoff's layout key requires, and the trim window's agreement between the two benches is read with this in mind (README, Trim window over mismatch).
 
