@@ -648,5 +648,5 @@ The step bench's supply current was the mean of the supply current interpolated 
 
 With every cell extracted, the trim-range sweep at reltol 1e-4 reads again two or three kicked records a run at tt and ss, where the sweep with the schematic bias left every record within 0.15 µV rms (CI run of commit 366316b). On mismatch draw 48 at tt its largest step came out 0.5177 mV against the short bench's 0.4467 mV, and six of eight draws differed by more than 10 µV of step (`scripts/trim_window.py` on commit 8f193a3, stopped after tt). A chain of that die held at code 16 for 80 cycles showed why. The value that each pair of neighbouring cycles predicts fell on one of two levels, −9.185 and −9.236 mV, in no fixed order, which is about 2.4 µV of VOUT from cycle to cycle. At code 0 the same chain held within 0.1 µV. Every estimator of the final value (least squares with the array's pole, the pairs' median and the pairs' mean) gave the same largest step for that draw (0.518 to 0.523 mV), so the readings themselves carry the bias, and a longer or more robust fit would not remove it.
 
-The cause lies in the bias's netlist and not in its devices. Chains of 60 cycles at code 0 and code 16 were run on variants of the same channel (`offset.ChannelSession` at reltol 1e-4, 27 °C, 1.8 V). The spread of the pairs' predictions at code 16 was 0.01 µV with the schematic bias, and 62 to 100 µV at nominal with Magic's extraction, with its fingers merged, with its 454 wiring capacitors taken out, with every MOS written source to bulk as the schematic writes it, and with its poly resistors on the kit's generic model instead of the fixed-width one that Magic names. The extracted devices match the schematic's one for one, so the remaining difference is the flat order of nodes and devices, which changes ngspice's time-step pattern. The dacscale bench runs operating points and is not affected. At nominal the trim-range sweep's largest step was 9.7 µV over the short bench's at tt and 7.6 µV at ss, and 0.5 µV at ff, where the records stayed clean (`signoff sim signoff/impscf.toml trimrange` on commit 8f193a3 with the bias's resistors renamed, and `signoff sim crossings/impscf_trimwindow.toml dacscale --samples 0`). The channel benches keep the extracted bias, as signoff's layout key requires, and the trim window's agreement between the two benches is read with this in mind (README, Trim window over mismatch).
+The cause lies in the bias's netlist and not in its devices. Chains of 60 cycles at code 0 and code 16 were run on variants of the same channel (`offset.ChannelSession` at reltol 1e-4, 27 °C, 1.8 V). The spread of the pairs' predictions at code 16 was 0.01 µV with the schematic bias, and 62 to 100 µV at nominal with Magic's extraction, with its fingers merged, with its 454 wiring capacitors taken out, with every MOS written source to bulk as the schematic writes it, and with its poly resistors on the kit's generic model instead of the fixed-width one that Magic names. The extracted devices match the schematic's one for one, so the likeliest remaining difference is the flat order of nodes and devices, which can change ngspice's time-step pattern; that was not tested. The dacscale bench runs operating points and is not affected. At nominal the trim-range sweep's largest step was 9.7 µV over the short bench's at tt and 7.6 µV at ss, and 0.5 µV at ff, where the records stayed clean (`signoff sim signoff/impscf.toml trimrange` on commit 8f193a3 with the bias's resistors renamed, and `signoff sim crossings/impscf_trimwindow.toml dacscale --samples 0`). The channel benches keep the extracted bias, as signoff's layout key requires, and the trim window's agreement between the two benches is read with this in mind (README, Trim window over mismatch).
 
