@@ -162,45 +162,43 @@ The phases carry almost no wire of the macro's own, because the clock generator 
 
 ## Results
 
-The circuit changed after the run below: impscf_bias got its larger constant-gm core and degenerated mirrors, and impscf_ota was redrawn common-centroid (see Trim window over mismatch). The CI run of that circuit, commit be24c30 (`.ci/run` on a clean clone with an empty HOME, 8 cores, 2026-12-25), passed `signoff/core.toml` and failed `signoff/impscf.toml` on three rows and one fault. `trim_step` read 0.558 mV at ff, because the trim-range sweep's last record (code 0) took a numerical kick and its fit left 3.70 µV rms, where the nominal short bench reads 0.419 mV. The sweep now reads such a record again after a code change and read 0.4205 mV there in a `signoff sim` run. `trim_search_error` read 126.4 µV on sample 3 at tt, whose first search record stayed kicked after two run-ons (30.7 µV rms). `trim_step_mismatch` read 0.5028 mV on sample 10 at ss, as `make trimwindow` found, and stands in `signoff/pending`. The planted fault of the quarter-length nulling resistor did not apply to the redrawn layout script and has since been written against it (caught at 39.97° by `signoff sim signoff/impscf.toml loop1 --corner tt_27C_1v80` with the patch applied). Every other row was met. The CI run of commit 6727d35 (the same way, 2026-12-25) then failed only `trim_search_error` at 126.38 µV on that sample, with every planted fault caught. The search now reads a first record that stays kicked through both run-ons by the median of its cycle pairs (see Production trim), and the CI run of commit 366316b (the same way, 2026-12-26) was green: SIGNOFF PASS core, and SIGNOFF OPEN impscf with 26 of 27 rows met, every planted fault caught and `trim_step_mismatch` open as `signoff/pending` lists it. That run shared the machine with three layout builds (load average 10 to 11 on 8 cores), so its wall time of 2476 s and its bench seconds (17,426 s, against 11,239 s in the run of commit 6727d35 on the same benches) are not cost figures. The table below is still that of the earlier circuit.
-
-Every figure below comes from the CI run of commit 9d2afbe (`.ci/run` on a clean clone with an empty HOME, 2026-12-25, 8 cores, green in 1647 s: SIGNOFF PASS core and SIGNOFF PASS impscf with all 20 locked rows and the project's own rows met, and the five planted faults caught), at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). "Extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics, which stay undrawn as the architecture's Layout section sets out. signoff's own table calls these runs "schematic", because it names a run after its least-drawn netlist.
+Every figure below comes from the CI run of commit a49694e (`.ci/run` on a clean clone with an empty HOME, 2026-12-26, 8 cores, the machine otherwise idle), at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). That run passed `signoff/core.toml` (SIGNOFF PASS core, all four planted layout faults caught) and met every row of `signoff/impscf.toml` with every planted fault caught, but ended SIGNOFF FAIL impscf, because the pending row `impscf:spec:trim_step_mismatch` was met and signoff refuses a pending row that nothing fails. The row was taken out of `signoff/pending`, and the CI run of commit c400ee1 ran the same benches on the same netlists (see Simulation cost for its verdict). "Extracted" means that every cell was simulated from its C-only extraction, impscf_bias with its core fingers merged into the schematic's two instances (see Layout), with the macro's wire loads between the cells.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| DC gain (step) | −1.005 to −0.995 V/V | −0.99990 | −0.99989 | −0.99998 | extracted core, `step` |
-| Corner frequency (step pole) | 1900 to 2100 Hz | 1983.87 | 1984.44 | 1983.26 | extracted core, `step` |
-| 2 kHz gain, typical row and every corner | 0.685 to 0.728 V/V | 0.70430 | 0.70438 | 0.70417 | extracted core, `sine` |
-| Supply current, typical | ≤ 150 µA | 43.54 | | | extracted core, `step` |
-| Offset before trim, 6 samples | reported | −1.415 to +3.230 mV | −1.466 to +3.246 mV | −1.407 to +3.248 mV | extracted core, `trim` |
-| Offset after trim, largest over 1.62 to 1.98 V and −40 to 85 °C, 6 samples | ≤ 1.0 mV | 0.220 | 0.277 | 0.251 | extracted core, `trim` |
-| Trim search against the accurate reading at the chosen code, 6 samples, the project's own row | ≤ 70 µV | 11.0 | 7.3 | 22.4 | extracted core, `trim` |
-| Trim range down (code 32 to 0) | ≥ 12 mV | 14.00 | 14.83 | 13.62 | extracted core, `trimrange` |
-| Trim range up (code 32 to 63) | ≥ 12 mV | 13.73 | 14.62 | 13.35 | extracted core, `trimrange` |
-| Largest trim step | ≤ 0.5 mV | 0.444 | 0.474 | 0.432 | extracted core, `trimrange` |
-| Output noise to 128 kHz, estimate | ≤ 150 µV rms | 109.9 | 93.5 | 125.3 | extracted core `.noise` with the model's kT/C, `noise` |
-| OTA phase margin, phase 1 | ≥ 60° | 74.4 | 80.1 | 69.2 | extracted OTA and array, schematic bias, `loop1` |
-| OTA phase margin, phase 2 | ≥ 60° | 74.5 | 80.0 | 69.1 | extracted OTA and array, schematic bias, `loop2` |
-| Trim reference loop phase margin | ≥ 60° | 90.4 | 94.9 | 85.4 | schematic, `refloop` |
-| Reference start-up after a 1 µs / 100 µs ramp | ≤ 20 µs | 0.50 / 0 | 1.28 / 0 | 0.30 / 0 | schematic bias loaded by the extracted OTA, `startup` |
-| Model pole against the transistors' step pole | ≤ 3 % | 0.0031 | 0.0029 | 0.036 | model fitted to extracted-core block benches, against an extracted-core step, `model` |
-| Model DC gain, the project's own row | −1.005 to −0.995 V/V | −0.99996 | −0.99992 | −0.99996 | model fitted to extracted-core block benches, `modelgain` |
-| THD at 0.8 Vpp and 200 Hz, stretch | ≤ −70 dB | −113.9 | −103.6 | −112.9 | model, `model` |
-| Trim logic bench failures | 0 | 0 of 558,794 | | | RTL in Verilator, `logicsim` |
+| DC gain (step) | −1.005 to −0.995 V/V | −0.99975 | −0.99993 | −0.99979 | extracted, `step` |
+| Corner frequency (step pole) | 1900 to 2100 Hz | 1983.89 | 1984.42 | 1983.28 | extracted, `step` |
+| 2 kHz gain, typical row and every corner | 0.685 to 0.728 V/V | 0.70427 | 0.70435 | 0.70419 | extracted, `sine` |
+| Supply current, typical | ≤ 150 µA | 56.80 | | | extracted, `step` |
+| Offset before trim, 6 samples | reported | −0.017 to +1.308 mV | −0.010 to +1.343 mV | −0.041 to +1.312 mV | extracted, `trim` |
+| Offset after trim, largest over 1.62 to 1.98 V and −40 to 85 °C, 6 samples | ≤ 1.0 mV | 0.311 | 0.295 | 0.235 | extracted, `trim` |
+| Trim search against the accurate reading at the chosen code, 6 samples, the project's own row | ≤ 70 µV | 6.2 | 25.9 | 3.5 | extracted, `trim` |
+| Trim range down (code 32 to 0) | ≥ 12 mV | 13.45 | 14.04 | 13.26 | extracted, `trimrange` |
+| Trim range up (code 32 to 63) | ≥ 12 mV | 13.19 | 13.85 | 13.00 | extracted, `trimrange` |
+| Largest trim step | ≤ 0.5 mV | 0.435 | 0.456 | 0.419 | extracted, `trimrange` |
+| Trim range down and up over 12 mismatch samples, the project's own rows | ≥ 12 mV | 13.08 | 13.74 | 12.88 | extracted, `dacscale` |
+| Largest trim step over 12 mismatch samples, the project's own row | ≤ 0.5 mV | 0.460 | 0.496 | 0.446 | extracted, `dacscale` |
+| Output noise to 128 kHz, estimate | ≤ 150 µV rms | 109.6 | 93.4 | 124.8 | extracted `.noise` with the model's kT/C, `noise` |
+| OTA phase margin, phase 1 | ≥ 60° | 75.3 | 81.5 | 69.6 | extracted, `loop1` |
+| OTA phase margin, phase 2 | ≥ 60° | 75.5 | 81.4 | 69.5 | extracted, `loop2` |
+| Trim reference loop phase margin | ≥ 60° | 118.1 | 120.5 | 114.0 | extracted, `refloop` |
+| Reference start-up after a 1 µs / 100 µs ramp | ≤ 20 µs | 0.96 / 0 | 2.22 / 0 | 0.34 / 0 | extracted, `startup` |
+| Model pole against the transistors' step pole | ≤ 3 % | 0.057 | 0.017 | 0.018 | model fitted to extracted block benches, against an extracted step, `model` |
+| Model DC gain, the project's own row | −1.005 to −0.995 V/V | −0.99997 | −0.99993 | −0.99997 | model fitted to extracted block benches, `modelgain` |
+| THD at 0.8 Vpp and 200 Hz, stretch | ≤ −70 dB | −102.5 | −91.0 | −107.5 | model, `model` |
+| Trim logic bench failures | 0 | 0 | | | RTL in Verilator, `logicsim` |
 | Outputs unknown after reset | 0 | 0 | | | RTL in Icarus, `logicreset` |
 | Router violations | 0 | 0 | | | routed trim_ctrl, `flow` |
 | Worst setup and hold slack, slow and fast corners, 5 % derate | ≥ 0 ns | 4.548 and 0.219 | | | routed trim_ctrl with its SPEF, `flow` |
 | Worst recovery and removal slack of the synchronized reset, slow and fast corners, 5 % derate, the project's own rows | ≥ 0 ns | 18.785 and 0.151 | | | routed trim_ctrl with its SPEF, `flow` |
 
-Supply current binds at tt only. A start-up of 0 µs means that the reference was settled when the 100 µs ramp ended. The noise figure is an estimate, because ngspice has no periodic noise analysis; the `noise` bench takes the OTA's density from `.noise` and the sampled kT/C terms from the model's closed form. In the same run the planted faults of the channel were caught: the nulling resistor drawn a quarter of its length in the schematic and the layout alike by `phase_margin_phase1` at 35.3 to 47.1°, S6 driven from the wrong phase by the model's own DC gain (`model_dc_gain`, now read from the `modelgain` bench) at −1.325 to −1.391, because the array bench sees C3 damp CA by less than its size, and the trim decision taken a cycle late by `logic_bench` with 78,175 failed checks.
+The mismatch rows give the least range (down or up) and the largest step over their samples. Supply current binds at tt only. A start-up of 0 µs means that the reference was settled when the 100 µs ramp ended. The noise figure is an estimate, because ngspice has no periodic noise analysis; the `noise` bench takes the OTA's density from `.noise` and the sampled kT/C terms from the model's closed form. In the same run the planted faults of the channel were caught: the nulling resistor drawn a quarter of its length in the schematic and the layout alike by `phase_margin_phase1` at 35.2 to 47.1°, S6 driven from the wrong phase by `model_dc_gain` at −1.325 to −1.392, and the trim decision taken a cycle late by `logic_bench` with 78,175 failed checks.
 
-The search-to-reading difference (`trim_search_error`) was at most 22.4 µV over the 18 samples of that run, against the 70 µV that the trimmed-offset budget leaves for it (see Production trim). Every latched ABOVE of the three samples through trim_ctrl agreed with VOUT at its strobe, the closest 25.8 µV above the threshold (ss, the sixth decision).
-
-Against the CI run of commit b8415c0, the corrected search moved the trimmed offsets: the first sample of each corner (through trim_ctrl) and the third of tt now end on code 26 instead of 27. At tt and ff the accurate readings of code 27 on the first sample (+0.275 and +0.273 mV) and at tt on the third (+0.248 mV) lie above the 0.22 mV threshold, so the tester's rule clears bit 0 there. Code 27 was not read accurately at ss. With this, the largest trimmed offset fell from 0.384, 0.347 and 0.383 mV to 0.220, 0.277 and 0.251 mV. The untrimmed offsets moved only with the 10-cycle readings, which moved a reading by at most 1.2 µV side by side. The trim-range sweep with the array's own pole moved the ranges and the largest step by a few µV, toward a 60-cycle reference (`doc/design-notes.md`, Pole of the trim-range sweep), and the largest step is now again between codes 47 and 48 at tt. The step bench's shorter record moved the DC gain by about 1e-5 (−0.99999 to −0.99998 at ff, both rounded) and the corner by at most 0.03 Hz. Only tt was run beside the old bench, where the gain moved by 7.2e-6, most of it the old bench's reading of the input level. The sine bench's shorter settling moved the 2 kHz gain by 2.1e-6 at tt side by side, and ss and ff agree with b8415c0 to the digits shown. The logic figures follow the reset synchronizer: its flow has 26 flip-flops in a 70 × 70 µm block, and the hold slack no longer includes removal checks.
+Against the CI run of commit 9d2afbe (extracted OTA and array, schematic bias and clock generator, before the bias change of the trim window), the supply current rose from 43.5 to 56.8 µA with the larger constant-gm core and its degenerated mirrors, and the untrimmed offsets moved with the new draws. The trim reference loop's phase margin rose from 85 to 94° to 114 to 120°, with the degenerated V-to-I fingers and the extracted bias. Against the run of commit 366316b (schematic bias and clock generator), the DC gain moved by at most 1.5e-4, the corner by at most 0.02 Hz, the 2 kHz gain by 3e-5, the phase margins by at most 0.9° and the largest nominal step by at most 9 µV; the wire loads of the macro and the extracted clock generator account for the gain (README, Wire loads). With every cell extracted the mismatch draws of impscf_bias come in another order, so every sample is a die of its own: the largest step over the twelve samples at ss is now 0.4963 mV on sample 10, against 0.5028 mV before, and the design's margin of 0.48 mV is still missed there (see Trim window over mismatch).
 
 The logic rows sit at tt alone, because no process corner bears on the Verilator and Icarus benches and the flow times its own slow and fast sky130hd libraries. The model's pole and THD come from the array bench's capacitors, whose charge is counted on a bench capacitor.
 
-Every row of the specification is built. `signoff/pending`, which `make test` prints, holds three rows. `impscf:spec:trim_step_mismatch` is the largest trim step over mismatch at ss (0.5028 mV on one of twelve samples, see Trim window over mismatch), and `trimwindow:step_margin` the design's 0.48 mV margin on the step, missed on 9 of 100 draws at ss. The third, of the project's own, is the bench CPU of the configuration: side by side with commit 2673c86 it was about 0.83 of the old, against the 0.70 that was aimed at (see Simulation cost). The CI run of commit 9d2afbe took 27 minutes on 8 cores, inside the specification's 30-minute aim.
+Every row of the specification is built and met. `signoff/pending`, which `make test` prints, holds the project's own rows: the trim window's step margin and the bench CPU of the configuration (see Simulation cost).
 
 ## Running it
 
