@@ -194,7 +194,7 @@ Every figure below comes from the CI run of commit a49694e (`.ci/run` on a clean
 
 The mismatch rows give the least range (down or up) and the largest step over their samples. Supply current binds at tt only. A start-up of 0 µs means that the reference was settled when the 100 µs ramp ended. The noise figure is an estimate, because ngspice has no periodic noise analysis; the `noise` bench takes the OTA's density from `.noise` and the sampled kT/C terms from the model's closed form. In the same run the planted faults of the channel were caught: the nulling resistor drawn a quarter of its length in the schematic and the layout alike by `phase_margin_phase1` at 35.2 to 47.1°, S6 driven from the wrong phase by `model_dc_gain` at −1.325 to −1.392, and the trim decision taken a cycle late by `logic_bench` with 78,175 failed checks.
 
-Against the CI run of commit 9d2afbe (extracted OTA and array, schematic bias and clock generator, before the bias change of the trim window), the supply current rose from 43.5 to 56.8 µA with the larger constant-gm core and its degenerated mirrors, and the untrimmed offsets moved with the new draws. The trim reference loop's phase margin rose from 85 to 94° to 114 to 120°, with the degenerated V-to-I fingers and the extracted bias. Against the run of commit 366316b (schematic bias and clock generator), the DC gain moved by at most 1.5e-4, the corner by at most 0.02 Hz, the 2 kHz gain by 3e-5, the phase margins by at most 0.9° and the largest nominal step by at most 9 µV; the wire loads of the macro and the extracted clock generator account for the gain (README, Wire loads). With every cell extracted the mismatch draws of impscf_bias come in another order, so every sample is a die of its own: the largest step over the twelve samples at ss is now 0.4963 mV on sample 10, against 0.5028 mV before, and the design's margin of 0.48 mV is still missed there (see Trim window over mismatch).
+Against the CI run of commit 9d2afbe (extracted OTA and array, schematic bias and clock generator, before the bias change of the trim window), the supply current rose from 43.5 to 56.8 µA with the larger constant-gm core and its degenerated mirrors, and the untrimmed offsets moved with the new draws. The trim reference loop's phase margin rose from 85 to 94° to 114 to 120° with the degenerated V-to-I fingers, and the extraction of the bias left it unchanged to the digits shown. Against the CI run of commit 366316b (schematic bias and clock generator), the DC gain moved by at most 2.2e-4 (ff), the corner by at most 0.02 Hz, the 2 kHz gain by 3e-5, the phase margins by at most 0.1°, the ranges by at most 8 µV and the largest nominal step by 8.6 µV at ss and 1 µV at tt and ff. The wire loads of the macro and the extracted clock generator move the charge that the switches leave (see Wire loads), and the step at ss carries the numerical kicks of the extracted bias (`doc/design-notes.md`, Numerical kicks with the extracted bias). With every cell extracted the mismatch draws of impscf_bias come in another order, so every sample is a die of its own: the largest step over the twelve samples at ss is now 0.4963 mV on sample 10, against 0.5028 mV before, and the design's margin of 0.48 mV is still missed there (see Trim window over mismatch).
 
 The logic rows sit at tt alone, because no process corner bears on the Verilator and Icarus benches and the flow times its own slow and fast sky130hd libraries. The model's pole and THD come from the array bench's capacitors, whose charge is counted on a bench capacitor.
 
