@@ -419,7 +419,28 @@ The fitted populations have an offset σ of 0.921 and 0.950 mV at the OTA's inpu
 
 ## Simulation cost
 
-In the CI run of commit be24c30, on the changed bias, the bench runs of `signoff/impscf.toml` took 11,216 s (`make times` on that run), against 10,567 s in the CI run of commit 9d2afbe, 6.1 % more. The 36 runs of the short bench (`dacscale`, 12 samples at each corner) took 720 s of it. The channel transients cost about the same, because each side of the constant-gm core is one multi-finger instance: side by side on one machine, `signoff sim signoff/impscf.toml step --corner tt_27C_1v80` took 212.5 CPU seconds on commit c39a0c5, 253.3 s with the 65 core fingers written out one by one and 222.6 s with the two instances. The fault reruns of that run cannot be summed, because the nulling-resistor fault did not apply. The tables below are from the earlier runs.
+The hard macro moved every channel bench onto drawn cells. Both runs below were CI runs on a clean clone with an empty HOME on the same 8-core machine, each alone on it: commit 6727d35 (2026-12-25), the last circuit of the trim window with the schematic bias and clock generator, and commit a49694e (2026-12-26), with every cell extracted and the macro's wire loads. Seconds are those of `make times` on each run, summed over the three corners.
+
+| Bench | 6727d35 | a49694e | Change |
+|---|---|---|---|
+| trim (18 samples) | 6,590 | 7,047 | +6.9 % |
+| trimrange | 1,232 | 1,410 | +14.4 % |
+| sine | 1,006 | 1,033 | +2.7 % |
+| dacscale (36 samples) | 748 | 784 | +4.8 % |
+| step | 666 | 662 | −0.6 % |
+| model | 602 | 691 | +14.8 % |
+| modelgain | 198 | 283 | +42.9 % |
+| flow, logicsim, logicreset | 110 | 117 | |
+| startup, noise, loop1, loop2, refloop | 88 | 119 | |
+| all bench runs | 11,239 | 12,143 | +8.0 % |
+| fault reruns | 237 | 339 | |
+| all | 11,476 | 12,482 | +8.8 % |
+
+The extracted bias costs most of the difference. Magic's extraction of it, with its 65 core fingers one by one, cost the step bench 16.8 % more than the schematic and the merged netlist 5.1 % (`doc/design-notes.md`, Cost of the extracted bias), and the extracted clock generator 1.4 %. The trim-range sweep reads again two or three kicked records a run on the extracted bias (Numerical kicks with the extracted bias). The model benches include the macro's wire loads in the array bench. `signoff/impscf_macro.toml`, new, adds its DRC, LVS, extraction, LEF check and three AC runs of the whole macro.
+
+On 2 cores each run costs about 0.73 of what it costs among eight runs on 8 cores (one machine ran the whole CI of commit 2673c86 in 12,048 bench seconds on 8 cores and 8,836 pinned to 2). With the 12,482 s of bench runs and fault reruns of commit a49694e, `.ci/run` on a 2-core machine should take about 4,556 s for `signoff/impscf.toml` (12,482 × 0.73 / 2) plus the serial parts, about 50 s for `make gds`, `make macro` and pytest, 35 s for `signoff/core.toml` and the time of `signoff/impscf_macro.toml` given below, about 78 minutes in all, inside the 100 minutes that a 2-core machine is allowed and the 120-minute landing limit.
+
+The tables that follow are from the earlier runs, before the trim window's bias change.
 
 `make times` (`scripts/bench_times.py`) reads each run's folder after `signoff run` and gives the time from the run's start to the last file that it wrote. A deck run starts at its first command file. signoff prepares every sample of a command bench when the first of them starts, so a sample's start is taken from the first file that the bench itself wrote, and a sample that waited for a free core does not count its wait. `make times` sums each configuration's fault reruns the same way, by fault, bench and corner, prints their span beside the sum, and adds the sum to the bench total. Every ngspice run is single-threaded and signoff runs no more runs than cores, so each run's wall time is close to its CPU time.
 
@@ -480,7 +501,7 @@ Scaled bench by bench from the CI run of commit b8415c0 (14,965 s with its fault
 | fault reruns of the S6 fault | 860 | 308 |
 | all | 14,965 | about 12,400 |
 
-On 2 cores each run costs about 0.73 of what it costs among eight runs on 8 cores (one machine ran the whole CI of commit 2673c86 in 12,048 bench seconds on 8 cores and 8,836 pinned to 2). With the bench seconds and fault reruns of the CI run of commit 9d2afbe (10,855 s), `.ci/run` on a 2-core machine should take about 4,020 (10,855 × 0.73 / 2, plus about 60 s for `make gds`, pytest and `signoff/core.toml`), 67 minutes s, well inside the 120-minute landing limit.
+On 2 cores each run costs about 0.73 of what it costs among eight runs on 8 cores (one machine ran the whole CI of commit 2673c86 in 12,048 bench seconds on 8 cores and 8,836 pinned to 2). With the bench seconds and fault reruns of the CI run of commit 9d2afbe (10,855 s), `.ci/run` on a 2-core machine would have taken about 4,020 s (10,855 × 0.73 / 2, plus about 60 s for `make gds`, pytest and `signoff/core.toml`), 67 minutes.
 
 What is left is the trim bench, about 7,200 s. The three samples through trim_ctrl take about 2,700 s, because they run the tester's full waits (868 cycles). The 108 offset readings take about 3,000 s at reltol 1e-4. They were not cut below 10 cycles, where dropping two more cycles already moved a reading by up to 1.2 µV. The shortened search of the 15 other samples takes about 1,600 s at reltol 1e-3. A larger time step does not help (see `doc/design-notes.md`), so a further cut has to come from fewer closed-loop cycles or fewer readings.
 
