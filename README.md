@@ -436,7 +436,7 @@ The hard macro moved every channel bench onto drawn cells. Both runs below were 
 | fault reruns | 237 | 339 | |
 | all | 11,476 | 12,482 | +8.8 % |
 
-The extracted bias costs most of the difference. Magic's extraction of it, with its 65 core fingers one by one, cost the step bench 16.8 % more than the schematic and the merged netlist 5.1 % (`doc/design-notes.md`, Cost of the extracted bias), and the extracted clock generator 1.4 %. The trim-range sweep reads again two or three kicked records a run on the extracted bias (Numerical kicks with the extracted bias). The model benches include the macro's wire loads in the array bench. `signoff/impscf_macro.toml`, new, adds its DRC, LVS, extraction, LEF check and three AC runs of the whole macro.
+The extracted bias costs most of the difference. Magic's extraction of it, with its 65 core fingers one by one, cost the step bench 16.8 % more than the schematic and the merged netlist 5.1 % (`doc/design-notes.md`, Cost of the extracted bias), and the extracted clock generator 1.4 %. The trim-range sweep reads again two or three kicked records a run on the extracted bias (Numerical kicks with the extracted bias). The model benches now include the macro's wire loads in the array bench, and the cause of their rise was not traced further. `signoff/impscf_macro.toml`, new, adds its DRC, LVS, extraction, LEF check and three AC runs of the whole macro.
 
 On 2 cores each run costs about 0.73 of what it costs among eight runs on 8 cores (one machine ran the whole CI of commit 2673c86 in 12,048 bench seconds on 8 cores and 8,836 pinned to 2). With the 12,482 s of bench runs and fault reruns of commit a49694e, `.ci/run` on a 2-core machine should take about 4,556 s for `signoff/impscf.toml` (12,482 × 0.73 / 2) plus the serial parts, about 50 s for `make gds`, `make macro` and pytest, 35 s for `signoff/core.toml` and the time of `signoff/impscf_macro.toml` given below, about 78 minutes in all, inside the 100 minutes that a 2-core machine is allowed and the 120-minute landing limit.
 
