@@ -41,8 +41,8 @@ class Setup:
 def netlist_source(netlist):
     """Say which leaf cells of a signoff cell netlist are extracted and which are schematic."""
     extracted, schematic = [], []
-    for match in re.finditer(r"^\* (\w+)(, extracted by \w+)?[ \t]*$", netlist, re.M):
-        if match[1] in LEAF_CELLS:
+    for match in re.finditer(r"^\* (\w+)(, extracted by [\w ]+)?[ \t]*$", netlist, re.M):
+        if match[1] in LEAF_CELLS and match[1] not in extracted + schematic:
             (extracted if match[2] else schematic).append(match[1])
     if not extracted and not schematic:
         raise ValueError("the cell netlist names none of the channel's cells")

@@ -57,6 +57,12 @@ def test_missing_reading_fails():
         offset.range_figures(readings)
 
 
+def test_netlist_source_reads_a_project_extraction_once():
+    # signoff heads the project's own netlist with its cell name again on the next line
+    netlist = "* impscf_bias, extracted by the project\n* impscf_bias\n.subckt impscf_bias\n* impscf_sc, extracted by Magic\n"
+    assert decks.netlist_source(netlist) == "extracted layout of impscf_bias, impscf_sc"
+
+
 def test_netlist_source_names_extracted_and_schematic_cells():
     netlist = ("* The cells of bench trim\n* impscf_ota, extracted by Magic\n.subckt impscf_ota INN INP OUT\n.ends\n"
                "* impscf_bias\n.subckt impscf_bias VDD VSS\n.ends\n* impscf_sc\n.subckt impscf_sc VIN\n.ends\n")

@@ -162,7 +162,7 @@ The phases carry almost no wire of the macro's own, because the clock generator 
 
 ## Results
 
-Every figure below comes from the CI run of commit a49694e (`.ci/run` on a clean clone with an empty HOME, 2026-12-26, 8 cores, the machine otherwise idle), at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). That run passed `signoff/core.toml` (SIGNOFF PASS core, all four planted layout faults caught) and met every row of `signoff/impscf.toml` with every planted fault caught, but ended SIGNOFF FAIL impscf, because the pending row `impscf:spec:trim_step_mismatch` was met and signoff refuses a pending row that nothing fails. The row was taken out of `signoff/pending`, and the CI run of commit c400ee1 ran the same benches on the same netlists (see Simulation cost for its verdict). "Extracted" means that every cell was simulated from its C-only extraction, impscf_bias with its core fingers merged into the schematic's two instances (see Layout), with the macro's wire loads between the cells.
+Every figure below comes from the CI run of commit a49694e (`.ci/run` on a clean clone with an empty HOME, 2026-12-26, 8 cores, the machine otherwise idle), at the locked corners tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C). That run passed `signoff/core.toml` (SIGNOFF PASS core, all four planted layout faults caught) and met every row of `signoff/impscf.toml` with every planted fault caught, but ended SIGNOFF FAIL impscf, because the pending row `impscf:spec:trim_step_mismatch` was met and signoff refuses a pending row that nothing fails. The row was taken out of `signoff/pending`, and the CI run of commit c400ee1 ran the same benches on the same netlists and was green: SIGNOFF PASS core, SIGNOFF PASS impscf and SIGNOFF PASS impscf_macro, every planted fault caught. It took 4762 s, because layout and crossing runs shared the machine for much of it. "Extracted" means that every cell was simulated from its C-only extraction, impscf_bias with its core fingers merged into the schematic's two instances (see Layout), with the macro's wire loads between the cells.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -333,17 +333,19 @@ The `make ota` and `make dacunit` results are from the schematic of impscf_ota, 
 
 ## Crossings
 
-`make crossings` runs `scripts/crossings.py`, which calls `signoff sim` on `crossings/impscf_crossings.toml`, a configuration outside signoff/ so that CI does not run it, one bench and one corner a run, and writes build/crossings/results.md. It holds the locked corners and the crossings that they leave out, with the channel's limits repeated. Every figure here is from the schematic: the crossings configuration gives no cell a layout key, and impscf_sc had already lost its estimated wire and bottom-plate loads when these runs were made, so the array's wiring is missing from them.
+`make crossings` runs `scripts/crossings.py`, which calls `signoff sim` on `crossings/impscf_crossings.toml`, a configuration outside signoff/ so that CI does not run it, one bench and one corner a run, and writes build/crossings/results.md. It holds the locked corners and the crossings that they leave out, with the channel's limits repeated. The configuration gives every cell its layout key, as `signoff/impscf.toml` does, so every figure here is from the extracted cells (impscf_bias with its core fingers merged) with the macro's wire loads, and the report names the netlist of each run. `CROSSINGS_SLOTS` sets how many runs go at once (2 unless set).
+
+The figures below are from `make crossings` on commit c400ee1 (`CROSSINGS_SLOTS=4`), started at 03:25 UTC on 2026-12-26 while a CI run shared the machine, and stopped after 87.6 minutes (268 CPU-minutes) to end the session. Its report names impscf_bias as schematic in every run; that label was wrong, because the netlist reader did not know signoff's heading for a project's own extraction ("extracted by the project"), and the runs' cell netlists hold the merged extraction. The reader is fixed, and the report was not written again.
 
 | Run | Corners | Result |
 |---|---|---|
-| `step`, `loop1`, `loop2`, `refloop`, `startup` | ss 85 °C 1.62 V; ff −40 °C 1.98 V; ff 85 °C 1.62 V; sf and fs at −40 °C 1.62 V and at 85 °C 1.98 V; ss with low R and C at −40 °C 1.62 V; ff with high R and C at 85 °C 1.98 V | all met: gain −1.00023 to −0.999864, corner 1987.5 to 1988.0 Hz, phase margins 71.8 to 84.1° (phase 1 and 2) and 85.5 to 93.6° (trim reference loop), start-up at most 1.10 µs after a 1 µs ramp and settled before the end of a 100 µs ramp |
-| `startup_slow`, 1, 3 and 10 ms ramps | ff 85 °C 1.98 V, ss 85 °C 1.62 V | all six start: the reference is settled before the ramp ends, the kick node peaks at 420 to 604 mV (least at the 10 ms ramp, ff) and the reference turns on at 1.036 V of supply |
-| `brownout`, 1.8 V to 1.0 V for 20 µs with 1 µs edges | ff 85 °C 1.98 V, ss 85 °C 1.62 V | reference settled 0.40 µs (ff) and 0.66 µs (ss) after the supply came back; at 1.0 V it only sags and does not stop |
-| `trimrange`, 6 mismatch samples, before the bias change of the trim window | ss −40 °C 1.62 V, where the nominal step is largest | least range 12.23 mV, largest step 0.461 mV (limits ≥ 12 mV and ≤ 0.5 mV) |
-| `step`, 10 mismatch samples | tt | gain mean −1.00002, σ 0.00059, from −1.00118 to −0.99931; corner mean 1988.04 Hz, σ 0.52 Hz, from 1987.17 to 1988.58 Hz |
+| `step`, `loop1`, `loop2`, `refloop`, `startup` | ss 85 °C 1.62 V; ff −40 °C 1.98 V; ff 85 °C 1.62 V; sf and fs at −40 °C 1.62 V and at 85 °C 1.98 V; ss with low R and C at −40 °C 1.62 V; ff with high R and C at 85 °C 1.98 V | all met: gain −1.00033 to −0.999642, corner 1983.21 to 1984.49 Hz, phase margins 68.6 to 80.9° (phase 1 and 2) and 113.3 to 119.6° (trim reference loop), start-up at most 1.94 µs after a 1 µs ramp (sf, −40 °C, 1.62 V) and settled before the end of a 100 µs ramp |
+| `startup_slow`, 1, 3 and 10 ms ramps | ff 85 °C 1.98 V, ss 85 °C 1.62 V | all six start, with the reference settled before the ramp ends |
+| `brownout`, 1.8 V to 1.0 V for 20 µs with 1 µs edges | ff 85 °C 1.98 V, ss 85 °C 1.62 V | ff: reference settled 0.68 µs after the supply came back. ss: not measured, because ngspice had not finished within the configuration's 5-minute time-out, in the crossings run and again alone while other runs shared the machine |
+| `trimrange`, 6 mismatch samples | ss −40 °C 1.62 V | not measured: stopped before the end (the trim window's short bench covers these draws, see Trim window over mismatch) |
+| `step`, 10 mismatch samples | tt | not measured: 2 of the 10 samples passed the 15-minute time-out while a CI run shared the machine, so the run gave no figure for the rows |
 
-The nine crossings, the 6 trimrange samples and the first seven of the ten step samples came from one run of `make crossings` (123 min of wall time and 241 CPU-minutes on 2 slots); its last three step samples were stopped, so the step samples, the slow ramps and the brown-out were run again, each alone through `signoff sim crossings/impscf_crossings.toml`, and those runs give the figures above. No crossing failed.
+No crossing that gave a figure failed a limit. On the schematic without the array's wiring (the earlier run of this table, before the macro) the gain was −1.00023 to −0.999864, the corner 1987.5 to 1988.0 Hz and the phase margins 71.8 to 84.1°. The drawn array's wiring and bottom plates move the corner by about 4 Hz, as at the locked corners, and the gain spreads more over the crossings, by up to 3.3e-4 at fs, 85 °C, 1.98 V.
 
 ## Trim window over mismatch
 
@@ -378,6 +380,20 @@ The figures below come from `make trimwindow` on commit 5c978c6 (extracted impsc
 | Largest difference between the benches, range / step | 0.08 % / 7.5 µV | 0.05 % / 7.0 µV | 0.06 % / 3.2 µV |
 
 The range holds its margin at every corner, though by only 29 µV at ff. The step holds it at tt and ff and misses it at ss, where sample 10, which is also one of the rows' twelve samples, steps by 0.5028 mV from code 47 to 48 (0.5061 mV in the trim-range bench). What is left is the mismatch of the DAC's units at the major carry, 3.4 % of a step σ over the ss draws, on top of a nominal step 6.5 % larger at ss than at ff (`doc/design-notes.md`, Trim window on the changed bias). `signoff/pending` lists the row `trim_step_mismatch` and the step margin. Two draws at tt and none at ss or ff needed the nodeset on IT.
+
+### On the drawn cells
+
+With every cell extracted, `signoff sim crossings/impscf_trimwindow.toml dacscale --samples 100` was run at each corner on commit c400ee1 (3 to 4 runs at once while a CI run shared the machine). `make trimwindow` itself was stopped after the short bench at tt, for lack of time, so the trim-range bench was not run on picked draws of this commit. At ss 9 of the 100 draws gave no figure within the bench's 5-minute time-out under that load, and the ff run was stopped after 63 draws.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Draws with a figure | 100 | 91 | 63 |
+| DAC scale, σ | 1.36 % | 1.61 % | 1.27 % |
+| Least range down / up | 12.947 / 12.541 mV | 13.467 / 13.062 mV | 12.904 / 12.653 mV |
+| Largest step | 0.4635 mV (sample 81) | 0.4978 mV (sample 81) | 0.4487 mV (sample 15) |
+| Draws over the 0.48 mV step margin | 0 | 6 | 0 |
+
+The range holds its 12.5 mV margin at every corner and the step its limit of 0.5 mV on every draw with a figure, but the step's 0.48 mV margin is still missed at ss, as before the macro, and stays in `signoff/pending`. On commit 8f193a3 (the same cells, with the wire loads of the macro's first floorplan) the tt run had gone on to the trim-range bench on 8 picked draws: its least ranges were 12.944 and 12.532 mV, within 0.25 % of the short bench's, but its steps were 1.8 to 71.0 µV above the short bench's on the same draws, 0.5177 mV at most (sample 48, against 0.4467 mV). Those differences are the numerical kicks that the extracted bias brings into the transient (`doc/design-notes.md`, Numerical kicks with the extracted bias), so `make trimwindow` now fails its 10 µV agreement on most draws.
 
 ## Trim population of the model
 
@@ -438,7 +454,7 @@ The hard macro moved every channel bench onto drawn cells. Both runs below were 
 
 The extracted bias costs most of the difference. Magic's extraction of it, with its 65 core fingers one by one, cost the step bench 16.8 % more than the schematic and the merged netlist 5.1 % (`doc/design-notes.md`, Cost of the extracted bias), and the extracted clock generator 1.4 %. The trim-range sweep reads again two or three kicked records a run on the extracted bias (Numerical kicks with the extracted bias). The model benches now include the macro's wire loads in the array bench, and the cause of their rise was not traced further. `signoff/impscf_macro.toml`, new, adds its DRC, LVS, extraction, LEF check and three AC runs of the whole macro.
 
-On 2 cores each run costs about 0.73 of what it costs among eight runs on 8 cores (one machine ran the whole CI of commit 2673c86 in 12,048 bench seconds on 8 cores and 8,836 pinned to 2). With the 12,482 s of bench runs and fault reruns of commit a49694e, `.ci/run` on a 2-core machine should take about 4,556 s for `signoff/impscf.toml` (12,482 × 0.73 / 2) plus the serial parts, about 50 s for `make gds`, `make macro` and pytest, 35 s for `signoff/core.toml` and the time of `signoff/impscf_macro.toml` given below, about 78 minutes in all, inside the 100 minutes that a 2-core machine is allowed and the 120-minute landing limit.
+On 2 cores each run costs about 0.73 of what it costs among eight runs on 8 cores (one machine ran the whole CI of commit 2673c86 in 12,048 bench seconds on 8 cores and 8,836 pinned to 2). With the 12,482 s of bench runs and fault reruns of commit a49694e, `.ci/run` on a 2-core machine should take about 4,556 s for `signoff/impscf.toml` (12,482 × 0.73 / 2) plus the serial parts, about 50 s for `make gds`, `make macro` and pytest, 35 s for `signoff/core.toml` and 33 s for `signoff/impscf_macro.toml` (CI run of commit c400ee1), about 78 minutes in all, inside the 100 minutes that a 2-core machine is allowed and the 120-minute landing limit.
 
 The tables that follow are from the earlier runs, before the trim window's bias change.
 
