@@ -454,6 +454,8 @@ The hard macro moved every channel bench onto drawn cells. Both runs below were 
 
 The extracted bias costs most of the difference. Magic's extraction of it, with its 65 core fingers one by one, cost the step bench 16.8 % more than the schematic and the merged netlist 5.1 % (`doc/design-notes.md`, Cost of the extracted bias), and the extracted clock generator 1.4 %. The trim-range sweep reads again two or three kicked records a run on the extracted bias (Numerical kicks with the extracted bias). The model benches now include the macro's wire loads in the array bench, and the cause of their rise was not traced further. `signoff/impscf_macro.toml`, new, adds its DRC, LVS, extraction, LEF check and three AC runs of the whole macro.
 
+In wall time, the run of commit a49694e took 1777 s for `signoff/impscf.toml` (1588 s for its rows and 189 s for its three planted faults) after 83 s for `make gds`, `make macro`, pytest and `signoff/core.toml`, and stopped there on the met pending row, so `signoff/impscf_macro.toml` did not run. The green run of commit c400ee1 took 4762 s in all, 4585 s of it for `signoff/impscf.toml`, because crossing and short-bench runs shared the machine for most of it, and 33 s for `signoff/impscf_macro.toml`. Neither is a wall time of `.ci/run` alone on 8 cores; from the first, about 32 minutes are expected.
+
 On 2 cores each run costs about 0.73 of what it costs among eight runs on 8 cores (one machine ran the whole CI of commit 2673c86 in 12,048 bench seconds on 8 cores and 8,836 pinned to 2). With the 12,482 s of bench runs and fault reruns of commit a49694e, `.ci/run` on a 2-core machine should take about 4,556 s for `signoff/impscf.toml` (12,482 × 0.73 / 2) plus the serial parts, about 50 s for `make gds`, `make macro` and pytest, 35 s for `signoff/core.toml` and 33 s for `signoff/impscf_macro.toml` (CI run of commit c400ee1), about 78 minutes in all, inside the 100 minutes that a 2-core machine is allowed and the 120-minute landing limit.
 
 The tables that follow are from the earlier runs, before the trim window's bias change.
