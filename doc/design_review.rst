@@ -229,7 +229,7 @@ This review read the channel after its core was drawn and its model, logic and d
      - Both edges of the trim window sit within 2 % of their limits over mismatch: a largest step of 0.4996 mV at ss on the extracted core and a least range of 12.23 mV over the crossings' six samples at ss.
      - moderate
      - Partly fixed, see row 36 (finding 33): the bias was changed so that the spread of the DAC's scale fell from 9.6 to 1.75 % sigma at ss. The range holds 12.5 mV on every draw at every corner, and the step misses 0.48 mV on 9 of 100 draws at ss, one of them 0.5028 mV.
-     - ``make trimwindow`` on 100 draws a corner with ``trimrange`` on 8 of them, and the rows ``trim_range_down_mismatch``, ``trim_range_up_mismatch`` and ``trim_step_mismatch`` on 12 samples a corner in CI. ``signoff/pending`` holds the step row and the step margin.
+     - ``make trimwindow`` on 100 draws a corner with ``trimrange`` on 8 of them, and the rows ``trim_range_down_mismatch``, ``trim_range_up_mismatch`` and ``trim_step_mismatch`` on 12 samples a corner in CI. ``signoff/pending`` held the step row until the draws of the drawn cells met it, and holds the step margin.
 
 Review of the third landing
 ---------------------------
@@ -293,7 +293,7 @@ This review reran CI on a clean clone of the third landing, read the trim logic 
      - Over mismatch the trim window opened: ranges of 11.29 to 15.62 mV and largest steps of 0.386 to 0.525 mV on the extracted core at ss, with the DAC's scale spread at 7.7 % sigma.
      - serious
      - The spread came from the bias, not the DAC: the constant-gm core's single 5/2 pfet mirror carried 65 % of the variance at ss and its 1 : 4 nfet pair 15 %, the IB copy and the V-to-I copy 8 % each, and both grow at ss, cold, where the pfets run at a higher gm/ID and n·Ut·ln 4 shrinks. The core is now 59 : 6 fingers of the pair's density with R_B four units in parallel, and every pfet of the core, of IB and of the V-to-I converter stands on degeneration of the R_B segment with its bulk on its source. Over 100 of the channel's own draws the scale's sigma is 1.50, 1.75 and 1.35 % at tt, ss and ff. The least range is 12.68, 13.26 and 12.53 mV, all above 12.5 mV. The largest step is 0.466 mV at tt and 0.452 mV at ff, and 0.5028 mV at ss, where 9 draws lie above 0.48 mV and one above 0.5 mV, because of the DAC units' mismatch at the major carry (sigma 3.4 % of a step), which only a change of the drawn DAC can cut.
-     - ``make trimwindow`` (``benches/dacscale.py`` on 100 draws a corner, ``benches/trimrange.py`` on 8 of them, agreeing within 0.08 % of the range and 7.5 uV of the step), ``make scalesensitivity`` for the device shares, and the rows ``trim_range_down_mismatch``, ``trim_range_up_mismatch`` and ``trim_step_mismatch`` on 12 samples a corner. The step row misses at ss on sample 10 and stands in ``signoff/pending``.
+     - ``make trimwindow`` (``benches/dacscale.py`` on 100 draws a corner, ``benches/trimrange.py`` on 8 of them, agreeing within 0.08 % of the range and 7.5 uV of the step), ``make scalesensitivity`` for the device shares, and the rows ``trim_range_down_mismatch``, ``trim_range_up_mismatch`` and ``trim_step_mismatch`` on 12 samples a corner. The step row missed at ss on sample 10 and stood in ``signoff/pending`` until the draws of the drawn cells met it.
    * - 37
      - 34
      - The model drew its dies from a 4.8 % spread of the DAC's scale fitted to 16 follower draws of a bias-and-OTA deck, which draws other values than the channel and widens at the corners.

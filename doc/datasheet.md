@@ -102,42 +102,46 @@ The first wait lets VOUT settle to 3.3 µV from a 400 mV start, and each later w
 
 ## Electrical characteristics
 
-Every figure names its run and its source. "Extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics. The table predates the change of impscf_bias and the common-centroid OTA, whose CI run failed three rows (README, Results). Every figure in the table is from the CI run of commit 9d2afbe (`.ci/run` on a clean clone, 2026-12-25, all 20 locked rows and the project's own rows met, the five planted faults caught, SIGNOFF PASS). The corners are tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C).
+Every figure in the table is from the CI run of commit a49694e (`.ci/run` on a clean clone with an empty HOME, 2026-12-26, 8 cores), on the macro that ships. "Extracted" means that every cell was simulated from its C-only extraction, impscf_bias with its core fingers merged into the schematic's two multi-finger instances, with the macro's own wire loads on the nets between the cells. That run met every row and caught every planted fault. Its verdict was SIGNOFF FAIL only because the trim step over mismatch, then listed as pending, was met, and signoff refuses a pending row that nothing fails. The CI run of commit c400ee1 ran the same benches on the same netlists with that row taken out of the pending list and ended SIGNOFF PASS. The corners are tt (27 °C, 1.8 V), ss (−40 °C, 1.62 V, high R and C) and ff (85 °C, 1.98 V, low R and C).
 
-| Parameter | Row | Limit | tt | ss | ff | Source and run |
+| Parameter | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|---|
-| DC gain | `dc_gain` | −1.005 to −0.995 V/V | −0.99990 | −0.99989 | −0.99998 | extracted core, `step`, CI 9d2afbe |
-| Corner frequency | `corner_frequency` | 1900 to 2100 Hz | 1983.87 | 1984.44 | 1983.26 | extracted core, `step`, CI 9d2afbe |
-| Gain at 2 kHz, typical | `function_typical` | 0.685 to 0.728 V/V | 0.70430 | | | extracted core, `sine`, CI 9d2afbe |
-| Gain at 2 kHz, every corner | `function` | 0.685 to 0.728 V/V | 0.70430 | 0.70438 | 0.70417 | extracted core, `sine`, CI 9d2afbe |
-| Supply current | `supply_current` | ≤ 150 µA | 43.54 | | | extracted core, `step`, CI 9d2afbe |
-| Offset before trim, 6 samples | `offset_untrimmed` | reported | −1.415 to +3.230 mV | −1.466 to +3.246 mV | −1.407 to +3.248 mV | extracted core, `trim`, CI 9d2afbe |
-| Offset after trim, largest over 1.62 to 1.98 V and −40 to 85 °C, 6 samples | `offset_trimmed` | ≤ 1.0 mV | 0.220 | 0.277 | 0.251 | extracted core, `trim`, CI 9d2afbe |
-| Trim search against the accurate reading at the chosen code, 6 samples (the project's own row) | `trim_search_error` | ≤ 70 µV | 11.0 | 7.3 | 22.4 | extracted core, `trim`, CI 9d2afbe |
-| Trim range down (code 32 to 0) | `trim_range_down` | ≥ 12 mV | 14.00 | 14.83 | 13.62 | extracted core, `trimrange`, CI 9d2afbe |
-| Trim range up (code 32 to 63) | `trim_range_up` | ≥ 12 mV | 13.73 | 14.62 | 13.35 | extracted core, `trimrange`, CI 9d2afbe |
-| Largest trim step | `trim_step` | ≤ 0.5 mV | 0.444 | 0.474 | 0.432 | extracted core, `trimrange`, CI 9d2afbe |
-| Output noise to 128 kHz, an estimate | `output_noise` | ≤ 150 µV rms | 109.9 | 93.5 | 125.3 | extracted core `.noise` with the model's kT/C, `noise`, CI 9d2afbe |
-| OTA phase margin, phase 1 | `phase_margin_phase1` | ≥ 60° | 74.4 | 80.1 | 69.2 | extracted OTA and array, `loop1`, CI 9d2afbe |
-| OTA phase margin, phase 2 | `phase_margin_phase2` | ≥ 60° | 74.5 | 80.0 | 69.1 | extracted OTA and array, `loop2`, CI 9d2afbe |
-| Reference start-up after a 1 µs / 100 µs supply ramp | `reference_startup` | ≤ 20 µs | 0.50 / 0 | 1.28 / 0 | 0.30 / 0 | schematic bias loaded by the extracted OTA, `startup`, CI 9d2afbe |
-| Trim reference loop phase margin | `trim_reference_phase_margin` | ≥ 60° | 90.4 | 94.9 | 85.4 | schematic, `refloop`, CI 9d2afbe |
-| Model pole against the transistors' | `model_pole` | ≤ 3 % | 0.0031 | 0.0029 | 0.036 | model fitted to extracted-core block benches against an extracted-core step, `model`, CI 9d2afbe |
-| Model DC gain (the project's own row) | `model_dc_gain` | −1.005 to −0.995 V/V | −0.99996 | −0.99992 | −0.99996 | model fitted to extracted-core block benches, `modelgain`, CI 9d2afbe |
-| THD at 0.8 Vpp and 200 Hz (stretch) | `thd_model` | ≤ −70 dB | −113.9 | −103.6 | −112.9 | model, `model`, CI 9d2afbe |
-| Failed checks of the trim logic bench | `logic_bench` | 0 | 0 of 558,794 | | | RTL in Verilator, `logicsim`, CI 9d2afbe |
-| Unknown outputs after reset | `logic_reset` | 0 | 0 | | | RTL in Icarus, `logicreset`, CI 9d2afbe |
-| Router violations | `logic_routed` | 0 | 0 | | | routed trim_ctrl, `flow`, CI 9d2afbe |
-| Worst setup slack, slow and fast corners, 5 % derate | `logic_setup_slack` | ≥ 0 ns | 4.548 | | | routed trim_ctrl with its SPEF, `flow`, CI 9d2afbe |
-| Worst hold slack, slow and fast corners, 5 % derate | `logic_hold_slack` | ≥ 0 ns | 0.219 | | | routed trim_ctrl with its SPEF, `flow`, CI 9d2afbe |
-| Worst recovery slack of the synchronized reset (the project's own row) | `logic_recovery_slack` | ≥ 0 ns | 18.785 | | | routed trim_ctrl with its SPEF, `flow`, CI 9d2afbe |
-| Worst removal slack of the synchronized reset (the project's own row) | `logic_removal_slack` | ≥ 0 ns | 0.151 | | | routed trim_ctrl with its SPEF, `flow`, CI 9d2afbe |
+| DC gain | `dc_gain` | −1.005 to −0.995 V/V | −0.99975 | −0.99993 | −0.99979 | extracted, `step` |
+| Corner frequency | `corner_frequency` | 1900 to 2100 Hz | 1983.89 | 1984.42 | 1983.28 | extracted, `step` |
+| Gain at 2 kHz, typical | `function_typical` | 0.685 to 0.728 V/V | 0.70427 | | | extracted, `sine` |
+| Gain at 2 kHz, every corner | `function` | 0.685 to 0.728 V/V | 0.70427 | 0.70435 | 0.70419 | extracted, `sine` |
+| Supply current | `supply_current` | ≤ 150 µA | 56.80 | | | extracted, `step` |
+| Offset before trim, 6 samples | `offset_untrimmed` | reported | −0.017 to +1.308 mV | −0.010 to +1.343 mV | −0.041 to +1.312 mV | extracted, `trim` |
+| Offset after trim, largest over 1.62 to 1.98 V and −40 to 85 °C, 6 samples | `offset_trimmed` | ≤ 1.0 mV | 0.311 | 0.295 | 0.235 | extracted, `trim` |
+| Trim search against the accurate reading at the chosen code, 6 samples (the project's own row) | `trim_search_error` | ≤ 70 µV | 6.2 | 25.9 | 3.5 | extracted, `trim` |
+| Trim range down (code 32 to 0) | `trim_range_down` | ≥ 12 mV | 13.45 | 14.04 | 13.26 | extracted, `trimrange` |
+| Trim range up (code 32 to 63) | `trim_range_up` | ≥ 12 mV | 13.19 | 13.85 | 13.00 | extracted, `trimrange` |
+| Largest trim step | `trim_step` | ≤ 0.5 mV | 0.435 | 0.456 | 0.419 | extracted, `trimrange` |
+| Least trim range, down or up, over 12 mismatch samples (the project's own rows) | `trim_range_down_mismatch`, `trim_range_up_mismatch` | ≥ 12 mV | 13.08 | 13.74 | 12.88 | extracted, `dacscale` |
+| Largest trim step over 12 mismatch samples (the project's own row) | `trim_step_mismatch` | ≤ 0.5 mV | 0.460 | 0.496 | 0.446 | extracted, `dacscale` |
+| Output noise to 128 kHz, an estimate | `output_noise` | ≤ 150 µV rms | 109.6 | 93.4 | 124.8 | extracted `.noise` with the model's kT/C, `noise` |
+| OTA phase margin, phase 1 | `phase_margin_phase1` | ≥ 60° | 75.3 | 81.5 | 69.6 | extracted, `loop1` |
+| OTA phase margin, phase 2 | `phase_margin_phase2` | ≥ 60° | 75.5 | 81.4 | 69.5 | extracted, `loop2` |
+| Reference start-up after a 1 µs / 100 µs supply ramp | `reference_startup` | ≤ 20 µs | 0.96 / 0 | 2.22 / 0 | 0.34 / 0 | extracted, `startup` |
+| Trim reference loop phase margin | `trim_reference_phase_margin` | ≥ 60° | 118.1 | 120.5 | 114.0 | extracted, `refloop` |
+| Model pole against the transistors' | `model_pole` | ≤ 3 % | 0.057 | 0.017 | 0.018 | model fitted to extracted block benches, against an extracted step, `model` |
+| Model DC gain (the project's own row) | `model_dc_gain` | −1.005 to −0.995 V/V | −0.99997 | −0.99993 | −0.99997 | model fitted to extracted block benches, `modelgain` |
+| THD at 0.8 Vpp and 200 Hz (stretch) | `thd_model` | ≤ −70 dB | −102.5 | −91.0 | −107.5 | model, `model` |
+| Failed checks of the trim logic bench | `logic_bench` | 0 | 0 | | | RTL in Verilator, `logicsim` |
+| Unknown outputs after reset | `logic_reset` | 0 | 0 | | | RTL in Icarus, `logicreset` |
+| Router violations | `logic_routed` | 0 | 0 | | | routed trim_ctrl, `flow` |
+| Worst setup slack, slow and fast corners, 5 % derate | `logic_setup_slack` | ≥ 0 ns | 4.548 | | | routed trim_ctrl with its SPEF, `flow` |
+| Worst hold slack, slow and fast corners, 5 % derate | `logic_hold_slack` | ≥ 0 ns | 0.219 | | | routed trim_ctrl with its SPEF, `flow` |
+| Worst recovery slack of the synchronized reset (the project's own row) | `logic_recovery_slack` | ≥ 0 ns | 18.785 | | | routed trim_ctrl with its SPEF, `flow` |
+| Worst removal slack of the synchronized reset (the project's own row) | `logic_removal_slack` | ≥ 0 ns | 0.151 | | | routed trim_ctrl with its SPEF, `flow` |
 
-The logic rows are judged once, under the tt column, because the Verilator and Icarus benches see no process corner and the flow times its own slow (ss, −40 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) sky130hd libraries. The clock of trim_ctrl is constrained at 20 ns, so its slack measures the logic and not the channel's 3.9 µs clock. A start-up of 0 µs means that the reference was settled before the 100 µs ramp ended. Supply current binds at tt only. The noise figure is an estimate, because ngspice has no periodic noise analysis.
+The logic rows are judged once, under the tt column, because the Verilator and Icarus benches see no process corner and the flow times its own slow (ss, −40 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) sky130hd libraries. The clock of trim_ctrl is constrained at 20 ns, so its slack measures the logic and not the channel's 3.9 µs clock. The mismatch rows give the least range and the largest step over signoff's mismatch samples 1 to 12 at each corner. A start-up of 0 µs means that the reference was settled before the 100 µs ramp ended. Supply current binds at tt only. The noise figure is an estimate, because ngspice has no periodic noise analysis.
 
-trim_ctrl synthesises to 119 sky130hd cells (26 flip-flops, 1,316 µm² of cells) and is routed in a 70 × 70 µm block at 65 % utilisation (the flow of the CI run of commit 9d2afbe).
+trim_ctrl synthesises to 119 sky130hd cells (26 flip-flops, 1,316 µm² of cells) and is routed in a 70 × 70 µm block at 65 % utilisation (the flow of the CI run of commit 9d2afbe). Its RTL and flow set-up have not changed since, and the CI run of commit a49694e gave the same slacks.
 
 ## Curves
+
+The curves were drawn before impscf_bias and impscf_clkgen were drawn, and each names its commit. In them, "extracted core" means that impscf_ota and impscf_sc were simulated from their C-only extraction and impscf_bias and impscf_clkgen from their schematics.
 
 ### Step response
 
@@ -190,7 +194,7 @@ The production trim on 1000 model dies at tt, dies drawn with the fixed seed 202
 | Offset after trim, largest over supply and temperature | 0.527 mV | 0.330 mV |
 | Dies above 1 mV after trim | none | none |
 
-The model column and the model's dies in the plot are from `make model CORNER=tt` on commit 5c978c6 with the population above, drawn by `scripts/model_plots.py figures`. The transistor column and the markers are the six tt samples of the trim bench in the CI run of commit be24c30, on the changed bias. That run failed three rows (README, Results), and its third tt sample is the one whose search missed the search-error row, though its trimmed offset was read at 1e-4 as on every sample. Six samples set a σ only roughly, so the model's σ, fitted to 100 draws, is the one to use.
+The model column and the model's dies in the plot are from `make model CORNER=tt` on commit 5c978c6 with the population above, drawn by `scripts/model_plots.py figures`. The transistor column and the markers are the six tt samples of the trim bench in the CI run of commit be24c30, on the changed bias. That run failed rows on numerical kicks of the transient (Design notes, CI run on the changed bias), and its third tt sample is the one whose search missed the search-error row, though its trimmed offset was read at 1e-4 as on every sample. Six samples set a σ only roughly, so the model's σ, fitted to 100 draws, is the one to use.
 
 The model's spread of the trim range and the largest step stands beside the transistors' over the same 100 draws in the table below, at the channel output (`make model CORNER=tt` and `make modelspread DRAWS_CORNER=ss_m40C_1v62`, model fitted to those draws).
 

@@ -565,7 +565,7 @@ The first bias change wrote the constant-gm core as 65 separate 7.5/1 nfets, whi
 
 The largest step is no longer set by the scale. Over the ss draws a die's largest step lies 3.5 % above its own mean step on average and 11.5 % on the worst, and on 8 of the 9 draws above 0.48 mV it falls between codes 47 and 48. There the 16 units of bit 4 replace the 15 of bits 0 to 3, so the step is one unit plus the mismatch of 31 units. From the follower offsets of the 100 ss draws that carry has a σ of 3.4 % of a step on either side of code 32, with a worst of +11.6 % on the upper side, which is what `make dacunit`'s 0.57 % a unit gives (√31 · 0.57 % = 3.2 %). The nominal step is also 6.5 % larger at ss than at ff, which the bias changes did not move (1.066 after the first, 1.065 after the second). Both margins need about 9 % above the nominal step at ss and 3 % below the nominal range at ff, and the carry alone needs 2.5 σ, 8.5 %, over 100 draws.
 
-Three changes of the bias are recorded above (the first change, the bulk of the ratioed fingers on its source, and the doubled core), and centring cannot trade the ss step against the ff range, whose margin is 29 µV. The next step lies in the drawn DAC of impscf_ota: the upper bits thermometer-coded, so that the largest carry is 8 units against 7 (σ √15 · 0.57 % = 2.2 %), or every unit of four times the area (half the σ). Both change the DAC array and its logic in the OTA's layout. Until then the row `trim_step_mismatch` and the step margin stand in `signoff/pending`.
+Three changes of the bias are recorded above (the first change, the bulk of the ratioed fingers on its source, and the doubled core), and centring cannot trade the ss step against the ff range, whose margin is 29 µV. The next step lies in the drawn DAC of impscf_ota: the upper bits thermometer-coded, so that the largest carry is 8 units against 7 (σ √15 · 0.57 % = 2.2 %), or every unit of four times the area (half the σ). Both change the DAC array and its logic in the OTA's layout. The row `trim_step_mismatch` stood in `signoff/pending` until the draws of the drawn cells met it, and the step margin still stands there.
 
 ## CI run on the changed bias
 
