@@ -360,7 +360,7 @@ The trim rows of the specification are judged on the nominal die, but the DAC's 
 
 The follower gives the OTA's input offset, and the channel's output offset is G = 1 + (C2 + Cb)/C3 times larger. Each phase 1 takes C2·x, C3·(x − y) and Cb·x from the summing node onto b (x and y are the summing node and VOUT above VCM, with VIN at VCM), and CA ends every cycle with the same charge, so these add to zero. Cb is what b loses to fixed nets each cycle: the extracted wiring (20.0 fF) and the charge of the switches on b, which the netlist does not show (5.3 to 5.7 fF, read from the array bench's deck without mismatch). C2 and C3 are the drawn units at the run's first operating point plus their extracted wiring. G comes to 2.105 to 2.142 over the corners. `doc/design-notes.md` (Gain from the follower's offset to the channel's) gives the derivation and its check.
 
-The bench prints the channel-output figures under the trim-range bench's names (`range_down_mv`, `range_up_mv`, `step_max_mv`, with `step_min_mv`, `step_max_at_code` and `span_mv`, the sum of the two ranges), the follower's own figures, the gain (`offset_gain`), the switches' share of Cb (`cb_switches_ff`) and the CPU of its ngspice runs. Three rows of the project's own hold the channel output to the specification's trim limits on signoff's mismatch samples 1 to 8, each corner at its own supply and temperature.
+The bench prints the channel-output figures under the trim-range bench's names (`range_down_mv`, `range_up_mv`, `step_max_mv`, with `step_min_mv`, `step_max_at_code` and `span_mv`, the sum of the two ranges), the follower's own figures, the gain (`offset_gain`), the switches' share of Cb (`cb_switches_ff`) and the CPU of its ngspice runs. Three rows of the project's own hold the channel output to the specification's trim limits on signoff's mismatch samples 1 to 12, each corner at its own supply and temperature.
 
 | Row | Figure | Limit | Samples | Corners |
 |---|---|---|---|---|
@@ -368,7 +368,7 @@ The bench prints the channel-output figures under the trim-range bench's names (
 | `trim_range_up_mismatch` | `dacscale.range_up_mv` | ≥ 12 mV | 8 | the same |
 | `trim_step_mismatch` | `dacscale.step_max_mv` | ≤ 0.5 mV | 8 | the same |
 
-`make trimwindow` (`scripts/trim_window.py`, outside CI) holds the design to margins inside those limits: a least range of 12.5 mV and a largest step of 0.48 mV on every draw. For each locked corner it runs `signoff sim crossings/impscf_trimwindow.toml dacscale --samples 100`, picks 8 of the draws (the least range, the largest step, the least and largest span, the smallest step and the rest spread over the span) and runs `benches/trimrange.py` on them. `crossings/impscf_trimwindow.toml` gives the drawn cells their layout keys, so both benches run on the extracted OTA and array with the schematic bias and clock generator. signoff gives sample k the header line `.option seed=k`, so the rows' eight samples are the first eight of the hundred. signoff cannot run one chosen sample alone, so the script runs the trim-range bench itself with a header that it builds for the sample and with the sample's own `cells.spice`, and stops unless that header's SHA-256 is the one that the dacscale bench printed and the dacscale bench, run again with it, reads the same offset at code 32 within 1 nV. For each corner the script prints the spread of the DAC's scale (each draw's span over the mean span), the least range and the largest step of both benches with the least margin, every draw outside the margins, and both benches side by side on the shared draws with every draw whose ranges differ by more than 2 % or whose largest steps differ by more than 10 µV. It writes `build/trimwindow/results.md` and `results.json` and exits non-zero when a draw misses a margin or the benches disagree.
+`make trimwindow` (`scripts/trim_window.py`, outside CI) holds the design to margins inside those limits: a least range of 12.5 mV and a largest step of 0.48 mV on every draw. For each locked corner it runs `signoff sim crossings/impscf_trimwindow.toml dacscale --samples 100`, picks 8 of the draws (the least range, the largest step, the least and largest span, the smallest step and the rest spread over the span) and runs `benches/trimrange.py` on them. `crossings/impscf_trimwindow.toml` gives the drawn cells their layout keys, so both benches run on the extracted OTA and array with the schematic bias and clock generator. signoff gives sample k the header line `.option seed=k`, so the rows' twelve samples are the first twelve of the hundred. signoff cannot run one chosen sample alone, so the script runs the trim-range bench itself with a header that it builds for the sample and with the sample's own `cells.spice`, and stops unless that header's SHA-256 is the one that the dacscale bench printed and the dacscale bench, run again with it, reads the same offset at code 32 within 1 nV. For each corner the script prints the spread of the DAC's scale (each draw's span over the mean span), the least range and the largest step of both benches with the least margin, every draw outside the margins, and both benches side by side on the shared draws with every draw whose ranges differ by more than 2 % or whose largest steps differ by more than 10 µV. It writes `build/trimwindow/results.md` and `results.json` and exits non-zero when a draw misses a margin or the benches disagree.
 
 The figures below come from `make trimwindow` on commit 5c978c6 (extracted impscf_ota and impscf_sc, schematic impscf_bias and impscf_clkgen, 8 runs at once on 8 cores). The baseline is the same short bench on 50 draws a corner before the bias was changed (commit 316603c at ss, c5bcb07 at tt and ff), whose draws are other dies, because the changed bias has other instances.
 
