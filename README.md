@@ -202,7 +202,7 @@ Every row of the specification is built and met. `signoff/pending`, which `make 
 
 | Row | Open item |
 |---|---|
-| `ci:cost` | the bench CPU of `signoff/impscf.toml`, about 0.81 of commit 2673c86's against the 0.70 that was aimed at (see Simulation cost) |
+| `ci:cost` | the bench CPU of `signoff/impscf.toml`, about 0.81 of commit 2673c86's against the 0.70 that was aimed at; about 78 minutes on 2 cores as fast as the machine of commit a49694e, about 133 minutes on 2 cores as slow as the machine of commit 9e6ef62 (see Simulation cost) |
 | `trimwindow:step_margin` | the design's 0.48 mV step margin, which 6 of 91 draws at ss exceed, by 0.4978 mV at most (see Trim window over mismatch) |
 | `trimwindow:bench_agreement` | on the extracted bias the trim-range bench reads steps up to 71 µV above the short bench's on the same draw, against the 10 µV allowed (see Trim window over mismatch) |
 | `crossings:unmeasured` | the brown-out at ss and two mismatch runs of `make crossings` gave no figure on the drawn cells (see Crossings) |
@@ -464,6 +464,8 @@ The extracted bias costs most of the difference. Magic's extraction of it, with 
 In wall time, the run of commit a49694e took 1777 s for `signoff/impscf.toml` (1588 s for its rows and 189 s for its three planted faults) after 83 s for `make gds`, `make macro`, pytest and `signoff/core.toml`, and stopped there on the met pending row, so `signoff/impscf_macro.toml` did not run. The green run of commit c400ee1 took 4762 s in all, 4585 s of it for `signoff/impscf.toml`, because crossing and short-bench runs shared the machine for most of it, and 33 s for `signoff/impscf_macro.toml`. Neither is a wall time of `.ci/run` alone on 8 cores; from the first, about 32 minutes are expected.
 
 On 2 cores each run costs about 0.73 of what it costs among eight runs on 8 cores (one machine ran the whole CI of commit 2673c86 in 12,048 bench seconds on 8 cores and 8,836 pinned to 2). With the 12,482 s of bench runs and fault reruns of commit a49694e, `.ci/run` on a 2-core machine should take about 4,556 s for `signoff/impscf.toml` (12,482 × 0.73 / 2) plus the serial parts, about 50 s for `make gds`, `make macro` and pytest, 35 s for `signoff/core.toml` and 33 s for `signoff/impscf_macro.toml` (CI run of commit c400ee1), about 78 minutes in all, inside the 100 minutes that a 2-core machine is allowed and the 120-minute landing limit.
+
+That estimate holds only for a machine as fast as the one that ran commit a49694e. The CI run of commit 9e6ef62 (2026-12-26, a clean clone with an empty HOME, alone on another 8-core machine) ran the same netlists, because the commits since a49694e change documents, signoff/pending, a test and the reader of the netlists' headings that names the extracted cells in the reports, and gave the same worst figure on every row that has a limit. It was green in 3202 s, 3019 s of it for `signoff/impscf.toml`, but its bench runs and fault reruns took 21,381 s, 1.71 times those of a49694e. Every bench was slower, by a factor of 1.29 (dacscale) to 2.08 (step). The trim bench was slower by 1.78, trimrange by 1.47, sine by 2.04, model by 1.52 and modelgain by 1.58. pytest took 70 s. After the CI run, the step bench at tt, run alone on that machine with `signoff sim signoff/impscf.toml step --corner tt_27C_1v80 -j 1`, took 340 s of CPU, against 494 s among eight runs in the CI run. That is a ratio of 0.69, close to the 0.73 above. On a 2-core machine of that speed, `.ci/run` would take about 7,804 s for `signoff/impscf.toml` (21,381 × 0.73 / 2) and 182 s for the serial parts of that run, about 133 minutes. That is over the 120-minute landing limit.
 
 The tables that follow are from the earlier runs, before the trim window's bias change.
 
