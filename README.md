@@ -364,11 +364,11 @@ The bench prints the channel-output figures under the trim-range bench's names (
 
 | Row | Figure | Limit | Samples | Corners |
 |---|---|---|---|---|
-| `trim_range_down_mismatch` | `dacscale.range_down_mv` | ≥ 12 mV | 8 | tt_27C_1v80, ss_m40C_1v62, ff_85C_1v98 |
-| `trim_range_up_mismatch` | `dacscale.range_up_mv` | ≥ 12 mV | 8 | the same |
-| `trim_step_mismatch` | `dacscale.step_max_mv` | ≤ 0.5 mV | 8 | the same |
+| `trim_range_down_mismatch` | `dacscale.range_down_mv` | ≥ 12 mV | 12 | tt_27C_1v80, ss_m40C_1v62, ff_85C_1v98 |
+| `trim_range_up_mismatch` | `dacscale.range_up_mv` | ≥ 12 mV | 12 | the same |
+| `trim_step_mismatch` | `dacscale.step_max_mv` | ≤ 0.5 mV | 12 | the same |
 
-`make trimwindow` (`scripts/trim_window.py`, outside CI) holds the design to margins inside those limits: a least range of 12.5 mV and a largest step of 0.48 mV on every draw. For each locked corner it runs `signoff sim crossings/impscf_trimwindow.toml dacscale --samples 100`, picks 8 of the draws (the least range, the largest step, the least and largest span, the smallest step and the rest spread over the span) and runs `benches/trimrange.py` on them. `crossings/impscf_trimwindow.toml` gives the drawn cells their layout keys, so both benches run on the extracted OTA and array with the schematic bias and clock generator. signoff gives sample k the header line `.option seed=k`, so the rows' twelve samples are the first twelve of the hundred. signoff cannot run one chosen sample alone, so the script runs the trim-range bench itself with a header that it builds for the sample and with the sample's own `cells.spice`, and stops unless that header's SHA-256 is the one that the dacscale bench printed and the dacscale bench, run again with it, reads the same offset at code 32 within 1 nV. For each corner the script prints the spread of the DAC's scale (each draw's span over the mean span), the least range and the largest step of both benches with the least margin, every draw outside the margins, and both benches side by side on the shared draws with every draw whose ranges differ by more than 2 % or whose largest steps differ by more than 10 µV. It writes `build/trimwindow/results.md` and `results.json` and exits non-zero when a draw misses a margin or the benches disagree.
+`make trimwindow` (`scripts/trim_window.py`, outside CI) holds the design to margins inside those limits: a least range of 12.5 mV and a largest step of 0.48 mV on every draw. For each locked corner it runs `signoff sim crossings/impscf_trimwindow.toml dacscale --samples 100`, picks 8 of the draws (the least range, the largest step, the least and largest span, the smallest step and the rest spread over the span) and runs `benches/trimrange.py` on them. `crossings/impscf_trimwindow.toml` gives every cell its layout key, so both benches run on the four extracted cells, impscf_bias with its core fingers merged. signoff gives sample k the header line `.option seed=k`, so the rows' twelve samples are the first twelve of the hundred. signoff cannot run one chosen sample alone, so the script runs the trim-range bench itself with a header that it builds for the sample and with the sample's own `cells.spice`, and stops unless that header's SHA-256 is the one that the dacscale bench printed and the dacscale bench, run again with it, reads the same offset at code 32 within 1 nV. For each corner the script prints the spread of the DAC's scale (each draw's span over the mean span), the least range and the largest step of both benches with the least margin, every draw outside the margins, and both benches side by side on the shared draws with every draw whose ranges differ by more than 2 % or whose largest steps differ by more than 10 µV. It writes `build/trimwindow/results.md` and `results.json` and exits non-zero when a draw misses a margin or the benches disagree.
 
 The figures below come from `make trimwindow` on commit 5c978c6 (extracted impscf_ota and impscf_sc, schematic impscf_bias and impscf_clkgen, 8 runs at once on 8 cores). The baseline is the same short bench on 50 draws a corner before the bias was changed (commit 316603c at ss, c5bcb07 at tt and ff), whose draws are other dies, because the changed bias has other instances.
 
@@ -465,7 +465,7 @@ In wall time, the run of commit a49694e took 1777 s for `signoff/impscf.toml` (1
 
 On 2 cores each run costs about 0.73 of what it costs among eight runs on 8 cores (one machine ran the whole CI of commit 2673c86 in 12,048 bench seconds on 8 cores and 8,836 pinned to 2). With the 12,482 s of bench runs and fault reruns of commit a49694e, `.ci/run` on a 2-core machine should take about 4,556 s for `signoff/impscf.toml` (12,482 × 0.73 / 2) plus the serial parts, about 50 s for `make gds`, `make macro` and pytest, 35 s for `signoff/core.toml` and 33 s for `signoff/impscf_macro.toml` (CI run of commit c400ee1), about 78 minutes in all, inside the 100 minutes that a 2-core machine is allowed and the 120-minute landing limit.
 
-That estimate holds only for a machine as fast as the one that ran commit a49694e. The CI run of commit 9e6ef62 (2026-12-26, a clean clone with an empty HOME, alone on another 8-core machine) ran the same netlists, because the commits since a49694e change documents, signoff/pending, a test and the reader of the netlists' headings that names the extracted cells in the reports, and gave the same worst figure on every row that has a limit. It was green in 3202 s, 3019 s of it for `signoff/impscf.toml`, but its bench runs and fault reruns took 21,381 s, 1.71 times those of a49694e. Every bench was slower, by a factor of 1.29 (dacscale) to 2.08 (step). The trim bench was slower by 1.78, trimrange by 1.47, sine by 2.04, model by 1.52 and modelgain by 1.58. pytest took 70 s. After the CI run, the step bench at tt, run alone on that machine with `signoff sim signoff/impscf.toml step --corner tt_27C_1v80 -j 1`, took 340 s of CPU, against 494 s among eight runs in the CI run. That is a ratio of 0.69, close to the 0.73 above. On a 2-core machine of that speed, `.ci/run` would take about 7,804 s for `signoff/impscf.toml` (21,381 × 0.73 / 2) and 182 s for the serial parts of that run, about 133 minutes. That is over the 120-minute landing limit.
+That estimate holds only for a machine as fast as the one that ran commit a49694e. The CI run of commit 9e6ef62 (2026-12-26, a clean clone with an empty HOME, alone on another 8-core machine) ran the same netlists, because the commits since a49694e change documents, signoff/pending, a test and the reader of the netlists' headings that names the extracted cells in the reports, and gave the same worst figure on every row that has a limit. It was green in 3202 s, 3019 s of it for `signoff/impscf.toml`, but its bench runs and fault reruns took 21,381 s, 1.71 times those of a49694e. Every bench was slower, by a factor of 1.29 (dacscale) to 2.08 (step). The trim bench was slower by 1.78, trimrange by 1.47, sine by 2.04, model by 1.52 and modelgain by 1.58. pytest took 70 s. After the CI run, the step bench at tt, run alone on that machine with `signoff sim signoff/impscf.toml step --corner tt_27C_1v80 -j 1`, took 340 s of CPU, against 494 s among eight runs in the CI run. That is a ratio of 0.69, close to the 0.73 above. On a 2-core machine of that speed, `.ci/run` would take about 7,804 s for `signoff/impscf.toml` (21,381 × 0.73 / 2) and 182 s for the serial parts of that run, about 133 minutes. That is over the 120-minute landing limit. The next CI run on the same machine, of commit 6a340d0 (documents only since 9e6ef62), was green in 2727 s, 2552 s of it for `signoff/impscf.toml`, with 18,004 s of bench runs and fault reruns, so the machine's speed varied by 16 % from one run to the next. At that speed, 2 cores would take about 112 minutes (18,004 × 0.73 / 2 = 6,571 s, plus 175 s of serial parts), which is still not well inside the limit.
 
 The tables that follow are from the earlier runs, before the trim window's bias change.
 
